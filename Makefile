@@ -1,0 +1,59 @@
+# romquadmult: four-quadrant current-mode multiplier macro on SKY130.
+#
+#   make          build the sequencer netlist and run every bench at the typical corner
+#                 (the typical table, build/typical/table.txt)
+#   make test     what CI runs: the measurement tests, the sequencer's bench, then
+#                 `signoff run` on every configuration in signoff/, whole, and the pending list
+#   make venv     the Python environment of the measurement code (build/venv)
+#
+# Tools on PATH: ngspice, yosys, iverilog/vvp, signoff; the kit under $PDK_ROOT.
+
+SHELL    := /bin/bash
+CONFIG   := signoff/romquadmult.toml
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+BENCHES  := squarer dcgrid mc ac thd idd headroom wake pd func
+TT       := tt_1v80_27c
+VENV     := build/venv
+PY       := $(VENV)/bin/python
+
+.PHONY: all typical test venv pytest signoff pending clean
+
+all: typical
+
+include mk/seq.mk
+
+$(PY): requirements.txt
+	python3 -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -r requirements.txt
+	touch $(PY)
+
+venv: $(PY)
+
+# The typical table: every bench once at tt, one after another (one ngspice thread each).
+typical: venv seq
+	@mkdir -p build/typical
+	@rm -f build/typical/table.txt
+	@for b in $(BENCHES); do \
+	  signoff sim $(CONFIG) $$b --corner $(TT) --samples 0 2>&1 | tee -a build/typical/table.txt; \
+	done
+	@echo "typical table: build/typical/table.txt (schematic, $(TT))"
+
+pytest: venv
+	$(PY) -m pytest -q tests
+
+# CI: every check, each configuration whole; the verdict is signoff's last line.
+signoff: venv seq
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+pending:
+	@echo "== signoff/pending (open items, printed by CI)"
+	@cat signoff/pending
+
+test: pytest seq-test
+	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,182 @@
+* headroom: least Vds - Vdsat over a fixed list of devices, at zero input and the four
+* full-scale input corners (rqm_core awake, enables from kit tie cells).
+* The list holds every device of the four analog blocks but the named switches, clamps,
+* enable inverters and dummies (tests/test_headroom_list.py holds it to the netlists). A
+* device missing from the netlist is an ngspice error and voids the run; a device in triode
+* gives a negative margin, which fails the row. Prints sat_margin_mv and the worst device.
+.include ip/rqm_core.sp
+vdda VDDA 0 {vdd}
+vddd VDDD 0 {vddd}
+vref vr 0 0.9
+xtie 0 0 VDDD VDDD hi lo sky130_fd_sc_hd__conb_1
+iix 0 IX 0
+rix IX vr 10meg
+cix IX 0 0.5p
+iiy 0 IY 0
+riy IY vr 10meg
+ciy IY 0 0.5p
+iib 0 IBIAS 10u
+rib IBIAS vr 10meg
+xdut IX IY IBIAS IOUT hi lo hi hi VDDA 0 rqm_core
+xcl IOUT 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xrt IOUT tm 0 sky130_fd_pr__res_high_po w=1.41 l=20.45
+vterm tm vr 0
+.control
+set num_threads=1
+* The device list below is typed out by scripts/headroom_list.py from the block
+* netlists; the head and tail of this deck are hand-written (benches/headroom.sp.*).
+set devs = ( xdut.xbias.xnrc1.msky130_fd_pr__nfet_01v8
++ xdut.xbias.xnrc2.msky130_fd_pr__nfet_01v8
++ xdut.xbias.xnr1.msky130_fd_pr__nfet_01v8
++ xdut.xbias.xnr2.msky130_fd_pr__nfet_01v8
++ xdut.xbias.xns.msky130_fd_pr__nfet_01v8
++ xdut.xbias.xnsc.msky130_fd_pr__nfet_01v8
++ xdut.xbias.xpc.msky130_fd_pr__pfet_01v8
++ xdut.xbias.xpr.msky130_fd_pr__pfet_01v8
++ xdut.xbias.xpf1.msky130_fd_pr__pfet_01v8
++ xdut.xbias.xpf2.msky130_fd_pr__pfet_01v8
++ xdut.xbias.xpb1.msky130_fd_pr__pfet_01v8
++ xdut.xbias.xpb2.msky130_fd_pr__pfet_01v8
++ xdut.xbias.xpb3.msky130_fd_pr__pfet_01v8
++ xdut.xbias.xpb4.msky130_fd_pr__pfet_01v8
++ xdut.xbias.xnb1.msky130_fd_pr__nfet_01v8
++ xdut.xbias.xnb2.msky130_fd_pr__nfet_01v8
++ xdut.xbias.xnb3.msky130_fd_pr__nfet_01v8
++ xdut.xbias.xnb4.msky130_fd_pr__nfet_01v8
++ xdut.xbias.xpbc.msky130_fd_pr__pfet_01v8_lvt
++ xdut.xbias.xnc.msky130_fd_pr__nfet_01v8
++ xdut.xbias.xpn.msky130_fd_pr__pfet_01v8
++ xdut.xbias.xnn.msky130_fd_pr__nfet_01v8
++ xdut.xbias.xpw.msky130_fd_pr__pfet_01v8
++ xdut.xbias.xnw.msky130_fd_pr__nfet_01v8
++ xdut.xbias.xpi.msky130_fd_pr__pfet_01v8
++ xdut.xbias.xnic.msky130_fd_pr__nfet_01v8
++ xdut.xbias.xnil.msky130_fd_pr__nfet_01v8_lvt
++ xdut.xin.xpx1.msky130_fd_pr__pfet_01v8
++ xdut.xin.xpx2.msky130_fd_pr__pfet_01v8
++ xdut.xin.xpx3.msky130_fd_pr__pfet_01v8
++ xdut.xin.xrxc.msky130_fd_pr__nfet_01v8
++ xdut.xin.xrx.msky130_fd_pr__nfet_01v8
++ xdut.xin.xcxa1.msky130_fd_pr__nfet_01v8
++ xdut.xin.xcxa2.msky130_fd_pr__nfet_01v8
++ xdut.xin.xcxf.msky130_fd_pr__nfet_01v8
++ xdut.xin.xfx1.msky130_fd_pr__pfet_01v8
++ xdut.xin.xfx2.msky130_fd_pr__pfet_01v8
++ xdut.xin.xfx3.msky130_fd_pr__pfet_01v8
++ xdut.xin.xfx4.msky130_fd_pr__pfet_01v8
++ xdut.xin.xfx5.msky130_fd_pr__pfet_01v8
++ xdut.xin.xfx6.msky130_fd_pr__pfet_01v8
++ xdut.xin.xdfxc.msky130_fd_pr__nfet_01v8
++ xdut.xin.xdfx.msky130_fd_pr__nfet_01v8
++ xdut.xin.xcfxb1.msky130_fd_pr__nfet_01v8
++ xdut.xin.xcfxb2.msky130_fd_pr__nfet_01v8
++ xdut.xin.xpy1.msky130_fd_pr__pfet_01v8
++ xdut.xin.xpy2.msky130_fd_pr__pfet_01v8
++ xdut.xin.xpy3.msky130_fd_pr__pfet_01v8
++ xdut.xin.xryc.msky130_fd_pr__nfet_01v8
++ xdut.xin.xry.msky130_fd_pr__nfet_01v8
++ xdut.xin.xcya1.msky130_fd_pr__nfet_01v8
++ xdut.xin.xcyb2.msky130_fd_pr__nfet_01v8
++ xdut.xin.xcyf.msky130_fd_pr__nfet_01v8
++ xdut.xin.xfy1.msky130_fd_pr__pfet_01v8
++ xdut.xin.xfy2.msky130_fd_pr__pfet_01v8
++ xdut.xin.xfy3.msky130_fd_pr__pfet_01v8
++ xdut.xin.xfy4.msky130_fd_pr__pfet_01v8
++ xdut.xin.xfy5.msky130_fd_pr__pfet_01v8
++ xdut.xin.xfy6.msky130_fd_pr__pfet_01v8
++ xdut.xin.xdfyc.msky130_fd_pr__nfet_01v8
++ xdut.xin.xdfy.msky130_fd_pr__nfet_01v8
++ xdut.xin.xcfyb1.msky130_fd_pr__nfet_01v8
++ xdut.xin.xcfya2.msky130_fd_pr__nfet_01v8
++ xdut.xin.xra1_1.msky130_fd_pr__pfet_01v8
++ xdut.xin.xra1_2.msky130_fd_pr__pfet_01v8
++ xdut.xin.xra1_3.msky130_fd_pr__pfet_01v8
++ xdut.xin.xra1_4.msky130_fd_pr__pfet_01v8
++ xdut.xin.xra1_5.msky130_fd_pr__pfet_01v8
++ xdut.xin.xra1_6.msky130_fd_pr__pfet_01v8
++ xdut.xin.xrb1_1.msky130_fd_pr__pfet_01v8
++ xdut.xin.xrb1_2.msky130_fd_pr__pfet_01v8
++ xdut.xin.xrb1_3.msky130_fd_pr__pfet_01v8
++ xdut.xin.xrb1_4.msky130_fd_pr__pfet_01v8
++ xdut.xin.xrb1_5.msky130_fd_pr__pfet_01v8
++ xdut.xin.xrb1_6.msky130_fd_pr__pfet_01v8
++ xdut.xin.xra2_1.msky130_fd_pr__pfet_01v8
++ xdut.xin.xra2_2.msky130_fd_pr__pfet_01v8
++ xdut.xin.xra2_3.msky130_fd_pr__pfet_01v8
++ xdut.xin.xra2_4.msky130_fd_pr__pfet_01v8
++ xdut.xin.xra2_5.msky130_fd_pr__pfet_01v8
++ xdut.xin.xra2_6.msky130_fd_pr__pfet_01v8
++ xdut.xin.xrb2_1.msky130_fd_pr__pfet_01v8
++ xdut.xin.xrb2_2.msky130_fd_pr__pfet_01v8
++ xdut.xin.xrb2_3.msky130_fd_pr__pfet_01v8
++ xdut.xin.xrb2_4.msky130_fd_pr__pfet_01v8
++ xdut.xin.xrb2_5.msky130_fd_pr__pfet_01v8
++ xdut.xin.xrb2_6.msky130_fd_pr__pfet_01v8
++ xdut.xsq.xtn1.msky130_fd_pr__nfet_01v8_lvt
++ xdut.xsq.xtn2.msky130_fd_pr__nfet_01v8_lvt
++ xdut.xsq.xtn3.msky130_fd_pr__nfet_01v8_lvt
++ xdut.xsq.xtn4.msky130_fd_pr__nfet_01v8_lvt
++ xdut.xsq.xtn5.msky130_fd_pr__nfet_01v8_lvt
++ xdut.xsq.xtn6.msky130_fd_pr__nfet_01v8_lvt
++ xdut.xsq.xtn7.msky130_fd_pr__nfet_01v8_lvt
++ xdut.xsq.xtn8.msky130_fd_pr__nfet_01v8_lvt
++ xdut.xsq.xtn9.msky130_fd_pr__nfet_01v8_lvt
++ xdut.xsq.xtn10.msky130_fd_pr__nfet_01v8_lvt
++ xdut.xout.xs1_1.msky130_fd_pr__pfet_01v8
++ xdut.xout.xs1_2.msky130_fd_pr__pfet_01v8
++ xdut.xout.xs1_3.msky130_fd_pr__pfet_01v8
++ xdut.xout.xs1_4.msky130_fd_pr__pfet_01v8
++ xdut.xout.xs1_5.msky130_fd_pr__pfet_01v8
++ xdut.xout.xs1_6.msky130_fd_pr__pfet_01v8
++ xdut.xout.xs1_7.msky130_fd_pr__pfet_01v8
++ xdut.xout.xs2_1.msky130_fd_pr__pfet_01v8
++ xdut.xout.xs2_2.msky130_fd_pr__pfet_01v8
++ xdut.xout.xs2_3.msky130_fd_pr__pfet_01v8
++ xdut.xout.xs2_4.msky130_fd_pr__pfet_01v8
++ xdut.xout.xs2_5.msky130_fd_pr__pfet_01v8
++ xdut.xout.xs2_6.msky130_fd_pr__pfet_01v8
++ xdut.xout.xs2_7.msky130_fd_pr__pfet_01v8
++ xdut.xout.xmc1.msky130_fd_pr__pfet_01v8_lvt
++ xdut.xout.xmc2.msky130_fd_pr__pfet_01v8_lvt
++ xdut.xout.xme1c.msky130_fd_pr__nfet_01v8
++ xdut.xout.xme1.msky130_fd_pr__nfet_01v8
++ xdut.xout.xmo1c.msky130_fd_pr__nfet_01v8
++ xdut.xout.xmo1.msky130_fd_pr__nfet_01v8
++ xdut.xout.xme2c.msky130_fd_pr__nfet_01v8
++ xdut.xout.xme2.msky130_fd_pr__nfet_01v8
++ xdut.xout.xmo2c.msky130_fd_pr__nfet_01v8
++ xdut.xout.xmo2.msky130_fd_pr__nfet_01v8
++ xdut.xout.xt1.msky130_fd_pr__pfet_01v8
++ xdut.xout.xt2.msky130_fd_pr__pfet_01v8
++ xdut.xout.xt3.msky130_fd_pr__pfet_01v8
++ xdut.xout.xmfc.msky130_fd_pr__nfet_01v8
++ xdut.xout.xmfb.msky130_fd_pr__nfet_01v8
++ xdut.xout.xmofc.msky130_fd_pr__nfet_01v8
++ xdut.xout.xmof.msky130_fd_pr__nfet_01v8
++ xdut.xout.xu1.msky130_fd_pr__pfet_01v8
++ xdut.xout.xu2.msky130_fd_pr__pfet_01v8
++ xdut.xout.xu3.msky130_fd_pr__pfet_01v8 )
+set bestv = 1e9
+set worst = none
+set pt = none
+set xs = ( 0 10u 10u -10u -10u )
+set ys = ( 0 10u -10u 10u -10u )
+foreach n 1 2 3 4 5
+  alter iix dc = $xs[$n]
+  alter iiy dc = $ys[$n]
+  set xy = "$xs[$n]:$ys[$n]"
+  op
+  foreach dev $devs
+    let mg = abs(@m.{$dev}[vds]) - abs(@m.{$dev}[vdsat])
+    if mg < $bestv
+      set bestv = $&mg
+      set worst = $dev
+      set pt = $xy
+    end
+  end
+end
+let sat_margin_mv = $bestv*1000
+echo "sat_margin_mv = $&sat_margin_mv"
+echo "worst device $worst at (Ix:Iy) = $pt"
+.endc
+.end

@@ -1,0 +1,72 @@
+* wake: power-down release to the output within 1 % of its settled value, and READY
+* rqm_top with its sequencer at transistor level. CLK 32 MHz and PD from PWL sources through kit
+* buffers on their own VDDD-level supply (real edges); READY loaded by a kit buffer. Inputs are
+* live through power-down. Three cases, each written to its own file:
+*   wake1.dat  (+10, +10) uA, settled power-down, PD falls at t0 = 0.5 us
+*   wake2.dat  (+10, -10) uA, the same
+*   wake3.dat  (+10, +10) uA, awake and settled, then a short power-down: PD high for 50 ns
+*              from 7.0 us, falling at t0 = 7.05 us (the first two records stop before it)
+* Each record runs at least 6 us past its t0; measure.wake prints the worst of the three.
+* vpin_min_v: the lowest IX or IY pin voltage over the three records.
+* Max step 0.5 ns: at 1 ns the synthesised sequencer mis-counts in ngspice (docs/failures.md).
+.include ip/rqm_top.sp
+vdda VDDA 0 {vdd}
+vddd VDDD 0 {vddd}
+vbuf VB 0 {vddd}
+vref vr 0 0.9
+vclk ckr 0 pulse(0 {vddd} 10n 1n 1n 14.625n 31.25n)
+xbck ckr 0 0 VB VB CLK sky130_fd_sc_hd__buf_2
+vpd pdr 0 pwl(0 {vddd} 0.5u {vddd} 0.501u 0 7.0u 0 7.001u {vddd} 7.05u {vddd} 7.051u 0)
+xbpd pdr 0 0 VB VB PD sky130_fd_sc_hd__buf_2
+xbrd READY 0 0 VB VB rdo sky130_fd_sc_hd__buf_2
+iix 0 IX 10u
+rix IX vr 10meg
+cix IX 0 0.5p
+iiy 0 IY 10u
+riy IY vr 10meg
+ciy IY 0 0.5p
+iib 0 IBIAS 10u
+rib IBIAS vr 10meg
+xdut IX IY IBIAS IOUT CLK PD READY VDDA 0 VDDD 0 rqm_top
+xcl IOUT 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xrt IOUT tm 0 sky130_fd_pr__res_high_po w=1.41 l=20.45
+vterm tm vr 0
+.tran 0.5n 6.6u 0 0.5n
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save i(vterm) v(ready) v(ix) v(iy)
+run
+let iterm = i(vterm)
+let ready = v(ready)
+wrdata wake1.dat iterm ready
+meas tran vx1 min v(ix)
+meas tran vy1 min v(iy)
+set px1 = $&vx1
+set py1 = $&vy1
+alter iiy dc = -10u
+run
+let iterm = i(vterm)
+let ready = v(ready)
+wrdata wake2.dat iterm ready
+meas tran vx2 min v(ix)
+meas tran vy2 min v(iy)
+set px2 = $&vx2
+set py2 = $&vy2
+alter iiy dc = 10u
+tran 0.5n 13.1u 0 0.5n
+let iterm = i(vterm)
+let ready = v(ready)
+wrdata wake3.dat iterm ready
+meas tran vx3 min v(ix)
+meas tran vy3 min v(iy)
+set px3 = $&vx3
+set py3 = $&vy3
+* lowest input pin voltage over the three records (a negative input must not pull its pin
+* below VSSA while the clamps open and the pedestals come up)
+compose vmins values $px1 $py1 $px2 $py2 $px3 $py3
+let vpin_min_v = minimum(vmins)
+echo "vpin_min_v = $&vpin_min_v"
+.endc
+.end

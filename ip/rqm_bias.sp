@@ -1,0 +1,165 @@
+* rqm_bias: bias generator of romquadmult; every current is mirrored from IBIAS.
+* Hand-written. Ports: IBIAS (10 uA reference in), en_bias (1 = bias on), en_fast (1 = start
+* legs on, counts 4..12 of the sequencer), both at VDDD level; d (Ib = 10 uA into the
+* squarer's stack), vbp (gate line of the 5 uA PMOS static unit), vbc (folded-cascode gate),
+* vbnc (NMOS cascode gate), vbni (input low-voltage cascode gate), VDDA, VSSA.
+*
+* Reference. IBIAS flows through a 20 kOhm lift into a low-voltage cascode diode: XNR (gate t)
+* under XNRC (gate at the pin). The lift keeps the pin at 0.74..0.84 V although XNR runs at a
+* low density (W/L = 8 at 5 uA, Vdsat 0.07 V at ss) and, as the cascodes' gate bias, holds
+* XNR's drain at y = 0.16 V. Power-down leaves this path on IBIAS alone.
+* Mirror legs. The static legs' gates (vns) are switched to t when awake and to VSSA in
+* power-down. The feed's sink has its bottom on t and is switched by its cascode gate vcs.
+* Feed (d). XPR over the cascode XPC is the feed's diode; XPC (body at its source, gate at
+* VSSA) holds XPR's drain one VSG above VSSA, which tracks V(d) = 1.19..1.37 V within 35 mV
+* over the corners, so XPF sees XPR's Vds. Its sink is a copy of the reference cascode pair:
+* ys = y. Ib = 10.00 uA +-0.25 % at every corner (figures below).
+* vbp: four static units as diode on four sink units (20 uA). The sinks' drain is vbp itself,
+* 0.14 V at ss: low density keeps 75 mV over Vdsat there.
+* vbc: the output's stand-in, pfet_01v8_lvt W = 1 L = 3 diode on one sink unit.
+* vbnc: nfet_01v8 W = 1 L = 12 diode at 2.5 uA (the stand-in's W = 1 L = 6 density) from g.
+* vbni: a replica of the input cascode (nfet_01v8 L = 0.5, 20 % below its density, for the
+* source's headroom) over a replica of the loop diode (nfet_01v8_lvt, 0.9 um fingers at the
+* loop's 0.72 uA a finger), fed 5.8 uA from the wide line gw (Vdsat 0.045 V: vbni is 0.11 V
+* under VDDA at ss). The receivers' bottoms then sit 5..18 mV under the loop nodes.
+* Wake. en_fast (gated with en_bias) connects start legs on vbp, g and gw: extra diodes at
+* the line's current density, widened a little so they head 4..13 mV above the line's final
+* value, on sinks that copy the reference (same unit on vbp). Their gate line tf is the
+* reference's level held on its own capacitance: connected to t in power-down, left
+* floating while awake, so the main legs' gate charge (drawn from IBIAS at release) does not
+* reach it. The start sinks leave triode when their drain switches close and would lift tf
+* by 20..40 mV; the dummy XNDM takes the same charge back (its channel forms as dm falls).
+* vsc (a diode at about 0.65 V) drives the start switches, so the sinks' drains swing by
+* 0.1..0.4 V only. Power-down clamps: vbp, vbc, g, gw to VDDA; vbnc, vbni, vns, vcs to VSSA;
+* each line is at its off level 100 ns after en_bias falls.
+* Supply (tt): feed 10 + XPR 5 + vbp 20 + vbc 5.1 + vbnc 2.5 + gw 5 + vbni 5.7 = 54.5 uA;
+* during en_fast about 0.2 mA more. Power-down (ff 1.98 V 85 C): 1 nA.
+* Operating points (simulated with the macro's blocks as loads, zero input):
+*              pin      d       vbp     vbc     vbnc    vbni    Ib         unit (vbp)
+*   tt 1.80 V  0.793    1.283   0.370   0.598   1.100   1.429   10.014 uA  5.11 uA
+*   ss 1.62 V  0.838    1.369   0.144   0.325   1.106   1.509    9.999 uA  4.92 uA
+*   ff 1.98 V  0.743    1.188   0.612   0.878   1.097   1.341   10.025 uA  5.22 uA
+* (Ib includes the bench reference's 10 MOhm term, +0.16 % at ff.) Least margin over Vdsat of
+* a saturated device: 65 mV (XPI, ss); the feed 107 mV at ss.
+* Wake (benches/biaswake.sp, tt/ss/ff): d within 0.1 % 0.65 us after en_bias rises; vbp within
+* 1 % by 0.72/1.00/0.63 us with en_out held low, 1.18/1.37/1.10 us in the sequencer's order,
+* where rqm_output's en_out switch dumps the U units' gate charge onto vbp at 0.625 us.
+*
+* Sizes:
+* - NMOS unit, nfet_01v8 W = 32 L = 4 at 5 uA (W/L = 8): Vdsat 0.07 V at ss for the vbp sinks;
+*   L = 4 for output resistance (a unit moves 1.5 %/V) and 128 um2 for matching (Ib's
+*   mirror: sigma(Vt) 0.45 mV). Every leg that mirrors the reference is this unit.
+* - Cascodes, nfet_01v8 W = 16 L = 1 at 5 uA: a wide cascode, 60..80 mV over Vdsat at ss.
+* - Lift XRL: res_high_po 0.35 um x 21.3 um, ~20 kOhm; 0.2 V at 10 uA (res_xhigh_po loses its
+*   temperature coefficient in ngspice and can give false operating points).
+* - Feed unit, pfet_01v8 W = 20 L = 4 at 5 uA (the feed is two: W = 40 L = 4 at 10 uA): Vdsat
+*   0.14 V, 107 mV over it at ss with d at 1.369 V. XPC W = 8 L = 4 sets XPR's drain.
+* - Static unit, pfet_01v8 W = 8 L = 8 at 5 uA (rqm_input's unit). vbp's load is 60 units,
+*   3840 um2 of gate: Cox*W*L = 32 pF, 21 pF biased (0.35 pF a unit); 22.6 pF with the diodes.
+*   Four diode units at 20 uA give 100 uS: 0.22 us of tail when the start legs let go.
+* - Start: vbp 20 diodes pfet_01v8 W = 1.7 L = 2 (one finger a 5 uA unit), 20 sinks; g 6
+*   diodes W = 3.6 L = 1; gw 4 x 4 fingers like XPW. vbp's start sinks are the NMOS unit;
+*   those of g and gw are W = 17.6 L = 1 (5 uA, +-7 % over corners: their lines' tails are
+*   short). Start switches at L = 0.15; clamps and gates on the lines at L = 0.5 (a PMOS at
+*   L = 0.15 leaks 50 nA/um at ff 85 C).
+* - Enable inverters at L = 0.5, re-buffered on VDDA; en_fast is gated with en_bias.
+* Junctions: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 um), W the device's total width.
+
+.subckt rqm_bias IBIAS en_bias en_fast d vbp vbc vbnc vbni VDDA VSSA
+* ---- enables on VDDA: enb = en_bias, enbn = not en_bias, ef = en_fast and en_bias ----
+XEB1P enbn en_bias VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XEB1N enbn en_bias VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XEB2P enb enbn VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XEB2N enb enbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XEF1P efn en_fast VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XEF1Q efn enb VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XEF1N efn en_fast efm VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XEF1M efm enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XEF2P ef efn VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XEF2N ef efn VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ---- reference: lift, cascode diode (two units, 10 uA) ----
+XRL IBIAS t VSSA sky130_fd_pr__res_high_po w=0.35 l=21.3
+XNRC1 t IBIAS y VSSA sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNRC2 t IBIAS y VSSA sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNR1 y t VSSA VSSA sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XNR2 y t VSSA VSSA sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* ---- gate lines: vns (static legs), vcs (feed cascode), tf (start sinks) ----
+XTVN t enb vns VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTVP t enbn vns VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKVN vns enbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTCN IBIAS enb vcs VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTCP IBIAS enbn vcs VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKCS vcs enbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTFN t enbn tf VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTFP t enb tf VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- feed: sink (unit + cascode, 5 uA), cascoded diode XPR, feed XPF1..2 (10 uA) ----
+XNS ys t VSSA VSSA sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XNSC g vcs ys VSSA sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPC g VSSA xp xp sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPR xp g VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPF1 d g VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPF2 d g VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XKG g enb VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- vbp: four static units as diode, four sink units (20 uA) ----
+XPB1 vbp vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPB2 vbp vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPB3 vbp vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPB4 vbp vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNB1 vbp vns VSSA VSSA sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XNB2 vbp vns VSSA VSSA sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XNB3 vbp vns VSSA VSSA sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XNB4 vbp vns VSSA VSSA sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XKB vbp enb VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* ---- vbc: lvt diode on one sink unit ----
+XPBC vbc vbc VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNC vbc vns VSSA VSSA sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XKC vbc enb VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- vbnc: half a feed unit from g (2.5 uA) into the diode ----
+XPN vbnc g VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XNN vbnc vbnc VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKN vbnc enbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- gw: wide diode (W/L = 200, 5 uA) on one sink unit; vbni replica fed 5.8 uA ----
+XPW gw gw VDDA VDDA sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=4 ad=29 as=29 pd=200.6 ps=200.6
+XNW gw vns VSSA VSSA sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XKW gw enb VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPI vbni gw VDDA VDDA sky130_fd_pr__pfet_01v8 w=116 l=0.5 nf=4 ad=33.64 as=33.64 pd=232.6 ps=232.6
+XNIC vbni vbni li VSSA sky130_fd_pr__nfet_01v8 w=3.8 l=0.5 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XNIL li li VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=7.2 l=4 nf=8 ad=2.088 as=2.088 pd=14.98 ps=14.98
+XKI vbni enbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- start: switch gate vsc (about 0.65 V while ef is high), tf charge dummy ----
+XPSC vsc efn VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNSD vsc vsc VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKSC vsc efn VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNDM dm tf dm VSSA sky130_fd_pr__nfet_01v8 w=176 l=4 nf=11 ad=51.04 as=51.04 pd=352.6 ps=352.6
+XDMP dm ef VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDMN dm ef VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* g start: 6 diodes at the feed unit's density, 6 sinks (30 uA)
+XPGS gs gs VDDA VDDA sky130_fd_pr__pfet_01v8 w=21.6 l=1 nf=6 ad=6.264 as=6.264 pd=43.78 ps=43.78
+XNGS kg tf VSSA VSSA sky130_fd_pr__nfet_01v8 w=105.6 l=1 nf=6 ad=30.62 as=30.62 pd=211.8 ps=211.8
+XSGS gs vsc kg VSSA sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XTGN gs ef g VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTGP gs efn g VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XKGS gs ef VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* vbp start: 20 diodes at the static unit's density, 20 sink units (100 uA)
+XPBS vs vs VDDA VDDA sky130_fd_pr__pfet_01v8 w=34 l=2 nf=20 ad=9.86 as=9.86 pd=68.58 ps=68.58
+XNBS ks tf VSSA VSSA sky130_fd_pr__nfet_01v8 w=640 l=4 nf=20 ad=185.6 as=185.6 pd=1281 ps=1281
+XSBS vs vsc ks VSSA sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XTBN vs ef vbp VSSA sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XTBP vs efn vbp VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XKBS vs ef VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gw start: 16 fingers like XPW, 4 sinks (20 uA)
+XPWS ws ws VDDA VDDA sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=16 ad=116 as=116 pd=800.6 ps=800.6
+XNWS kw tf VSSA VSSA sky130_fd_pr__nfet_01v8 w=70.4 l=1 nf=4 ad=20.42 as=20.42 pd=141.4 ps=141.4
+XSWS ws vsc kw VSSA sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XTWN ws ef gw VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTWP ws efn gw VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XKWS ws ef VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends rqm_bias

@@ -1,0 +1,79 @@
+"""The device list of benches/headroom.sp, from the analog blocks' netlists.
+
+    python3 scripts/headroom_list.py            write benches/headroom.sp: its head, the list, its tail
+    python3 scripts/headroom_list.py --check    exit 1 unless the deck's list equals it
+
+Every kit device of rqm_bias, rqm_input, rqm_squarer and rqm_output is listed but those named
+in EXCLUDED (switches, clamps, enable inverters, dummies), which carry no bias current.
+"""
+
+import re
+import sys
+
+BLOCKS = {"rqm_bias": "xbias", "rqm_input": "xin", "rqm_squarer": "xsq", "rqm_output": "xout"}
+
+# Named switches and clamps, enable inverters and dummies: not held to the margin.
+EXCLUDED = {
+    "rqm_bias": {"XEB1P", "XEB1N", "XEB2P", "XEB2N", "XEF1P", "XEF1Q", "XEF1N", "XEF1M",
+                 "XEF2P", "XEF2N",                                  # enable inverters
+                 "XTVN", "XTVP", "XKVN", "XTCN", "XTCP", "XKCS", "XTFN", "XTFP",
+                 "XKG", "XKB", "XKC", "XKN", "XKW", "XKI",          # switches and clamps
+                 # start legs: on only while en_fast is high, off when awake and settled
+                 "XPSC", "XNSD", "XKSC", "XNDM", "XDMP", "XDMN",
+                 "XPGS", "XNGS", "XSGS", "XTGN", "XTGP", "XKGS",
+                 "XPBS", "XNBS", "XSBS", "XTBN", "XTBP", "XKBS",
+                 "XPWS", "XNWS", "XSWS", "XTWN", "XTWP", "XKWS"},
+    "rqm_input": {"XEI1P", "XEI1N", "XKX", "XKY"},
+    "rqm_output": {"XEO1P", "XEO1N", "XEO2P", "XEO2N",
+                   "XSWNN", "XSWNP", "XSWNK", "XSUO", "XSUD"},
+    "rqm_squarer": {"XDUM1", "XDUM2", "XDUM3", "XDUM4"},
+}
+
+
+def devices():
+    out = []
+    for block, inst in BLOCKS.items():
+        for line in open(f"ip/{block}.sp"):
+            f = line.split()
+            if not f or not f[0].upper().startswith("X"):
+                continue
+            model = [w for w in f if w.startswith("sky130_fd_pr__")]
+            if not model or "fet" not in model[0]:
+                continue                                    # resistors carry no margin
+            if f[0] in EXCLUDED.get(block, set()):
+                continue
+            out.append(f"xdut.{inst}.{f[0].lower()}.m{model[0]}")
+    return out
+
+
+def deck_list(path="benches/headroom.sp"):
+    text = open(path).read()
+    m = re.search(r"^set devs = \((.*?)\)", text, re.S | re.M)
+    if not m:
+        raise SystemExit(f"{path}: no 'set devs = ( ... )'")
+    return m.group(1).replace("\n+", " ").split()
+
+
+def main():
+    devs = devices()
+    if "--check" in sys.argv:
+        have = deck_list()
+        if have != devs:
+            missing = sorted(set(devs) - set(have))
+            extra = sorted(set(have) - set(devs))
+            print(f"headroom list differs: missing {missing}, extra {extra}")
+            sys.exit(1)
+        print(f"headroom list: {len(devs)} devices, as the netlists")
+        return
+    lines = ["set devs = ( " + devs[0]] + ["+ " + d for d in devs[1:]]
+    head = open("benches/headroom.sp.head").read()
+    tail = open("benches/headroom.sp.tail").read()
+    note = ("* The device list below is typed out by scripts/headroom_list.py from the block\n"
+            "* netlists; the head and tail of this deck are hand-written (benches/headroom.sp.*).\n")
+    with open("benches/headroom.sp", "w") as f:
+        f.write(head + note + "\n".join(lines) + " )\n" + tail)
+    print(f"benches/headroom.sp: {len(devs)} devices")
+
+
+if __name__ == "__main__":
+    main()
