@@ -60,3 +60,53 @@ Each entry: what failed, in which run, why, and what was changed.
 - Cause: node voltages of a few microvolts (1 V per A) sit under vntol, so Newton accepted a
   stale value.
 - Fix: the generating deck works at 1 V per uA.
+
+## Bias: plain feed mirror 3..5 % low at ss
+- Seen: rqm_bias scratch runs into the real stack at ss 1.62 V -20 C.
+- Cause: the feed's PMOS diode sat at 1.28 V of Vsd against the feed's 0.26 V, and the NMOS
+  sink's drain at 0.34 V against the reference's 0.79 V.
+- Fix: a cascode holds the diode's drain near V(d); the sink copies the reference's cascode
+  pair. Ib within 0.25 % of 10 uA at the three corners.
+
+## Bias: mirror ratios off 0.5..1 %
+- Cause: legs of different W at one L; the kit's Vt term depends on W.
+- Fix: every leg that copies the reference is the same unit instance.
+
+## Bias: reference pin at 0.59 V at ff (0.31 % of Ib through the bench's 10 MOhm)
+- Cause: the low density that vbp's sinks need for headroom at ss.
+- Fix: a kit poly resistor (20 kOhm) lifts the pin to 0.74..0.84 V. It was first a
+  res_xhigh_po, which ngspice runs without its temperature coefficient; it is a res_high_po.
+
+## Bias: vbni's source in triode at ss; a 7-finger lvt replica would not simulate
+- Fix: a wide PMOS line (Vdsat 0.045 V) feeds the replica, whose cascode copy runs 20 % below
+  the input cascode's density; the lvt replica has 8 fingers (no model bin at 5..7 fingers of
+  0.9 um, L = 4 um).
+
+## Bias: start legs slow, then overshooting vbp to 0.06 V at ss
+- Cause: the start sinks shared the reference line, which the main legs' gate charge pulled
+  down at release; once separate, the floating start line jumped 40..65 mV as the sinks left
+  triode.
+- Fix: start sinks on their own line, connected to the reference only in power-down; a dummy
+  MOS capacitor takes back the sinks' charge; the start switches are driven at ~0.65 V.
+
+## Bias: leakage at ff 85 C
+- Cause: PMOS switches at L = 0.15 um leak ~50 nA/um: 150 nA in power-down.
+- Fix: clamps, switches on the lines and enable inverters at L = 0.5 um (also in rqm_input and
+  rqm_output).
+
+## Output: en_out dumped charge onto vbp
+- Seen: biaswake at ss, vbp 12.6 % out 0.8 us after release, settling at 1.37 us.
+- Cause: U's gate was switched between vbp and VDDA by en_out.
+- Fix: U's gate stays on vbp; its current is steered into IOUT or VSSA. vbp then settles in
+  0.83 us at tt (bias wake bench).
+
+## Output: U's steering switch put U into triode
+- Seen: dcgrid 6.4 %FS at tt and 34 %FS at ss, offset -0.27 / -1.56 uA; headroom -15 mV.
+- Cause: a pfet_01v8 switch (|Vt| ~1 V) passing 0.9 V held its source near 1.38 V, leaving U
+  without Vds.
+- Fix: pfet_01v8_lvt switches: U's node at 0.95 V, offset -0.08 uA at tt.
+
+## Output: mirror bottoms at their Vdsat
+- Seen: headroom at tt, xout.xmo2 at -15 mV.
+- Cause: cascodes of W = 4 um L = 1 um had too high a VGS under vbnc.
+- Fix: cascodes W = 8 um L = 0.5 um.
