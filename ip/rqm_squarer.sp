@@ -21,7 +21,7 @@
 *     k (14 : 15)                 1.064         1.078          1.055
 *     curvature after best gain   0.05 % FS     0.15 % FS      0.06 % FS
 * Without the ratio (15 : 15) k would be about 1.13..1.14 at tt (13 : 15 gave 0.977). k moves
-* +-1.1 % over the corners here; the whole chain moves +-4 % (the input copies, see README),
+* +-1.1 % over the corners here; the whole chain moves +-3.6 % (the mirrors, see README),
 * over the plan's +-1 %, so the replica gain servo stays owed (signoff/pending).
 *
 * Sizes. Every stack and loop device is built of one finger, nfet_01v8_lvt W = 0.9 um,

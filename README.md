@@ -35,11 +35,11 @@ mismatch, the drawn core, the model and the logic's own flow come next (signoff/
 
 ## Results
 
-Figures from `signoff run signoff/romquadmult.toml` on 2026-12-24 (the first whole run, 12.8
-minutes on 8 cores), all **schematic**: every analog block as its hand-written netlist with
-junction areas and estimated wire loads, the sequencer as its synthesised netlist at
-transistor level; nothing is extracted yet. Verdict of that run: SIGNOFF FAIL, with every
-failure on signoff/pending (the next CI run prints SIGNOFF OPEN).
+Figures from `signoff run signoff/romquadmult.toml` on 2026-12-24, all **schematic**: every
+analog block as its hand-written netlist with junction areas and estimated wire loads, the
+sequencer as its synthesised netlist at transistor level; nothing is extracted yet. The same
+figures came from `.ci/run` on a clean clone that day (13.1 minutes on 8 cores), whose verdict
+is SIGNOFF OPEN: every failure is on signoff/pending.
 
 | row | limit | tt_1v80_27c | ss_1v62_m20c | ff_1v98_85c | status |
 |---|---|---|---|---|---|
@@ -88,8 +88,9 @@ k above 1. The scale is a fixed geometric ratio inside the squarer: 14 stack fin
 fingers of one unit, one ratio for both squarers. Squarer block bench (benches/squarer.sp,
 schematic, signoff sim): k = 1.064 at tt_1v80_27c, 1.078 at ss_1v62_m20c, 1.055 at ff_1v98_85c,
 curvature after the best gain 0.05 / 0.15 / 0.06 % FS. The whole chain's gain is 1.002 at tt
-but 1.035 at ss and 0.963 at ff (dcgrid), mostly through the input copies' ratio, so the
-plan's replica gain servo is owed (pending).
+but 1.035 at ss and 0.963 at ff (dcgrid): k moves +-1.1 %, the chain +-3.6 %, the rest from
+the input and output mirrors (not yet taken apart). The plan's replica gain servo, or a
+tracking scale, is owed (pending).
 
 **Supply (tt, idd bench, schematic).** Pedestals 2 x 15, folds 2 x 30, returns 4 x 30 uA
 (input 210 uA); output static sources 2 x 35 + 2 x 15 uA (100 uA); bias 54.5 uA with the
