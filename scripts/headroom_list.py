@@ -33,6 +33,7 @@ EXCLUDED = {
 def devices():
     out = []
     for block, inst in BLOCKS.items():
+        seen = set()
         for line in open(f"ip/{block}.sp"):
             f = line.split()
             if not f or not f[0].upper().startswith("X"):
@@ -40,9 +41,13 @@ def devices():
             model = [w for w in f if w.startswith("sky130_fd_pr__")]
             if not model or "fet" not in model[0]:
                 continue                                    # resistors carry no margin
+            seen.add(f[0])
             if f[0] in EXCLUDED.get(block, set()):
                 continue
             out.append(f"xdut.{inst}.{f[0].lower()}.m{model[0]}")
+        stale = EXCLUDED.get(block, set()) - seen
+        if stale:                                  # an exclusion must name a real device
+            raise SystemExit(f"{block}: excluded devices not in the netlist: {sorted(stale)}")
     return out
 
 
