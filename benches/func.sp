@@ -3,7 +3,7 @@
 * their own supply; READY loaded by a kit buffer. PD falls at 0.5 us; READY rises near 2.3 us.
 * Held points (uA), 0.8 us each from 2.6 us: (7, 5), (-6, 8), (-9, -4), (4, -10), (10, 10).
 * measure.func averages the last 20 % of each hold and prints the largest error in % of 5 uA.
-* Max step 0.5 ns: at 1 ns the synthesised sequencer mis-counts in ngspice (docs/failures.md).
+* Max step 0.5 ns: at 1 ns the synthesised sequencer mis-counts in ngspice (doc/failures.md).
 .include ip/rqm_top.sp
 vdda VDDA 0 {vdd}
 vddd VDDD 0 {vddd}

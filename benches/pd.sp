@@ -4,7 +4,7 @@
 * sequencer's alone. Currents are averaged over the last 1 us of a 2 us transient (no
 * operating point is trusted for idle current). Prints iddq_ua (VDDA), iseq_ua (VDDD) and the
 * pin voltages, which the clamps hold at VSSA.
-* Max step 0.5 ns: at 1 ns the synthesised sequencer mis-counts in ngspice (docs/failures.md).
+* Max step 0.5 ns: at 1 ns the synthesised sequencer mis-counts in ngspice (doc/failures.md).
 .include ip/rqm_top.sp
 vdda VDDA 0 {vdd}
 vddd VDDD 0 {vddd}

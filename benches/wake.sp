@@ -8,7 +8,7 @@
 *              from 7.0 us, falling at t0 = 7.05 us (the first two records stop before it)
 * Each record runs at least 6 us past its t0; measure.wake prints the worst of the three.
 * vpin_min_v: the lowest IX or IY pin voltage over the three records.
-* Max step 0.5 ns: at 1 ns the synthesised sequencer mis-counts in ngspice (docs/failures.md).
+* Max step 0.5 ns: at 1 ns the synthesised sequencer mis-counts in ngspice (doc/failures.md).
 .include ip/rqm_top.sp
 vdda VDDA 0 {vdd}
 vddd VDDD 0 {vddd}

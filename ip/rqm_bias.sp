@@ -25,10 +25,14 @@
 * Wake. en_fast (gated with en_bias) connects start legs on vbp, g and gw: extra diodes at
 * the line's current density, widened a little so they head 4..13 mV above the line's final
 * value, on sinks that copy the reference (same unit on vbp). Their gate line tf is the
-* reference's level held on its own capacitance: connected to t in power-down, left
-* floating while awake, so the main legs' gate charge (drawn from IBIAS at release) does not
-* reach it. The start sinks leave triode when their drain switches close and would lift tf
-* by 20..40 mV; the dummy XNDM takes the same charge back (its channel forms as dm falls).
+* reference's level held on its own capacitance: it floats only while ef is high (the start
+* phase), so the main legs' gate charge (drawn from IBIAS at release) does not reach it, and
+* is joined to t at all other times, in power-down and awake (the design review, R22: left
+* floating while awake, an operating point awake put it at 0.90 / 0.81 / 0.86 V against t's
+* 0.59 / 0.64 / 0.54 V at tt / ss / ff, its leaked end point; held, biaswake at ss settles in
+* 1.03 us against 1.09 us floating). The start sinks leave triode when their drain switches
+* close and would lift tf by 20..40 mV; the dummy XNDM takes the same charge back (its channel
+* forms as dm falls).
 * vsc (a diode at about 0.65 V) drives the start switches, so the sinks' drains swing by
 * 0.1..0.4 V only. Power-down clamps: vbp, vbc, g, gw to VDDA; vbnc, vbni, vns, vcs to VSSA;
 * each line is at its off level 100 ns after en_bias falls.
@@ -85,15 +89,16 @@ XNRC2 t IBIAS y VSSA sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 p
 XNR1 y t VSSA VSSA sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XNR2 y t VSSA VSSA sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
-* ---- gate lines: vns (static legs), vcs (feed cascode), tf (start sinks) ----
+* ---- gate lines: vns (static legs), vcs (feed cascode), tf (start sinks; joined to t but
+*      while ef is high) ----
 XTVN t enb vns VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTVP t enbn vns VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKVN vns enbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTCN IBIAS enb vcs VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTCP IBIAS enbn vcs VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKCS vcs enbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTFN t enbn tf VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTFP t enb tf VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTFN t efn tf VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTFP t ef tf VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- feed: sink (unit + cascode, 5 uA), cascoded diode XPR, feed XPF1..2 (10 uA) ----
 XNS ys t VSSA VSSA sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
