@@ -12,7 +12,7 @@ SHELL    := /bin/bash
 CONFIG   := signoff/romquadmult.toml
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES  := squarer dcgrid mc ac thd idd headroom wake pd func
+BENCHES  := squarer stages dcgrid mc ac thd thd100k idd headroom wake pd func
 TT       := tt_1v80_27c
 VENV     := build/venv
 PY       := $(VENV)/bin/python
@@ -22,6 +22,7 @@ PY       := $(VENV)/bin/python
 all: typical
 
 include mk/seq.mk
+include mk/crossings.mk
 
 $(PY): requirements.txt
 	python3 -m venv $(VENV)
