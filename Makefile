@@ -5,6 +5,7 @@
 #   make test     what CI runs: the measurement tests, the sequencer's bench, then
 #                 `signoff run` on every configuration in signoff/, whole, and the pending list
 #   make venv     the Python environment of the measurement code (build/venv)
+#   make layout   the drawn squarer core, build/layout/rqm_squarer.gds, and its PNG in doc/
 #
 # Tools on PATH: ngspice, yosys, iverilog/vvp, signoff; the kit under $PDK_ROOT.
 
@@ -23,6 +24,7 @@ all: typical
 
 include mk/seq.mk
 include mk/crossings.mk
+include mk/layout.mk
 
 $(PY): requirements.txt
 	python3 -m venv $(VENV)
@@ -45,7 +47,7 @@ pytest: venv
 	$(PY) -m pytest -q tests
 
 # CI: every check, each configuration whole; the verdict is signoff's last line.
-signoff: venv seq
+signoff: venv seq layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 pending:
