@@ -47,7 +47,7 @@ pytest: venv
 	$(PY) -m pytest -q tests
 
 # CI: every check, each configuration whole; the verdict is signoff's last line.
-signoff: venv seq layout
+signoff: venv seq $(LAYOUT_GDS)
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 pending:

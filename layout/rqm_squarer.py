@@ -42,7 +42,10 @@ FX = SD + LG + SD         # 4.58, diffusion length of one finger
 PITCH = FX + 0.32         # diff spacing 0.32 (rule 0.27)
 CT = 0.17                 # licon, mcon
 TRK0, TRKP = 1.85, 0.5    # first channel track above the diffusion, track pitch
-NETS = ["m", "a1", "b1", "c1", "d", "c2", "b2", "a2", "VSSA"]   # track order in every channel
+NETS = ["m", "a1", "b1", "c1", "d", "c2", "b2", "a2", "VSSA"]   # track order, even rows
+SWAP = {"a1": "a2", "b1": "b2", "c1": "c2", "a2": "a1", "b2": "b1", "c2": "c1"}
+ODD = [SWAP.get(n, n) for n in NETS]   # odd rows: the squarers' tracks change places, so each
+                                       # net of one squarer has its twin's neighbours on average
 ROWH = TRK0 + len(NETS) * TRKP + 0.15                            # 6.5 um a row
 ROWS, COLS = 10, 15
 STRIPS, STRIPGAP = (2, 6), 1.6   # p+ tap strips after these rows; the room they take
@@ -94,7 +97,7 @@ def draw(layout):
         return r * ROWH + sum(STRIPGAP for k in STRIPS if k < r)
 
     def track_y(row, net):
-        return row_y(row) + TRK0 + NETS.index(net) * TRKP
+        return row_y(row) + TRK0 + (ODD if row % 2 else NETS).index(net) * TRKP
 
     def riser(x, y_from, row, net):   # met1 from a contact up to its net's track, and the via
         yt = track_y(row, net)
@@ -140,8 +143,8 @@ def draw(layout):
     xs["VSSA"] = xring
     for net, x in xs.items():
         if net != "VSSA":
-            box("m1", x - 0.13, track_y(0, net) - 0.16, x + 0.13,
-                track_y(ROWS - 1, net) + 0.16)
+            ys = [track_y(r, net) for r in range(ROWS)]
+            box("m1", x - 0.13, min(ys) - 0.16, x + 0.13, max(ys) + 0.16)
         for r in range(ROWS):                        # met2 0.32 wide: 0.085 round every via
             yt = track_y(r, net)
             box("m2", x - 0.2, yt - 0.16, xr + 0.1, yt + 0.16)
@@ -187,8 +190,13 @@ def draw(layout):
 
 def render(gds, png):
     """The PNG for the datasheet: only inside klayout -zz, which has the layout view."""
+    import os
     view = db.LayoutView()
     view.load_layout(gds, True)
+    lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    if os.path.exists(lyp):       # the kit's colours and fills
+        view.load_layer_props(lyp)
+    view.set_config("background-color", "#ffffff")
     view.max_hier()
     view.zoom_fit()
     view.save_image(png, 1000, 780)
