@@ -4,6 +4,8 @@
 * enable inverters and dummies (tests/test_headroom_list.py holds it to the netlists). A
 * device missing from the netlist is an ngspice error and voids the run; a device in triode
 * gives a negative margin, which fails the row. Prints sat_margin_mv and the worst device.
+* The squarer's devices are measured on replica fingers driven from its nets (the core is
+* simulated extracted, one renumbered device a finger; scripts/headroom_list.py says how).
 .include ip/rqm_core.sp
 vdda VDDA 0 {vdd}
 vddd VDDD 0 {vddd}
@@ -21,6 +23,26 @@ xdut IX IY IBIAS IOUT hi lo hi hi VDDA 0 rqm_core
 xcl IOUT 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xrt IOUT tm 0 sky130_fd_pr__res_high_po w=1.41 l=20.45
 vterm tm vr 0
+* Replica fingers of the drawn squarer's devices, driven from its nets (typed out by
+* scripts/headroom_list.py from ip/rqm_squarer.sp)
+er_d r_d 0 xdut.d 0 1
+er_m r_m 0 xdut.xsq.m 0 1
+er_c1 r_c1 0 xdut.c1 0 1
+er_a1 r_a1 0 xdut.a1 0 1
+er_b1 r_b1 0 xdut.b1 0 1
+er_c2 r_c2 0 xdut.c2 0 1
+er_a2 r_a2 0 xdut.a2 0 1
+er_b2 r_b2 0 xdut.b2 0 1
+xr_xtn1 r_d r_d r_m 0 sky130_fd_pr__nfet_01v8_lvt w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xr_xtn2 r_m r_m 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xr_xtn3 r_c1 r_d r_a1 0 sky130_fd_pr__nfet_01v8_lvt w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xr_xtn4 r_a1 r_a1 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xr_xtn5 r_c1 r_d r_b1 0 sky130_fd_pr__nfet_01v8_lvt w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xr_xtn6 r_b1 r_b1 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xr_xtn7 r_c2 r_d r_a2 0 sky130_fd_pr__nfet_01v8_lvt w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xr_xtn8 r_a2 r_a2 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xr_xtn9 r_c2 r_d r_b2 0 sky130_fd_pr__nfet_01v8_lvt w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xr_xtn10 r_b2 r_b2 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
 .control
 set num_threads=1
 * The device list below is typed out by scripts/headroom_list.py from the block
@@ -112,16 +134,6 @@ set devs = ( xdut.xbias.xnrc1.msky130_fd_pr__nfet_01v8
 + xdut.xin.xrb2_4.msky130_fd_pr__pfet_01v8
 + xdut.xin.xrb2_5.msky130_fd_pr__pfet_01v8
 + xdut.xin.xrb2_6.msky130_fd_pr__pfet_01v8
-+ xdut.xsq.xtn1.msky130_fd_pr__nfet_01v8_lvt
-+ xdut.xsq.xtn2.msky130_fd_pr__nfet_01v8_lvt
-+ xdut.xsq.xtn3.msky130_fd_pr__nfet_01v8_lvt
-+ xdut.xsq.xtn4.msky130_fd_pr__nfet_01v8_lvt
-+ xdut.xsq.xtn5.msky130_fd_pr__nfet_01v8_lvt
-+ xdut.xsq.xtn6.msky130_fd_pr__nfet_01v8_lvt
-+ xdut.xsq.xtn7.msky130_fd_pr__nfet_01v8_lvt
-+ xdut.xsq.xtn8.msky130_fd_pr__nfet_01v8_lvt
-+ xdut.xsq.xtn9.msky130_fd_pr__nfet_01v8_lvt
-+ xdut.xsq.xtn10.msky130_fd_pr__nfet_01v8_lvt
 + xdut.xout.xs1_1.msky130_fd_pr__pfet_01v8
 + xdut.xout.xs1_2.msky130_fd_pr__pfet_01v8
 + xdut.xout.xs1_3.msky130_fd_pr__pfet_01v8
@@ -155,7 +167,17 @@ set devs = ( xdut.xbias.xnrc1.msky130_fd_pr__nfet_01v8
 + xdut.xout.xmof.msky130_fd_pr__nfet_01v8
 + xdut.xout.xu1.msky130_fd_pr__pfet_01v8
 + xdut.xout.xu2.msky130_fd_pr__pfet_01v8
-+ xdut.xout.xu3.msky130_fd_pr__pfet_01v8 )
++ xdut.xout.xu3.msky130_fd_pr__pfet_01v8
++ xr_xtn1.msky130_fd_pr__nfet_01v8_lvt
++ xr_xtn2.msky130_fd_pr__nfet_01v8_lvt
++ xr_xtn3.msky130_fd_pr__nfet_01v8_lvt
++ xr_xtn4.msky130_fd_pr__nfet_01v8_lvt
++ xr_xtn5.msky130_fd_pr__nfet_01v8_lvt
++ xr_xtn6.msky130_fd_pr__nfet_01v8_lvt
++ xr_xtn7.msky130_fd_pr__nfet_01v8_lvt
++ xr_xtn8.msky130_fd_pr__nfet_01v8_lvt
++ xr_xtn9.msky130_fd_pr__nfet_01v8_lvt
++ xr_xtn10.msky130_fd_pr__nfet_01v8_lvt )
 set bestv = 1e9
 set worst = none
 set pt = none
