@@ -20,7 +20,7 @@
 *     signoff sim, schematic      tt_1v80_27c   ss_1v62_m20c   ff_1v98_85c
 *     k (14 : 15)                 1.064         1.078          1.055
 *     curvature after best gain   0.05 % FS     0.15 % FS      0.06 % FS
-* Without the ratio (15 : 15) k would be about 1.13..1.14 at tt (13 : 15 gave 0.977). k moves
+* Without the ratio (15 : 15) k would be about 1.13..1.14 at tt. k moves
 * +-1.1 % over the corners here; the whole chain moves +-3.6 % (the mirrors, see README),
 * over the plan's +-1 %, so the replica gain servo stays owed (signoff/pending).
 *
@@ -37,28 +37,33 @@
 *   device at 8 fingers or more.
 * Bodies are the substrate (VSSA): the upper sources at the loop nodes see the same body
 * effect as TN1 at zero signal (m and the loop nodes sit at one VGS).
-* Junctions (estimates for nf fingers of 0.9 um, shared diffusions 0.29 um long):
-* ad, as = (diffusion stripes of that terminal) x 0.9 um x 0.29 um; pd, ps their perimeter.
+* Junctions as drawn (layout/rqm_squarer.py): every finger on its own diffusion, source and
+* drain each 0.29 um x 0.9 um (0.261 um2, 2.38 um of perimeter), so ad = as = nf x 0.261 and
+* pd = ps = nf x 2.38. The configuration simulates the extracted core (one device a finger);
+* this schematic is what LVS matches it to, and what `signoff sim --schematic` runs.
+* Layout: the drawn core (92.5 x 52.9 um) places the fingers of all ten devices in common
+* centroid in ten rows, with a dummy finger at each row end and two spare ones at the centre
+* (22 in all); LVS drops shorted dummies on both sides, so the four below stand for them.
 
 .subckt rqm_squarer d a1 b1 a2 b2 c1 c2 VSSA
 * shared stack: TN1 (diode at d, source m) over TN2 (diode at m); 14 fingers each
-XTN1 d d m VSSA sky130_fd_pr__nfet_01v8_lvt w=12.6 l=4 nf=14 ad=1.96 as=1.83 pd=5.9 ps=5.5
-XTN2 m m VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=12.6 l=4 nf=14 ad=1.96 as=1.83 pd=5.9 ps=5.5
+XTN1 d d m VSSA sky130_fd_pr__nfet_01v8_lvt w=12.6 l=4 nf=14 ad=3.654 as=3.654 pd=33.32 ps=33.32
+XTN2 m m VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=12.6 l=4 nf=14 ad=3.654 as=3.654 pd=33.32 ps=33.32
 * squarer 1, loop a1 (+s1 drawn): TN3 upper (drain c1, gate d, source a1), TN4 lower diode
-XTN3 c1 d a1 VSSA sky130_fd_pr__nfet_01v8_lvt w=13.5 l=4 nf=15 ad=2.09 as=2.09 pd=5.5 ps=5.5
-XTN4 a1 a1 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=13.5 l=4 nf=15 ad=2.09 as=2.09 pd=5.5 ps=5.5
+XTN3 c1 d a1 VSSA sky130_fd_pr__nfet_01v8_lvt w=13.5 l=4 nf=15 ad=3.915 as=3.915 pd=35.7 ps=35.7
+XTN4 a1 a1 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=13.5 l=4 nf=15 ad=3.915 as=3.915 pd=35.7 ps=35.7
 * squarer 1, loop b1 (-s1 drawn): TN5 upper, TN6 lower diode
-XTN5 c1 d b1 VSSA sky130_fd_pr__nfet_01v8_lvt w=13.5 l=4 nf=15 ad=2.09 as=2.09 pd=5.5 ps=5.5
-XTN6 b1 b1 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=13.5 l=4 nf=15 ad=2.09 as=2.09 pd=5.5 ps=5.5
+XTN5 c1 d b1 VSSA sky130_fd_pr__nfet_01v8_lvt w=13.5 l=4 nf=15 ad=3.915 as=3.915 pd=35.7 ps=35.7
+XTN6 b1 b1 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=13.5 l=4 nf=15 ad=3.915 as=3.915 pd=35.7 ps=35.7
 * squarer 2, loop a2 (+s2 drawn): TN7 upper, TN8 lower diode
-XTN7 c2 d a2 VSSA sky130_fd_pr__nfet_01v8_lvt w=13.5 l=4 nf=15 ad=2.09 as=2.09 pd=5.5 ps=5.5
-XTN8 a2 a2 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=13.5 l=4 nf=15 ad=2.09 as=2.09 pd=5.5 ps=5.5
+XTN7 c2 d a2 VSSA sky130_fd_pr__nfet_01v8_lvt w=13.5 l=4 nf=15 ad=3.915 as=3.915 pd=35.7 ps=35.7
+XTN8 a2 a2 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=13.5 l=4 nf=15 ad=3.915 as=3.915 pd=35.7 ps=35.7
 * squarer 2, loop b2 (-s2 drawn): TN9 upper, TN10 lower diode
-XTN9 c2 d b2 VSSA sky130_fd_pr__nfet_01v8_lvt w=13.5 l=4 nf=15 ad=2.09 as=2.09 pd=5.5 ps=5.5
-XTN10 b2 b2 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=13.5 l=4 nf=15 ad=2.09 as=2.09 pd=5.5 ps=5.5
-* dummy fingers at the ends of the common-centroid rows (all terminals on VSSA)
-XDUM1 VSSA VSSA VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=0.9 l=4 nf=1 ad=0.26 as=0.26 pd=2.38 ps=2.38
-XDUM2 VSSA VSSA VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=0.9 l=4 nf=1 ad=0.26 as=0.26 pd=2.38 ps=2.38
-XDUM3 VSSA VSSA VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=0.9 l=4 nf=1 ad=0.26 as=0.26 pd=2.38 ps=2.38
-XDUM4 VSSA VSSA VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=0.9 l=4 nf=1 ad=0.26 as=0.26 pd=2.38 ps=2.38
+XTN9 c2 d b2 VSSA sky130_fd_pr__nfet_01v8_lvt w=13.5 l=4 nf=15 ad=3.915 as=3.915 pd=35.7 ps=35.7
+XTN10 b2 b2 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=13.5 l=4 nf=15 ad=3.915 as=3.915 pd=35.7 ps=35.7
+* dummy fingers (all terminals on VSSA); the layout has 22, at every row end
+XDUM1 VSSA VSSA VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=0.9 l=4 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38
+XDUM2 VSSA VSSA VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=0.9 l=4 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38
+XDUM3 VSSA VSSA VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=0.9 l=4 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38
+XDUM4 VSSA VSSA VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=0.9 l=4 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38
 .ends rqm_squarer
