@@ -110,3 +110,37 @@ Each entry: what failed, in which run, why, and what was changed.
 - Seen: headroom at tt, xout.xmo2 at -15 mV.
 - Cause: cascodes of W = 4 um L = 1 um had too high a VGS under vbnc.
 - Fix: cascodes W = 8 um L = 0.5 um.
+
+## Layout: guard-ring contacts too close at the ring's corners
+- Seen: Magic and KLayout DRC on the first drawn core (mcon spacing, 0.19 um).
+- Cause: each side of the ring placed its own contacts up to the corner.
+- Fix: one contact list for the whole ring, skipping any cut within 0.4 um of one placed.
+
+## Layout: metal 2 short of enclosing via1 at track ends
+- Seen: DRC, via1 enclosure on two adjacent sides (0.085 um).
+- Cause: tracks 0.28 um wide ending 0.065 um past the via.
+- Fix: tracks 0.32 um wide, ending at least 0.125 um past every via.
+
+## Layout: diffusion more than 15 um from a substrate tap
+- Seen: Magic's full DRC (latch-up rule) across the centre of the array: the guard ring alone
+  taps a core about 70 um wide.
+- Fix: two p+ strips across the array, placed symmetrically, the implants drawn per row pair
+  so that the strips' p+ fits between.
+
+## Layout: first cut large and heavily wired
+- Seen: one wiring channel a row: 6493 um2 and 1233 fF of wiring (signoff pex).
+- Fix: rows in pairs, one flipped, sharing a channel of nine metal-2 tracks, with the two
+  squarers' tracks swapped on odd channels so that twin nets see the same neighbours:
+  4889 um2 and 803 fF, twin nets within 3 % of each other.
+
+## Bench: scratch decks disagreed with the sign-off tool
+- Seen: a copied deck gave squarer k = 1.094 at ss against signoff's 1.078.
+- Cause: the sign-off tool's .spiceinit (ngbehavior=hsa and others) was not beside the copy.
+- Fix: scratch decks run with that .spiceinit copied next to them.
+
+## Squarer: one nf instance is not its fingers
+- Seen: extracted core (one device a finger) against the schematic (nf = 14, 15 instances):
+  k 1.0782 against 1.0780 at ss and 1.0546 against 1.0548 at ff, V(d) 5.6 mV higher at ss.
+- Cause: not wiring or junctions; the schematic split into nf = 1 fingers gives the extracted
+  figures exactly: the corner models treat one nf instance and separate fingers differently.
+- Fix: none needed at this size; the configuration simulates the extracted core.
