@@ -1,35 +1,185 @@
-Second design review: cases that held
-=====================================
+Design review table
+===================
 
-Cases from the second review of the plan (filed as an issue), checked against the first
-transistor cut. Each entry says what the case was, what the first cut does about it, and
-where it is shown. All figures are schematic, from ``signoff sim`` runs named in README.md.
+One line for each finding of the design reviews of romquadmult: the plan's review (R1..R15),
+the second review of the plan (cases S1..S3, below the table), and the review of the first cut
+(R16..R23). Each line gives the failing case, its severity, the fix or the reason for none, and
+the bench, row or run that shows it closed, or says plainly why it is open.
 
-1. Replica copies and the supply budget
----------------------------------------
-Held. Giving every loop node the same mix of direct and folded copies (the plan's replica
-channel) needs two of each and a 4P return per node, about 525 uA with P = 15 uA, over the
-400 uA limit. The first cut keeps two copies and one 2P return per node; every return is the
-same six-unit PMOS source on the pedestals' own bias line, so the returns match each other and
-track the pedestals, with no replica channel. P = 15 uA (three units). Count at tt: pedestals
-2 x 15, folds 2 x 30, returns 4 x 30 (input 210 uA), output static sources 2 x 35 + 2 x 15
-(100 uA), bias 54.5 uA (feed included), squarer stack 10 uA from the feed: the ``idd`` bench
-reads 369 uA at tt. Shown by: ``idd`` (row active_current).
+Severity: *serious* (a locked row fails, or would fail at some corner or sample), *lesser* (a
+figure or a record is wrong, no row fails by it). "Closed" means a bench, row or test that CI
+runs shows it. Figures: from the runs named in README.md ("Results"), with the squarer as its
+drawn core extracted and the other blocks as their schematics, unless a line says otherwise.
 
-2. Input clamps open before the pedestals are up
-------------------------------------------------
-Held. With one enable for clamps and bias, a negative input current would pull its pin below
-VSSA until the pedestal passes 10 uA. The sequencer now has a separate output, en_in, that
-releases the IX and IY clamps at count 18 (0.59..0.63 us after PD falls), after en_bias at
-count 4 and before en_out at 24. The wake bench runs a case with IY = -10 uA and prints the
-lowest pin voltage over its records (``wake.vpin_min_v``, a row of the project's own
-configuration, at least -0.1 V).
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
 
-3. Wake-up proved only from a fully discharged power-down
----------------------------------------------------------
-Held. After a short PD pulse the bias lines may not be discharged when the bias restarts, so
-start legs sized for a full swing overshoot. The sequencer holds en_bias low for the two
-synchroniser clocks and four counts after any PD pulse (at least 156 ns); rqm_bias's clamps
-bring every line to its off level within 100 ns; the start legs are extra diodes at the main
-legs' current density, so they head for the line's own value. The wake bench has a third
-case, awake and settled, then PD high for 50 ns, and its figures are the worst of the three.
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - shown by
+   * - R1
+     - squarer in moderate inversion: Ic = 2Ib + k s^2/8Ib with k 1.13..1.23, product 13..21 % high
+     - serious
+     - scale by a fixed unit ratio in the squarer, stack 14 fingers to loop 15 (K_s/K_l = 0.933),
+       with the input copies at @@ ; k 1.064 / 1.078 / 1.055 (tt / ss / ff). @@SERVO
+     - squarer bench (rows squarer_k, squarer_curvature in rqm_squarer.toml); stages (chain_gain);
+       dcgrid (product_error) at every corner
+   * - R2
+     - a PMOS gate at node c has no headroom at ss
+     - serious
+     - no PMOS gate at c: c is held by a pfet_01v8_lvt common gate whose gate is the line vbc
+     - headroom at ss (row saturation_margin) and at tt, ff (own row saturation_margin_tt_ff)
+   * - R3
+     - offset-sized PMOS signal copies put poles at 4..6 MHz
+     - serious
+     - every signal copy is nfet_01v8; static PMOS sources carry the matching area; sign by an
+       NMOS fold
+     - ac (row bandwidth), mc (row mismatch_yield)
+   * - R4
+     - pedestals cancelling through unlike returns (offset, x^2 + y^2 term)
+     - serious
+     - all four loop nodes have the same six-unit PMOS return on one line; the replica channel
+       was dropped for the supply budget (S1); the direct/folded mix left is matched by
+       cascoded copies (R18)
+     - dcgrid fit (offset, feedthrough terms); thd
+   * - R5
+     - input stage over the supply budget
+     - serious
+     - constant-current NMOS-only input
+     - idd (row active_current) @@
+   * - R6
+     - bias lines slow to wake (vbp ~10 pF)
+     - serious
+     - start legs on en_fast at the main legs' current density; clamps bring each line to its
+       off level in 100 ns; no gate switched on vbp
+     - wake (rows wakeup, ready_time, ready_not_early, three cases); biaswake (row bias_wake)
+   * - R7
+     - live inputs in power-down draw current or pull a pin below ground
+     - serious
+     - IX, IY clamped to VSSA until en_in; every static source off with vbp at VDDA
+     - pd at ff with +-10 uA live (row powerdown_current)
+   * - R8
+     - enables at VDDD starving VDDA switches at split supplies
+     - serious
+     - enables re-buffered on VDDA in each analog block
+     - crossings at VDDA/VDDD 1.98/1.62 and 1.62/1.98 (doc/crossings.md) @@
+   * - R9
+     - wake settling undefined (vacuous pass)
+     - serious
+     - live inputs, a settled value over 2.5 uA, 1 % band, last exit, READY from t = 0
+     - tests/test_measure_wake.py; wake
+   * - R10
+     - sequencer: random start state, short PD pulse, decoded READY glitch
+     - serious
+     - outputs from flops, chained; counter holds; PD high during power-up is the contract
+     - the sequencer's Icarus bench (make seq-test); its signoff rows are open (the next issue)
+   * - R11
+     - 10 MOhm pin terms to an unstated supply move Ib and the inputs
+     - lesser
+     - all three returned to 0.9 V
+     - dcgrid (pin voltages in its record)
+   * - R12
+     - an ammeter at IOUT hides the termination pole
+     - lesser
+     - the ammeter is in the resistor's branch only
+     - ac
+   * - R13
+     - headroom silently drops a device in triode
+     - lesser
+     - a fixed list of every device but named switches, clamps and dummies, held to the netlists
+       by a test; the drawn squarer's devices on replica fingers driven from its nets
+     - headroom; tests/test_headroom_list.py
+   * - R14
+     - a feedback loop at c would need a stability row
+     - lesser
+     - no loop at c: the common gates hold it open-loop; no stability row is owed
+     - rqm_output
+   * - R15
+     - the input pole moves with the signal (HD2)
+     - lesser
+     - noted in the THD budget
+     - thd; thd100k (design record)
+   * - S1
+     - replica channel and 4P returns over the 400 uA budget
+     - serious
+     - two copies and one 2P return a node, all returns alike (R4)
+     - idd (row active_current)
+   * - S2
+     - input clamps open before the pedestals are up: a negative input pulls its pin below VSSA
+     - serious
+     - en_in releases the clamps after en_bias and before en_out
+     - wake (own row input_pin_in_rails)
+   * - S3
+     - wake shown only from a fully discharged power-down
+     - serious
+     - en_bias held low at least 156 ns after any PD pulse; start legs head for the line's value
+     - wake's third case (50 ns PD after settling)
+   * - R16
+     - the two squarers' currents reach IOUT through unlike paths: bandwidth 9.39 MHz at
+       Ix = -10 uA (tt), THD 0.94 % at 1 MHz (H2 from the delays), a starved fold
+     - serious
+     - @@OUT
+     - ac at Ix = -10, 0, +10 uA (row bandwidth); thd (row thd); thd100k (design record)
+   * - R17
+     - loop-node copies' drains follow the loop nodes: chain gain 1.035 ss, 0.963 ff
+     - serious
+     - @@IN
+     - stages (gin, kcm, chain per corner); dcgrid and func at every corner
+   * - R18
+     - fold copies and T/U at other Vds than their diodes: offset and (x+y) feedthrough
+     - serious
+     - @@IN18
+     - dcgrid (row product_error); stages (off_out_na)
+   * - R19
+     - offset sigma 0.29 uA at ss: 38 of 40 by luck (P about 0.42)
+     - serious
+     - @@MC
+     - mc at ss (row mismatch_yield)
+   * - R20
+     - cascodes and mirror bottoms 0.3..30 mV over Vdsat at ff; headroom run at ss only
+     - serious
+     - @@HR
+     - headroom at ss (row saturation_margin) and at tt, ff (own row saturation_margin_tt_ff)
+   * - R21
+     - sequencer: a reset released by its own clock; a runt PD pulse clearing some flops
+     - serious
+     - open: the sequencer's synchronous clear, READY gating and runt-PD case are the next issue
+     - open (signoff/pending, sequencer rows)
+   * - R22
+     - tf (start-sink gate line) floats while awake and leaks; after a long awake a short PD
+       reconnects it for 0.2 us only
+     - serious
+     - tf joined to t except during the start phase (the issue's "tf held while awake"), so
+       there is no leaked end point and no fourth wake case; floating, an operating point put
+       tf at 0.90 / 0.81 / 0.86 V against t's 0.59 / 0.64 / 0.54 V (tt / ss / ff)
+     - biaswake (ss: bias settled in 1.03 us held, 1.09 us floating); wake (three cases)
+   * - R23
+     - stale comments (squarer ratio note, rqm_bias's operating table, rqm_output's figures)
+     - lesser
+     - comments re-derived from the runs of this release @@
+     - the blocks' headers
+
+Second review of the plan: the cases
+------------------------------------
+
+S1. Replica copies and the supply budget. Giving every loop node the same mix of direct and
+folded copies (the plan's replica channel) needs two of each and a 4P return per node, about
+525 uA with P = 15 uA, over the 400 uA limit. Two copies and one 2P return per node are kept;
+every return is the same six-unit PMOS source on the pedestals' own bias line.
+
+S2. Input clamps open before the pedestals are up. With one enable for clamps and bias, a
+negative input current would pull its pin below VSSA until the pedestal passes 10 uA. The
+sequencer has a separate output, en_in, that releases the IX and IY clamps at count 18, after
+en_bias at count 4 and before en_out at 24. The wake bench runs a case with IY = -10 uA and
+prints the lowest pin voltage over its records (wake.vpin_min_v, own row input_pin_in_rails,
+at least -0.1 V).
+
+S3. Wake-up proved only from a fully discharged power-down. After a short PD pulse the bias
+lines may not be discharged when the bias restarts, so start legs sized for a full swing would
+overshoot. The sequencer holds en_bias low for the two synchroniser clocks and four counts
+after any PD pulse (at least 156 ns); rqm_bias's clamps bring every line to its off level within
+100 ns; the start legs are extra diodes at the main legs' current density. The wake bench's
+third case is awake and settled, then PD high for 50 ns.

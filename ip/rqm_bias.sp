@@ -11,9 +11,11 @@
 * Mirror legs. The static legs' gates (vns) are switched to t when awake and to VSSA in
 * power-down. The feed's sink has its bottom on t and is switched by its cascode gate vcs.
 * Feed (d). XPR over the cascode XPC is the feed's diode; XPC (body at its source, gate at
-* VSSA) holds XPR's drain one VSG above VSSA, which tracks V(d) = 1.19..1.37 V within 35 mV
-* over the corners, so XPF sees XPR's Vds. Its sink is a copy of the reference cascode pair:
-* ys = y. Ib = 10.00 uA +-0.25 % at every corner (figures below).
+* VSSA) holds XPR's drain one VSG above its gate, xp = 1.352 / 1.412 / 1.277 V against
+* V(d) = 1.322 / 1.413 / 1.224 V at tt / ss / ff, so XPF sees XPR's Vds where the feed has
+* least room (ss: 0.21 V of Vsd, 0.02 % of Ib a mV). Its sink is a copy of the reference
+* cascode pair: ys = y. Ib = 10.015 / 9.997 / 10.027 uA (an op of the joined blocks with the
+* drawn squarer extracted; at XPC W = 8 it was 10.005 / 9.925 / 10.021, xp 44 mV under d at ss).
 * vbp: four static units as diode on four sink units (20 uA). The sinks' drain is vbp itself,
 * 0.14 V at ss: low density keeps 75 mV over Vdsat there.
 * vbc: the output's stand-in, pfet_01v8_lvt W = 1 L = 3 diode on one sink unit.
@@ -57,7 +59,7 @@
 * - Lift XRL: res_high_po 0.35 um x 21.3 um, ~20 kOhm; 0.2 V at 10 uA (res_xhigh_po loses its
 *   temperature coefficient in ngspice and can give false operating points).
 * - Feed unit, pfet_01v8 W = 20 L = 4 at 5 uA (the feed is two: W = 40 L = 4 at 10 uA): Vdsat
-*   0.14 V, 107 mV over it at ss with d at 1.369 V. XPC W = 8 L = 4 sets XPR's drain.
+*   0.14 V, 107 mV over it at ss with d at 1.369 V. XPC W = 5.6 L = 4 sets XPR's drain.
 * - Static unit, pfet_01v8 W = 8 L = 8 at 5 uA (rqm_input's unit). vbp's load is 60 units,
 *   3840 um2 of gate: Cox*W*L = 32 pF, 21 pF biased (0.35 pF a unit); 22.6 pF with the diodes.
 *   Four diode units at 20 uA give 100 uS: 0.22 us of tail when the start legs let go.
@@ -103,7 +105,7 @@ XTFP t ef tf VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 * ---- feed: sink (unit + cascode, 5 uA), cascoded diode XPR, feed XPF1..2 (10 uA) ----
 XNS ys t VSSA VSSA sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XNSC g vcs ys VSSA sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XPC g VSSA xp xp sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPC g VSSA xp xp sky130_fd_pr__pfet_01v8 w=5.6 l=4 ad=1.624 as=1.624 pd=11.78 ps=11.78
 XPR xp g VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XPF1 d g VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XPF2 d g VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
