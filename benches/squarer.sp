@@ -3,7 +3,7 @@
 * (the level rqm_output holds them at), s drawn out of a1 and -s out of b1 for s = -20..20 uA,
 * squarer 2 at s = 0. k is fitted by least squares over the sweep, with Ib = 10 uA in the
 * denominator, so k = 1 means the ideal gain of the whole macro (the stack to loop finger
-* ratio 13 : 15 is inside k). curv_pct_fs is the largest residual of that fit, in % of 5 uA.
+* ratio 14 : 15 is inside k). curv_pct_fs is the largest residual of that fit, in % of 5 uA.
 .param ib=10u
 ib 0 d {ib}
 vc1 c1 0 1.2
