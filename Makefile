@@ -35,7 +35,7 @@ $(PY): requirements.txt
 venv: $(PY)
 
 # The typical table: every bench once at tt, one after another (one ngspice thread each).
-typical: venv seq
+typical: venv seq $(LAYOUT_GDS)
 	@mkdir -p build/typical
 	@rm -f build/typical/table.txt
 	@for b in $(BENCHES); do \
