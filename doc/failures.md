@@ -144,3 +144,29 @@ Each entry: what failed, in which run, why, and what was changed.
 - Cause: not wiring or junctions; the schematic split into nf = 1 fingers gives the extracted
   figures exactly: the corner models treat one nf instance and separate fingers differently.
 - Fix: none needed at this size; the configuration simulates the extracted core.
+
+## Input: a copy ratio alone scaled the pedestal too
+- Seen: input copies of 31 fingers against 32-finger diodes, returns at 2P (headroom, dcgrid):
+  each loop node was 0.94 uA short, each squarer's idle current fell by about 1.9 uA, and the
+  output's margins dropped by 12 mV at tt and 68 mV at ff (one bottom at -61 mV).
+- Cause: a copy at r scales P + x, so the pedestal it delivers is r x 2P against a 2P return.
+- Fix: one-finger trims of the opposite sign on the same node keep the pedestal at exactly 2P
+  while the signal is scaled by 31/32.
+
+## Input: the trims' own drain level
+- Seen: a trim under a cascode of its own had 8..32 mV over Vdsat at ff (one finger at 0.2 uA
+  has too little VGS under the loop node); a trim with no cascode had its drain ~0.23 V above
+  the diodes' level and carried 14..17 % more than 1/32 at ff.
+- Fix: each trim sits under the cascode of the copy on its loop node, at the diodes' level.
+
+## Input: vbni from one strong-inversion diode
+- Seen: the level was flat over the corners but moved 0.5 V an e-fold of its feed current, and
+  ff landed on the edge of the input's window (48.6 mV on the cascodes).
+- Fix: a replica of the input cascodes over a res_high_po holds the bottoms' level at
+  0.31..0.32 V at every corner.
+
+## Input: offset against the pin pole at the lowest receiver current
+- Seen: ac at Ix = -10 uA (the x receiver at P + x = 5 uA): the pin's pole ~11 MHz at tt and
+  ss with the cascoded 32-finger units (0.5 pF bench pin and four gates against ~85 uS);
+  bottoms at L = 2 gave 10.2 / 9.6 MHz (tt / ss, old output) but mc 35 of 40 at ss.
+- Cause: at fixed copy offset the gate area goes as gm^2, and the pole as gm over area.
