@@ -154,20 +154,6 @@ set devs = ( xdut.xbias.xnrc1.msky130_fd_pr__nfet_01v8
 + xdut.xout.xme1.msky130_fd_pr__nfet_01v8
 + xdut.xout.xmo1c.msky130_fd_pr__nfet_01v8
 + xdut.xout.xmo1.msky130_fd_pr__nfet_01v8
-+ xdut.xout.xme2c.msky130_fd_pr__nfet_01v8
-+ xdut.xout.xme2.msky130_fd_pr__nfet_01v8
-+ xdut.xout.xmo2c.msky130_fd_pr__nfet_01v8
-+ xdut.xout.xmo2.msky130_fd_pr__nfet_01v8
-+ xdut.xout.xt1.msky130_fd_pr__pfet_01v8
-+ xdut.xout.xt2.msky130_fd_pr__pfet_01v8
-+ xdut.xout.xt3.msky130_fd_pr__pfet_01v8
-+ xdut.xout.xmfc.msky130_fd_pr__nfet_01v8
-+ xdut.xout.xmfb.msky130_fd_pr__nfet_01v8
-+ xdut.xout.xmofc.msky130_fd_pr__nfet_01v8
-+ xdut.xout.xmof.msky130_fd_pr__nfet_01v8
-+ xdut.xout.xu1.msky130_fd_pr__pfet_01v8
-+ xdut.xout.xu2.msky130_fd_pr__pfet_01v8
-+ xdut.xout.xu3.msky130_fd_pr__pfet_01v8
 + xr_xtn1.msky130_fd_pr__nfet_01v8_lvt
 + xr_xtn2.msky130_fd_pr__nfet_01v8_lvt
 + xr_xtn3.msky130_fd_pr__nfet_01v8_lvt

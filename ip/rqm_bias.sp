@@ -19,7 +19,9 @@
 * vbp: four static units as diode on four sink units (20 uA). The sinks' drain is vbp itself,
 * 0.14 V at ss: low density keeps 75 mV over Vdsat there.
 * vbc: the output's stand-in, pfet_01v8_lvt W = 1 L = 3 diode on one sink unit.
-* vbnc: nfet_01v8 W = 1 L = 12 diode at 2.5 uA (the stand-in's W = 1 L = 6 density) from g.
+* vbnc: nfet_01v8 W = 1 L = 16 diode at 2.5 uA from g: 1.19 V at every corner, which puts the
+* output mirror's bottoms at Vds 0.39..0.49 V, >= 79 mV over Vdsat (headroom bench, three
+* corners; at L = 12, 1.10 V, the earlier W = 4 L = 5 bottoms had 50 mV at ss, -16 mV at ff).
 * vbni: a replica of the input cascode (nfet_01v8 L = 0.5, 20 % below its density, for the
 * source's headroom) over a replica of the loop diode (nfet_01v8_lvt, 0.9 um fingers at the
 * loop's 0.72 uA a finger), fed 5.8 uA from the wide line gw (Vdsat 0.045 V: vbni is 0.11 V
@@ -42,9 +44,9 @@
 * during en_fast about 0.2 mA more. Power-down (ff 1.98 V 85 C): 1 nA.
 * Operating points (simulated with the macro's blocks as loads, zero input):
 *              pin      d       vbp     vbc     vbnc    vbni    Ib         unit (vbp)
-*   tt 1.80 V  0.793    1.283   0.370   0.598   1.100   1.429   10.014 uA  5.11 uA
-*   ss 1.62 V  0.838    1.369   0.144   0.325   1.106   1.509    9.999 uA  4.92 uA
-*   ff 1.98 V  0.743    1.188   0.612   0.878   1.097   1.341   10.025 uA  5.22 uA
+*   tt 1.80 V  0.793    1.283   0.370   0.598   1.190   1.429   10.014 uA  5.11 uA
+*   ss 1.62 V  0.838    1.369   0.144   0.325   1.187   1.509    9.999 uA  4.92 uA
+*   ff 1.98 V  0.743    1.188   0.612   0.878   1.199   1.341   10.025 uA  5.22 uA
 * (Ib includes the bench reference's 10 MOhm term, +0.16 % at ff.) Least margin over Vdsat of
 * a saturated device: 65 mV (XPI, ss); the feed 107 mV at ss.
 * Wake (benches/biaswake.sp, tt/ss/ff): d within 0.1 % 0.65 us after en_bias rises; vbp within
@@ -129,7 +131,7 @@ XKC vbc enb VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 
 * ---- vbnc: half a feed unit from g (2.5 uA) into the diode ----
 XPN vbnc g VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XNN vbnc vbnc VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNN vbnc vbnc VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKN vbnc enbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- gw: wide diode (W/L = 200, 5 uA) on one sink unit; vbni replica fed 5.8 uA ----

@@ -1,35 +1,68 @@
-* rqm_output: holds c1 and c2 and returns Ic1 - Ic2 to IOUT; cascoded subtracting output mirror.
+* rqm_output: holds c1 and c2 and returns Ic1 - Ic2 to IOUT; two common gates, one NMOS mirror.
 * Hand-written. Ports: c1 c2 (upper drains of rqm_squarer), IOUT (current out, +-5 uA into
-* the termination), vbp (PMOS static unit line), vbc (folded-cascode gate), vbnc (NMOS
-* cascode gate), en_out (VDDD level, 1 = output on), VDDA, VSSA.
+* the termination), vbp (PMOS static unit line), vbc (common-gate line), vbnc (NMOS cascode
+* gate), en_out (VDDD level, 1 = output on), VDDA, VSSA.
 *
-* Readout (a) of the plan, with the diode pair replaced by a folded PMOS cascode:
-*   a static source S = 35 uA feeds each c; the upper devices take Ic (22.9..27.9 uA);
-*   the excess E = S - Ic (7..12 uA) leaves c through a pfet_01v8_lvt common gate (source at
-*   c, gate on the bias line vbc: no PMOS gate at c) into an NMOS low-voltage cascode diode.
-*   The common gate holds c1 and c2 at one voltage, VDDA - VSG(vbc diode) + VSG(cascode),
-*   ~1.2 V at ss 1.62 V, 1.3..1.4 V at tt and ff: above the upper devices' need
-*   (V(a) + Vdsat + 60 mV <= 0.95 V) and below VDDA - (Vdsat of S + 50 mV).
-*   Output: IOUT <- U - E1 - (T - E2) = E2 - E1 = Ic1 - Ic2, with U = T = 15 uA; E2 is
-*   folded through a second static source T into a third cascode diode (NMOS copies only).
-* Zero output until en_out: the output cascodes' gate (vbnco) is switched from vbnc to VSSA,
-* and U's current is steered from IOUT into VSSA (U's gate stays on vbp: switching a gate on
-* the 20 pF line would dump charge onto it and delay its settling); en_out is re-buffered on
-* VDDA.
-* Supply: S 2 x 35, T 15, U 15 = 100 uA, constant with signal.
+* Readout (a) of the plan, each squarer's excess on a common gate of its own:
+*   a static source S (seven units) feeds each c; the upper devices take Ic; the excess
+*   E = S - Ic leaves c through a pfet_01v8_lvt common gate (source at c, gate on the bias
+*   line vbc: no PMOS gate at c), which holds c1 and c2 at one voltage: 1.29 V tt, 1.17 V ss,
+*   1.41 V ff at zero input, 31 mV lower on the side that carries the larger Ic.
+*   E2 leaves its common gate straight into IOUT. E1 goes into one low-voltage-cascode NMOS
+*   diode (XME1C over XME1); the 1:1 cascoded copy (XMO1C over XMO1) sinks E1 from IOUT.
+*   IOUT = E2 - E1 = (S2 - Ic2) - (S1 - Ic1) = Ic1 - Ic2 + (S2 - S1). No fold, no third source.
+*   Both mirror cascodes sit on vbnc, so the copy's bottom and the diode's bottom see one Vds
+*   at every signal and corner although the copy's drain is IOUT (0.87..0.93 V) and the
+*   diode's is e1 (0.83..0.92 V): the copy's error is under 1 nA at every point (probe,
+*   three corners).
+*   E over zero input and the four full-scale corners (headroom bench): 8.5..13.8 uA tt,
+*   7.2..12.7 uA ss, 9.6..14.6 uA ff; no branch carries less than 7 uA at any signal.
+* Zero output until en_out: like steering switches on both common gates' drains (g1, g2): on,
+*   g1 -> e1 and g2 -> IOUT; off, both -> VSSA, so the diode and its copy carry nothing and
+*   IOUT carries zero; both paths pass one like switch. No gate line is switched (vbp, vbc,
+*   vbnc take no enable charge); en_out is re-buffered on VDDA.
+* Supply: S, 2 x 7 units, 70.0 uA at tt, constant with signal (idd bench: macro 338 uA).
+*
+* Gain. IOUT / (Ic1 - Ic2) over the four full-scale corners (probe at the c nodes): 0.994 tt,
+*   0.992 ss, 0.994 ff. The loss is S's output conductance: c moves 31 mV with E, and S
+*   with it by 1.1 uS x 31 mV = 0.034 uA at tt (1.35 uS ss, 0.9 uS ff). With common gates
+*   of W = 14 um (c 1.34 V at tt, 37 mV of swing, S nearer its knee) the loss was 1.2 % tt,
+*   1.4 % ss, 1.0 % ff.
+* Delay of the two paths (ac probe at tt, Ix = 0, Iy = 10 uA, c-node current to IOUT):
+*   path 1 (c1, common gate, mirror node e1) lags path 2 (c2, common gate) by 2.2 deg at 1 MHz
+*   (6 ns). With W = 14 um common gates, a MIM cap of 14 x 14 um at c2 evened them enough to
+*   take H2 at tt from 0.31 % to 0.06 %, but cost the ac bench's Ix = -10 uA case (all of
+*   the signal through squarer 2) 10.56 -> 9.64 MHz at ss, under the 10 MHz limit: squarer
+*   2's own current Ic2 already lags Ic1 by 3.6 deg at 1 MHz (10 ns, tt) upstream of this
+*   block. So no cap while that stands.
 *
 * Sizes:
-* - Static sources: the 5 uA PMOS unit, pfet_01v8 W = 8 um L = 8 um (see rqm_input).
-*   S is seven units (S must exceed Ic's 27.9 uA at full scale with margin).
-* - Folded cascodes MC1, MC2: pfet_01v8_lvt W = 14 um L = 1 um, gm ~100 uS at 9.5 uA with
-*   little capacitance: the pole at c stays far above 100 MHz.
-* - Mirror bottoms (ME, MO, MFB, MOF): nfet_01v8 W = 4 um L = 4 um (16 um2, Vov ~0.3 V at
-*   10 uA; sigma(Vt) 0.84 mV, ~0.06 uA a copy at 10 uA). Node e ~0.85..0.95 V.
-* - Mirror cascodes: nfet_01v8 W = 8 um L = 0.5 um, on vbnc, so every bottom device sees the
-*   same drain voltage (low-voltage cascode): the copies match the diodes at IOUT's 0.9 V.
-*   Wide and short for a low VGS: at W = 4 um L = 1 um the bottoms sat at their Vdsat (tt).
-* - Switches and enable inverters: nfet_01v8 / pfet_01v8 at L = 0.5 um (at L = 0.15 um a
-*   PMOS leaks ~50 nA/um at ff 85 C, most of the macro's power-down current).
+* - Static sources S1, S2: seven units each, pfet_01v8 W = 11.3 um L = 11.3 um on vbp (the
+*   5 uA unit's W/L at twice its area: 5.00 uA a unit at tt, 4.81 ss, 5.11 ff). S1 - S2 goes
+*   straight into IOUT: sigma(Vt) 5.86 / 11.3 = 0.52 mV a unit, 0.20 mV for seven, times
+*   gm/I ~5 /V and 33.6 uA at ss: sigma(S1 - S2) ~0.047 uA; 40 seeds at ss gave 0.048 uA
+*   (the W = 8 L = 8 unit: 0.068 uA). S exceeds Ic's largest (26.5 uA, tt and ss) by E >= 7 uA.
+* - Common gates MC1, MC2: pfet_01v8_lvt W = 28 um L = 1 um. Wide for a low VSG and a small
+*   VSG swing with E (c lower and steadier, see Gain); their capacitance loads both paths
+*   alike. Their mismatch moves c by a few millivolts, i.e. S by nanoamperes.
+*   Least margin 75 mV (MC2, ss, full scale, Vsd 0.186 V).
+* - Mirror bottoms XME1, XMO1: nfet_01v8 W = 4.8 um L = 6 um (29 um2). Offset against the
+*   pole at e1: at a fixed W/L (0.8) the copy's error goes as 1/L and the pole as 1/L^2.
+*   40 seeds at ss: sigma(mirror) 0.071 uA (L = 5: 0.086 uA); with S, the output's share of
+*   the offset sigma is 0.086 uA as a sum of squares (0.095 uA over those 40 seeds, where the
+*   two parts happen to correlate). L = 8 (W = 6.4) gave 0.053 uA but H2 0.87 % at
+*   tt. Least margin 79 mV ff, 100 mV tt (Vds 0.473 / 0.429 V at zero input, the largest E).
+* - Mirror cascodes XME1C, XMO1C: nfet_01v8 W = 8 um L = 0.5 um on vbnc (1.19 V at tt, ss
+*   and ff): bottoms' Vds 0.39..0.49 V; wide and short for a low VGS.
+* - Steering switches XSE1, XSD1, XSE2, XSD2: pfet_01v8_lvt W = 4 um L = 0.35 um (a 1 V-Vt
+*   PMOS would pass 0.9 V only with the common gate in triode); enable inverters nfet_01v8 /
+*   pfet_01v8 at L = 0.5 um (at L = 0.15 um a PMOS leaks ~50 nA/um at ff 85 C).
+* Figures of this netlist (schematic, with the present rqm_input): ac bw_mhz 11.04 tt, 10.60
+*   ss, 11.10 ff (the Ix = -10 uA case; Ix = +10 uA, all through the mirror: 15.55, 15.34,
+*   15.43); thd 0.40 / 0.36 / 0.52 % (H2 0.33 / 0.25 / 0.44 %) tt / ss / ff; dcgrid fit at
+*   tt: offset +0.02 % FS, x^2 and y^2 -0.02 % FS (the output's part), x and y feedthrough
+*   +0.83 % FS each (rqm_input's fold copies); headroom: this block's least margin 100 tt,
+*   75 ss, 79 ff mV.
 * Junctions: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 um).
 
 .subckt rqm_output c1 c2 IOUT vbp vbc vbnc en_out VDDA VSSA
@@ -38,52 +71,33 @@ XEO1P ob en_out VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 XEO1N ob en_out VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XEO2P on ob VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XEO2N on ob VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* ---- output cascodes' gate line: transmission gate and off clamp (switches) ----
-XSWNN vbnc on vbnco VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSWNP vbnc ob vbnco VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSWNK vbnco ob VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ---- U steering (switches, pfet_01v8_lvt: a 1 V-Vt switch would pass 0.9 V only with U in
-*      triode): to IOUT while on, into VSSA while off ----
-XSUO IOUT ob un VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSUD VSSA on un VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* ---- static sources S into c1, c2 (7 units each) ----
-XS1_1 c1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XS1_2 c1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XS1_3 c1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XS1_4 c1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XS1_5 c1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XS1_6 c1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XS1_7 c1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XS2_1 c2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XS2_2 c2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XS2_3 c2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XS2_4 c2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XS2_5 c2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XS2_6 c2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XS2_7 c2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* ---- folded cascodes: c -> e ----
-XMC1 e1 vbc c1 VDDA sky130_fd_pr__pfet_01v8_lvt w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XMC2 e2 vbc c2 VDDA sky130_fd_pr__pfet_01v8_lvt w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-* ---- E1 diode (low-voltage cascode) and its copy into IOUT ----
+* ---- static source S1 into c1 ----
+XS1_1 c1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=11.3 l=11.3 ad=3.277 as=3.277 pd=23.18 ps=23.18
+XS1_2 c1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=11.3 l=11.3 ad=3.277 as=3.277 pd=23.18 ps=23.18
+XS1_3 c1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=11.3 l=11.3 ad=3.277 as=3.277 pd=23.18 ps=23.18
+XS1_4 c1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=11.3 l=11.3 ad=3.277 as=3.277 pd=23.18 ps=23.18
+XS1_5 c1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=11.3 l=11.3 ad=3.277 as=3.277 pd=23.18 ps=23.18
+XS1_6 c1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=11.3 l=11.3 ad=3.277 as=3.277 pd=23.18 ps=23.18
+XS1_7 c1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=11.3 l=11.3 ad=3.277 as=3.277 pd=23.18 ps=23.18
+* ---- static source S2 into c2 ----
+XS2_1 c2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=11.3 l=11.3 ad=3.277 as=3.277 pd=23.18 ps=23.18
+XS2_2 c2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=11.3 l=11.3 ad=3.277 as=3.277 pd=23.18 ps=23.18
+XS2_3 c2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=11.3 l=11.3 ad=3.277 as=3.277 pd=23.18 ps=23.18
+XS2_4 c2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=11.3 l=11.3 ad=3.277 as=3.277 pd=23.18 ps=23.18
+XS2_5 c2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=11.3 l=11.3 ad=3.277 as=3.277 pd=23.18 ps=23.18
+XS2_6 c2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=11.3 l=11.3 ad=3.277 as=3.277 pd=23.18 ps=23.18
+XS2_7 c2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=11.3 l=11.3 ad=3.277 as=3.277 pd=23.18 ps=23.18
+* ---- common gates: c -> g ----
+XMC1 g1 vbc c1 VDDA sky130_fd_pr__pfet_01v8_lvt w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XMC2 g2 vbc c2 VDDA sky130_fd_pr__pfet_01v8_lvt w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+* ---- steering switches: g1 -> e1, g2 -> IOUT while on; both -> VSSA while off ----
+XSE1 e1 ob g1 VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSD1 VSSA on g1 VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSE2 IOUT ob g2 VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSD2 VSSA on g2 VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ---- E1 diode (low-voltage cascode) and its copy, sinking E1 from IOUT ----
 XME1C e1 vbnc s1 VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XME1 s1 e1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMO1C IOUT vbnco so1 VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMO1 so1 e1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* ---- E2 diode and its copy into the fold node f ----
-XME2C e2 vbnc s2 VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XME2 s2 e2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMO2C f vbnc so2 VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMO2 so2 e2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* ---- fold: T (3 units) into f, diode carries T - E2, copy into IOUT ----
-XT1 f vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XT2 f vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XT3 f vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFC f vbnc sf VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFB sf f VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMOFC IOUT vbnco sof VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMOF sof f VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* ---- U (3 units) into un, steered by the switches above ----
-XU1 un vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XU2 un vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XU3 un vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XME1 s1 e1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=4.8 l=6 ad=1.392 as=1.392 pd=10.18 ps=10.18
+XMO1C IOUT vbnc so1 VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMO1 so1 e1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=4.8 l=6 ad=1.392 as=1.392 pd=10.18 ps=10.18
 .ends rqm_output

@@ -32,7 +32,7 @@ EXCLUDED = {
                  "XPWS", "XNWS", "XSWS", "XTWN", "XTWP", "XKWS"},
     "rqm_input": {"XEI1P", "XEI1N", "XKX", "XKY"},
     "rqm_output": {"XEO1P", "XEO1N", "XEO2P", "XEO2N",
-                   "XSWNN", "XSWNP", "XSWNK", "XSUO", "XSUD"},
+                   "XSE1", "XSD1", "XSE2", "XSD2"},             # steering switches
     "rqm_squarer": {"XDUM1", "XDUM2", "XDUM3", "XDUM4"},
 }
 
