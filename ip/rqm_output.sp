@@ -42,6 +42,10 @@
 *   straight into IOUT: sigma(Vt) 5.86 / 11.3 = 0.52 mV a unit, 0.20 mV for seven, times
 *   gm/I ~5 /V and 33.6 uA at ss: sigma(S1 - S2) ~0.047 uA; 40 seeds at ss gave 0.048 uA
 *   (the W = 8 L = 8 unit: 0.068 uA). S exceeds Ic's largest (26.5 uA, tt and ss) by E >= 7 uA.
+*   The area loads vbp: 1792 um2 of gate against 896 (and the old T, U's 384 gone), so vbp
+*   reaches 1 % in 1.20 us at ss (biaswake bench; 0.86 us with W = L = 8 units, 1.01 us with
+*   W = L = 9.8). S1 and S2 ride vbp together, so IOUT does not wait for it: the wake bench
+*   settles to 1 % in 0.87 us at ss, 0.86 tt, 0.91 ff.
 * - Common gates MC1, MC2: pfet_01v8_lvt W = 28 um L = 1 um. Wide for a low VSG and a small
 *   VSG swing with E (c lower and steadier, see Gain); their capacitance loads both paths
 *   alike. Their mismatch moves c by a few millivolts, i.e. S by nanoamperes.
@@ -59,7 +63,8 @@
 *   pfet_01v8 at L = 0.5 um (at L = 0.15 um a PMOS leaks ~50 nA/um at ff 85 C).
 * Figures of this netlist (schematic, with the present rqm_input): ac bw_mhz 11.04 tt, 10.60
 *   ss, 11.10 ff (the Ix = -10 uA case; Ix = +10 uA, all through the mirror: 15.55, 15.34,
-*   15.43); thd 0.40 / 0.36 / 0.52 % (H2 0.33 / 0.25 / 0.44 %) tt / ss / ff; dcgrid fit at
+*   15.43); thd 0.40 / 0.36 / 0.52 % (H2 0.33 / 0.25 / 0.44 %) tt / ss / ff, 0.13 % at
+*   100 kHz (tt, the thd deck at 100 kHz, H2 0.05 %, H3 0.12 %); dcgrid fit at
 *   tt: offset +0.02 % FS, x^2 and y^2 -0.02 % FS (the output's part), x and y feedthrough
 *   +0.83 % FS each (rqm_input's fold copies); headroom: this block's least margin 100 tt,
 *   75 ss, 79 ff mV.
