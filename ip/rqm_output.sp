@@ -16,7 +16,7 @@
 *   diode's is e1 (0.83..0.92 V): the copy's error is under 1 nA at every point (probe,
 *   three corners).
 *   E over zero input and the four full-scale corners (headroom bench): 8.5..13.8 uA tt,
-*   7.2..12.7 uA ss, 9.6..14.6 uA ff; no branch carries less than 7 uA at any signal.
+*   7.5..12.7 uA ss, 9.5..14.5 uA ff; no branch carries less than 7 uA at any signal.
 * Zero output until en_out: like steering switches on both common gates' drains (g1, g2): on,
 *   g1 -> e1 and g2 -> IOUT; off, both -> VSSA, so the diode and its copy carry nothing and
 *   IOUT carries zero; both paths pass one like switch. No gate line is switched (vbp, vbc,
@@ -30,44 +30,46 @@
 *   1.4 % ss, 1.0 % ff.
 * Delay of the two paths (ac probe at tt, Ix = 0, Iy = 10 uA, c-node current to IOUT):
 *   path 1 (c1, common gate, mirror node e1) lags path 2 (c2, common gate) by 2.2 deg at 1 MHz
-*   (6 ns). With W = 14 um common gates, a MIM cap of 14 x 14 um at c2 evened them enough to
-*   take H2 at tt from 0.31 % to 0.06 %, but cost the ac bench's Ix = -10 uA case (all of
-*   the signal through squarer 2) 10.56 -> 9.64 MHz at ss, under the 10 MHz limit: squarer
-*   2's own current Ic2 already lags Ic1 by 3.6 deg at 1 MHz (10 ns, tt) upstream of this
-*   block. So no cap while that stands.
+*   (6 ns). With W = 14 um common gates and the schematic squarer, a MIM cap of 14 x 14 um at
+*   c2 evened them enough to take H2 at tt from 0.31 % to 0.06 %, but cost the ac bench's
+*   Ix = -10 uA case (all of the signal through squarer 2) 10.56 -> 9.64 MHz at ss, under
+*   the 10 MHz limit: squarer 2's own current Ic2 already lags Ic1 by 2.5 deg at 1 MHz
+*   (7 ns, tt; 3.6 deg with the schematic squarer) upstream of this block. So no cap while
+*   that stands.
 *
 * Sizes:
 * - Static sources S1, S2: seven units each, pfet_01v8 W = 11.3 um L = 11.3 um on vbp (the
 *   5 uA unit's W/L at twice its area: 5.00 uA a unit at tt, 4.81 ss, 5.11 ff). S1 - S2 goes
 *   straight into IOUT: sigma(Vt) 5.86 / 11.3 = 0.52 mV a unit, 0.20 mV for seven, times
-*   gm/I ~5 /V and 33.6 uA at ss: sigma(S1 - S2) ~0.047 uA; 40 seeds at ss gave 0.048 uA
-*   (the W = 8 L = 8 unit: 0.068 uA). S exceeds Ic's largest (26.5 uA, tt and ss) by E >= 7 uA.
+*   gm/I ~5 /V and 33.6 uA at ss: sigma(S1 - S2) ~0.047 uA; two sets of 40 seeds at ss gave
+*   0.048 and 0.056 uA (the W = 8 L = 8 unit: 0.068 uA). S exceeds Ic's largest (26.5 uA,
+*   tt and ss) by E >= 7 uA.
 *   The area loads vbp: 1792 um2 of gate against 896 (and the old T, U's 384 gone), so vbp
 *   reaches 1 % in 1.20 us at ss (biaswake bench; 0.86 us with W = L = 8 units, 1.01 us with
 *   W = L = 9.8). S1 and S2 ride vbp together, so IOUT does not wait for it: the wake bench
-*   settles to 1 % in 0.87 us at ss, 0.86 tt, 0.91 ff.
+*   settles to 1 % in 0.86 us at tt, 0.92 ff (0.87 at ss with the schematic squarer).
 * - Common gates MC1, MC2: pfet_01v8_lvt W = 28 um L = 1 um. Wide for a low VSG and a small
 *   VSG swing with E (c lower and steadier, see Gain); their capacitance loads both paths
 *   alike. Their mismatch moves c by a few millivolts, i.e. S by nanoamperes.
-*   Least margin 75 mV (MC2, ss, full scale, Vsd 0.186 V).
+*   Least margin 75 mV (MC2, ss, full scale, Vsd 0.187 V).
 * - Mirror bottoms XME1, XMO1: nfet_01v8 W = 4.8 um L = 6 um (29 um2). Offset against the
 *   pole at e1: at a fixed W/L (0.8) the copy's error goes as 1/L and the pole as 1/L^2.
-*   40 seeds at ss: sigma(mirror) 0.071 uA (L = 5: 0.086 uA); with S, the output's share of
-*   the offset sigma is 0.086 uA as a sum of squares (0.095 uA over those 40 seeds, where the
-*   two parts happen to correlate). L = 8 (W = 6.4) gave 0.053 uA but H2 0.87 % at
-*   tt. Least margin 79 mV ff, 100 mV tt (Vds 0.473 / 0.429 V at zero input, the largest E).
+*   40 seeds at ss: sigma(mirror) 0.071 and 0.072 uA in two sets (L = 5: 0.086 uA); with S,
+*   the output's share of the offset sigma is 0.09 uA (0.095 and 0.090 uA in the two sets).
+*   L = 8 (W = 6.4) gave 0.053 uA but H2 0.87 % at tt. Least margin 80 mV ff, 101 mV tt
+*   (Vds 0.473 / 0.429 V at zero input, the largest E).
 * - Mirror cascodes XME1C, XMO1C: nfet_01v8 W = 8 um L = 0.5 um on vbnc (1.19 V at tt, ss
 *   and ff): bottoms' Vds 0.39..0.49 V; wide and short for a low VGS.
 * - Steering switches XSE1, XSD1, XSE2, XSD2: pfet_01v8_lvt W = 4 um L = 0.35 um (a 1 V-Vt
 *   PMOS would pass 0.9 V only with the common gate in triode); enable inverters nfet_01v8 /
 *   pfet_01v8 at L = 0.5 um (at L = 0.15 um a PMOS leaks ~50 nA/um at ff 85 C).
-* Figures of this netlist (schematic, with the present rqm_input): ac bw_mhz 11.04 tt, 10.60
-*   ss, 11.10 ff (the Ix = -10 uA case; Ix = +10 uA, all through the mirror: 15.55, 15.34,
-*   15.43); thd 0.40 / 0.36 / 0.52 % (H2 0.33 / 0.25 / 0.44 %) tt / ss / ff, 0.13 % at
-*   100 kHz (tt, the thd deck at 100 kHz, H2 0.05 %, H3 0.12 %); dcgrid fit at
+* Figures of this netlist (rqm_input as it stands, the squarer drawn and extracted): ac
+*   bw_mhz 10.81 tt, 10.42 ss, 10.83 ff (the Ix = -10 uA case; Ix = +10 uA, all through the
+*   mirror: 14.53, 14.43, 14.20); thd 0.39 / 0.35 / 0.51 % (H2 0.31 / 0.24 / 0.43 %) tt / ss
+*   / ff, 0.13 % at 100 kHz (tt, schematic squarer, H2 0.05 %, H3 0.12 %); dcgrid fit at
 *   tt: offset +0.02 % FS, x^2 and y^2 -0.02 % FS (the output's part), x and y feedthrough
-*   +0.83 % FS each (rqm_input's fold copies); headroom: this block's least margin 100 tt,
-*   75 ss, 79 ff mV.
+*   +0.83 % FS each (rqm_input's fold copies); headroom: this block's least margin 101 tt,
+*   75 ss, 80 ff mV.
 * Junctions: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 um).
 
 .subckt rqm_output c1 c2 IOUT vbp vbc vbnc en_out VDDA VSSA
