@@ -170,3 +170,28 @@ Each entry: what failed, in which run, why, and what was changed.
   ss with the cascoded 32-finger units (0.5 pF bench pin and four gates against ~85 uS);
   bottoms at L = 2 gave 10.2 / 9.6 MHz (tt / ss, old output) but mc 35 of 40 at ss.
 - Cause: at fixed copy offset the gate area goes as gm^2, and the pole as gm over area.
+
+## Gain servo (design review R1), first attempt: the references set the gain
+- Built on a branch and measured, not in the macro: a replica loop pair drawn +-10 uA and a
+  pedestal pair at zero draw (8 single-finger instances a device, 8/15 of the core's loop
+  current, drains held as rqm_output holds c), their excess against a reference T at an
+  integrating node (75 fF) that steers a 2.5 uA trim leg into d. Phase margin 96 / 92 / 101
+  degrees at 1.8 / 2.4 / 1.2 MHz (tt / ss / ff; loop broken at the trim leg).
+- Seen (stages with the servo on d, squarer extracted): chain 0.992 / 1.030 / 0.965 against
+  0.969 / 0.989 / 0.953 without it, a spread of +-3.2 % against +-1.85 %; dcgrid 1.18 / 3.21 /
+  3.90 %FS; mc at ss 36 of 40 (gain sigma 3.15 %); idd 392 uA at tt; IOUT settled 1.6..1.7 us.
+  With ideal references the same replica held the chain at 1.005 / 1.008 / 1.001.
+- Causes: (1) the servo holds Ib in proportion to T / s_ref^2, and the only references the
+  bias ports offer are the vbp unit, 5.12 / 4.94 / 5.24 uA against the reference's 5.00 (its
+  sinks sit at Vds = vbp, 0.145 V at ss), and vbnc, whose copies at the loop nodes' level are
+  out of saturation; the feed's own line g (10.014 / 9.997 / 10.027 uA) is not a port.
+  (2) The excess is a small difference of large replica currents: 3.7 % of spread over 24
+  samples at ss; 1.5 % needs about 50 fingers a device, ~150 uA, over the supply limit.
+  (3) Integrator DC gain 14..19 dB; a preset released onto a moving node; Ib following vbp's
+  slow tail.
+- First attempt of the servo; it is left out. A second would need g as a bias port, cascoded
+  copies at the integrating node and a replica inside the supply: not reached in this issue.
+- Also seen on the way: a replica written as one nf = 8 instance binned against the core's
+  corner trend (k 1.036 / 1.019 / 1.054 against 1.056 / 1.080 / 1.042): one instance a finger;
+  replica drains 65..72 mV apart gave k 2..5 % low: sources and common gates scaled from
+  rqm_output.
