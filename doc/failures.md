@@ -195,3 +195,30 @@ Each entry: what failed, in which run, why, and what was changed.
   corner trend (k 1.036 / 1.019 / 1.054 against 1.056 / 1.080 / 1.042): one instance a finger;
   replica drains 65..72 mV apart gave k 2..5 % low: sources and common gates scaled from
   rqm_output.
+
+## Output: mirror bottoms out of saturation at ff
+- Seen: headroom at ff, the new output's mirror bottoms at -16 mV (50 mV at ss).
+- Cause: vbnc at 1.10 V held the bottoms at Vds 0.39 V, while their Vdsat reached 0.40 V at
+  14.9 uA at ff.
+- Fix: vbnc's diode L 12 -> 16 um: vbnc 1.19 V, least margin 80 mV.
+
+## Output: a cap at c2 to match the two paths' delay broke the bandwidth row
+- Seen: a 14 x 14 um MIM at c2 took H2 at tt from 0.31 % to 0.06 %, but the ac bench's
+  Ix = -10 uA case (all the signal through squarer 2) fell to 9.64 MHz at ss.
+- Cause: that case is the slowest already, from the input (squarer 2's current lags squarer
+  1's by 2.5 degrees at 1 MHz, tt), so any delay added to path 2 lands on the worst point.
+- Fix: no cap; H2 stays 0.24..0.43 % (THD <= 0.51 % at every corner).
+
+## Output: a longer mirror for offset raised H2
+- Seen: mirror bottoms at L = 8 um: H2 0.87 % at tt.
+- Cause: the mirror node delays path 1 by 4 degrees at 1 MHz, and H2 grows steeply with the
+  gap between the paths.
+- Fix: W 4.8 L 6 um (offset sigma of the mirror 0.071 uA at ss).
+
+## Output: gain 0.986..0.990 from the static sources' output conductance
+- Cause: c swung 37 mV with E, and S sat close to its knee.
+- Fix: common gates W 14 -> 28 um, c 50 mV lower and a 31 mV swing: 0.992..0.994.
+
+## Bench: two signoff sim runs in one checkout collide
+- Seen: a second run aborted on the output folder's lock.
+- Fix: each concurrent run gets its own --out folder.
