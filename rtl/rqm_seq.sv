@@ -57,22 +57,20 @@ module rqm_seq (
       run   <= sync1;
     end
 
-  // Reset of the counter and the outputs: asserted by PD itself (one gate, not
-  // through the synchroniser), released only by run, a clocked signal.
-  logic rst;
-  assign rst = PD | ~run;
-
-  // Counter: 0 until E2, n after E(n+2), then holds at N_READY (never wraps).
   logic [W-1:0] cnt;
 
-  always_ff @(posedge CLK or posedge rst)
-    if (rst)
+  // Counter: 0 until E2, n after E(n+2), then holds at N_READY (never wraps).
+  // PD clears it at once; while run is low it is cleared on each clock edge
+  // (a synchronous clear), so no reset is released by this block's own clock:
+  // PD's own release comes while run is still low and every D input is 0.
+  always_ff @(posedge CLK or posedge PD)
+    if (PD)
+      cnt <= '0;
+    else if (!run)
       cnt <= '0;
     else if (cnt != W'(N_READY))
       cnt <= cnt + 1'b1;
 
-  // "Reaches N on this edge": cnt is N-1 while it counts (below N_READY it
-  // always advances), so the flop below goes high on the edge cnt becomes N.
   logic at_bias, at_fast_end, at_in, at_out, at_ready;
 
   assign at_bias     = (cnt == W'(N_BIAS - 1));
@@ -81,9 +79,16 @@ module rqm_seq (
   assign at_out      = (cnt == W'(N_OUT - 1));
   assign at_ready    = (cnt == W'(N_READY - 1));
 
-  // Outputs, each straight from its flop; set and hold, chained.
-  always_ff @(posedge CLK or posedge rst)
-    if (rst) begin
+  // Outputs, each straight from its flop; set and hold, chained; cleared at once
+  // by PD and synchronously while run is low, like the counter.
+  always_ff @(posedge CLK or posedge PD)
+    if (PD) begin
+      en_bias <= 1'b0;
+      en_fast <= 1'b0;
+      en_in   <= 1'b0;
+      en_out  <= 1'b0;
+      READY   <= 1'b0;
+    end else if (!run) begin
       en_bias <= 1'b0;
       en_fast <= 1'b0;
       en_in   <= 1'b0;
