@@ -51,14 +51,16 @@ set devs = ( xdut.xbias.xnrc1.msky130_fd_pr__nfet_01v8
 + xdut.xbias.xnw.msky130_fd_pr__nfet_01v8
 + xdut.xbias.xpi.msky130_fd_pr__pfet_01v8
 + xdut.xbias.xnic.msky130_fd_pr__nfet_01v8
-+ xdut.xbias.xnil.msky130_fd_pr__nfet_01v8_lvt
 + xdut.xin.xpx1.msky130_fd_pr__pfet_01v8
 + xdut.xin.xpx2.msky130_fd_pr__pfet_01v8
 + xdut.xin.xpx3.msky130_fd_pr__pfet_01v8
 + xdut.xin.xrxc.msky130_fd_pr__nfet_01v8
 + xdut.xin.xrx.msky130_fd_pr__nfet_01v8
++ xdut.xin.xcxa1c.msky130_fd_pr__nfet_01v8
 + xdut.xin.xcxa1.msky130_fd_pr__nfet_01v8
++ xdut.xin.xcxa2c.msky130_fd_pr__nfet_01v8
 + xdut.xin.xcxa2.msky130_fd_pr__nfet_01v8
++ xdut.xin.xcxfc.msky130_fd_pr__nfet_01v8
 + xdut.xin.xcxf.msky130_fd_pr__nfet_01v8
 + xdut.xin.xfx1.msky130_fd_pr__pfet_01v8
 + xdut.xin.xfx2.msky130_fd_pr__pfet_01v8
@@ -68,15 +70,24 @@ set devs = ( xdut.xbias.xnrc1.msky130_fd_pr__nfet_01v8
 + xdut.xin.xfx6.msky130_fd_pr__pfet_01v8
 + xdut.xin.xdfxc.msky130_fd_pr__nfet_01v8
 + xdut.xin.xdfx.msky130_fd_pr__nfet_01v8
++ xdut.xin.xcfxb1c.msky130_fd_pr__nfet_01v8
 + xdut.xin.xcfxb1.msky130_fd_pr__nfet_01v8
++ xdut.xin.xcfxb2c.msky130_fd_pr__nfet_01v8
 + xdut.xin.xcfxb2.msky130_fd_pr__nfet_01v8
++ xdut.xin.xta1.msky130_fd_pr__nfet_01v8
++ xdut.xin.xta2.msky130_fd_pr__nfet_01v8
++ xdut.xin.xtb1.msky130_fd_pr__nfet_01v8
++ xdut.xin.xtb2.msky130_fd_pr__nfet_01v8
 + xdut.xin.xpy1.msky130_fd_pr__pfet_01v8
 + xdut.xin.xpy2.msky130_fd_pr__pfet_01v8
 + xdut.xin.xpy3.msky130_fd_pr__pfet_01v8
 + xdut.xin.xryc.msky130_fd_pr__nfet_01v8
 + xdut.xin.xry.msky130_fd_pr__nfet_01v8
++ xdut.xin.xcya1c.msky130_fd_pr__nfet_01v8
 + xdut.xin.xcya1.msky130_fd_pr__nfet_01v8
++ xdut.xin.xcyb2c.msky130_fd_pr__nfet_01v8
 + xdut.xin.xcyb2.msky130_fd_pr__nfet_01v8
++ xdut.xin.xcyfc.msky130_fd_pr__nfet_01v8
 + xdut.xin.xcyf.msky130_fd_pr__nfet_01v8
 + xdut.xin.xfy1.msky130_fd_pr__pfet_01v8
 + xdut.xin.xfy2.msky130_fd_pr__pfet_01v8
@@ -86,7 +97,9 @@ set devs = ( xdut.xbias.xnrc1.msky130_fd_pr__nfet_01v8
 + xdut.xin.xfy6.msky130_fd_pr__pfet_01v8
 + xdut.xin.xdfyc.msky130_fd_pr__nfet_01v8
 + xdut.xin.xdfy.msky130_fd_pr__nfet_01v8
++ xdut.xin.xcfyb1c.msky130_fd_pr__nfet_01v8
 + xdut.xin.xcfyb1.msky130_fd_pr__nfet_01v8
++ xdut.xin.xcfya2c.msky130_fd_pr__nfet_01v8
 + xdut.xin.xcfya2.msky130_fd_pr__nfet_01v8
 + xdut.xin.xra1_1.msky130_fd_pr__pfet_01v8
 + xdut.xin.xra1_2.msky130_fd_pr__pfet_01v8

@@ -18,10 +18,16 @@
 * 0.14 V at ss: low density keeps 75 mV over Vdsat there.
 * vbc: the output's stand-in, pfet_01v8_lvt W = 1 L = 3 diode on one sink unit.
 * vbnc: nfet_01v8 W = 1 L = 12 diode at 2.5 uA (the stand-in's W = 1 L = 6 density) from g.
-* vbni: a replica of the input cascode (nfet_01v8 L = 0.5, 20 % below its density, for the
-* source's headroom) over a replica of the loop diode (nfet_01v8_lvt, 0.9 um fingers at the
-* loop's 0.72 uA a finger), fed 5.8 uA from the wide line gw (Vdsat 0.045 V: vbni is 0.11 V
-* under VDDA at ss). The receivers' bottoms then sit 5..18 mV under the loop nodes.
+* vbni: the input's low-voltage cascode gate. A replica of the input cascodes (XNIC, nfet_01v8
+* L = 0.5, eight 0.5 um fingers at 0.75 uA a finger: the input cascodes' density at full scale,
+* 25.6 uA on 32 fingers) over XRNI, a res_high_po 0.35 um x 52 um (52.7 kOhm at tt) that
+* stands for the bottoms' drain level, fed 6.03 / 5.64 / 6.42 uA (tt / ss / ff) from the wide
+* line gw (XPI). vbni = V(li) + VGS(cascode): V(li) = 0.318 / 0.320 / 0.308 V, and the input's
+* bottoms sit at 0.310 / 0.312 / 0.302 V at full scale, between their Vdsat (0.218 V at ff)
+* and the lowest loop node less the cascodes' Vdsat (0.486 - 0.111 V at ff). A flat level is
+* what the input needs: its window for vbni (50 mV on every input device, ideal vbni swept,
+* headroom bench's points) is 0.98..1.15 / 1.005..1.26 / 0.957..1.023 V (tt / ss / ff), and
+* vbni is 1.056 / 1.106 / 0.995 V.
 * Wake. en_fast (gated with en_bias) connects start legs on vbp, g and gw: extra diodes at
 * the line's current density, widened a little so they head 4..13 mV above the line's final
 * value, on sinks that copy the reference (same unit on vbp). Their gate line tf is the
@@ -36,15 +42,16 @@
 * vsc (a diode at about 0.65 V) drives the start switches, so the sinks' drains swing by
 * 0.1..0.4 V only. Power-down clamps: vbp, vbc, g, gw to VDDA; vbnc, vbni, vns, vcs to VSSA;
 * each line is at its off level 100 ns after en_bias falls.
-* Supply (tt): feed 10 + XPR 5 + vbp 20 + vbc 5.1 + vbnc 2.5 + gw 5 + vbni 5.7 = 54.5 uA;
+* Supply (tt): feed 10 + XPR 5 + vbp 20 + vbc 5.1 + vbnc 2.5 + gw 5 + vbni 6.0 = 54.8 uA;
 * during en_fast about 0.2 mA more. Power-down (ff 1.98 V 85 C): 1 nA.
 * Operating points (simulated with the macro's blocks as loads, zero input):
 *              pin      d       vbp     vbc     vbnc    vbni    Ib         unit (vbp)
-*   tt 1.80 V  0.793    1.283   0.370   0.598   1.100   1.429   10.014 uA  5.11 uA
-*   ss 1.62 V  0.838    1.369   0.144   0.325   1.106   1.509    9.999 uA  4.92 uA
-*   ff 1.98 V  0.743    1.188   0.612   0.878   1.097   1.341   10.025 uA  5.22 uA
+*   tt 1.80 V  0.793    1.283   0.370   0.598   1.100   1.056   10.014 uA  5.11 uA
+*   ss 1.62 V  0.838    1.369   0.144   0.325   1.106   1.106    9.999 uA  4.92 uA
+*   ff 1.98 V  0.743    1.188   0.612   0.878   1.097   0.995   10.025 uA  5.22 uA
 * (Ib includes the bench reference's 10 MOhm term, +0.16 % at ff.) Least margin over Vdsat of
-* a saturated device: 65 mV (XPI, ss); the feed 107 mV at ss.
+* a saturated device: 70 mV (XPF1, XPF2, ss; XPI 468 mV since vbni moved to 1.1 V); the feed
+* 107 mV at ss.
 * Wake (benches/biaswake.sp, tt/ss/ff): d within 0.1 % 0.65 us after en_bias rises; vbp within
 * 1 % by 0.72/1.00/0.63 us with en_out held low, 1.18/1.37/1.10 us in the sequencer's order,
 * where rqm_output's en_out switch dumps the U units' gate charge onto vbp at 0.625 us.
@@ -130,13 +137,13 @@ XPN vbnc g VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=
 XNN vbnc vbnc VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKN vbnc enbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- gw: wide diode (W/L = 200, 5 uA) on one sink unit; vbni replica fed 5.8 uA ----
+* ---- gw: wide diode (W/L = 200, 5 uA) on one sink unit; vbni replica fed 6.0 uA ----
 XPW gw gw VDDA VDDA sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=4 ad=29 as=29 pd=200.6 ps=200.6
 XNW gw vns VSSA VSSA sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XKW gw enb VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPI vbni gw VDDA VDDA sky130_fd_pr__pfet_01v8 w=116 l=0.5 nf=4 ad=33.64 as=33.64 pd=232.6 ps=232.6
-XNIC vbni vbni li VSSA sky130_fd_pr__nfet_01v8 w=3.8 l=0.5 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XNIL li li VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=7.2 l=4 nf=8 ad=2.088 as=2.088 pd=14.98 ps=14.98
+XNIC vbni vbni li VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=8 ad=0.58 as=0.725 pd=6.32 ps=7.9
+XRNI li VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=52
 XKI vbni enbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- start: switch gate vsc (about 0.65 V while ef is high), tf charge dummy ----
