@@ -17,15 +17,21 @@
 * so the signal is scaled by r = 31/32 while the pedestal stays 2P against the 2P return (a
 * pedestal error would move both squarers' idle currents and the output's operating point).
 * r^2 = 0.938 = 1/k at tt for the squarer's k = 1.064 (its block bench). The fold copies
-* (XCXF, XCYF) are 1:1, so P - x has the scale of P + x.
+* (XCXF, XCYF) are 1:1, so P - x has the scale of P + x. Gain at c, (Ic1 - Ic2) against
+* Ix*Iy/2Ib (op, four full-scale points): 0.974 / 1.002 / 0.957 at tt / ss / ff, of which the
+* input's loop drive moves +-0.12 %; at IOUT, with rqm_output's 0.984, 0.958 / 0.984 / 0.942
+* (dcgrid 5.73 / 2.98 / 7.64 %FS). With r = 1 (y copies of 32 fingers, no trims) the grid
+* gives 3.41 / 5.84 / 2.17 %FS (gain 1.022 / 1.049 / 1.006).
 * Drain levels. Every bottom (diode, copy, fold copy) sits under a cascode on vbni at the
 * same density as its diode's cascode, so all bottoms of one input carry their diode's Vds at
 * every signal and corner (the design review, R17 and R18), while the loop nodes move 0.49..0.73
 * V. At (10, 10) uA the bottoms' drains are at 0.310 / 0.312 / 0.302 V (tt / ss / ff) against
 * a Vdsat of 0.196 / 0.177 / 0.218 V, and a copy carries 25.679 uA against its diode's 25.703
 * (ff: the cascodes' DIBL, Vds 0.18 against 0.41 V). The four one-finger trims (XTA1, XTA2,
-* XTB1, XTB2) are not cascoded: a one-finger cascode at 0.2 uA sits too low in VGS for a1 at
-* 0.486 V (ff, 8 mV over Vdsat when tried); uncascoded their CLM error is a few nA.
+* XTB1, XTB2) share the cascode of the 32-finger x copy on their loop node, so they too sit
+* at the diodes' level. Tried first: a cascode of their own (one finger at 0.2 uA sits too low
+* in VGS: 8..32 mV over Vdsat under a1 at ff), then none (drain on the loop node, ~0.23 V
+* above the diodes' level: 14..17 % above 1/32 of their diode at ff).
 * Least margin over Vdsat in this block (the headroom bench's five points, input devices
 * only, schematic): 114 / 135 / 73 mV at tt / ss / ff, the loop copies and their cascodes.
 * Offset (mc at ss counts it): the receiver diode's and the fold's own errors reach a and b of
@@ -97,12 +103,12 @@ XCFXB1C b1 vbni sfxb1 VSSA sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=32 ad=2.32 as=2
 XCFXB1 sfxb1 fx VSSA VSSA sky130_fd_pr__nfet_01v8 w=13.44 l=2.5 nf=32 ad=1.949 as=2.071 pd=22.72 ps=24.14
 XCFXB2C b2 vbni sfxb2 VSSA sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=32 ad=2.32 as=2.465 pd=25.28 ps=26.86
 XCFXB2 sfxb2 fx VSSA VSSA sky130_fd_pr__nfet_01v8 w=13.44 l=2.5 nf=32 ad=1.949 as=2.071 pd=22.72 ps=24.14
-* ---- pedestal trims (uncascoded, see the header): one finger of P - x into a1, a2 and one of
-*      P + x into b1, b2, so every loop node's pedestal is 64/32 P against the 2P return ----
-XTA1 a1 fx VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTA2 a2 fx VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTB1 b1 IX VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTB2 b2 IX VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ---- pedestal trims: one finger of P - x into a1, a2 and one of P + x into b1, b2 (under the
+*      x copies' cascodes), so every loop node's pedestal is 64/32 P against the 2P return ----
+XTA1 sxa1 fx VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTA2 sxa2 fx VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTB1 sfxb1 IX VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTB2 sfxb2 IX VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ---- y receiver: pedestal P (3 units), cascoded diode, loop copies of 31 fingers (r = 31/32),
 *      a 1:1 fold copy ----
 XPY1 IY vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
