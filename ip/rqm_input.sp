@@ -18,9 +18,9 @@
 * pedestal error would move both squarers' idle currents and the output's operating point).
 * r^2 = 0.938 = 1/k at tt for the squarer's k = 1.064 (its block bench). The fold copies
 * (XCXF, XCYF) are 1:1, so P - x has the scale of P + x. Gain at c, (Ic1 - Ic2) against
-* Ix*Iy/2Ib (op, four full-scale points): 0.974 / 1.002 / 0.957 at tt / ss / ff, of which the
-* input's loop drive moves +-0.12 %; at IOUT, with rqm_output's 0.984, 0.958 / 0.984 / 0.942
-* (dcgrid 5.73 / 2.98 / 7.64 %FS). With r = 1 (y copies of 32 fingers, no trims) the grid
+* Ix*Iy/2Ib (op, four full-scale points): 0.975 / 1.003 / 0.958 at tt / ss / ff, of which the
+* input's loop drive moves +-0.12 %; at IOUT, with rqm_output's 0.983, 0.959 / 0.986 / 0.943
+* (dcgrid 5.61 / 2.82 / 7.55 %FS). With r = 1 (y copies of 32 fingers, no trims) the grid
 * gives 3.41 / 5.84 / 2.17 %FS (gain 1.022 / 1.049 / 1.006).
 * Drain levels. Every bottom (diode, copy, fold copy) sits under a cascode on vbni at the
 * same density as its diode's cascode, so all bottoms of one input carry their diode's Vds at
@@ -39,16 +39,16 @@
 * own Vt (33.6 um2: sigma(Vt) 0.58 mV, gm 173 uS at 14.7 uA, ss: 0.10 uA a copy), each
 * return's (0.045 uA) and each trim's (0.02 uA), all weighted 1/2: the input's share is about
 * 0.15 uA (its budget is 0.11, not met: see the input pole). mc, ss, 40 samples: sigma 0.275
-* uA, 38 of 40 pass (0.95); the same netlist at L = 2 gave sigma 0.303, 35 of 40.
+* uA, 39 of 40 pass (one at 0.499 uA); at L = 2 (trims then uncascoded) sigma 0.303, 35 of 40.
 * Input pole. The pin carries the bench's 0.5 pF; at Ix = -10 uA the x diode's gm is ~85 uS
 * at 5 uA, and IX (0.5 pF and four 32-finger gates, ~1.2 pF in all) has its pole at 11.6 /
 * 11.1 MHz (tt / ss; an ac run of benches/ac.sp's set-up reading V(IX), schematic); it sets
 * the ac bench's worst point, 9.03 / 8.57 / 9.01 MHz at Ix = -10 uA (tt / ss / ff). At
 * L = 2 the pole is 13.7 MHz (tt) and the bench gives 10.24 / 9.62 MHz (tt / ss).
 * Systematic (dcgrid, fitted, schematic, tt / ss / ff): x and y feedthrough +0.18 / +0.15 /
-* +0.22 % FS, the bench's 10 MOhm pin terms (V(IX) 0.63..0.76 V at tt); x^2, y^2 +0.19 / +0.16
+* +0.23 % FS, the bench's 10 MOhm pin terms (V(IX) 0.63..0.76 V at tt); x^2, y^2 +0.19 / +0.16
 * / +0.26 % FS; zero-input Ic1 - Ic2 below 1 nA (op), so the grid's offset is the output's.
-* Loop drive (op, a1 at +-(10, 10) uA): 0.996 / 0.997 / 0.995 of r (x + y); the fold side is
+* Loop drive (op, a1 at +-(10, 10) uA): 0.997 / 0.998 / 0.995 of r (x + y); the fold side is
 * 0.3 % smaller (the fold's static source moves with fx).
 * Supply: pedestals 2 x 15, folds 2 x 30, returns 4 x 30 = 210 uA, constant with signal.
 *
