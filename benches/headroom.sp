@@ -76,77 +76,89 @@ set devs = ( xdut.xbias.xnrc1.msky130_fd_pr__nfet_01v8
 + xdut.xin.xpx1.msky130_fd_pr__pfet_01v8
 + xdut.xin.xpx2.msky130_fd_pr__pfet_01v8
 + xdut.xin.xpx3.msky130_fd_pr__pfet_01v8
++ xdut.xin.xpx4.msky130_fd_pr__pfet_01v8
 + xdut.xin.xrxc.msky130_fd_pr__nfet_01v8
-+ xdut.xin.xrx.msky130_fd_pr__nfet_01v8
++ xdut.xin.xrxa.msky130_fd_pr__nfet_01v8
++ xdut.xin.xrxb.msky130_fd_pr__nfet_01v8
 + xdut.xin.xcxa1c.msky130_fd_pr__nfet_01v8
-+ xdut.xin.xcxa1.msky130_fd_pr__nfet_01v8
++ xdut.xin.xcxa1a.msky130_fd_pr__nfet_01v8
++ xdut.xin.xcxa1b.msky130_fd_pr__nfet_01v8
 + xdut.xin.xcxa2c.msky130_fd_pr__nfet_01v8
-+ xdut.xin.xcxa2.msky130_fd_pr__nfet_01v8
++ xdut.xin.xcxa2a.msky130_fd_pr__nfet_01v8
++ xdut.xin.xcxa2b.msky130_fd_pr__nfet_01v8
 + xdut.xin.xcxfc.msky130_fd_pr__nfet_01v8
 + xdut.xin.xcxf.msky130_fd_pr__nfet_01v8
 + xdut.xin.xfx1.msky130_fd_pr__pfet_01v8
 + xdut.xin.xfx2.msky130_fd_pr__pfet_01v8
 + xdut.xin.xfx3.msky130_fd_pr__pfet_01v8
 + xdut.xin.xfx4.msky130_fd_pr__pfet_01v8
-+ xdut.xin.xfx5.msky130_fd_pr__pfet_01v8
-+ xdut.xin.xfx6.msky130_fd_pr__pfet_01v8
 + xdut.xin.xdfxc.msky130_fd_pr__nfet_01v8
 + xdut.xin.xdfx.msky130_fd_pr__nfet_01v8
 + xdut.xin.xcfxb1c.msky130_fd_pr__nfet_01v8
-+ xdut.xin.xcfxb1.msky130_fd_pr__nfet_01v8
++ xdut.xin.xcfxb1a.msky130_fd_pr__nfet_01v8
++ xdut.xin.xcfxb1b.msky130_fd_pr__nfet_01v8
 + xdut.xin.xcfxb2c.msky130_fd_pr__nfet_01v8
-+ xdut.xin.xcfxb2.msky130_fd_pr__nfet_01v8
-+ xdut.xin.xta1.msky130_fd_pr__nfet_01v8
-+ xdut.xin.xta2.msky130_fd_pr__nfet_01v8
-+ xdut.xin.xtb1.msky130_fd_pr__nfet_01v8
-+ xdut.xin.xtb2.msky130_fd_pr__nfet_01v8
++ xdut.xin.xcfxb2a.msky130_fd_pr__nfet_01v8
++ xdut.xin.xcfxb2b.msky130_fd_pr__nfet_01v8
 + xdut.xin.xpy1.msky130_fd_pr__pfet_01v8
 + xdut.xin.xpy2.msky130_fd_pr__pfet_01v8
 + xdut.xin.xpy3.msky130_fd_pr__pfet_01v8
++ xdut.xin.xpy4.msky130_fd_pr__pfet_01v8
 + xdut.xin.xryc.msky130_fd_pr__nfet_01v8
-+ xdut.xin.xry.msky130_fd_pr__nfet_01v8
++ xdut.xin.xrya.msky130_fd_pr__nfet_01v8
++ xdut.xin.xryb.msky130_fd_pr__nfet_01v8
 + xdut.xin.xcya1c.msky130_fd_pr__nfet_01v8
-+ xdut.xin.xcya1.msky130_fd_pr__nfet_01v8
++ xdut.xin.xcya1a.msky130_fd_pr__nfet_01v8
++ xdut.xin.xcya1b.msky130_fd_pr__nfet_01v8
 + xdut.xin.xcyb2c.msky130_fd_pr__nfet_01v8
-+ xdut.xin.xcyb2.msky130_fd_pr__nfet_01v8
++ xdut.xin.xcyb2a.msky130_fd_pr__nfet_01v8
++ xdut.xin.xcyb2b.msky130_fd_pr__nfet_01v8
 + xdut.xin.xcyfc.msky130_fd_pr__nfet_01v8
 + xdut.xin.xcyf.msky130_fd_pr__nfet_01v8
 + xdut.xin.xfy1.msky130_fd_pr__pfet_01v8
 + xdut.xin.xfy2.msky130_fd_pr__pfet_01v8
 + xdut.xin.xfy3.msky130_fd_pr__pfet_01v8
 + xdut.xin.xfy4.msky130_fd_pr__pfet_01v8
-+ xdut.xin.xfy5.msky130_fd_pr__pfet_01v8
-+ xdut.xin.xfy6.msky130_fd_pr__pfet_01v8
 + xdut.xin.xdfyc.msky130_fd_pr__nfet_01v8
 + xdut.xin.xdfy.msky130_fd_pr__nfet_01v8
 + xdut.xin.xcfyb1c.msky130_fd_pr__nfet_01v8
-+ xdut.xin.xcfyb1.msky130_fd_pr__nfet_01v8
++ xdut.xin.xcfyb1a.msky130_fd_pr__nfet_01v8
++ xdut.xin.xcfyb1b.msky130_fd_pr__nfet_01v8
 + xdut.xin.xcfya2c.msky130_fd_pr__nfet_01v8
-+ xdut.xin.xcfya2.msky130_fd_pr__nfet_01v8
++ xdut.xin.xcfya2a.msky130_fd_pr__nfet_01v8
++ xdut.xin.xcfya2b.msky130_fd_pr__nfet_01v8
 + xdut.xin.xra1_1.msky130_fd_pr__pfet_01v8
 + xdut.xin.xra1_2.msky130_fd_pr__pfet_01v8
 + xdut.xin.xra1_3.msky130_fd_pr__pfet_01v8
 + xdut.xin.xra1_4.msky130_fd_pr__pfet_01v8
 + xdut.xin.xra1_5.msky130_fd_pr__pfet_01v8
 + xdut.xin.xra1_6.msky130_fd_pr__pfet_01v8
++ xdut.xin.xra1_7.msky130_fd_pr__pfet_01v8
++ xdut.xin.xra1_8.msky130_fd_pr__pfet_01v8
 + xdut.xin.xrb1_1.msky130_fd_pr__pfet_01v8
 + xdut.xin.xrb1_2.msky130_fd_pr__pfet_01v8
 + xdut.xin.xrb1_3.msky130_fd_pr__pfet_01v8
 + xdut.xin.xrb1_4.msky130_fd_pr__pfet_01v8
 + xdut.xin.xrb1_5.msky130_fd_pr__pfet_01v8
 + xdut.xin.xrb1_6.msky130_fd_pr__pfet_01v8
++ xdut.xin.xrb1_7.msky130_fd_pr__pfet_01v8
++ xdut.xin.xrb1_8.msky130_fd_pr__pfet_01v8
 + xdut.xin.xra2_1.msky130_fd_pr__pfet_01v8
 + xdut.xin.xra2_2.msky130_fd_pr__pfet_01v8
 + xdut.xin.xra2_3.msky130_fd_pr__pfet_01v8
 + xdut.xin.xra2_4.msky130_fd_pr__pfet_01v8
 + xdut.xin.xra2_5.msky130_fd_pr__pfet_01v8
 + xdut.xin.xra2_6.msky130_fd_pr__pfet_01v8
++ xdut.xin.xra2_7.msky130_fd_pr__pfet_01v8
++ xdut.xin.xra2_8.msky130_fd_pr__pfet_01v8
 + xdut.xin.xrb2_1.msky130_fd_pr__pfet_01v8
 + xdut.xin.xrb2_2.msky130_fd_pr__pfet_01v8
 + xdut.xin.xrb2_3.msky130_fd_pr__pfet_01v8
 + xdut.xin.xrb2_4.msky130_fd_pr__pfet_01v8
 + xdut.xin.xrb2_5.msky130_fd_pr__pfet_01v8
 + xdut.xin.xrb2_6.msky130_fd_pr__pfet_01v8
++ xdut.xin.xrb2_7.msky130_fd_pr__pfet_01v8
++ xdut.xin.xrb2_8.msky130_fd_pr__pfet_01v8
 + xdut.xout.xs1_1.msky130_fd_pr__pfet_01v8
 + xdut.xout.xs1_2.msky130_fd_pr__pfet_01v8
 + xdut.xout.xs1_3.msky130_fd_pr__pfet_01v8

@@ -23,15 +23,16 @@
 * output mirror's bottoms at Vds 0.39..0.49 V, >= 79 mV over Vdsat (headroom bench, three
 * corners; at L = 12, 1.10 V, the earlier W = 4 L = 5 bottoms had 50 mV at ss, -16 mV at ff).
 * vbni: the input's low-voltage cascode gate. A replica of the input cascodes (XNIC, nfet_01v8
-* L = 0.5, eight 0.5 um fingers at 0.75 uA a finger: the input cascodes' density at full scale,
-* 25.6 uA on 32 fingers) over XRNI, a res_high_po 0.35 um x 52 um (52.7 kOhm at tt) that
-* stands for the bottoms' drain level, fed 6.03 / 5.64 / 6.42 uA (tt / ss / ff) from the wide
-* line gw (XPI). vbni = V(li) + VGS(cascode): V(li) = 0.318 / 0.320 / 0.308 V, and the input's
-* bottoms sit at 0.310 / 0.312 / 0.302 V at full scale, between their Vdsat (0.218 V at ff)
-* and the lowest loop node less the cascodes' Vdsat (0.486 - 0.111 V at ff). A flat level is
-* what the input needs: its window for vbni (50 mV on every input device, ideal vbni swept,
-* headroom bench's points) is 0.98..1.15 / 1.005..1.26 / 0.957..1.023 V (tt / ss / ff), and
-* vbni is 1.056 / 1.106 / 0.995 V.
+* L = 0.5, eight 0.5 um fingers at 0.75 uA a finger, 1.5 uA/um; the input's cascodes are 0.75 um
+* fingers at 0.83 uA/um at zero input and 1.29 uA/um at full scale, 31 uA on 32 fingers) over
+* XRNI, a res_high_po 0.35 um x 52 um (52.7 kOhm at tt) that stands for the bottoms' drain
+* level, fed 6.03 / 5.64 / 6.42 uA (tt / ss / ff) from the wide line gw (XPI). vbni = V(li) +
+* VGS(cascode): V(li) = 0.318 / 0.320 / 0.308 V, and the input's receiver diodes' drains sit at
+* 0.317 / 0.321 / 0.306 V at full scale (headroom bench's op), between their Vdsat (~0.24 V at
+* ff, 31 uA) and the lowest loop node less the cascodes' Vdsat (0.482 - ~0.10 V at ff). A flat
+* level is what the input needs: its window for vbni (50 mV on every input device, vbni forced
+* and swept, headroom bench's five points, scratch run) is 0.996..1.155 / 1.017..1.270 /
+* 0.978..1.031 V (tt / ss / ff), and vbni is 1.056 / 1.106 / 0.995 V.
 * Wake. en_fast (gated with en_bias) connects start legs on vbp, g and gw: extra diodes at
 * the line's current density, widened a little so they head 4..13 mV above the line's final
 * value, on sinks that copy the reference (same unit on vbp). Their gate line tf is the
