@@ -20,14 +20,14 @@
 * (32-finger copies), y by 31 fingers against its 32-finger diode, so r_x r_y = 31/32, and
 * every loop node's pedestal is (1 + 31/32) P = 39.375 uA, which each return meets with seven
 * units and a 7/8 unit (W = 8 L = 9.14: 0.875 of a unit within 0.06 % at every corner, a
-* scratch op). stages (signoff sim, squarer extracted; tt / ss / ff): gin 0.9774 / 0.9773 /
-* 0.9767, the squarer's k 1.0556 / 1.0752 / 1.0417, chain 1.0003 / 1.0193 / 0.9853, e0 (the
-* loop nodes' common-mode draw at zero input) -88 / -95 / -83 nA.
+* scratch op). stages (signoff sim, squarer extracted; tt / ss / ff): gin 0.9776 / 0.9777 /
+* 0.9768, the squarer's k 1.0557 / 1.0754 / 1.0419, chain 1.0010 / 1.0202 / 0.9858, e0 (the
+* loop nodes' common-mode draw at zero input) -85 / -91 / -82 nA.
 * Unit instances. Every bottom is built of 16-finger instances (a 32-finger device is two, a
 * 31-finger one 16 + 15), so the half-size fold's copy ratios hold at the corners: this kit's
 * ss and ff models move a finger's current with the instance's total width (an op at equal
-* Vgs and Vds, per finger against a 32-finger instance: nf = 16 -0.3 / +0.3 %, nf = 1 -10 /
-* +10 % at ss / ff; equal at tt). Tried first: 32-finger instances with a 16-finger fold and
+* Vgs and Vds, W = 0.42 L = 2.5 fingers, against a 32-finger instance: nf = 16 -0.3 / +0.3 %,
+* nf = 1 -10 / +10 % at ss / ff; equal at tt). Tried first: 32-finger instances with a 16-finger fold and
 * the first pass's one-finger scale trims; the fold's pedestal was +0.10 / -0.16 uA off at ss
 * / ff, an x and y feedthrough of -0.51 / +0.79 % FS in dcgrid (3.89 % FS at ff), and the trims
 * moved r_x by +0.3 / -0.3 % at ss / ff.
@@ -37,29 +37,31 @@
 * V. At (10, 10) uA the receiver diode's drain is at 0.317 / 0.321 / 0.306 V (tt / ss / ff,
 * headroom bench's op). The cascodes are 0.75 um fingers (at 0.5 um the 30 uA bottoms kept
 * 52 mV over Vdsat at ff, 64 mV now). Least margin over Vdsat in this block (the headroom
-* bench's five points): bottoms 101 / 127 / 64 mV, cascodes 133 / 188 / 80 mV, at full scale.
+* bench's five points): bottoms 100 / 126 / 64 mV, cascodes 133 / 188 / 80 mV, at full scale.
 *
 * Input pole. The pin carries the bench's 0.5 pF; at Ix = -10 uA the x diode carries 10 uA
 * (P - 10), and IX (0.5 pF and 112 fingers of gate) sets the ac bench's worst point. ac (signoff
-* sim, squarer extracted, tt / ss / ff), Ix = -10 / 0 / +10 uA: 15.54 / 16.42 / 17.33, 14.25 /
-* 15.34 / 16.18, 16.30 / 17.11 / 18.29 MHz (at P = 15 uA with a 1:1 fold: 10.81 / 9.92 / 11.15
-* MHz worst).
-* THD (thd bench, 1 MHz, 8 uA peak): 0.70 / 0.64 / 0.79 %, H2 0.68 / 0.61 / 0.77 %; H2 scales
-* with frequency (0.17 % at 250 kHz, tt). The fold path's extra pole (fx, a 16-finger diode
-* driving 80 fingers) moves its delay with x against the pin's: 0.2 pF more on fx gives 0.78 %
-* H2, 0.2 pF more on IX 0.61 %, a 1:1 fold at P = 20 uA 0.57 % (the first pass, P = 15 uA,
-* 1:1 fold: 0.29 %).
+* sim, squarer extracted, tt / ss / ff), Ix = -10 / 0 / +10 uA: 13.55 / 14.80 / 15.61, 12.74 /
+* 14.07 / 14.75, 13.87 / 15.18 / 16.30 MHz (at P = 15 uA with a 1:1 fold: 10.81 / 9.92 / 11.15
+* MHz worst). The margin over 12 MHz is spent on the bottoms' area (offset, below).
+* THD (thd bench, 1 MHz, 8 uA peak): 0.72 / 0.66 / 0.81 %, H2 0.69 / 0.62 / 0.78 %; H2 scales
+* with frequency (0.17 % at 250 kHz, tt, L = 2.5). The fold path's extra pole (fx, a 16-finger
+* diode driving 80 fingers) moves its delay with x against the pin's (at L = 2.5, tt: 0.68 % H2;
+* 0.2 pF more on fx 0.78 %, 0.2 pF more on IX 0.61 %, a 1:1 fold at P = 20 uA 0.57 %; the
+* first pass, P = 15 uA with a 1:1 fold: 0.29 %).
 * Offset (mc at ss counts it): the receivers' and the folds' errors cancel (above); what is
 * left is each of the eight loop copies' own Vt and each return's. Sensitivity of IOUT to
 * 1 mV on each gate (op, ss, nominal) times the kit's sigma(Vt) (nfet_01v8 3.36 mV um): a
-* 32-finger loop copy (two 16.8 um2 halves, 0.82 mV, 53.4 nA/mV each: gm 107 uS at 10 uA)
-* 62 nA, a return 29 nA; the input's share 183 nA (copies 174), rqm_output's 83 nA in the
-* same run, with the squarer's 135 nA about 0.24 uA in all. mc, ss, 40 samples: sigma 0.282
-* uA, 39 of 40 pass (one at 0.658 uA); gain error +2.15 % mean, sigma 1.85 %. The copies are
-* held by two walls: their Vov by the loop nodes' headroom at ff (a longer L at the same W/L
-* keeps Vov, but its gate area goes as L^2 against 1/L of offset), their area by the pin pole.
-* Systematic (dcgrid, tt / ss / ff): 0.33 / 2.08 / 1.82 % FS, gain 1.001 / 1.0216 / 0.985; x
-* and y feedthrough +0.16 / +0.11 / +0.21 % FS (the bench's 10 MOhm pin terms feed P on the
+* 32-finger loop copy (two 24.2 um2 halves, 0.68 mV, 55.0 nA/mV each: gm 110 uS at 10 uA)
+* 53 nA, a return 29 nA; the input's share 160 nA (copies 150), rqm_output's 83 nA in the
+* same run, with the squarer's 135 nA about 0.22 uA in all. mc, ss, 40 samples: sigma 0.259
+* uA, 39 of 40 pass (one at 0.613 uA); gain error +2.23 % mean, sigma 1.82 %. The copies are
+* held by two walls: their Vov by the loop nodes' headroom at ff, their area by the pin pole.
+* At a fixed W/L (fixed Vov) the offset goes as 1/L and the gate area as L^2: W x L = 0.42 x
+* 2.5 um gave sigma 0.282 uA (mc, 39 of 40, one at 0.658 uA) and 14.25 MHz at ss, 0.462 x
+* 2.75 13.55 MHz, 0.504 x 3 (this netlist) 12.74 MHz: the longest that keeps 12 MHz at ss.
+* Systematic (dcgrid, tt / ss / ff): 0.39 / 2.19 / 1.77 % FS, gain 1.0018 / 1.0225 / 0.9855;
+* x and y feedthrough +0.16 / +0.12 / +0.21 % FS (the bench's 10 MOhm pin terms feed P on the
 * receiver's side only), x^2, y^2 below 0.03 % FS.
 * Supply: pedestals 2 x 20, folds 2 x 20, returns 4 x 39.4 = 237.5 uA, constant with signal;
 * idd at tt 366.9 uA (the macro, idd bench).
@@ -68,9 +70,9 @@
 * - PMOS static unit, pfet_01v8 W = 8 um L = 8 um at 5 uA (Vov ~0.33 V, Vdsat 0.30..0.36 V):
 *   long L for output resistance, 64 um2 a unit. The same unit and line as every static source
 *   of the macro.
-* - Bottoms (diodes, copies): nfet_01v8 fingers of W = 0.42 um (the kit's least), L = 2.5 um,
-*   16-finger instances of W = 6.72 um. Vdsat ~0.24 V at 31 uA (ff), so their drains at
-*   ~0.31 V keep 64 mV over it; L = 2.5 is the offset-pole trade above.
+* - Bottoms (diodes, copies): nfet_01v8 fingers of W = 0.504 um, L = 3 um (W/L as the first
+*   pass's 0.42 / 2.5), 16-finger instances of W = 8.064 um. Vdsat ~0.24 V at 31 uA (ff), so
+*   their drains at ~0.31 V keep 64 mV over it; L = 3 is the offset-pole trade above.
 * - Cascodes: nfet_01v8 fingers of W = 0.75 um L = 0.5 um, as many as their bottom's: Vdsat
 *   ~0.10 V at 31 uA (ff), so under the lowest loop node (0.482 V at ff, full scale) they
 *   keep 80 mV over it. Short and wide for a low VGS.
@@ -95,16 +97,16 @@ XPX2 IX vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 p
 XPX3 IX vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPX4 IX vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRXC IX vbni rx VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=32 ad=3.48 as=3.697 pd=33.28 ps=35.36
-XRXA rx IX VSSA VSSA sky130_fd_pr__nfet_01v8 w=6.72 l=2.5 nf=16 ad=0.9744 as=1.096 pd=11.36 ps=12.78
-XRXB rx IX VSSA VSSA sky130_fd_pr__nfet_01v8 w=6.72 l=2.5 nf=16 ad=0.9744 as=1.096 pd=11.36 ps=12.78
+XRXA rx IX VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
+XRXB rx IX VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
 XCXA1C a1 vbni sxa1 VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=32 ad=3.48 as=3.697 pd=33.28 ps=35.36
-XCXA1A sxa1 IX VSSA VSSA sky130_fd_pr__nfet_01v8 w=6.72 l=2.5 nf=16 ad=0.9744 as=1.096 pd=11.36 ps=12.78
-XCXA1B sxa1 IX VSSA VSSA sky130_fd_pr__nfet_01v8 w=6.72 l=2.5 nf=16 ad=0.9744 as=1.096 pd=11.36 ps=12.78
+XCXA1A sxa1 IX VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
+XCXA1B sxa1 IX VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
 XCXA2C a2 vbni sxa2 VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=32 ad=3.48 as=3.697 pd=33.28 ps=35.36
-XCXA2A sxa2 IX VSSA VSSA sky130_fd_pr__nfet_01v8 w=6.72 l=2.5 nf=16 ad=0.9744 as=1.096 pd=11.36 ps=12.78
-XCXA2B sxa2 IX VSSA VSSA sky130_fd_pr__nfet_01v8 w=6.72 l=2.5 nf=16 ad=0.9744 as=1.096 pd=11.36 ps=12.78
+XCXA2A sxa2 IX VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
+XCXA2B sxa2 IX VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
 XCXFC fx vbni sxf VSSA sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=16 ad=1.74 as=1.957 pd=16.64 ps=18.72
-XCXF sxf IX VSSA VSSA sky130_fd_pr__nfet_01v8 w=6.72 l=2.5 nf=16 ad=0.9744 as=1.096 pd=11.36 ps=12.78
+XCXF sxf IX VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
 * ---- x fold: static P (4 units) into fx; the cascoded half-size diode (16 fingers)
 *      carries (P - x)/2; two cascoded 32-finger loop copies deliver P - x ----
 XFX1 fx vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -112,13 +114,13 @@ XFX2 fx vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 p
 XFX3 fx vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XFX4 fx vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XDFXC fx vbni rfx VSSA sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=16 ad=1.74 as=1.957 pd=16.64 ps=18.72
-XDFX rfx fx VSSA VSSA sky130_fd_pr__nfet_01v8 w=6.72 l=2.5 nf=16 ad=0.9744 as=1.096 pd=11.36 ps=12.78
+XDFX rfx fx VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
 XCFXB1C b1 vbni sfxb1 VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=32 ad=3.48 as=3.697 pd=33.28 ps=35.36
-XCFXB1A sfxb1 fx VSSA VSSA sky130_fd_pr__nfet_01v8 w=6.72 l=2.5 nf=16 ad=0.9744 as=1.096 pd=11.36 ps=12.78
-XCFXB1B sfxb1 fx VSSA VSSA sky130_fd_pr__nfet_01v8 w=6.72 l=2.5 nf=16 ad=0.9744 as=1.096 pd=11.36 ps=12.78
+XCFXB1A sfxb1 fx VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
+XCFXB1B sfxb1 fx VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
 XCFXB2C b2 vbni sfxb2 VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=32 ad=3.48 as=3.697 pd=33.28 ps=35.36
-XCFXB2A sfxb2 fx VSSA VSSA sky130_fd_pr__nfet_01v8 w=6.72 l=2.5 nf=16 ad=0.9744 as=1.096 pd=11.36 ps=12.78
-XCFXB2B sfxb2 fx VSSA VSSA sky130_fd_pr__nfet_01v8 w=6.72 l=2.5 nf=16 ad=0.9744 as=1.096 pd=11.36 ps=12.78
+XCFXB2A sfxb2 fx VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
+XCFXB2B sfxb2 fx VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
 * ---- y receiver: pedestal P (4 units), cascoded diode (32 fingers), two cascoded
 *      31-finger loop copies (r_y = 31/32) and a cascoded half-size fold copy ----
 XPY1 IY vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -126,16 +128,16 @@ XPY2 IY vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 p
 XPY3 IY vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPY4 IY vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRYC IY vbni ry VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=32 ad=3.48 as=3.697 pd=33.28 ps=35.36
-XRYA ry IY VSSA VSSA sky130_fd_pr__nfet_01v8 w=6.72 l=2.5 nf=16 ad=0.9744 as=1.096 pd=11.36 ps=12.78
-XRYB ry IY VSSA VSSA sky130_fd_pr__nfet_01v8 w=6.72 l=2.5 nf=16 ad=0.9744 as=1.096 pd=11.36 ps=12.78
+XRYA ry IY VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
+XRYB ry IY VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
 XCYA1C a1 vbni sya1 VSSA sky130_fd_pr__nfet_01v8 w=23.25 l=0.5 nf=31 ad=3.48 as=3.48 pd=33.28 ps=33.28
-XCYA1A sya1 IY VSSA VSSA sky130_fd_pr__nfet_01v8 w=6.72 l=2.5 nf=16 ad=0.9744 as=1.096 pd=11.36 ps=12.78
-XCYA1B sya1 IY VSSA VSSA sky130_fd_pr__nfet_01v8 w=6.3 l=2.5 nf=15 ad=0.9744 as=0.9744 pd=11.36 ps=11.36
+XCYA1A sya1 IY VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
+XCYA1B sya1 IY VSSA VSSA sky130_fd_pr__nfet_01v8 w=7.56 l=3 nf=15 ad=1.169 as=1.169 pd=12.7 ps=12.7
 XCYB2C b2 vbni syb2 VSSA sky130_fd_pr__nfet_01v8 w=23.25 l=0.5 nf=31 ad=3.48 as=3.48 pd=33.28 ps=33.28
-XCYB2A syb2 IY VSSA VSSA sky130_fd_pr__nfet_01v8 w=6.72 l=2.5 nf=16 ad=0.9744 as=1.096 pd=11.36 ps=12.78
-XCYB2B syb2 IY VSSA VSSA sky130_fd_pr__nfet_01v8 w=6.3 l=2.5 nf=15 ad=0.9744 as=0.9744 pd=11.36 ps=11.36
+XCYB2A syb2 IY VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
+XCYB2B syb2 IY VSSA VSSA sky130_fd_pr__nfet_01v8 w=7.56 l=3 nf=15 ad=1.169 as=1.169 pd=12.7 ps=12.7
 XCYFC fy vbni syf VSSA sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=16 ad=1.74 as=1.957 pd=16.64 ps=18.72
-XCYF syf IY VSSA VSSA sky130_fd_pr__nfet_01v8 w=6.72 l=2.5 nf=16 ad=0.9744 as=1.096 pd=11.36 ps=12.78
+XCYF syf IY VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
 * ---- y fold: static P (4 units) into fy; the cascoded half-size diode (16 fingers)
 *      carries (P - y)/2; two cascoded 31-finger loop copies deliver (31/32)(P - y) ----
 XFY1 fy vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -143,13 +145,13 @@ XFY2 fy vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 p
 XFY3 fy vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XFY4 fy vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XDFYC fy vbni rfy VSSA sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=16 ad=1.74 as=1.957 pd=16.64 ps=18.72
-XDFY rfy fy VSSA VSSA sky130_fd_pr__nfet_01v8 w=6.72 l=2.5 nf=16 ad=0.9744 as=1.096 pd=11.36 ps=12.78
+XDFY rfy fy VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
 XCFYB1C b1 vbni sfyb1 VSSA sky130_fd_pr__nfet_01v8 w=23.25 l=0.5 nf=31 ad=3.48 as=3.48 pd=33.28 ps=33.28
-XCFYB1A sfyb1 fy VSSA VSSA sky130_fd_pr__nfet_01v8 w=6.72 l=2.5 nf=16 ad=0.9744 as=1.096 pd=11.36 ps=12.78
-XCFYB1B sfyb1 fy VSSA VSSA sky130_fd_pr__nfet_01v8 w=6.3 l=2.5 nf=15 ad=0.9744 as=0.9744 pd=11.36 ps=11.36
+XCFYB1A sfyb1 fy VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
+XCFYB1B sfyb1 fy VSSA VSSA sky130_fd_pr__nfet_01v8 w=7.56 l=3 nf=15 ad=1.169 as=1.169 pd=12.7 ps=12.7
 XCFYA2C a2 vbni sfya2 VSSA sky130_fd_pr__nfet_01v8 w=23.25 l=0.5 nf=31 ad=3.48 as=3.48 pd=33.28 ps=33.28
-XCFYA2A sfya2 fy VSSA VSSA sky130_fd_pr__nfet_01v8 w=6.72 l=2.5 nf=16 ad=0.9744 as=1.096 pd=11.36 ps=12.78
-XCFYA2B sfya2 fy VSSA VSSA sky130_fd_pr__nfet_01v8 w=6.3 l=2.5 nf=15 ad=0.9744 as=0.9744 pd=11.36 ps=11.36
+XCFYA2A sfya2 fy VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
+XCFYA2B sfya2 fy VSSA VSSA sky130_fd_pr__nfet_01v8 w=7.56 l=3 nf=15 ad=1.169 as=1.169 pd=12.7 ps=12.7
 * ---- loop-node returns, (63/32) P each: seven units and one 7/8 unit (L = 9.14 um) ----
 XRA1_1 a1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRA1_2 a1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
