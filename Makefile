@@ -23,8 +23,8 @@ PY       := $(VENV)/bin/python
 all: typical
 
 include mk/seq.mk
-include mk/crossings.mk
 include mk/layout.mk
+include mk/crossings.mk
 
 $(PY): requirements.txt
 	python3 -m venv $(VENV)

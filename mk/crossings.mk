@@ -11,7 +11,7 @@ CROSS_BENCHES := squarer biaswake stages headroom ac thd dcgrid idd pd wake func
 
 .PHONY: crossings
 
-crossings: venv seq $(CROSS_DEPS)
+crossings: venv seq $(LAYOUT_GDS)
 	@mkdir -p build/crossings
 	set -o pipefail; signoff sim crossings/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) \
 	  --samples 0 -j 4 --out build/crossings/sim 2>&1 | tee build/crossings/sim.txt

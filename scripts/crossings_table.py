@@ -5,7 +5,8 @@
 Reads the bench lines ("BENCH CORNER: name=value, ...") and, for every row of the macro's
 configuration whose figure a bench printed, writes its value at each crossing corner, marked
 "miss" where it is outside the row's limit. A row that a bench should have printed but did not
-is marked "no figure"; a line that cannot be read is an error (exit 1).
+is marked "no figure" (also when signoff cut the line short with "and N more"); a line that
+cannot be read is an error (exit 1).
 """
 
 import re
@@ -14,6 +15,7 @@ import tomllib
 
 CONFIGS = ["signoff/romquadmult.limits.toml", "signoff/romquadmult.toml"]
 LINE = re.compile(r"^(\w+) (\S+): (.*)$")
+TRUNC = re.compile(r"^and \d+ more$")
 
 
 def rows():
@@ -36,6 +38,8 @@ def main(path):
             if corner not in corners:
                 corners.append(corner)
             for item in rest.split(", "):
+                if TRUNC.match(item):
+                    continue        # signoff's "and N more": those figures were not printed
                 name, _, value = item.partition("=")
                 if ".." in value:
                     continue
