@@ -5,7 +5,7 @@
 * vbnc (NMOS cascode gate), vbni (input low-voltage cascode gate), VDDA, VSSA.
 *
 * Reference. IBIAS flows through a 20 kOhm lift into a low-voltage cascode diode: XNR (gate t)
-* under XNRC (gate at the pin). The lift keeps the pin at 0.74..0.84 V although XNR runs at a
+* under XNRC (gate at the pin). The lift keeps the pin at 0.74..0.88 V although XNR runs at a
 * low density (W/L = 8 at 5 uA, Vdsat 0.07 V at ss) and, as the cascodes' gate bias, holds
 * XNR's drain at y = 0.16 V. Power-down leaves this path on IBIAS alone.
 * Mirror legs. The static legs' gates (vns) are switched to t when awake and to VSSA in
@@ -18,7 +18,9 @@
 * drawn squarer extracted; at XPC W = 8 it was 10.005 / 9.925 / 10.021, xp 44 mV under d at ss).
 * vbp: four static units as diode on four sink units (20 uA). The sinks' drain is vbp itself,
 * 0.14 V at ss: low density keeps 75 mV over Vdsat there.
-* vbc: the output's stand-in, pfet_01v8_lvt W = 1 L = 3 diode on one sink unit.
+* vbc: the gate line of rqm_output's common gates, a pfet_01v8_lvt W = 1 L = 3 diode on one
+* sink unit (5.1 uA): the common gates' sources, c1 and c2, sit one VSG(W = 28 L = 1 at
+* 7..14 uA) above it, 1.29 / 1.17 / 1.41 V at zero input (tt / ss / ff).
 * vbnc: nfet_01v8 W = 1 L = 16 diode at 2.5 uA from g: 1.19 V at every corner, which puts the
 * output mirror's bottoms at Vds 0.39..0.49 V, >= 79 mV over Vdsat (headroom bench, three
 * corners; at L = 12, 1.10 V, the earlier W = 4 L = 5 bottoms had 50 mV at ss, -16 mV at ff).
@@ -48,18 +50,19 @@
 * 0.1..0.4 V only. Power-down clamps: vbp, vbc, g, gw to VDDA; vbnc, vbni, vns, vcs to VSSA;
 * each line is at its off level 100 ns after en_bias falls.
 * Supply (tt): feed 10 + XPR 5 + vbp 20 + vbc 5.1 + vbnc 2.5 + gw 5 + vbni 6.0 = 54.8 uA;
-* during en_fast about 0.2 mA more. Power-down (ff 1.98 V 85 C): 1 nA.
-* Operating points (simulated with the macro's blocks as loads, zero input):
+* during en_fast about 0.2 mA more. Power-down (ff 1.98 V 85 C): the macro 1.5 nA (pd bench).
+* Operating points (an op of the joined macro, squarer extracted, zero input; the unit is
+* one of rqm_input's pedestal units on vbp):
 *              pin      d       vbp     vbc     vbnc    vbni    Ib         unit (vbp)
-*   tt 1.80 V  0.793    1.283   0.370   0.598   1.190   1.056   10.014 uA  5.11 uA
-*   ss 1.62 V  0.838    1.369   0.144   0.325   1.187   1.106    9.999 uA  4.92 uA
-*   ff 1.98 V  0.743    1.188   0.612   0.878   1.199   0.995   10.025 uA  5.22 uA
+*   tt 1.80 V  0.814    1.322   0.371   0.600   1.191   1.056   10.014 uA  5.10 uA
+*   ss 1.62 V  0.876    1.413   0.145   0.327   1.191   1.106    9.997 uA  4.89 uA
+*   ff 1.98 V  0.745    1.224   0.612   0.877   1.198   0.995   10.027 uA  5.23 uA
 * (Ib includes the bench reference's 10 MOhm term, +0.16 % at ff.) Least margin over Vdsat of
-* a saturated device: 70 mV (XPF1, XPF2, ss; XPI 468 mV since vbni moved to 1.1 V); the feed
-* 107 mV at ss.
-* Wake (benches/biaswake.sp, tt/ss/ff): d within 0.1 % 0.65 us after en_bias rises; vbp within
-* 1 % by 0.72/1.00/0.63 us with en_out held low, 1.18/1.37/1.10 us in the sequencer's order,
-* where rqm_output's en_out switch dumps the U units' gate charge onto vbp at 0.625 us.
+* a saturated device (headroom bench's five points, each device printed): 63 mV at ss (the
+* feed XPF1, XPF2, d at 1.413 V), 99 mV at tt and 70 mV at ff (XNR1).
+* Wake (biaswake bench, tt / ss / ff, enables in the sequencer's order): d within 0.1 % 0.64 /
+* 0.67 / 0.61 us after en_bias rises; vbp, the last line, within 1 % by 1.09 / 1.35 / 1.02 us
+* (rqm_output switches no gate line, so en_out at 0.625 us puts no charge on vbp).
 *
 * Sizes:
 * - NMOS unit, nfet_01v8 W = 32 L = 4 at 5 uA (W/L = 8): Vdsat 0.07 V at ss for the vbp sinks;
@@ -69,7 +72,7 @@
 * - Lift XRL: res_high_po 0.35 um x 21.3 um, ~20 kOhm; 0.2 V at 10 uA (res_xhigh_po loses its
 *   temperature coefficient in ngspice and can give false operating points).
 * - Feed unit, pfet_01v8 W = 20 L = 4 at 5 uA (the feed is two: W = 40 L = 4 at 10 uA): Vdsat
-*   0.14 V, 107 mV over it at ss with d at 1.369 V. XPC W = 5.6 L = 4 sets XPR's drain.
+*   0.14 V, 63 mV over it at ss with d at 1.413 V. XPC W = 5.6 L = 4 sets XPR's drain.
 * - Static unit, pfet_01v8 W = 8 L = 8 at 5 uA (rqm_input's unit). vbp's load is 60 units,
 *   3840 um2 of gate: Cox*W*L = 32 pF, 21 pF biased (0.35 pF a unit); 22.6 pF with the diodes.
 *   Four diode units at 20 uA give 100 uS: 0.22 us of tail when the start legs let go.

@@ -15,13 +15,14 @@
 *   at every signal and corner although the copy's drain is IOUT (0.87..0.93 V) and the
 *   diode's is e1 (0.83..0.92 V): the copy's error is under 1 nA at every point (probe,
 *   three corners).
-*   E over zero input and the four full-scale corners (headroom bench): 8.5..13.8 uA tt,
-*   7.5..12.7 uA ss, 9.5..14.5 uA ff; no branch carries less than 7 uA at any signal.
+*   E over zero input and the four full-scale corners (an op of the joined macro, squarer
+*   extracted): 8.6..13.7 uA tt, 7.4..12.6 uA ss, 9.3..14.3 uA ff; no branch carries less
+*   than 7 uA at any signal.
 * Zero output until en_out: like steering switches on both common gates' drains (g1, g2): on,
 *   g1 -> e1 and g2 -> IOUT; off, both -> VSSA, so the diode and its copy carry nothing and
 *   IOUT carries zero; both paths pass one like switch. No gate line is switched (vbp, vbc,
 *   vbnc take no enable charge); en_out is re-buffered on VDDA.
-* Supply: S, 2 x 7 units, 70.0 uA at tt, constant with signal (idd bench: macro 338 uA).
+* Supply: S, 2 x 7 units, 70.0 uA at tt, constant with signal (idd bench: macro 366.9 uA).
 *
 * Gain. IOUT / (Ic1 - Ic2) over the four full-scale corners (probe at the c nodes): 0.994 tt,
 *   0.992 ss, 0.994 ff. The loss is S's output conductance: c moves 31 mV with E, and S
@@ -51,25 +52,24 @@
 * - Common gates MC1, MC2: pfet_01v8_lvt W = 28 um L = 1 um. Wide for a low VSG and a small
 *   VSG swing with E (c lower and steadier, see Gain); their capacitance loads both paths
 *   alike. Their mismatch moves c by a few millivolts, i.e. S by nanoamperes.
-*   Least margin 75 mV (MC2, ss, full scale, Vsd 0.187 V).
+*   Least margin 76 mV (MC2, ss, full scale; headroom bench's five points, per device).
 * - Mirror bottoms XME1, XMO1: nfet_01v8 W = 4.8 um L = 6 um (29 um2). Offset against the
 *   pole at e1: at a fixed W/L (0.8) the copy's error goes as 1/L and the pole as 1/L^2.
 *   40 seeds at ss: sigma(mirror) 0.071 and 0.072 uA in two sets (L = 5: 0.086 uA); with S,
 *   the output's share of the offset sigma is 0.09 uA (0.095 and 0.090 uA in the two sets).
-*   L = 8 (W = 6.4) gave 0.053 uA but H2 0.87 % at tt. Least margin 80 mV ff, 101 mV tt
+*   L = 8 (W = 6.4) gave 0.053 uA but H2 0.87 % at tt. Least margin 81 mV ff, 103 mV tt
 *   (Vds 0.473 / 0.429 V at zero input, the largest E).
 * - Mirror cascodes XME1C, XMO1C: nfet_01v8 W = 8 um L = 0.5 um on vbnc (1.19 V at tt, ss
 *   and ff): bottoms' Vds 0.39..0.49 V; wide and short for a low VGS.
 * - Steering switches XSE1, XSD1, XSE2, XSD2: pfet_01v8_lvt W = 4 um L = 0.35 um (a 1 V-Vt
 *   PMOS would pass 0.9 V only with the common gate in triode); enable inverters nfet_01v8 /
 *   pfet_01v8 at L = 0.5 um (at L = 0.15 um a PMOS leaks ~50 nA/um at ff 85 C).
-* Figures of this netlist (rqm_input as it stands, the squarer drawn and extracted): ac
-*   bw_mhz 10.81 tt, 10.42 ss, 10.83 ff (the Ix = -10 uA case; Ix = +10 uA, all through the
-*   mirror: 14.53, 14.43, 14.20); thd 0.39 / 0.35 / 0.51 % (H2 0.31 / 0.24 / 0.43 %) tt / ss
-*   / ff, 0.13 % at 100 kHz (tt, schematic squarer, H2 0.05 %, H3 0.12 %); dcgrid fit at
-*   tt: offset +0.02 % FS, x^2 and y^2 -0.02 % FS (the output's part), x and y feedthrough
-*   +0.83 % FS each (rqm_input's fold copies); headroom: this block's least margin 101 tt,
-*   75 ss, 80 ff mV.
+* Figures of the macro (signoff sim, squarer extracted, with rqm_input's cascoded copies;
+*   tt / ss / ff): stages gout 0.9935 / 0.9923 / 0.9943; ac bw_mhz 13.55 / 12.74 / 13.87 (the
+*   Ix = -10 uA case; Ix = +10 uA 15.61 / 14.75 / 16.30); thd 0.72 / 0.66 / 0.81 % at 1 MHz
+*   (H2 from rqm_input's fold path, see there), 0.075 / 0.086 / 0.084 % at 100 kHz; headroom
+*   (the macro) 98.8 / 63.1 / 63.7 mV. Earlier, behind the first-pass input: ac 10.81 / 10.42
+*   / 10.83 MHz, thd 0.39 / 0.35 / 0.51 %, this block's least margin 101 / 75 / 80 mV.
 * Junctions: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 um).
 
 .subckt rqm_output c1 c2 IOUT vbp vbc vbnc en_out VDDA VSSA

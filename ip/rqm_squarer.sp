@@ -20,9 +20,12 @@
 *     signoff sim, schematic      tt_1v80_27c   ss_1v62_m20c   ff_1v98_85c
 *     k (14 : 15)                 1.064         1.078          1.055
 *     curvature after best gain   0.05 % FS     0.15 % FS      0.06 % FS
-* Without the ratio (15 : 15) k would be about 1.13..1.14 at tt. k moves
-* +-1.1 % over the corners here; the whole chain moves +-3.6 % (the mirrors, see README),
-* over the plan's +-1 %, so the replica gain servo stays owed (signoff/pending).
+* Without the ratio (15 : 15) k would be about 1.13..1.14 at tt. k moves +-1.1 % over the
+* corners here; in the macro (stages bench, drawn core extracted, tt / ss / ff) k is 1.056 /
+* 1.075 / 1.042 and the whole chain 1.001 / 1.020 / 0.986: the input (0.978) and output
+* (0.993) stages hardly move, so the chain's spread, +2.0 / -1.4 %, is the squarer's own and
+* over the plan's +-1 %. The replica gain servo was tried and left out (doc/failures.md;
+* signoff/pending).
 *
 * Sizes. Every stack and loop device is built of one finger, nfet_01v8_lvt W = 0.9 um,
 * L = 4 um (nf fingers in one instance, one mismatch draw per device):
