@@ -24,7 +24,12 @@ drawn core extracted and the other blocks as their schematics, unless a line say
      - squarer in moderate inversion: Ic = 2Ib + k s^2/8Ib with k 1.13..1.23, product 13..21 % high
      - serious
      - scale by a fixed unit ratio in the squarer, stack 14 fingers to loop 15 (K_s/K_l = 0.933),
-       with the input copies at @@ ; k 1.064 / 1.078 / 1.055 (tt / ss / ff). @@SERVO
+       with the input's y copies at 31/32 (r_x r_y = 0.969); k 1.064 / 1.078 / 1.055 (tt / ss /
+       ff, squarer bench). In the macro the chain gain is 1.001 / 1.020 / 0.986 (stages), a
+       spread of +2.0 / -1.4 %, the squarer's own. The plan's replica gain servo was built on a
+       branch and left out: its references and the replica's mismatch moved the gain more than
+       they took out (doc/failures.md). Open for the plan's +-1 %: signoff/pending
+       (replica-gain-servo); product_error and function are met at every corner
      - squarer bench (rows squarer_k, squarer_curvature in rqm_squarer.toml); stages (chain_gain);
        dcgrid (product_error) at every corner
    * - R2
@@ -41,15 +46,15 @@ drawn core extracted and the other blocks as their schematics, unless a line say
    * - R4
      - pedestals cancelling through unlike returns (offset, x^2 + y^2 term)
      - serious
-     - all four loop nodes have the same six-unit PMOS return on one line; the replica channel
-       was dropped for the supply budget (S1); the direct/folded mix left is matched by
-       cascoded copies (R18)
+     - all four loop nodes have the same PMOS return on one line (seven units and a 7/8 unit,
+       39.4 uA); the replica channel was dropped for the supply budget (S1); the direct/folded
+       mix left is matched by cascoded copies (R18)
      - dcgrid fit (offset, feedthrough terms); thd
    * - R5
      - input stage over the supply budget
      - serious
      - constant-current NMOS-only input
-     - idd (row active_current) @@
+     - idd (row active_current): 366.9 uA at tt
    * - R6
      - bias lines slow to wake (vbp ~10 pF)
      - serious
@@ -105,7 +110,7 @@ drawn core extracted and the other blocks as their schematics, unless a line say
    * - S1
      - replica channel and 4P returns over the 400 uA budget
      - serious
-     - two copies and one 2P return a node, all returns alike (R4)
+     - two copies and one return a node, all returns alike (R4); 366.9 uA at tt
      - idd (row active_current)
    * - S2
      - input clamps open before the pedestals are up: a negative input pulls its pin below VSSA
@@ -121,33 +126,52 @@ drawn core extracted and the other blocks as their schematics, unless a line say
      - the two squarers' currents reach IOUT through unlike paths: bandwidth 9.39 MHz at
        Ix = -10 uA (tt), THD 0.94 % at 1 MHz (H2 from the delays), a starved fold
      - serious
-     - @@OUT
+     - rqm_output rebuilt: each squarer's excess leaves c by a common gate of its own; E2 goes
+       straight to IOUT, E1 through one cascoded NMOS mirror; no fold, no branch under 7 uA.
+       Bandwidth at Ix = -10 / 0 / +10 uA: 13.55 / 14.80 / 15.61 MHz tt, 12.74 / 14.07 / 14.75
+       ss, 13.87 / 15.18 / 16.30 ff; THD at 1 MHz 0.72 / 0.66 / 0.81 % (H2 now from the input's
+       fold path, rqm_input's header), at 100 kHz 0.075 / 0.086 / 0.084 %
      - ac at Ix = -10, 0, +10 uA (row bandwidth); thd (row thd); thd100k (design record)
    * - R17
      - loop-node copies' drains follow the loop nodes: chain gain 1.035 ss, 0.963 ff
      - serious
-     - @@IN
+     - every bottom of rqm_input (diode, copy, fold copy) under a cascode on vbni at its diode's
+       density, so all bottoms of one input sit at their diode's Vds while the loop nodes move
+       0.48..0.73 V: gin 0.9776 / 0.9777 / 0.9768 (tt / ss / ff), chain 1.001 / 1.020 / 0.986;
+       product_error 0.39 / 2.19 / 1.77 % FS
      - stages (gin, kcm, chain per corner); dcgrid and func at every corner
    * - R18
      - fold copies and T/U at other Vds than their diodes: offset and (x+y) feedthrough
      - serious
-     - @@IN18
+     - fold copies and their diodes under like cascodes, the half-size fold built of 16-finger
+       instances like every bottom; T and U are gone with the rebuilt output, whose mirror's
+       two bottoms share one cascode line (vbnc). dcgrid fit: x and y feedthrough +0.16 / +0.12
+       / +0.21 % FS, offset under 1.3 nA (stages off_out_na 0.83 / 1.29 / 0.81 nA)
      - dcgrid (row product_error); stages (off_out_na)
    * - R19
      - offset sigma 0.29 uA at ss: 38 of 40 by luck (P about 0.42)
      - serious
-     - @@MC
+     - the copies' area traded against the pin pole (bottoms W x L 0.504 x 3 um, the longest
+       that keeps 12 MHz at ss), the output's static sources at twice the unit's area and its
+       mirror at L = 6 um: sigma 0.259 uA at ss, 39 of 40 pass. A row of 40 other seeds would
+       pass with probability about 0.63; the design target of 0.2 uA (about 0.99) is not met,
+       since the squarer (135 nA) and the output (83 nA) leave the input ~70 nA, five times
+       its copies' area. Open: signoff/pending (offset-sigma)
      - mc at ss (row mismatch_yield)
    * - R20
      - cascodes and mirror bottoms 0.3..30 mV over Vdsat at ff; headroom run at ss only
      - serious
-     - @@HR
+     - input cascodes 0.75 um fingers, output mirror on vbnc = 1.19 V (L = 16 diode), every
+       device measured at every corner (the squarer's on replica fingers): least margin 98.8 /
+       63.1 / 63.7 mV (tt / ss / ff)
      - headroom at ss (row saturation_margin) and at tt, ff (own row saturation_margin_tt_ff)
    * - R21
      - sequencer: a reset released by its own clock; a runt PD pulse clearing some flops
      - serious
-     - open: the sequencer's synchronous clear, READY gating and runt-PD case are the next issue
-     - open (signoff/pending, sequencer rows)
+     - partly: the counter and outputs are cleared synchronously while run is low, and PD clears
+       them at once (rtl/rqm_seq.sv); READY gating by the enables and the runt-PD case are the
+       next issue
+     - make seq-test (RTL and gates); the sequencer's signoff rows open (signoff/pending)
    * - R22
      - tf (start-sink gate line) floats while awake and leaks; after a long awake a short PD
        reconnects it for 0.2 us only
@@ -159,7 +183,9 @@ drawn core extracted and the other blocks as their schematics, unless a line say
    * - R23
      - stale comments (squarer ratio note, rqm_bias's operating table, rqm_output's figures)
      - lesser
-     - comments re-derived from the runs of this release @@
+     - comments re-derived from the runs of this release: rqm_bias's operating table (d 1.413 V
+       at ss), margins and wake; rqm_output's E, gain and figures; rqm_squarer's ratio and chain
+       notes
      - the blocks' headers
 
 Second review of the plan: the cases
@@ -167,8 +193,9 @@ Second review of the plan: the cases
 
 S1. Replica copies and the supply budget. Giving every loop node the same mix of direct and
 folded copies (the plan's replica channel) needs two of each and a 4P return per node, about
-525 uA with P = 15 uA, over the 400 uA limit. Two copies and one 2P return per node are kept;
-every return is the same six-unit PMOS source on the pedestals' own bias line.
+525 uA with P = 15 uA, over the 400 uA limit. Two copies and one return per node are kept;
+every return is the same PMOS source on the pedestals' own bias line (six units at P = 15 uA
+in the first cut; seven units and a 7/8 unit at P = 20 uA in this release, 366.9 uA in all).
 
 S2. Input clamps open before the pedestals are up. With one enable for clamps and bias, a
 negative input current would pull its pin below VSSA until the pedestal passes 10 uA. The

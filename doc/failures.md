@@ -171,6 +171,27 @@ Each entry: what failed, in which run, why, and what was changed.
   bottoms at L = 2 gave 10.2 / 9.6 MHz (tt / ss, old output) but mc 35 of 40 at ss.
 - Cause: at fixed copy offset the gate area goes as gm^2, and the pole as gm over area.
 
+## Input: a half-size fold against whole-size instances
+- Seen: a 16-finger fold copy and diode against 32-finger instances, with one-finger scale
+  trims: the fold's pedestal +0.10 / -0.16 uA off at ss / ff, an x and y feedthrough of
+  -0.51 / +0.79 % FS (dcgrid 3.89 % FS at ff), and the trims moved r_x by +0.3 / -0.3 %.
+- Cause: the kit's ss and ff models move a finger's current with its instance's total width
+  (at equal Vgs and Vds, against a 32-finger instance: 16 fingers -0.3 / +0.3 %, one finger
+  -10 / +10 % at ss / ff; equal at tt).
+- Fix: every bottom built of 16-finger instances (a 32-finger device is two, a 31-finger one
+  16 + 15), the trims dropped and the scale set by the y copy's 31 fingers alone.
+
+## Input: offset sigma over the target
+- Seen: mc at ss, 40 seeds: sigma 0.282 uA with bottoms W x L = 0.42 x 2.5 um (14.25 MHz at
+  ss), 0.259 uA at 0.504 x 3 (12.74 MHz); the design target was 0.2 uA. At 0.259 uA a row of
+  40 seeds passes (38 or more within 0.5 uA) with probability about 0.63.
+- Cause: a sensitivity budget at ss (1 mV on each gate times the kit's sigma(Vt)) gives the
+  input 160 nA (eight loop copies 53 nA each), the squarer 135 nA and the output 83 nA: with
+  the squarer and output as they are, 0.2 uA leaves the input about 70 nA, five times the
+  copies' area, and the pin pole goes as area.
+- Fix: none within the 12 MHz design target; the longest bottoms that keep it (L = 3). Listed
+  in signoff/pending.
+
 ## Gain servo (design review R1), first attempt: the references set the gain
 - Built on a branch and measured, not in the macro: a replica loop pair drawn +-10 uA and a
   pedestal pair at zero draw (8 single-finger instances a device, 8/15 of the core's loop
