@@ -4,7 +4,9 @@
 * sequencer's alone. Currents are averaged over the last 1 us of a 2 us transient (no
 * operating point is trusted for idle current). Prints iddq_ua (VDDA), iseq_ua (VDDD) and the
 * pin voltages, which the clamps hold at VSSA.
-* Max step 0.5 ns: at 1 ns the synthesised sequencer mis-counts in ngspice (doc/failures.md).
+* Max step 0.5 ns and trtol = 1 (ngspice's default is 7): at 1 ns, or at 0.5 ns with the
+* default trtol at VDDA 1.62 V / VDDD 1.98 V, the synthesised sequencer mis-counts in ngspice
+* (doc/failures.md); trtol = 1 holds its truncation error to every edge for ~20 % more time.
 .include ip/rqm_top.sp
 vdda VDDA 0 {vdd}
 vddd VDDD 0 {vddd}
@@ -27,6 +29,7 @@ xdut IX IY IBIAS IOUT CLK PD READY VDDA 0 VDDD 0 rqm_top
 xcl IOUT 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xrt IOUT tm 0 sky130_fd_pr__res_high_po w=1.41 l=20.45
 vterm tm vr 0
+.option trtol=1
 .tran 0.5n 2u 0 0.5n
 .control
 set num_threads=1

@@ -15,7 +15,7 @@ import tomllib
 
 CONFIGS = ["signoff/romquadmult.limits.toml", "signoff/romquadmult.toml"]
 LINE = re.compile(r"^(\w+) (\S+): (.*)$")
-TRUNC = re.compile(r"^and \d+ more$")
+TRUNC = re.compile(r" ?and \d+ more$")
 
 
 def rows():
@@ -38,8 +38,9 @@ def main(path):
             if corner not in corners:
                 corners.append(corner)
             for item in rest.split(", "):
-                if TRUNC.match(item):
-                    continue        # signoff's "and N more": those figures were not printed
+                item = TRUNC.sub("", item)  # signoff's "and N more": those were not printed
+                if not item:
+                    continue
                 name, _, value = item.partition("=")
                 if ".." in value:
                     continue

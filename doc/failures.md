@@ -37,6 +37,16 @@ Each entry: what failed, in which run, why, and what was changed.
 - Cause: the transient's maximum step (default tstop/50) let the flops resolve wrongly.
 - Fix: every bench with the sequencer runs at a 0.5 ns maximum step (wake, func, pd).
 
+## Bench: the sequencer mis-counted again at the split supplies
+- Seen: crossings, VDDA 1.62 V / VDDD 1.98 V, tt: READY 14 clocks early and the product 19 %
+  high in func and wake (not in dcgrid, whose enables are tie cells). A rerun of the wake deck's
+  first 2.4 us: count bit 0 missed a toggle at 0.667 us, en_out came at 1.073 us.
+- Cause: at the 0.5 ns maximum step and ngspice's default trtol (7) the flops still resolved
+  wrongly at this corner; the same deck at a 0.1 ns step, or at 0.5 ns with trtol = 1, counts
+  every clock (en_out 1.292 us, READY 2.292 us absolute: 1.792 us after PD falls).
+- Fix: wake, func and pd run with .option trtol=1 (3 min 38 s against 3 min 02 s for the
+  2.4 us rerun).
+
 ## Bench: a wrdata vector shadowed a node
 - Seen: dcgrid printed the input currents as the pin voltages.
 - Cause: `let ix = i(vsx)` replaced the node-voltage vector ix before `v(ix)` was read.

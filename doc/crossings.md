@@ -1,0 +1,83 @@
+# Crossings
+
+`make crossings` (crossings/crossings.toml: the macro's configuration and six crossed corners)
+ran once, outside CI, on 2026-12-24 at commit ef9ff21 (the design of f532139): `signoff sim`
+of the benches squarer, biaswake, stages, headroom, ac, thd, dcgrid, idd, pd, wake and func at
+each corner, 4 cores, one ngspice thread a run. Every bench that holds the squarer simulates its
+drawn core extracted; the other analog blocks are their schematics, the sequencer its
+synthesised netlist at transistor level.
+
+| corner | process | VDDA / VDDD | temperature | passives |
+|---|---|---|---|---|
+| ss_1v98_m20c | ss | 1.98 / 1.98 V | -20 C | high |
+| ff_1v62_85c | ff | 1.62 / 1.62 V | 85 C | low |
+| ss_1v62_m20c_rclow | ss | 1.62 / 1.62 V | -20 C | low |
+| ff_1v98_85c_rchigh | ff | 1.98 / 1.98 V | 85 C | high |
+| tt_a1v98_d1v62_27c | tt | 1.98 / 1.62 V | 27 C | typical |
+| tt_a1v62_d1v98_27c | tt | 1.62 / 1.98 V | 27 C | typical |
+
+The table below is generated: scripts/crossings_table.py wrote it from what `make crossings`
+printed (build/crossings/sim.txt). "miss" marks a binding row outside its limit; "no figure" a
+row whose bench gave no value there.
+
+| row | limit | ss_1v98_m20c | ff_1v62_85c | ss_1v62_m20c_rclow | ff_1v98_85c_rchigh | tt_a1v98_d1v62_27c | tt_a1v62_d1v98_27c |
+|---|---|---|---|---|---|---|---|
+| product_error | <= 3 %FS | 0.9744 | 1.588 | 1.916 | 1.855 | 0.7075 | 0.5243 |
+| bandwidth | >= 10 MHz | 13.22 | 12.95 | 14.03 | 12.34 | 13.78 | 13.21 |
+| thd | <= 1.5 % | 0.6079 | 0.889 | 0.6672 | 0.8011 | 0.7043 | 0.7534 |
+| wakeup | <= 2 us | 0.9715 | no figure | 1.032 | 1.092 | 1.009 | 0.6597 |
+| ready_time | <= 2 us | 1.804 | no figure | 1.805 | 1.805 | 1.805 | 1.367 |
+| ready_not_early | >= 0 us | 0.8328 | no figure | 0.7733 | 0.7123 | 0.7956 | 0.6946 |
+| powerdown_current | <= 1 uA | 0.0002622 | 0.001278 | 0.0001911 | 0.001529 | 0.0003237 | 0.0001827 |
+| active_current | <= 400 uA | 369.9 | 365.3 | 357.7 | 371.3 | 372.4 | 359.4 |
+| saturation_margin | >= 50 mV | 107.8 | -59.15 miss | 51.03 | -8.944 miss | 97.67 | 18.89 miss |
+| bandwidth_stretch (stretch) | >= 25 MHz | 13.22 | 12.95 | 14.03 | 12.34 | 13.78 | 13.21 |
+| thd_stretch (stretch) | <= 0.5 % | 0.6079 | 0.889 | 0.6672 | 0.8011 | 0.7043 | 0.7534 |
+| sequencer_current (stretch) | reported uA | 4.993 | 4.102 | 3.944 | 5.093 | 4.185 | 4.819 |
+| function_typical | <= 3 %FS | 0.9742 | 0.9162 | 1.916 | 1.13 | 0.3198 | 19.4 miss |
+| function | <= 3 %FS | 0.9742 | 0.9162 | 1.916 | 1.13 | 0.3198 | 19.4 miss |
+| squarer_k (stretch) | reported 1 | 1.078 | 1.055 | 1.078 | 1.055 | 1.063 | 1.063 |
+| chain_gain (stretch) | reported 1 | 1.008 | 0.9894 | 1.018 | 0.9852 | 0.9956 | 1.003 |
+| bias_wake (stretch) | reported us | 0.9563 | 1.282 | 1.34 | 1.023 | 0.9839 | 1.291 |
+| saturation_margin_tt_ff | >= 50 mV | 107.8 | -59.15 miss | 51.03 | -8.944 miss | 97.67 | 18.89 miss |
+| input_pin_in_rails | >= -0.1 V | -0.000665 | no figure | -0.0007828 | -0.001522 | -0.001132 | -0.001327 |
+
+12 binding misses or missing figures.
+
+## What the misses are
+
+Every miss is open and listed in signoff/pending (key crossings-*); none is mended in this
+release.
+
+- **saturation_margin, ff_1v62_85c: -59.1 mV, the output's common gate MC2** (and 18.9 mV at
+  tt_a1v62_d1v98_27c, the same device). c = vbc + VSG(common gate) and vbc = VDDA - VSG(vbc
+  diode): at 1.62 V, fast and hot, c falls to 1.07 V (stages vc1_v; 1.17 V at ss 1.62 V), and
+  MC2's drain sits at IOUT (~0.9 V) behind its steering switch. The window for c at 1.62 V is
+  about 1.07..1.27 V (MC2 below, the static sources' Vdsat above); vbc would have to follow
+  VDDA less the static source's Vdsat instead of a diode's VSG. The function holds there
+  (product_error 1.59 %FS, bandwidth 12.95 MHz, thd 0.89 %).
+- **saturation_margin, ff_1v98_85c_rchigh: -8.9 mV, an input cascode (xin.xcya1c).** vbni is a
+  cascode replica over a res_high_po (XRNI) fed from the wide line: with high-resistance
+  passives V(li) and vbni rise (vbni 1.103 V against 0.995 V at ff typical passives, biaswake),
+  the bottoms' level rises and the cascodes under the lowest loop node lose their margin. A
+  level that does not follow the resistor's absolute value (current = V/R of a like resistor)
+  is owed. The function holds there (1.86 %FS, 12.34 MHz, 0.80 %).
+- **function 19.4 %FS and READY 1.367 us, tt_a1v62_d1v98_27c.** The product comes out 19 %
+  high in the benches with the sequencer (func, wake: 5.97 uA settled) but not with tie-cell
+  enables (dcgrid 0.52 %FS, stages chain 1.003 at the same corner). The sequencer's counter
+  skipped counts in this run: a rerun of the wake deck's first 2.4 us at this corner (scratch,
+  the same 0.5 ns maximum step) shows count bit 0 missing a toggle at 0.667 us and en_out at
+  1.073 us instead of ~1.28 us; the same deck at a 0.1 ns maximum step counts every clock
+  (first 1.2 us). So the transistor-level sequencer mis-resolves at the benches' 0.5 ns step at
+  this corner (doc/failures.md has the same failure at a 1 ns step); that en_fast never fell,
+  leaving the start legs on, would explain the 19 % and is not confirmed. Open: the benches'
+  step or the sequencer's netlist (the next issue's flow netlist) must be settled first.
+- **wake, ff_1v62_85c: no figure.** After the third case's 50 ns power-down the sequencer did
+  not raise READY again, and the output stayed at zero to the end of the record (13.1 us);
+  the first two cases woke normally (READY 2.04 us absolute). Not yet taken apart: whether it
+  is the same time-step artefact as above or the sequencer's clear at VDDD 1.62 V, fast and
+  hot, is open.
+
+The other rows hold at every crossing: product_error at most 1.92 %FS, bandwidth at least
+12.34 MHz, thd at most 0.89 %, active current at most 372.4 uA, power-down current at most
+1.5 nA, wake-up at most 1.09 us.
