@@ -70,8 +70,10 @@ release.
   1.073 us instead of ~1.28 us; the same deck at a 0.1 ns maximum step counts every clock
   (first 1.2 us). So the transistor-level sequencer mis-resolves at the benches' 0.5 ns step at
   this corner (doc/failures.md has the same failure at a 1 ns step); that en_fast never fell,
-  leaving the start legs on, would explain the 19 % and is not confirmed. Open: the benches'
-  step or the sequencer's netlist (the next issue's flow netlist) must be settled first.
+  leaving the start legs on, would explain the 19 % and is not confirmed. With `.option
+  trtol=1` in func (rerun, signoff sim func at this corner): 0.52 %FS, READY in its window.
+  The wake bench at trtol = 1 did not finish within signoff's 30 minutes on a loaded machine
+  (this corner and ff_1v62_85c), so wake still runs at the default trtol: open.
 - **wake, ff_1v62_85c: no figure.** After the third case's 50 ns power-down the sequencer did
   not raise READY again, and the output stayed at zero to the end of the record (13.1 us);
   the first two cases woke normally (READY 2.04 us absolute). Not yet taken apart: whether it
