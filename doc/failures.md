@@ -44,8 +44,9 @@ Each entry: what failed, in which run, why, and what was changed.
 - Cause: at the 0.5 ns maximum step and ngspice's default trtol (7) the flops still resolved
   wrongly at this corner; the same deck at a 0.1 ns step, or at 0.5 ns with trtol = 1, counts
   every clock (en_out 1.292 us, READY 2.292 us absolute: 1.792 us after PD falls).
-- Fix: wake, func and pd run with .option trtol=1 (3 min 38 s against 3 min 02 s for the
-  2.4 us rerun).
+- Fix: func and pd run with .option trtol=1 (3 min 38 s against 3 min 02 s for the 2.4 us
+  rerun). The wake bench at trtol = 1 overran signoff's 30 minutes in CI (a loaded machine),
+  so it is back at the default and this stays open for it (signoff/pending, wake-trtol).
 
 ## Bench: a wrdata vector shadowed a node
 - Seen: dcgrid printed the input currents as the pin voltages.
