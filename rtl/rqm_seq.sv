@@ -1,16 +1,34 @@
 // rqm_seq: wake-up sequencer of the romquadmult multiplier.
 //
 // PD = 1 is power-down: asynchronous, active high, and the contract at power-up
-// (there is no power-on reset). PD high clears every flop at once; PD falling is
-// synchronised by a two-flop release synchroniser, after which a 6-bit counter
-// counts clocks and holds at N_READY. Each output is the Q of its own flop,
-// set on the clock edge at which the counter reaches its count, and chained:
-// en_fast and en_in set only with en_bias, en_out only with en_in, READY only
-// with en_out. Only PD clears them.
+// (there is no power-on reset). PD reaches one flop only, pdq, which it sets at
+// once; pdq clears every other flop at once, and is itself cleared by the first
+// CLK rise that finds PD low. So PD's effect on the state is one flop's: a PD
+// pulse of any width, a runt between two edges included, either sets pdq and
+// then clears every flop, or leaves every flop as it was (review R21).
+//
+// No reset is released by this block's own clock into a live D input: pdq
+// releases the others tclk-q after E1, and at E1 each of their D inputs is
+// already 0 (they are cleared synchronously while pdq is high or run is low).
+// The same synchronous clear finishes the job if a short pdq pulse reaches only
+// some of the flops' asynchronous clears: every flop is 0 after E1 however the
+// pulse was cut.
+//
+// pdq is also the first stage of the release synchroniser, run the second; then
+// a 6-bit counter counts clocks and holds at N_READY (it never wraps, even from
+// a count past N_READY). Each enable is the Q of its own flop, set and cleared
+// on a range of the count (not on single counts: a count that skips a value
+// still sets and clears them in order), and chained: en_fast and en_in only with
+// en_bias, en_out only with en_in, READY's flop only with en_out. READY is that
+// flop ANDed with en_bias, en_in and en_out, so READY is low whenever one of
+// those enables is low, however the state got there. The AND does not glitch:
+// READY's flop rises only after the three enables have been high for 32 clocks,
+// and every input of the AND falls together, cleared at once by pdq. (en_fast is
+// the bias start legs' enable, low by design when READY rises.)
 //
 // Timing at CLK = 32 MHz, T = 31.25 ns. E1 is the first CLK rise after PD
-// falls (that meets the flops' recovery time), phi = E1 - (PD fall), 0 < phi <= T.
-//   E1: sync1 <= 1.   E2: run <= 1 (reset released).   E3: cnt = 1.
+// falls (that meets pdq's recovery time), phi = E1 - (PD fall), 0 < phi <= T.
+//   E1: pdq <= 0.   E2: run <= 1.   E3: cnt = 1.
 //   Count n is reached at edge E(n+2), so an output with count N rises
 //     t = phi + (N+1)*T after PD falls, in ((N+1)*T, (N+2)*T] for any phase.
 //
@@ -45,61 +63,71 @@ module rqm_seq (
   localparam int unsigned N_OUT      = 24;  // output unclamped
   localparam int unsigned N_READY    = 56;  // READY; the counter holds here
 
-  // Release synchroniser: cleared by PD asynchronously, released on E2.
-  logic sync1, run;
+  // pdq: set by PD at once, cleared by the first CLK rise with PD low (E1).
+  logic pdq;
 
   always_ff @(posedge CLK or posedge PD)
-    if (PD) begin
-      sync1 <= 1'b0;
-      run   <= 1'b0;
-    end else begin
-      sync1 <= 1'b1;
-      run   <= sync1;
-    end
+    if (PD) pdq <= 1'b1;
+    else    pdq <= 1'b0;
+
+  // The synchronous clear of every other flop: while pdq is high (a short pdq
+  // pulse that missed a flop's asynchronous clear) or run is low.
+  logic run, clr;
+
+  assign clr = pdq | ~run;
+
+  // run: the synchroniser's second stage, high from E2. Its D is ~pdq, 0 at E1,
+  // so pdq's own release after E1 cannot race it.
+  always_ff @(posedge CLK or posedge pdq)
+    if (pdq) run <= 1'b0;
+    else     run <= ~pdq;
 
   logic [W-1:0] cnt;
 
-  // Counter: 0 until E2, n after E(n+2), then holds at N_READY (never wraps).
-  // PD clears it at once; while run is low it is cleared on each clock edge
-  // (a synchronous clear), so no reset is released by this block's own clock:
-  // PD's own release comes while run is still low and every D input is 0.
-  always_ff @(posedge CLK or posedge PD)
-    if (PD)
+  // Counter: 0 until E2, n after E(n+2), then holds at N_READY (or above it).
+  always_ff @(posedge CLK or posedge pdq)
+    if (pdq)
       cnt <= '0;
-    else if (!run)
+    else if (clr)
       cnt <= '0;
-    else if (cnt != W'(N_READY))
+    else if (cnt < W'(N_READY))
       cnt <= cnt + 1'b1;
 
-  logic at_bias, at_fast_end, at_in, at_out, at_ready;
+  // Ranges of the count before the edge: an output with count N is set on the
+  // edge that takes cnt from N-1 to N.
+  logic from_bias, before_fast_end, from_in, from_out, from_ready;
 
-  assign at_bias     = (cnt == W'(N_BIAS - 1));
-  assign at_fast_end = (cnt == W'(N_FAST_END - 1));
-  assign at_in       = (cnt == W'(N_IN - 1));
-  assign at_out      = (cnt == W'(N_OUT - 1));
-  assign at_ready    = (cnt == W'(N_READY - 1));
+  assign from_bias       = (cnt >= W'(N_BIAS - 1));
+  assign before_fast_end = (cnt <  W'(N_FAST_END - 1));
+  assign from_in         = (cnt >= W'(N_IN - 1));
+  assign from_out        = (cnt >= W'(N_OUT - 1));
+  assign from_ready      = (cnt >= W'(N_READY - 1));
 
-  // Outputs, each straight from its flop; set and hold, chained; cleared at once
-  // by PD and synchronously while run is low, like the counter.
-  always_ff @(posedge CLK or posedge PD)
-    if (PD) begin
+  logic ready_q;
+
+  // Enables, each straight from its flop, chained; cleared at once by pdq and
+  // synchronously with clr, like the counter.
+  always_ff @(posedge CLK or posedge pdq)
+    if (pdq) begin
       en_bias <= 1'b0;
       en_fast <= 1'b0;
       en_in   <= 1'b0;
       en_out  <= 1'b0;
-      READY   <= 1'b0;
-    end else if (!run) begin
+      ready_q <= 1'b0;
+    end else if (clr) begin
       en_bias <= 1'b0;
       en_fast <= 1'b0;
       en_in   <= 1'b0;
       en_out  <= 1'b0;
-      READY   <= 1'b0;
+      ready_q <= 1'b0;
     end else begin
-      en_bias <= en_bias | at_bias;
-      en_fast <= (en_fast | at_bias) & ~at_fast_end & (en_bias | at_bias);
-      en_in   <= en_in   | (en_bias & at_in);
-      en_out  <= en_out  | (en_in   & at_out);
-      READY   <= READY   | (en_out  & at_ready);
+      en_bias <= from_bias;
+      en_fast <= from_bias & before_fast_end;
+      en_in   <= en_bias & from_in;
+      en_out  <= en_in   & from_out;
+      ready_q <= en_out  & from_ready;
     end
+
+  assign READY = ready_q & en_bias & en_in & en_out;
 
 endmodule
