@@ -1,33 +1,38 @@
-# Wake-up sequencer rqm_seq: gate netlist, its SPICE subcircuit, and its bench.
+# Wake-up sequencer rqm_seq: the stock OpenROAD flow, the SPICE view of its netlist, its bench.
 # Included from the top Makefile; every path is relative to the repository root.
 #
-#   make seq        build/seq/rqm_seq.v (sky130_fd_sc_hd, typical) and build/seq/rqm_seq.sp
-#   make seq-test   the self-checking bench on the RTL, then on the gate netlist
+#   make seq        the flow (flow/rqm_seq_flow.sh, in build/flow), then build/seq/rqm_seq.sp,
+#                   the transistor view of the flow's final netlist that the benches simulate
+#   make seq-test   the self-checking bench on the RTL and on the flow's final netlist
+#                   (scripts/seq_bench.sh; fails if a check failed or an output was unknown)
+#   make seq-flow-figures   the flow's slack and route figures (scripts/seq_flow_figures.py)
+#
+# The flow reruns whole, in a fresh build/flow, whenever the RTL or the flow's inputs change.
 
-SEQ_PDK   := $(if $(PDK_ROOT),$(PDK_ROOT),/opt/pdk)
-SEQ_CELLS := $(SEQ_PDK)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
-SEQ_IVL   := iverilog -g2012
-SEQ_GATE  := -DGATE -DFUNCTIONAL -DUNIT_DELAY=\#1
+SEQ_FLOW_DIR := build/flow
+SEQ_RESULTS  := $(SEQ_FLOW_DIR)/results/sky130hd/rqm_seq/base
+SEQ_NETLIST  := $(SEQ_RESULTS)/6_final.v
 
-.PHONY: seq seq-test
+.PHONY: seq seq-flow seq-test seq-flow-figures
 
-seq: build/seq/rqm_seq.v build/seq/rqm_seq.sp
+seq: build/seq/rqm_seq.sp
 
-build/seq/rqm_seq.v: rtl/rqm_seq.sv scripts/seq_synth.tcl
+seq-flow: $(SEQ_NETLIST)
+
+$(SEQ_NETLIST): rtl/rqm_seq.sv flow/config.mk flow/rqm_seq.sdc flow/rqm_seq_flow.sh
+	rm -rf $(SEQ_FLOW_DIR)
 	@mkdir -p build/seq
-	TMPDIR=/tmp yosys -q -l build/seq/synth.log -c scripts/seq_synth.tcl
+	set -o pipefail; flow/rqm_seq_flow.sh $(SEQ_FLOW_DIR) > build/seq/flow.log 2>&1 || \
+	  { tail -40 build/seq/flow.log; echo "rqm_seq flow failed: build/seq/flow.log"; exit 1; }
+	@tail -25 build/seq/flow.log
 
-build/seq/rqm_seq.sp: build/seq/rqm_seq.v scripts/seq_spice.py
-	python3 scripts/seq_spice.py build/seq/rqm_seq.v build/seq/rqm_seq.sp
-
-build/seq/tb_rtl.vvp: tests/seq/tb_rqm_seq.sv rtl/rqm_seq.sv
+build/seq/rqm_seq.sp: $(SEQ_NETLIST) scripts/seq_spice.py
 	@mkdir -p build/seq
-	$(SEQ_IVL) -o $@ tests/seq/tb_rqm_seq.sv rtl/rqm_seq.sv
+	python3 scripts/seq_spice.py $(SEQ_NETLIST) build/seq/rqm_seq.sp
 
-build/seq/tb_gates.vvp: tests/seq/tb_rqm_seq.sv build/seq/rqm_seq.v
-	$(SEQ_IVL) $(SEQ_GATE) -o $@ tests/seq/tb_rqm_seq.sv build/seq/rqm_seq.v \
-	  $(SEQ_CELLS)/primitives.v $(SEQ_CELLS)/sky130_fd_sc_hd.v
+seq-test: $(SEQ_NETLIST)
+	set -o pipefail; scripts/seq_bench.sh | tee build/seq/bench.txt
+	@grep -qx 'failures = 0' build/seq/bench.txt && grep -qx 'unknown_outputs = 0' build/seq/bench.txt
 
-seq-test: build/seq/tb_rtl.vvp build/seq/tb_gates.vvp
-	vvp -n build/seq/tb_rtl.vvp
-	vvp -n build/seq/tb_gates.vvp
+seq-flow-figures: $(SEQ_NETLIST)
+	python3 scripts/seq_flow_figures.py $(SEQ_FLOW_DIR)

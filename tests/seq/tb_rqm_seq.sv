@@ -23,9 +23,10 @@
 // any CLK fall once PD has been high (the reset test), from a start with every
 // flop unknown and PD unknown for three clocks.
 //
-// Prints 'failures = N' (failed checks) and 'unknown_outputs = N' (outputs found
-// X or Z after PD first went high, 0..5), then 'NAME: N passed, N failed';
-// exits 1 if any check failed or an output was unknown.
+// Ends with 'NAME: unknown outputs N' (outputs found X or Z at a check once PD
+// had been high, 0..5) and 'NAME: N passed, N failed'; scripts/seq_bench.sh
+// turns them into the bench's figures. A run that does not reach them (a bound
+// of 20000 clocks stops it with $fatal) is a failed run, not a count.
 `timescale 1ns / 1ps
 
 // The wake timeline: e = CLK rises since E1 (0 in power-down and before E1).
@@ -171,7 +172,7 @@ module tb_rqm_seq;
       x = expect_outs(model_e(v));
       if (outs !== x) begin
         if (mm[v] == 0)
-          first_bad[v] = $sformatf("at %0.2f ns outputs %b, model %b (e = %0d)",
+          first_bad[v] = $sformatf("at %0.2f ns outputs %b, model %b (e %0d)",
                                    $realtime, outs, x, model_e(v));
         mm[v]++;
       end
@@ -393,10 +394,8 @@ module tb_rqm_seq;
         unknown++;
         $display("%s: %s was X or Z after PD first rose", NAME, oname[i]);
       end
-      $display("failures = %0d", failed);
-      $display("unknown_outputs = %0d", unknown);
+      $display("%s: unknown outputs %0d", NAME, unknown);
       $display("%s: %0d passed, %0d failed", NAME, passed, failed);
-      if (failed != 0 || unknown != 0) $fatal(1, "%s: %0d checks failed", NAME, failed);
     end
     $finish;
   end
@@ -404,7 +403,6 @@ module tb_rqm_seq;
   // A bound on the run, by clock count.
   initial begin
     repeat (20000) @(posedge CLK);
-    $display("failures = %0d", failed + 1);
     $fatal(1, "%s: bench did not finish within 20000 clocks", NAME);
   end
 
