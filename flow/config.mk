@@ -24,6 +24,9 @@ export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.0
 
 # About 50 cells: a 50 x 50 um core leaves room for the grid's met4 and met5 straps.
+# Run of 2026-12-24, flow/rqm_seq_flow.sh on the RTL of commit 46516c7 (2 cores, 1 min 30 s):
+# 67 logic cells in 6_final.v (11 of them hold and removal repair), 742 um2, 31 % of the core;
+# setup slack 22.45 ns, hold 0.125 ns, removal 0.25 ns (fast corner), 0 route violations.
 export DIE_AREA       = 0 0 60 60
 export CORE_AREA      = 5 5 55 55
 export PLACE_DENSITY  = 0.4
