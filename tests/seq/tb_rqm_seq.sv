@@ -187,13 +187,17 @@ module tb_rqm_seq;
   // A case passes when one model matches at every clock and in every move.
   task automatic end_case(input string why);
     bit ok = 1'b0;
-    string s = "";
+    string s = "", which = "";
+    string vname[NV] = '{"exact", "PD seen late", "PD seen early", "narrow pulses filtered"};
     for (int v = 0; v < NV; v++) begin
       bit moves = 1'b1;
       for (int i = 0; i < 5; i++)
         if (rises_obs[i] != rises_mod[v][i] || falls_obs[i] != falls_mod[v][i])
           moves = 1'b0;
-      if (mm[v] == 0 && moves) ok = 1'b1;
+      if (mm[v] == 0 && moves) begin
+        if (!ok) which = vname[v];
+        ok = 1'b1;
+      end
       s = {s, $sformatf(" [model %0d: %0d of %0d clocks differ", v, mm[v], nclk)};
       if (!moves) begin
         s = {s, ", moves (rises/falls, seen : model)"};
@@ -205,7 +209,7 @@ module tb_rqm_seq;
       s = {s, "]"};
     end
     check(ok, {why, ": no model matches the outputs:", s});
-    if (ok) $display("%s: %s: outputs as the model, %0d clocks", NAME, why, nclk);
+    if (ok) $display("%s: %s: outputs as the model (%s), %0d clocks", NAME, why, which, nclk);
   endtask
 
   // ---- Checks on events ---------------------------------------------------
