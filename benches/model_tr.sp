@@ -8,7 +8,8 @@
 * 1. DC: the 21 x 21 grid of Ix, Iy in -10..10 uA -> tr_grid.dat (ix iy iterm vix viy)
 * 2. ac: Ix driven (Iy = 10 uA) at Ix = -10, 0, +10 uA, then Iy driven (Ix = 10 uA) at
 *    Iy = -10, 0, +10 uA, 10 kHz..1 GHz -> tr_ac.dat, one block a run
-*    (f, hr hi = i(vpin) per A of drive, tr ti = i(vterm) per A, ixdc, iydc, drive 1 = x 2 = y)
+*    (f, hr hi = i(vpin) per A of drive, tr ti = i(vterm) per A, ixdc, iydc, drive 1 = x 2 = y,
+*    zr zi = the driven pin's voltage per A: the bench's source impedance || the pin)
 vdda VDDA 0 {vdd}
 vddd VDDD 0 {vddd}
 vref vr 0 0.9
@@ -56,7 +57,9 @@ foreach n 1 2 3
   let ixdc = 0*f + $pts[$n]
   let iydc = 0*f + 10u
   let drive = 0*f + 1
-  wrdata tr_ac.dat hr hi tr ti ixdc iydc drive
+  let zr = real(v(ix))
+  let zi = imag(v(ix))
+  wrdata tr_ac.dat hr hi tr ti ixdc iydc drive zr zi
 end
 foreach n 1 2 3
   alter iix dc = 10u
@@ -72,7 +75,9 @@ foreach n 1 2 3
   let ixdc = 0*f + 10u
   let iydc = 0*f + $pts[$n]
   let drive = 0*f + 2
-  wrdata tr_ac.dat hr hi tr ti ixdc iydc drive
+  let zr = real(v(iy))
+  let zi = imag(v(iy))
+  wrdata tr_ac.dat hr hi tr ti ixdc iydc drive zr zi
 end
 .endc
 .end

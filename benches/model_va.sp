@@ -44,7 +44,9 @@ foreach n 1 2 3
   let ixdc = 0*f + $pts[$n]
   let iydc = 0*f + 10u
   let drive = 0*f + 1
-  wrdata va_ac.dat hr hi tr ti ixdc iydc drive
+  let zr = real(v(ix))
+  let zi = imag(v(ix))
+  wrdata va_ac.dat hr hi tr ti ixdc iydc drive zr zi
 end
 foreach n 1 2 3
   alter iix dc = 10u
@@ -60,7 +62,9 @@ foreach n 1 2 3
   let ixdc = 0*f + 10u
   let iydc = 0*f + $pts[$n]
   let drive = 0*f + 2
-  wrdata va_ac.dat hr hi tr ti ixdc iydc drive
+  let zr = real(v(iy))
+  let zi = imag(v(iy))
+  wrdata va_ac.dat hr hi tr ti ixdc iydc drive zr zi
 end
 .endc
 .end

@@ -9,7 +9,8 @@ GRID: a wrdata file with ix, iy (A, the ideal sources' currents), iterm (A, out 
 macro into its termination), vix, viy (V, the pins). AC: a wrdata file of ac runs, one block
 a run, with hr, hi (the macro's output current per A of drive), ixdc, iydc (A) and drive
 (1 = Ix driven, 2 = Iy driven). Prints the parameters as figures; --card writes them as an
-ngspice .model card for the OSDI device.
+ngspice .model card for the OSDI device. The ac file also holds zr, zi: the driven pin's
+voltage per A of drive.
 
 The bench's Norton sources (ideal || R_SRC to V_RET) send the pin (V_RET - v)/R_SRC besides
 the source's current; the model is fitted against the pins' own currents, so it sees the
@@ -126,56 +127,80 @@ def pin_resistance(params, tag, i):
 
 
 def ac_model(params, f, drive, ix, iy, c_src=C_SRC):
-    """The model's output current per A of drive, shape of f, the low-frequency gain 1."""
+    """The model's output current per A of drive (complex, shape of f; 1 at DC): the driven
+    pin's pole, the output's pole pair and its all-pass, as model/rqm.va has them."""
     tag, i = ("x", ix) if drive == 1 else ("y", iy)
     r = pin_resistance(params, tag, i)
-    w = 2j * np.pi * np.asarray(f, dtype=float)
-    return 1 / (1 + w * r * (c_src + params[f"c{tag}"])) / (1 + w * params["tout"])
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    wo = 2 * np.pi * params["fo"]
+    pin = 1 / (1 + s * r * (c_src + params[f"c{tag}"]))
+    pair = 1 / (1 + s / (wo * params["qo"]) + (s / wo) ** 2)
+    allpass = (1 - s * params["ta"]) / (1 + s * params["ta"])
+    return pin * pair * allpass
 
 
 def read_ac(path):
-    """ac blocks as (f, h, ixdc, iydc, drive) with h complex, each block one run."""
+    """ac blocks as (f, h, z, ixdc, iydc, drive): h the output current and z the driven
+    pin's voltage per A of drive (complex), each block one run."""
     runs = []
     for b in read_blocks(path):
         f = column(b, "frequency", required=False)
         if f is None:
             f = column(b, "f")
         h = column(b, "hr") + 1j * column(b, "hi")
+        z = column(b, "zr") + 1j * column(b, "zi")
         consts = [column(b, n) for n in ("ixdc", "iydc", "drive")]
         if any(np.ptp(c) != 0 for c in consts):
             raise MeasureError(f"{path}: ixdc, iydc or drive changes within a run")
-        runs.append((f, h, *(float(c[0]) for c in consts)))
+        runs.append((f, h, z, *(float(c[0]) for c in consts)))
     return runs
 
 
-def fit_ac(params, runs, f_max=60e6):
-    """cx, cy (F) and tout (s) from ac runs, each run's response (and the model's) taken
-    against its value at the lowest frequency.
+def fit_ac(params, runs, f_max=30e6, f_pin=10e6):
+    """The pins' capacitances cx, cy (F) and the output's fo (Hz), qo, ta (s) from ac runs.
 
-    Both drives must be there: a pin's capacitance needs a run that drives it. Returns the
-    updated params and figures (the fit's worst magnitude error up to f_max, in dB).
+    A pin's capacitance is what its admittance shows beyond the bench's source (R_SRC ||
+    C_SRC), imaginary part over omega, up to f_pin. The output's parameters fit every run's
+    response, taken against its value at the lowest frequency (the model's likewise), up to
+    f_max. Both drives must be there. Returns the updated params and figures: the fit's
+    worst magnitude error (dB) and phase error (degrees) up to f_max.
     """
     from scipy.optimize import least_squares
 
     if not runs:
         raise MeasureError("no ac runs")
-    drives = {r[4] for r in runs}
+    drives = {r[5] for r in runs}
     if drives != {1.0, 2.0}:
         raise MeasureError(f"ac runs drive {sorted(drives)}, need both 1 (x) and 2 (y)")
-    data = []
-    for f, h, ixdc, iydc, drive in runs:
-        f, h = np.asarray(f, dtype=float), np.asarray(h)
-        if f.ndim != 1 or len(f) < 10 or np.any(np.diff(f) <= 0):
-            raise MeasureError("an ac run needs at least 10 rising frequencies")
-        if not np.all(np.isfinite(h)) or abs(h[0]) == 0:
+    data, pin = [], {1: [], 2: []}
+    for f, h, z, ixdc, iydc, drive in runs:
+        f, h, z = np.asarray(f, dtype=float), np.asarray(h), np.asarray(z)
+        if f.ndim != 1 or len(f) < 10 or np.any(np.diff(f) <= 0) or f[0] <= 0:
+            raise MeasureError("an ac run needs at least 10 rising positive frequencies")
+        if h.shape != f.shape or z.shape != f.shape:
+            raise MeasureError("an ac run's columns differ in length")
+        if not (np.all(np.isfinite(h)) and np.all(np.isfinite(z))) or abs(h[0]) == 0 \
+                or np.any(z == 0):
             raise MeasureError("an ac run has a non-finite or zero response")
         keep = f <= f_max
         if keep.sum() < 10:
             raise MeasureError(f"fewer than 10 frequencies below {f_max:g} Hz")
         data.append((f[keep], h[keep] / h[0], ixdc, iydc, int(drive)))
+        low = f <= f_pin
+        w = 2 * np.pi * f[low]
+        y = 1 / z[low] - 1 / R_SRC - 1j * w * C_SRC
+        pin[int(drive)].append((w, y.imag))
+    params = dict(params)
+    for drive, tag in ((1, "x"), (2, "y")):
+        w = np.concatenate([p[0] for p in pin[drive]])
+        b = np.concatenate([p[1] for p in pin[drive]])
+        c = float(np.dot(w, b) / np.dot(w, w))
+        if not c >= 0:
+            raise MeasureError(f"pin {tag}: capacitance {c:.3g} F, not a pin")
+        params[f"c{tag}"] = c
 
     def resid(p):
-        trial = dict(params, cx=p[0] * 1e-12, cy=p[1] * 1e-12, tout=p[2] * 1e-9)
+        trial = dict(params, fo=p[0] * 1e6, qo=p[1], ta=p[2] * 1e-9)
         out = []
         for f, hn, ixdc, iydc, drive in data:
             m = ac_model(trial, f, drive, ixdc, iydc)
@@ -183,16 +208,17 @@ def fit_ac(params, runs, f_max=60e6):
             out.extend([e.real, e.imag])
         return np.concatenate(out)
 
-    sol = least_squares(resid, x0=[0.5, 0.5, 1.0], bounds=([0, 0, 0], [50, 50, 100]))
+    sol = least_squares(resid, x0=[30.0, 0.6, 2.0], bounds=([0.1, 0.1, 0], [1e4, 10, 1e3]))
     if not sol.success:
         raise MeasureError(f"ac fit did not converge: {sol.message}")
-    params = dict(params, cx=sol.x[0] * 1e-12, cy=sol.x[1] * 1e-12, tout=sol.x[2] * 1e-9)
-    worst_db = 0.0
+    params.update(fo=sol.x[0] * 1e6, qo=sol.x[1], ta=sol.x[2] * 1e-9)
+    worst_db = worst_deg = 0.0
     for f, hn, ixdc, iydc, drive in data:
         m = ac_model(params, f, drive, ixdc, iydc)
-        m = m / m[0]
-        worst_db = max(worst_db, float(np.abs(20 * np.log10(np.abs(m) / np.abs(hn))).max()))
-    return params, {"ac_fit_err_db": worst_db}
+        r = m / m[0] / hn
+        worst_db = max(worst_db, float(np.abs(20 * np.log10(np.abs(r))).max()))
+        worst_deg = max(worst_deg, float(np.abs(np.degrees(np.angle(r))).max()))
+    return params, {"ac_fit_err_db": worst_db, "ac_fit_err_deg": worst_deg}
 
 
 def bandwidth(f, h):
@@ -209,7 +235,7 @@ def bandwidth(f, h):
 
 
 PARAM_ORDER = ["g", "ioff", "fx", "fy", "exx", "eyy", "exxy", "exyy", "ecu",
-               "vx0", "rx1", "rx2", "vy0", "ry1", "ry2", "cx", "cy", "tout"]
+               "vx0", "rx1", "rx2", "vy0", "ry1", "ry2", "cx", "cy", "fo", "qo", "ta"]
 
 
 def model_card(params, name="rqm_fit"):
@@ -236,7 +262,8 @@ def figures_of(params):
         "vx0_v": params["vx0"], "rx1_kohm": params["rx1"] / 1e3,
         "vy0_v": params["vy0"], "ry1_kohm": params["ry1"] / 1e3,
         **({"cx_pf": params["cx"] * 1e12, "cy_pf": params["cy"] * 1e12,
-            "tout_ns": params["tout"] * 1e9} if "tout" in params else {}),
+            "fo_mhz": params["fo"] / 1e6, "qo": params["qo"],
+            "ta_ns": params["ta"] * 1e9} if "fo" in params else {}),
     }
 
 

@@ -17,12 +17,16 @@
 //               + (exx*Ix^2 + eyy*Iy^2)/(2 ib)         (quadratic error: squarers' mismatch)
 //               + (exxy*Ix^2*Iy + exyy*Ix*Iy^2)/(2 ib*ifs)     (cubic error: the loops'
 //               + ecu*Ix*Iy*(Ix^2 + Iy^2)/(2 ib*ifs^2)          bend off the square law)
-//   output    Iout = Ip / (1 + s*tout)                 (the output pole), out of IOUT
+//   output    Iout = Ip * 1/(1 + s/(wo*qo) + s^2/wo^2) * (1 - s*ta)/(1 + s*ta),  wo = 2 pi fo
+//                                                      (the output's pole pair and the
+//                                                      chain's excess delay), out of IOUT
 //
 // The input poles are the pins' own: each pin's small-signal resistance rx1 + 2*rx2*Ix
 // against its capacitance cx plus whatever the driver adds. Ix and Iy are read after that
 // pole (the current in the receiver's branch), so the product sees both input poles and the
-// output pole, as the transistors do.
+// output's, as the transistors do. The chain between (folds, loops, the output's two paths)
+// is lumped into the pole pair and a first-order all-pass: its delay at low frequency is
+// 2*ta + 1/(2 pi fo qo).
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -32,7 +36,8 @@ module rqm(IX, IY, IOUT, VSSA);
     electrical IX, IY, IOUT, VSSA;
     // internal states, each in volts per unit named beside it
     electrical sx, sy;   // Ix, Iy: 1 V per uA
-    electrical po;       // the output before its pole: 1 V per uA
+    electrical po, pv;   // the pole pair's output and its rate (over wo): 1 V per uA
+    electrical pa;       // the all-pass's low-pass state: 1 V per uA
 
     parameter real ib   = 10e-6 from (0:inf);    // A, the scale current Ib
     parameter real ifs  = 10e-6 from (0:inf);    // A, full-scale input (cubic terms' unit)
@@ -53,11 +58,13 @@ module rqm(IX, IY, IOUT, VSSA);
     parameter real ry2  = 0.0;                   // Ohm/A
     parameter real cx   = 0.5e-12 from [0:inf);  // F, IX pin capacitance
     parameter real cy   = 0.5e-12 from [0:inf);  // F, IY pin capacitance
-    parameter real tout = 1e-9 from [0:inf);     // s, output pole's time constant
+    parameter real fo   = 30e6 from (0:inf);     // Hz, the output pole pair's frequency
+    parameter real qo   = 0.5 from (0:inf);      // the pair's quality factor
+    parameter real ta   = 0.0 from [0:inf);      // s, the all-pass's time constant
 
     localparam real U = 1e-6;                    // A per volt of the state nodes
 
-    real ix, iy, ip;
+    real ix, iy, ip, wo;
 
     analog begin
         ix = V(sx) * U;
@@ -78,10 +85,14 @@ module rqm(IX, IY, IOUT, VSSA);
              + (exxy * ix * ix * iy + exyy * ix * iy * iy) / (2 * ib * ifs)
              + ecu * ix * iy * (ix * ix + iy * iy) / (2 * ib * ifs * ifs);
 
-        // the output pole: V(po) (1 V per uA) follows ip/U with time constant tout
-        I(po) <+ V(po) - ip / U + tout * ddt(V(po));
+        // the output's pole pair: ddt(po) = wo*pv, ddt(pv) = wo*(ip/U - po - pv/qo)
+        wo = 2 * `M_PI * fo;
+        I(po) <+ ddt(V(po)) / wo - V(pv);
+        I(pv) <+ ddt(V(pv)) / wo + V(pv) / qo + V(po) - ip / U;
+        // the all-pass: pa = po/(1 + s*ta); out = 2*pa - po = po*(1 - s*ta)/(1 + s*ta)
+        I(pa) <+ V(pa) - V(po) + ta * ddt(V(pa));
 
         // out of IOUT into the load
-        I(IOUT, VSSA) <+ -V(po) * U;
+        I(IOUT, VSSA) <+ -(2 * V(pa) - V(po)) * U;
     end
 endmodule

@@ -101,39 +101,60 @@ def test_garbled_grid_fails(garble):
         fit.fit_grid(*g)
 
 
+POLES = {"cx": 1.7e-12, "cy": 1.2e-12, "fo": 27e6, "qo": 0.55, "ta": 3.1e-9}
+
+
 def synthetic_ac(p):
+    """Six runs as the bench makes them: the output current and the driven pin's voltage
+    per A of drive (the bench's source impedance in parallel with the pin)."""
     f = np.logspace(4, 9, 101)
+    w = 2 * np.pi * f
     runs = []
     for drive in (1, 2):
         for dc in (-10 * U, 0.0, 10 * U):
             ixdc, iydc = (dc, 10 * U) if drive == 1 else (10 * U, dc)
-            px, py = ixdc, iydc
-            runs.append((f, 0.5 * fit.ac_model(p, f, drive, px, py), ixdc, iydc, float(drive)))
+            tag, i = ("x", ixdc) if drive == 1 else ("y", iydc)
+            y_pin = 1 / fit.pin_resistance(p, tag, i) + 1j * w * p[f"c{tag}"]
+            z = 1 / (1 / fit.R_SRC + 1j * w * fit.C_SRC + y_pin)
+            runs.append((f, 0.5 * fit.ac_model(p, f, drive, ixdc, iydc), z, ixdc, iydc,
+                         float(drive)))
     return runs
 
 
 def test_poles_are_recovered():
-    p = dict(KNOWN, cx=1.7e-12, cy=1.2e-12, tout=3.1e-9)
-    params, figs = fit.fit_ac(dict(KNOWN), synthetic_ac(p))
-    assert params["cx"] == pytest.approx(1.7e-12, rel=1e-4)
-    assert params["cy"] == pytest.approx(1.2e-12, rel=1e-4)
-    assert params["tout"] == pytest.approx(3.1e-9, rel=1e-4)
+    params, figs = fit.fit_ac(dict(KNOWN), synthetic_ac(dict(KNOWN, **POLES)))
+    for k, v in POLES.items():
+        assert params[k] == pytest.approx(v, rel=1e-3), k
     assert figs["ac_fit_err_db"] < 1e-3
+    assert figs["ac_fit_err_deg"] < 1e-2
+
+
+def test_doubled_pin_capacitance_is_seen():
+    params, _ = fit.fit_ac(dict(KNOWN), synthetic_ac(dict(KNOWN, **dict(POLES, cx=3.4e-12))))
+    assert params["cx"] == pytest.approx(3.4e-12, rel=1e-3)
+    assert params["cy"] == pytest.approx(1.2e-12, rel=1e-3)
 
 
 def test_ac_without_the_y_runs_fails():
-    p = dict(KNOWN, cx=1e-12, cy=1e-12, tout=1e-9)
+    runs = synthetic_ac(dict(KNOWN, **POLES))
     with pytest.raises(MeasureError):
-        fit.fit_ac(dict(KNOWN), [r for r in synthetic_ac(p) if r[4] == 1])
+        fit.fit_ac(dict(KNOWN), [r for r in runs if r[5] == 1])
 
 
 def test_ac_with_a_nan_fails():
-    p = dict(KNOWN, cx=1e-12, cy=1e-12, tout=1e-9)
-    runs = synthetic_ac(p)
-    f, h, a, b, d = runs[2]
+    runs = synthetic_ac(dict(KNOWN, **POLES))
+    f, h, z, a, b, d = runs[2]
     h = h.copy()
     h[30] = np.nan
-    runs[2] = (f, h, a, b, d)
+    runs[2] = (f, h, z, a, b, d)
+    with pytest.raises(MeasureError):
+        fit.fit_ac(dict(KNOWN), runs)
+
+
+def test_ac_with_a_short_column_fails():
+    runs = synthetic_ac(dict(KNOWN, **POLES))
+    f, h, z, a, b, d = runs[4]
+    runs[4] = (f, h, z[:-1], a, b, d)
     with pytest.raises(MeasureError):
         fit.fit_ac(dict(KNOWN), runs)
 
@@ -147,8 +168,7 @@ def test_bandwidth_of_one_pole():
 
 
 def test_card_names_every_parameter():
-    p = dict(KNOWN, cx=1e-12, cy=1e-12, tout=1e-9)
-    card = fit.model_card(p)
+    card = fit.model_card(dict(KNOWN, **POLES))
     assert card.startswith(".model rqm_fit rqm\n")
     for k in fit.PARAM_ORDER:
         assert f"+ {k}=" in card
