@@ -4,8 +4,8 @@
 * (this title line is replaced); measure.lockin reads lockin.dat.
 * IX: the sensor tone, 0.1 uA peak (1 % of the 10 uA full-scale input) at 10 kHz, in phase
 * with the reference, under interference: 3 uA at 50 Hz (mains, 30 times the tone), 2 uA at
-* 23.3 kHz (20 times) and gaussian noise of 0.1 uA rms, a new value every 1 us (trrandom,
-* seeded by the header's seed). IY: the reference, a +-10 uA square at 10 kHz with 100 ns edges, high
+* 23.3 kHz (20 times) and gaussian noise of 0.1 uA rms, a new value every 5 us (trrandom,
+* seeded by the header's seed: every corner sees the same draw). IY: the reference, a +-10 uA square at 10 kHz with 100 ns edges, high
 * from 50 ns to 50.05 us of each period (edge midpoints); the tone's zero crossings sit there.
 * Both through the bench's Norton sources (|| 10 MOhm to 0.9 V || 0.5 pF); IOUT into the kit
 * termination (1 pF MIM, 5 kOhm res_high_po to 0.9 V). Record 100.2 ms: 2 periods to settle,
@@ -14,7 +14,7 @@ vref vr 0 0.9
 iix 0 sx sin(0 0.1u 10k 50n 0 0)
 iin1 0 sx sin(0 3u 50 0 0 0)
 iin2 0 sx sin(0 2u 23.3k 0 0 0)
-iin3 0 sx dc 0 trrandom(2 1u 0 0.1u 0)
+iin3 0 sx dc 0 trrandom(2 5u 0 0.1u 0)
 vsx sx IX 0
 rix IX vr 10meg
 cix IX 0 0.5p
@@ -30,10 +30,9 @@ vterm tm vr 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vterm) i(vsy)
+save i(vterm)
 tran 1u 100.2m 0 1u
 let iterm = i(vterm)
-let iy = i(vsy)
-wrdata lockin.dat iterm iy
+wrdata lockin.dat iterm
 .endc
 .end

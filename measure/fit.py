@@ -247,10 +247,18 @@ def model_card(params, name="rqm_fit"):
     return f".model {name} rqm\n{body}\n"
 
 
+def gain_fs(params):
+    """The product's gain at full scale: the part of the output odd in both inputs at the
+    four full-scale corners, (I(+,+) - I(+,-) - I(-,+) + I(-,-)) / 4, over Ifs^2/(2 Ib). Of
+    the model's terms only g and ecu take part: g + 2 ecu."""
+    return params["g"] + 2 * params[CURVATURE]
+
+
 def figures_of(params):
     """The parameters as figures with units a reader can take in."""
     return {
         "gain": params["g"],
+        "gain_fs": gain_fs(params),
         "offset_ua": params["ioff"] * 1e6,
         "fx_pct": params["fx"] * 100,
         "fy_pct": params["fy"] * 100,

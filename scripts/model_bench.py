@@ -15,7 +15,8 @@ card rqm_fit.sp. Then
           agree_pct_fs (worst |model - transistors| over the grid, %FS of 5 uA), the fitted
           parameters and both bandwidths, and writes grid.csv;
   lockin  runs benches/lockin.sp on the model and prints measure.lockin's figures; writes
-          lockin.csv (one row a reference period).
+          lockin.csv (one row a reference period) and lockin_wave.csv (three periods of the
+          output), and deletes the raw record lockin.dat once it is measured.
 Any failed simulation, missing output or unreadable figure exits non-zero.
 """
 
@@ -156,6 +157,16 @@ def bench_lockin(work, params, figs):
     ngspice(work, deck, ["lockin.dat"])
     out = lockin.measure_file(work / "lockin.dat", csv=work / "lockin.csv",
                               **lockin.RECORD)
+    # a short look at the output for the datasheet: three periods from the start, every
+    # 0.5 us, then the raw record (tens of MB) goes
+    t, it = lockin.read_one(work / "lockin.dat", ("time", "iterm"))
+    r = lockin.RECORD
+    tw = np.arange(r["start"], r["start"] + 3 / r["f0"], 0.5e-6)
+    with open(work / "lockin_wave.csv", "w") as f:
+        f.write("t_us,iterm_ua\n")
+        for a, b in zip(tw, np.interp(tw, t, it)):
+            f.write(f"{a * 1e6:.3f},{b * 1e6:.6f}\n")
+    (work / "lockin.dat").unlink()
     print_figures({**out, "model_gain": params["g"], "model_offset_ua": params["ioff"] * 1e6})
 
 

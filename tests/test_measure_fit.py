@@ -197,3 +197,10 @@ def test_command_line_prints_the_gain_and_fails_on_a_short_file(tmp_path):
                        capture_output=True, text=True)
     assert r.returncode != 0
     assert "440 grid points" in r.stderr
+
+
+def test_full_scale_gain_is_the_corners_odd_part():
+    f = lambda x, y: fit.product(KNOWN, x * U, y * U)
+    odd = (f(10, 10) - f(10, -10) - f(-10, 10) + f(-10, -10)) / 4 / fit.FULL_SCALE
+    assert fit.gain_fs(KNOWN) == pytest.approx(odd, rel=1e-12)
+    assert fit.gain_fs(KNOWN) != pytest.approx(KNOWN["g"], rel=1e-3)
