@@ -16,3 +16,6 @@ $(MODEL_OSDI): model/rqm.va
 
 # CI's signoff run and the typical table run the model's benches: the model comes first.
 signoff typical: $(MODEL_OSDI)
+
+# The typical table runs the model's benches too.
+BENCHES += model lockin

@@ -253,3 +253,34 @@ Each entry: what failed, in which run, why, and what was changed.
 ## Bench: two signoff sim runs in one checkout collide
 - Seen: a second run aborted on the output folder's lock.
 - Fix: each concurrent run gets its own --out folder.
+
+## Model: one output pole could not follow the chain's phase
+- Seen: model bench at tt (squarer extracted), first cut: the pin pole and one output pole,
+  fitted to the macro's own output current up to 60 MHz, missed it by 9.2 dB and gave the
+  model 8.1 MHz of bandwidth against the transistors' 13.5 MHz.
+- Cause: the chain's response holds 17.8 ns of group delay (Ix = -10 uA; 23 ns at +10 uA)
+  while its magnitude is down only 1.2 dB at 10 MHz: four or more poles near 35 MHz, not one.
+  The pins' own pole is out of sight in the output (the fit drove cx to zero).
+- Fix: the pins' capacitance from their own admittance (0.86..0.89 pF beside the bench's
+  0.5 pF), and the chain as a pole pair (fo, qo) with a first-order all-pass (ta), fitted up
+  to 30 MHz: within 1.2..1.4 dB and 30..33 degrees over the six runs; model bandwidth 12.5 /
+  11.9 / 12.9 MHz against 13.5 / 12.7 / 13.9 (tt / ss / ff). The rest is the two paths'
+  unequal delay (E1 through the mirror), which one linear output cannot hold.
+
+## Model: the row on the fitted gain g sat at its edge at ss
+- Seen: model bench at ss, fitted g = 1.0266 against the row's 1.03, where dcgrid's gain
+  is 1.0225.
+- Cause: over the grid the curvature term Ix*Iy*(Ix^2 + Iy^2) is nearly the product's own
+  shape, so the fit trades g against ecu (-0.23 % here); g alone is not the gain the product
+  error sees.
+- Fix: the row holds the full-scale gain g + 2 ecu, the part of the output odd in both inputs
+  at the four full-scale corners, which the product_error row's 3 %FS bounds exactly (1.022
+  at ss). The limit, 0.97..1.03, is unchanged.
+
+## Lock-in record: two million points
+- Seen: the first lock-in record (noise a new value every 1 us) wrote 1.98 M rows, 109 MB.
+- Cause: every trrandom value is a step, and the model's 5 ns poles make ngspice cut its
+  step round each one.
+- Fix: a new noise value every 5 us (0.48 M rows, 4.6 s of simulation); the raw record is
+  measured and then deleted, and the bench keeps lockin.csv (one row a period) and three
+  periods of the output.
