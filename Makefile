@@ -25,6 +25,7 @@ all: typical
 include mk/seq.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/sheet.mk
 
 $(PY): requirements.txt
 	python3 -m venv $(VENV)

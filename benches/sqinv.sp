@@ -10,8 +10,9 @@
 *   k_bs_N   a what-if, not a real device: the schematic's stack and squarer-1 loops with every
 *            body on its own source (sq_bs below), c1 at V(d): no body effect, no Vds difference
 * and the device law alone: one grounded-source finger of the loop's device (nfet_01v8_lvt
-* W 0.9 L 4, diode) swept 1 nA..12 uA, written to sqinv_finger.dat (i_f, v_f); the datasheet's
-* script takes k_law = 2 dln(gm)/dln(I) from it at the loop's finger current Ib/14.
+* W 0.9 L 4, diode) at VGS = 0.1..1.3 V in 1 mV steps (pA to tens of uA), written to
+* sqinv_finger.dat (the scale v-sweep, i_f); the datasheet's script takes
+* k_law = 2 dln(gm)/dln(I) from it at the loop's finger current Ib/14.
 * Also printed: vd_v_N (V(d), copy 1), curv_c12_N and curv_cd_N (largest residual of the fit, %
 * of the point's full scale Ib/2), ib_ua_N. The corner's models and temperature act; no supply.
 .param ibq=10u
@@ -42,8 +43,8 @@ fa3 a13 0 vma 1
 fb3 b13 0 vma -1
 xsq3 d3 a13 b13 c13 sq_bs
 
-* the device law: one grounded-source finger as a diode
-ifin 0 gf 1u
+* the device law: one grounded-source finger as a diode, driven by its voltage
+vfin gf 0 0.7
 xfin gf gf 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
 
 * The schematic's stack (14 fingers) and squarer 1's loops (15 fingers), bodies on sources.
@@ -60,10 +61,10 @@ XTN6 b1 b1 0 0 sky130_fd_pr__nfet_01v8_lvt w=13.5 l=4 nf=15 ad=3.915 as=3.915 pd
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* the device law: one finger, 1 nA steps (the scale is the finger's current)
-dc ifin 1n 12u 1n
-let v_f = v(gf)
-wrdata sqinv_finger.dat v_f
+* the device law: one finger, 1 mV steps (the scale is its VGS)
+dc vfin 0.1 1.3 1m
+let i_f = -i(vfin)
+wrdata sqinv_finger.dat i_f
 * the three readings at each stack current
 set ibs = ( 0.25u 0.5u 1u 2u 5u 10u 20u 40u 80u 160u )
 foreach n 1 2 3 4 5 6 7 8 9 10
