@@ -226,7 +226,7 @@ def wake(sheet, out, figs):
     a.grid(alpha=0.3)
     h1, l1 = a.get_legend_handles_labels()
     h2, l2 = r.get_legend_handles_labels()
-    a.legend(h1 + h2, l1 + l2, fontsize=7, loc="center right")
+    a.legend(h1 + h2, l1 + l2, fontsize=7, loc="lower right")
     fig.tight_layout()
     finish(fig, out, "wake.png", "wakerec, tt 1.80 V 27 C, extr. core, sequencer at transistor level")
 

@@ -36,9 +36,9 @@ sequencer `rqm_seq` (rtl/rqm_seq.sv, synthesised to sky130_fd_sc_hd).
 
 | pin | dir | domain | what it is |
 |---|---|---|---|
-| IX | in | VDDA | current input x, -10..+10 uA into the pin (pin near 0.8..0.9 V awake; clamped to VSSA in power-down and until en_in) |
+| IX | in | VDDA | current input x, -10..+10 uA into the pin (the pin sits at 0.68..0.78 V awake over that range, dcgrid at tt; clamped to VSSA in power-down and until en_in) |
 | IY | in | VDDA | current input y (the demodulator's reference), -10..+10 uA; its copies are scaled 31/32 inside (see Design equation) |
-| IBIAS | in | VDDA | bias reference, 10 uA into the pin; the reference diode stays biased by IBIAS in power-down |
+| IBIAS | in | VDDA | bias reference, 10 uA into the pin (0.81 V at tt); the reference diode stays biased by IBIAS in power-down |
 | IOUT | out | VDDA | product current, +-5 uA full scale, into a 1 pF, 5 kOhm termination returned to 0.9 V |
 | CLK | in | VDDD | 32 MHz clock of the sequencer (T = 31.25 ns) |
 | PD | in | VDDD | 1 = power-down, asynchronous, active high. **Must be high while the supplies ramp** (there is no power-on reset) |
@@ -156,8 +156,8 @@ replica gain servo was tried and left out (Open items).
 
 ![k against inversion level](k_inversion.png)
 
-*k against the loop's inversion level. Sheet run sqinv, tt 27 C (SQINV_FIGS). The squarer
-copies are the drawn core extracted; the what-if copy (bodies on sources) is a schematic copy in
+*k against the loop's inversion level. Sheet run sqinv, tt 27 C (no supply: the bench feeds the
+squarer from ideal sources). The squarer copies are the drawn core extracted; the what-if copy (bodies on sources) is a schematic copy in
 the bench and is no real device. IC is read from one finger's gm/Id (see below).*
 
 The design bench benches/sqinv.sp sweeps the stack current Ib from 0.25 to 160 uA (the loop's
@@ -169,15 +169,21 @@ with that Ib. Three readings of the squarer, and the device law alone:
    no body effect and no Vds difference. The grey line is the EKV interpolation of the same,
    k_EKV = 2 (1 - 2 IC / (sqrt(1+4 IC) (1 + sqrt(1+4 IC)))) x 14/15, with the inversion
    coefficient IC = I / I_spec read from the finger (n from its weak-inversion gm/Id,
-   I_spec where gm/Id has fallen to 2/(1+sqrt 5) of that, IC = 1): FINGER_FIGS. The squarer
-   follows the law from k near 1.5 at the weak end to 0.87..0.92 at the strong end; at the
-   design point (Ib = 10 uA, 0.71 uA a finger, IC IC10) the law gives K_LAW10 and the squarer
-   K_CD10.
+   I_spec where gm/Id has fallen to 2/(1+sqrt 5) of that, IC = 1): n = 1.26 and I_spec =
+   130 nA a finger at tt. At the design point (Ib = 10 uA, 0.71 uA a finger) IC = 5.5, in
+   moderate inversion; the law gives k = 1.061 (1.137 before the 14/15) and the squarer, c at
+   V(d), 1.059. At the weak end the squarer's fitted k (1.51 at Ib = 0.25 uA, IC 0.14) falls
+   short of the law's 1.74: there the loops follow Iu Il = Ib'^2, whose sum sqrt(4 Ib'^2 + s^2)
+   is no parabola over s = +-2 Ib, and the fit's residual is 3.4..3.9 % FS. From Ib = 10 uA up
+   the fitted k and the small-signal law agree within 1.6 % (0.2 % at the design point).
 2. **Mobility degradation** is where the device law leaves the EKV line: EKV tends to 1 (square
    law) in strong inversion, but a real device's gm grows slower than sqrt(I) as the vertical
    field cuts the mobility (with velocity saturation, small at L = 4 um), so k falls under 1
-   (x 14/15: under 0.93): MOB_FIGS. It is what limits the top of the range: at the design
-   point it takes MOB10 off k.
+   (x 14/15: under 0.93). In strong inversion (IC > 10) no square law gives k under 14/15, so
+   the gap there is mobility degradation: law against EKV 0.953 / 1.072 at Ib = 20 uA (IC 11),
+   0.867 / 0.983 at 160 uA (IC 88). At the design point the gap, 1.061 against 1.128, holds
+   both mobility degradation and the EKV interpolation's own error in moderate inversion, so
+   0.067 is an upper bound of mobility degradation's share there.
 3. **Body effect.** Every body is the substrate (VSSA). TN1's source sits at m and each upper
    device's source at its loop node; at zero signal these are one VGS above ground, so the
    upper devices and TN1 share a threshold and the loop law holds as in (1). With signal the
@@ -187,11 +193,15 @@ with that Ib. Three readings of the squarer, and the device law alone:
    k = 4 (1 + eta) / (2 + eta)^2 = 1 - eta^2/4 + ...; in weak inversion Iu Il^n = const and
    k = 8 n / (1 + n)^2 in place of 2. Either way it enters at second order only: about -1 % for
    eta = 0.2. The run shows it between the circles (body on VSSA) and the squares (what-if, every
-   body on its own source, c at V(d) in both): BODY_FIGS.
+   body on its own source, c at V(d) in both): k_VSSA - k_what-if is -0.005 at Ib = 0.25 uA,
+   +0.002 at 10 uA, -0.006 at 40 uA and -0.014 at 160 uA, under 0.6 % of k from 0.25 to 80 uA.
+   At the design point body effect is below what the bench resolves.
 4. **Vds.** In the macro rqm_output holds c at 1.2..1.4 V (1.29 V at tt), so the upper devices
    run at a Vds that is not TN1's (TN1's Vds is its own VGS); channel-length modulation then
    moves the upper current against the loop law. The triangles hold c at 1.2 V, the circles at
-   V(d) (every upper device at TN1's Vds): VDS_FIGS. L = 4 um keeps this small. The triangles
+   V(d) (every upper device at TN1's Vds): k_1.2V - k_V(d) is +0.005 (+0.4 %) at Ib = 10 uA,
+   +0.008 at 20 uA, and -0.039 at 0.25 uA, where V(d) is 0.88 V and c at 1.2 V gives the upper
+   devices a much larger Vds than TN1's. L = 4 um keeps it small at the design point. The triangles
    stop at Ib = 20 uA, where V(d) reaches 1.48 V and c at 1.2 V would take the upper devices out
    of saturation.
 
@@ -227,8 +237,8 @@ unless its row says otherwise; the bench named is the deck in benches/.
 | sequencer current (uA) | VDDD in power-down, clock running (reported) | | | | 5.09 | pd, extr. core, lead's |
 | squarer curvature (%FS) | squarer alone, after the best gain, s = -20..20 uA | <= 1 | 0.050 | 0.145 | 0.055 | squarer (rqm_squarer.toml), extracted core, lead's |
 | squarer k | as above (stretch) | | 1.064 | 1.078 | 1.055 | squarer, extracted core, lead's |
-| output noise at 1 kHz (pA/rtHz) | .noise estimate, zero input / Iy = 10 uA | | NOISE_1K | | | noise, extr. core, sheet run |
-| output noise, 1 Hz..1 MHz (nA rms) | .noise estimate, zero input / Iy = 10 uA | | NOISE_INT | | | noise, extr. core, sheet run |
+| output noise at 1 kHz (pA/rtHz) | .noise estimate, zero input / Iy = 10 uA | | 48.4 / 54.5 | not run | not run | noise, extr. core, sheet run |
+| output noise, 1 Hz..1 MHz (nA rms) | .noise estimate, zero input / Iy = 10 uA | | 8.6 / 9.5 | not run | not run | noise, extr. core, sheet run |
 | model agreement (%FS) | Verilog-A model against transistors on the DC grid | <= 0.5 | not built | not built | not built | (Open items) |
 | lock-in amplitude error (%) | long lock-in record on the model (reported) | | not built | | | (Open items) |
 
@@ -247,14 +257,18 @@ bench, corner and netlist in its footer.
 
 *Sheet run dcgrid, tt 1.80 V 27 C, extr. core: Iout against Ix at Iy = -10, -5, 0, +5, +10 uA
 (dotted: the ideal Ix Iy / 2 Ib), and the error at every one of the 441 points in % of 5 uA
-(largest DCERR % FS in this run; lead's run 0.39 % FS).*
+(largest 0.39 % FS in this run, as in the lead's run). It grows towards the (+, +) corner:
+the gain (1.0018 at tt) and the x and y feedthrough (+0.16 / +0.12 % FS, rqm_input's header,
+from the bench's 10 MOhm pin terms); at ss the gain of 1.020 makes it 2.19 % FS (lead's run).*
 
 ### Bandwidth against Ix
 
 ![bandwidth against Ix](bandwidth.png)
 
 *Sheet run acsweep, tt, extr. core: the product's response from Ix to the termination current
-at Iy = 10 uA, and its -3 dB point at nine Ix operating points. BW_FIGS The worst point is
+at Iy = 10 uA, and its -3 dB point at nine Ix operating points: 13.55 MHz at Ix = -10 uA
+rising to 14.80 at 0 and 15.61 at +10 uA (the lead's ac runs: 13.55 / 14.80 / 15.61 at tt,
+12.74 / 14.07 / 14.75 at ss, 13.87 / 15.18 / 16.30 at ff). The worst point is
 Ix = -10 uA, where all of the product goes through squarer 2 and the x receiver carries its
 least current (10 uA), so the pin's pole (0.5 pF of bench capacitance and the copies' gates)
 is lowest; the termination's own pole is about 32 MHz at tt.*
@@ -265,7 +279,8 @@ is lowest; the termination's own pole is about 32 MHz at tt.*
 
 *Sheet runs thdamp and thdamp100k, tt, extr. core: Ix = A sin(2 pi f t) for A = 2..10 uA peak,
 Iy = 10 uA; harmonics 2..9 of the termination current over whole periods (measure/thd.py).
-THD_FIGS H2 dominates and grows with both amplitude and frequency: it is the two paths' unequal
+At 8 uA: 0.72 % at 1 MHz and 0.075 % at 100 kHz, as in the lead's thd and thd100k runs; at
+10 uA 0.92 % and 0.10 %. H2 dominates and grows with both amplitude and frequency: it is the two paths' unequal
 delay (the fold path of rqm_input against the pin's), not the squarers' curvature, which is what
 is left at 100 kHz.*
 
@@ -274,14 +289,19 @@ is left at 100 kHz.*
 ![wake-up waveform with READY](wake.png)
 
 *Sheet run wake, tt, extr. core, sequencer at transistor level: PD falls at t = 0 with the inputs
-live at (+10, +10) and (+10, -10) uA; Iout and READY (case 1). WAKE_FIGS*
+live at (+10, +10) uA (the wake bench's first case alone, benches/wakerec.sp); Iout, PD and
+READY. Within 1 % of its settled 5.02 uA at 0.97 us; READY at 1.79 us. Before en_out the
+output stays near zero but dips to -1.15 uA at 0.24 us, as the bias starts (en_bias, en_fast);
+at en_out (0.81 us) it peaks at 9.6 uA for a few tens of ns before settling. Both lie before
+READY, which is why the output is valid only with READY high.*
 
 ### Monte Carlo offset
 
 ![Monte Carlo offset histogram](mc_offset.png)
 
 *Sheet run mc, ss 1.62 V -20 C, 40 fixed seeds (signoff's), extr. core: the untrimmed zero-input
-offset of each sample; dashed, the +-0.5 uA pass window. MC_FIGS*
+offset of each sample; dashed, the +-0.5 uA pass window. Mean -0.010 uA, sigma 0.259 uA; gain
+error sigma 1.82 %; 39 of 40 pass (one at +0.61 uA), as in the lead's mc run.*
 
 ### Lock-in record
 
@@ -316,7 +336,10 @@ A PD pulse of any length while awake starts the whole sequence again; en_bias th
 at least 5 T = 156 ns after PD falls, long enough for the clamps to discharge every line (the
 wake bench's third case: PD high for 50 ns after a settled wake). Settling (1 % of the final
 output, worst of the three wake cases): 0.99 / 1.05 / 1.10 us (tt / ss / ff, lead's runs), well
-before READY. READY_NOTE
+before READY. The sheet's own record (wakerec, tt, the first case): settled at 0.97 us, READY
+at 1.79 us, 0.82 us later. Note: the lead's tt READY figure, 1.74 us, lies under the
+sequencer's own earliest 57 T = 1.781 us; the sheet run of the same case gives 1.792 us (the
+lead is asked to recheck that figure).
 
 Supply currents: VDDA 366.9 uA awake at tt (idd, largest over zero and the four full-scale
 inputs); 1.5 nA in power-down at ff 1.98 V 85 C with the clock running and the inputs live (pd),
@@ -324,14 +347,29 @@ and the sequencer 5.09 uA from VDDD there (lead's runs, extr. core).
 
 ## Noise (an estimate)
 
-NOISE_TEXT
+An estimate from ngspice's .noise at a DC operating point (benches/noise.sp, sheet run, tt
+1.80 V 27 C, extr. core); no other corner was run. The analog path has no clocked element
+(the sequencer's clock keeps running while awake, but only its flops switch on it), so the DC
+estimate stands for the awake analog path; ngspice has no periodic noise analysis, and the
+sequencer and any clock coupling are not in it. The output is the termination current, read
+through a noiseless 1 V/A current-controlled source in the ammeter's branch.
+
+| operating point | at 1 kHz | at 100 kHz | 1 Hz..1 MHz | full scale 3.54 uA rms over it |
+|---|---|---|---|---|
+| zero input | 48.4 pA/rtHz | 9.0 pA/rtHz | 8.6 nA rms | 52.2 dB |
+| Ix = 0, Iy = 10 uA | 54.5 pA/rtHz | 10.0 pA/rtHz | 9.5 nA rms | 51.4 dB |
+
+The 1 kHz figure is mostly flicker noise (the density falls about fivefold by 100 kHz), so
+the carrier of a lock-in use wants to sit well above 1 kHz. The figures include the bench's own
+sources: the 10 MOhm returns of IX, IY and IBIAS (about 41 fA/rtHz each into their pins) and
+the termination resistor.
 
 ## Layout
 
 ![the drawn squarer core](rqm_squarer_layout.png)
 
 The squarer core, drawn by layout/rqm_squarer.py (klayout.db; `make layout` draws the GDS,
-never committed, and this picture): the stack and four loops, 142 fingers of nfet_01v8_lvt W 0.9
+never committed, and this picture): the stack and four loops, 148 fingers of nfet_01v8_lvt W 0.9
 L 4 um in ten rows in common centroid, 22 dummy fingers, a p+ guard ring on VSSA; 92.5 x 52.9 um
 (4889 um2, the budget 10000 um2). It passes Magic and KLayout DRC and netgen LVS against
 ip/rqm_squarer.sp in `signoff run signoff/rqm_squarer.toml` (CI), and its capacitance extraction
@@ -357,12 +395,14 @@ From signoff/pending and the design review (doc/design_review.rst), as they stan
 
 ## How this sheet is made
 
-`make sheet` (mk/sheet.mk, run once, outside CI; about SHEET_TIME on 2 cores) runs, with
-`signoff sim signoff/romquadmult.toml ... -j 2`:
+`make sheet` (mk/sheet.mk, run once, outside CI; about 20 minutes on 2 cores) runs, with
+`signoff sim signoff/romquadmult.toml ...`, one ngspice thread a run, the wake record on one
+core beside the rest on the other:
 
 | folder | benches | corner, samples | what the sheet takes |
 |---|---|---|---|
-| build/sheet/tt | dcgrid, wake, squarer, sqinv, acsweep, noise | tt_1v80_27c | dc_transfer.png, wake.png, k_inversion.png, bandwidth.png, noise figures |
+| build/sheet/tt | dcgrid, squarer, sqinv, acsweep, noise | tt_1v80_27c | dc_transfer.png, k_inversion.png, bandwidth.png, noise figures |
+| build/sheet/wake | wakerec (the wake bench's first case) | tt_1v80_27c | wake.png |
 | build/sheet/thd | thdamp, thdamp100k, `--at amp=2u,4u,6u,8u,10u` | tt_1v80_27c | thd.png |
 | build/sheet/mc | mc, 40 fixed seeds | ss_1v62_m20c | mc_offset.png |
 
@@ -372,4 +412,11 @@ figures it quotes to build/sheet/figures.txt. The PNGs in doc/ (but rqm_squarer_
 benches sqinv, acsweep, thdamp, thdamp100k and noise are plain decks in benches/ with entries in
 signoff/romquadmult.toml and no rows: they gate nothing, and CI does not run them.
 
-The sheet runs of this text: SHEET_RUNS
+The sheet runs of this text: `make sheet`'s commands, run on 2026-12-24 on branch helper/sheet
+with the benches as committed in 7d68aef (the design as on main's f532139 and after: ip/ and
+layout/ untouched): the tt group (dcgrid, squarer, sqinv, acsweep, noise), the thd group (ten
+runs), mc (40 samples at ss) and wakerec; every run passed and every curve was drawn. Their
+figures agree with the lead's runs wherever both exist (dcgrid 0.389 % FS, ac worst 13.55 MHz,
+THD 0.718 % and 0.0753 % at 8 uA, squarer k 1.0635 and curvature 0.050 % FS, mc sigma 0.259 uA
+and 0.975). The full wake bench (three cases) was also started in a sheet run and stopped at
+signoff's 30-minute limit while the machine was shared; wakerec is its first case.
