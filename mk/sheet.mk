@@ -5,9 +5,10 @@
 #                run) into build/sheet/: dcgrid, squarer, sqinv, acsweep, noise at tt; thdamp and
 #                thdamp100k at tt over five amplitudes; mc at ss with its 40 fixed seeds (about
 #                10 min of one core); the wake record wakerec at tt (the longest, tens of minutes,
-#                so it runs beside the others on the second core). Then scripts/plots.py draws doc/*.png from those records and
-#                writes the figures it quotes to build/sheet/figures.txt. What each step printed is
-#                in build/sheet/*.txt. A failed run or a curve that cannot be drawn stops it.
+#                so it runs beside the others on the second core). Then scripts/plots.py draws
+#                doc/*.png from those records and writes the figures it quotes to
+#                build/sheet/figures.txt. What each step printed is in build/sheet/*.txt. A failed
+#                run or a curve that cannot be drawn stops it.
 #
 # doc/datasheet.md names the run behind every figure; the PNGs are committed, with this target
 # as their generator. matplotlib is the plots' own need and goes into build/venv here.

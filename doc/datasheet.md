@@ -119,8 +119,8 @@ Ic1 - Ic2 = ((Ix + Iy)^2 - (Ix - Iy)^2) / (8 Ib') = Ix Iy / (2 Ib')    (4)
 ```
 
 The 2 Ib' pedestals, the Ix^2 and Iy^2 terms and Ib' itself cancel between the squarers; only
-their product is left. With Ib = 10 uA and full-scale inputs the loop currents span 0.25..2.25
-Ib' and Ic 2..2.5 Ib'.
+their product is left. With Ib = 10 uA and full-scale inputs (|s| up to 20 uA = 1.87 Ib') the
+loop currents span about 0.28..2.1 Ib' and Ic 2..2.44 Ib'.
 
 ### Real devices: the gain k and the 14 : 15 ratio
 
@@ -133,7 +133,8 @@ Ic = 2 Ib' + k s^2 / (8 Ib'),       k = 2 dln(gm) / dln(I)   at the loop's zero-
 (Iu = Ib' + e/2 + x with x = (e^2 / 8 Ib') dln(gm)/dln(I), from VGS'' = -gm'/gm^2; the two
 loops' x add.) k is 1 in strong inversion (gm grows as sqrt(I)), 2 in weak inversion (gm grows
 as I: the loop becomes Iu Il = Ib'^2) and between the two in moderate inversion, where the
-headroom at 1.62 V puts the loop: Vov near 0.15 V, k about 1.13..1.14 at tt. Written against
+headroom at 1.62 V puts the loop: Vov near 0.15 V, k about 1.13..1.14 at tt before the ratio
+below. Written against
 the macro's Ib (k = 1 is the ideal gain Ix Iy / 2 Ib), the scale is set by two fixed unit ratios,
 equal on both squarers:
 
@@ -165,7 +166,7 @@ inversion level) with the squarer bench's ideal sources, s over +-2 Ib at each p
 with that Ib. Three readings of the squarer, and the device law alone:
 
 1. **Moderate inversion.** The black line is 2 dln(gm)/dln(I) x 14/15 of one grounded-source
-   finger (nfet_01v8_lvt W 0.9 L 4, diode, swept 1 nA..12 uA in the same run): the device law with
+   finger (nfet_01v8_lvt W 0.9 L 4, diode, VGS swept 0.1..1.3 V in 1 mV steps in the same run): the device law with
    no body effect and no Vds difference. The grey line is the EKV interpolation of the same,
    k_EKV = 2 (1 - 2 IC / (sqrt(1+4 IC) (1 + sqrt(1+4 IC)))) x 14/15, with the inversion
    coefficient IC = I / I_spec read from the finger (n from its weak-inversion gm/Id,
@@ -188,15 +189,17 @@ with that Ib. Three readings of the squarer, and the device law alone:
    device's source at its loop node; at zero signal these are one VGS above ground, so the
    upper devices and TN1 share a threshold and the loop law holds as in (1). With signal the
    loop node moves with the lower diode's VGS, and the upper device's threshold with it
-   (dVt/dVsb = eta = n - 1). The loop becomes sqrt(Iu) + (1 + eta) sqrt(Il) = (2 + eta)
+   (eta = dVt/dVsb, about n - 1 at Vsb = 0 and less at the loop node's level). The loop becomes sqrt(Iu) + (1 + eta) sqrt(Il) = (2 + eta)
    sqrt(Ib') for square-law devices, and the same expansion gives
    k = 4 (1 + eta) / (2 + eta)^2 = 1 - eta^2/4 + ...; in weak inversion Iu Il^n = const and
    k = 8 n / (1 + n)^2 in place of 2. Either way it enters at second order only: about -1 % for
    eta = 0.2. The run shows it between the circles (body on VSSA) and the squares (what-if, every
    body on its own source, c at V(d) in both): k_VSSA - k_what-if is -0.005 at Ib = 0.25 uA,
-   +0.002 at 10 uA, -0.006 at 40 uA and -0.014 at 160 uA, under 0.6 % of k from 0.25 to 80 uA.
-   At the design point body effect is below what the bench resolves.
-4. **Vds.** In the macro rqm_output holds c at 1.2..1.4 V (1.29 V at tt), so the upper devices
+   +0.002 at 10 uA, -0.006 at 40 uA, -0.011 at 80 uA and -0.014 at 160 uA: under 0.6 % of k
+   from 0.25 to 40 uA, 1.2..1.6 % above. At the design point the two differ by +0.2 %, the
+   other sign, so there body effect is below what this comparison resolves (the what-if also
+   moves V(d) and TN1's own threshold).
+4. **Vds.** In the macro rqm_output holds c at 1.17..1.41 V (1.29 V at tt, zero input), so the upper devices
    run at a Vds that is not TN1's (TN1's Vds is its own VGS); channel-length modulation then
    moves the upper current against the loop law. The triangles hold c at 1.2 V, the circles at
    V(d) (every upper device at TN1's Vds): k_1.2V - k_V(d) is +0.005 (+0.4 %) at Ib = 10 uA,
@@ -207,8 +210,8 @@ with that Ib. Three readings of the squarer, and the device law alone:
 
 The curvature left after the best gain, largest residual of the fit over s = +-2 Ib, is 0.05 %
 FS at the design point (sqinv, c at 1.2 V, and the squarer bench, tt) against 3.4 % FS at
-Ib = 0.25 uA and 0.4..0.6 % FS at 20..160 uA: the design point sits in the flattest part of the
-range. Over the corners (squarer bench, rqm_squarer.toml, extracted core; lead's runs) the
+Ib = 0.25 uA, 0.9 % FS at 5 uA and 0.24..0.44 % FS at 20..160 uA (c at V(d)): the design point
+sits near the least curvature of the range. Over the corners (squarer bench, rqm_squarer.toml, extracted core; lead's runs) the
 curvature is 0.050 / 0.145 / 0.055 % FS and k 1.064 / 1.078 / 1.055 (tt / ss / ff).
 
 ## Electrical characteristics
@@ -280,15 +283,16 @@ is lowest; the termination's own pole is about 32 MHz at tt.*
 *Sheet runs thdamp and thdamp100k, tt, extr. core: Ix = A sin(2 pi f t) for A = 2..10 uA peak,
 Iy = 10 uA; harmonics 2..9 of the termination current over whole periods (measure/thd.py).
 At 8 uA: 0.72 % at 1 MHz and 0.075 % at 100 kHz, as in the lead's thd and thd100k runs; at
-10 uA 0.92 % and 0.10 %. H2 dominates and grows with both amplitude and frequency: it is the two paths' unequal
-delay (the fold path of rqm_input against the pin's), not the squarers' curvature, which is what
-is left at 100 kHz.*
+10 uA 0.92 % and 0.10 %. H2 dominates and grows with amplitude and about in proportion to
+frequency (H2 0.69 % at 1 MHz, 0.071 % at 100 kHz, 8 uA): it is the unequal delay of two
+signal paths (rqm_input's header: the fold path against the pin's), while the squarers'
+curvature, which does not grow with frequency, is what is left at 100 kHz.*
 
 ### Wake-up with READY
 
 ![wake-up waveform with READY](wake.png)
 
-*Sheet run wake, tt, extr. core, sequencer at transistor level: PD falls at t = 0 with the inputs
+*Sheet run wakerec, tt, extr. core, sequencer at transistor level: PD falls at t = 0 with the inputs
 live at (+10, +10) uA (the wake bench's first case alone, benches/wakerec.sp); Iout, PD and
 READY. Within 1 % of its settled 5.02 uA at 0.97 us; READY at 1.79 us. Before en_out the
 output stays near zero but dips to -1.15 uA at 0.24 us, as the bias starts (en_bias, en_fast);
@@ -359,8 +363,9 @@ through a noiseless 1 V/A current-controlled source in the ammeter's branch.
 | zero input | 48.4 pA/rtHz | 9.0 pA/rtHz | 8.6 nA rms | 52.2 dB |
 | Ix = 0, Iy = 10 uA | 54.5 pA/rtHz | 10.0 pA/rtHz | 9.5 nA rms | 51.4 dB |
 
-The 1 kHz figure is mostly flicker noise (the density falls about fivefold by 100 kHz), so
-the carrier of a lock-in use wants to sit well above 1 kHz. The figures include the bench's own
+The 1 kHz figure is mostly flicker noise (the density falls about fivefold by 100 kHz). It is
+the multiplier's own output noise, so in a lock-in use it lands in the demodulated band
+directly, whatever the carrier; the lock-in's output bandwidth sets how much of it counts. The figures include the bench's own
 sources: the 10 MOhm returns of IX, IY and IBIAS (about 41 fA/rtHz each into their pins) and
 the termination resistor.
 
@@ -389,7 +394,7 @@ From signoff/pending and the design review (doc/design_review.rst), as they stan
 - Crossings (doc/crossings.md): saturation margin misses at ff 1.62 V 85 C and tt with VDDA 1.62 V
   (the output's common gate), and at ff 1.98 V 85 C with high-resistance passives (an input
   cascode).
-- Noise is an estimate from .noise at one DC point (below); no periodic noise analysis exists in
+- Noise is an estimate from .noise at one DC point, at tt only (above); no periodic noise analysis exists in
   ngspice, and none was run.
 - Only the squarer is drawn; the macro's own layout, and so its true wire loads, is not done.
 
@@ -409,7 +414,7 @@ core beside the rest on the other:
 then `build/venv/bin/python scripts/plots.py build/sheet doc`, which draws the PNGs and writes the
 figures it quotes to build/sheet/figures.txt. The PNGs in doc/ (but rqm_squarer_layout.png, from
 `make layout`) are generated files, committed with this target as their generator. The design
-benches sqinv, acsweep, thdamp, thdamp100k and noise are plain decks in benches/ with entries in
+benches sqinv, acsweep, thdamp, thdamp100k, noise and wakerec are plain decks in benches/ with entries in
 signoff/romquadmult.toml and no rows: they gate nothing, and CI does not run them.
 
 The sheet runs of this text: `make sheet`'s commands, run on 2026-12-24 on branch helper/sheet
