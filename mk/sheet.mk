@@ -3,9 +3,10 @@
 #
 #   make sheet   the benches the datasheet draws, with signoff sim (2 cores, one ngspice thread a
 #                run) into build/sheet/: dcgrid, squarer, sqinv, acsweep, noise at tt; thdamp and
-#                thdamp100k at tt over five amplitudes; mc at ss with its 40 fixed seeds (about
-#                10 min of one core); the wake record wakerec at tt (the longest, tens of minutes,
-#                so it runs beside the others on the second core). Then scripts/plots.py draws
+#                thdamp100k at tt over five amplitudes; mc at ss with its 40 fixed seeds (a few
+#                minutes of one core); the wake record wakerec at tt (the longest single run, about
+#                6 min, so it runs beside the others on the second core). 6.5 min in all when the
+#                machine is otherwise idle. Then scripts/plots.py draws
 #                doc/*.png from those records and writes the figures it quotes to
 #                build/sheet/figures.txt. What each step printed is in build/sheet/*.txt. A failed
 #                run or a curve that cannot be drawn stops it.
