@@ -424,6 +424,6 @@ layout/ untouched): the tt group (dcgrid, squarer, sqinv, acsweep, noise), the t
 runs), mc (40 samples at ss) and wakerec; every run passed and every curve was drawn. Their
 figures agree with the lead's runs wherever both exist (dcgrid 0.389 % FS, ac worst 13.55 MHz,
 THD 0.718 % and 0.0753 % at 8 uA, squarer k 1.0635 and curvature 0.050 % FS, mc sigma 0.259 uA
-and 0.975). A second, whole `make sheet` on the same commit exited 0 and drew the same PNGs, byte
+and 0.975). A second, whole `make sheet` on the same benches exited 0 and drew the same PNGs, byte
 for byte. The full wake bench (three cases) was also started in a sheet run and stopped at
 signoff's 30-minute limit while the machine was shared; wakerec is its first case.
