@@ -26,6 +26,7 @@ include mk/seq.mk
 include mk/layout.mk
 include mk/crossings.mk
 include mk/model.mk
+include mk/sheet.mk
 
 $(PY): requirements.txt
 	python3 -m venv $(VENV)
