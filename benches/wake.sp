@@ -1,17 +1,18 @@
 * wake: power-down release to the output within 1 % of its settled value, and READY
 * rqm_top with its sequencer at transistor level. CLK 32 MHz and PD from PWL sources through kit
 * buffers on their own VDDD-level supply (real edges); READY loaded by a kit buffer. Inputs are
-* live through power-down. Three cases, each written to its own file:
-*   wake1.dat  (+10, +10) uA, settled power-down, PD falls at t0 = 0.5 us
-*   wake2.dat  (+10, -10) uA, the same
-*   wake3.dat  (+10, +10) uA, awake and settled, then a short power-down: PD high for 50 ns
-*              from 7.0 us, falling at t0 = 7.05 us (the first two records stop before it)
-* Each record runs at least 6 us past its t0; measure.wake prints the worst of the three.
-* vpin_min_v: the lowest IX or IY pin voltage over the three records.
-* Max step 0.5 ns: at 1 ns the synthesised sequencer mis-counts in ngspice (doc/failures.md).
-* At VDDA 1.62 V / VDDD 1.98 V it still mis-counts at 0.5 ns with ngspice's default trtol;
-* trtol = 1 (as func and pd) made this bench's 26 us of records overrun signoff's 30 minute
-* limit in CI, so it runs at the default here (open, signoff/pending: wake-trtol).
+* live through power-down. Three cases in two runs:
+*   wake13.dat, 13.1 us at (+10, +10) uA, holds two cases:
+*     case 1  settled power-down, PD falls at t0 = 0.5 us; its record ends at 7.0 us
+*     case 3  awake and settled, then a short power-down: PD high for 50 ns from 7.0 us,
+*             falling at t0 = 7.05 us
+*   wake2.dat, 6.6 us at (+10, -10) uA: case 2, as case 1 (the pulse at 7.0 us is past its end)
+* Each case's record runs at least 6 us past its t0; measure.wake cuts case 1 at 7.0 us
+* (wake13.dat@0.5e-6:7.0e-6) and prints the worst of the three.
+* vpin_min_v: the lowest IX or IY pin voltage over both runs.
+* Max step 0.5 ns and trtol = 1: at 1 ns, or at ngspice's default trtol at VDDA 1.62 V /
+* VDDD 1.98 V, the synthesised sequencer mis-counts in ngspice (doc/failures.md). Cases 1 and
+* 3 share one run so that trtol = 1 fits signoff's 30 minute limit (19.7 us simulated, was 26.3).
 .include ip/rqm_top.sp
 vdda VDDA 0 {vdd}
 vddd VDDD 0 {vddd}
@@ -34,7 +35,8 @@ xdut IX IY IBIAS IOUT CLK PD READY VDDA 0 VDDD 0 rqm_top
 xcl IOUT 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xrt IOUT tm 0 sky130_fd_pr__res_high_po w=1.41 l=20.45
 vterm tm vr 0
-.tran 0.5n 6.6u 0 0.5n
+.option trtol=1
+.tran 0.5n 13.1u 0 0.5n
 .control
 set num_threads=1
 set wr_singlescale
@@ -43,13 +45,13 @@ save i(vterm) v(ready) v(ix) v(iy)
 run
 let iterm = i(vterm)
 let ready = v(ready)
-wrdata wake1.dat iterm ready
+wrdata wake13.dat iterm ready
 meas tran vx1 min v(ix)
 meas tran vy1 min v(iy)
 set px1 = $&vx1
 set py1 = $&vy1
 alter iiy dc = -10u
-run
+tran 0.5n 6.6u 0 0.5n
 let iterm = i(vterm)
 let ready = v(ready)
 wrdata wake2.dat iterm ready
@@ -57,18 +59,9 @@ meas tran vx2 min v(ix)
 meas tran vy2 min v(iy)
 set px2 = $&vx2
 set py2 = $&vy2
-alter iiy dc = 10u
-tran 0.5n 13.1u 0 0.5n
-let iterm = i(vterm)
-let ready = v(ready)
-wrdata wake3.dat iterm ready
-meas tran vx3 min v(ix)
-meas tran vy3 min v(iy)
-set px3 = $&vx3
-set py3 = $&vy3
-* lowest input pin voltage over the three records (a negative input must not pull its pin
-* below VSSA while the clamps open and the pedestals come up)
-compose vmins values $px1 $py1 $px2 $py2 $px3 $py3
+* lowest input pin voltage over both runs (a negative input must not pull its pin below
+* VSSA while the clamps open and the pedestals come up)
+compose vmins values $px1 $py1 $px2 $py2
 let vpin_min_v = minimum(vmins)
 echo "vpin_min_v = $&vpin_min_v"
 .endc

@@ -216,3 +216,40 @@ def test_cli_garbled_release_time_fails(tmp_path, capsys):
         main([f"{p}@soon", "--vddd", "1.8"])
     assert e.value.code != 0
     assert "soon" in capsys.readouterr().err
+
+
+def test_cli_one_record_two_cases(tmp_path, capsys):
+    """FILE@T0:TEND: a first wake cut at TEND, then a second power-down in the same record."""
+    t = np.linspace(0, 15e-6, 15001)
+    first = 5 * U + (0 - 5 * U) * np.exp(-np.clip(t - T0, 0, None) / 0.2e-6)
+    second = 5 * U + (0 - 5 * U) * np.exp(-np.clip(t - 8e-6, 0, None) / 0.3e-6)
+    out = np.where(t < 7.5e-6, first, np.where(t < 8e-6, 0.0, second))   # held at 0 in the pulse
+    rdy = np.interp(t, [2e-6, 2.01e-6], [0, VDDD])
+    rdy[(t >= 7.5e-6) & (t < 9.7e-6)] = 0                                  # low through the pulse
+    rdy[t >= 9.71e-6] = VDDD
+    names = ["time", "iterm", "ready"]
+    p = write(tmp_path / "w.txt", [(names, [t, out, rdy])])
+    main([f"{p}@0.5e-6:7.5e-6", f"{p}@8e-6", "--vddd", "1.8"])
+    f = figures(capsys.readouterr().out)
+    assert f["settle_us_1"] == pytest.approx(0.2 * np.log(100), abs=1e-4)
+    assert f["ready_us_1"] == pytest.approx(1.505, abs=1e-6)
+    assert f["settled_ua_1"] == pytest.approx(5.0, rel=1e-6)   # the pulse is cut off
+    assert f["settle_us_2"] == pytest.approx(0.3 * np.log(100), abs=1e-4)
+    assert f["ready_us_2"] == pytest.approx(1.7, abs=2e-3)
+
+
+def test_cli_cut_record_too_short_fails(tmp_path, capsys):
+    p = write(tmp_path / "w.txt", [(["time", "iterm", "ready"], [T, approach(5 * U), ready_at(2e-6)])])
+    with pytest.raises(SystemExit) as e:
+        main([f"{p}@0.5e-6:6e-6", "--vddd", "1.8"])      # 5.5 us after release, 6 us needed
+    assert e.value.code != 0
+    assert "before t0" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("spec", ["0.5e-6:late", "0.5e-6:0.4e-6", "0.5e-6:"])
+def test_cli_garbled_end_time_fails(tmp_path, capsys, spec):
+    p = write(tmp_path / "w.txt", [(["time", "iterm", "ready"], [T, approach(5 * U), ready_at(2e-6)])])
+    with pytest.raises(SystemExit) as e:
+        main([f"{p}@{spec}", "--vddd", "1.8"])
+    assert e.value.code != 0
+    assert "time" in capsys.readouterr().err
