@@ -2,18 +2,24 @@
 #
 #   make          build the sequencer netlist and run every bench at the typical corner
 #                 (the typical table, build/typical/table.txt)
-#   make test     what CI runs: the measurement tests, the sequencer's bench, then
-#                 `signoff run` on every configuration in signoff/, whole, and the pending list
+#   make test     what CI runs: the measurement tests, then `signoff run` on every
+#                 configuration in signoff/, whole (the sequencer's bench and flow are its
+#                 command benches), and the pending list
 #   make venv     the Python environment of the measurement code (build/venv)
 #   make layout   the drawn squarer core, build/layout/rqm_squarer.gds, and its PNG in doc/
+#   make seq      the sequencer through the OpenROAD flow and its transistor view (mk/seq.mk)
+#   make model    the Verilog-A model, compiled by OpenVAF (mk/model.mk)
+#   make sheet    the datasheet's design benches and its plots (mk/sheet.mk)
+#   make crossings  the benches at the six crossed corners, once (mk/crossings.mk)
 #
-# Tools on PATH: ngspice, yosys, iverilog/vvp, signoff; the kit under $PDK_ROOT.
+# Tools on PATH: ngspice, yosys, openroad (the flow scripts in $FLOW_HOME), openvaf,
+# iverilog/vvp, klayout, magic, netgen, signoff; the kit under $PDK_ROOT.
 
 SHELL    := /bin/bash
 CONFIG   := signoff/romquadmult.toml
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES  := squarer stages dcgrid mc ac thd thd100k idd headroom wake pd func
+BENCHES  := squarer biaswake stages dcgrid mc ac thd thd100k idd headroom wake pd func
 TT       := tt_1v80_27c
 VENV     := build/venv
 PY       := $(VENV)/bin/python
@@ -56,7 +62,7 @@ pending:
 	@echo "== signoff/pending (open items, printed by CI)"
 	@cat signoff/pending
 
-test: pytest seq-test
+test: pytest
 	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

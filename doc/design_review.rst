@@ -80,7 +80,8 @@ drawn core extracted and the other blocks as their schematics, unless a line say
      - sequencer: random start state, short PD pulse, decoded READY glitch
      - serious
      - outputs from flops, chained; counter holds; PD high during power-up is the contract
-     - the sequencer's Icarus bench (make seq-test); its signoff rows are open (the next issue)
+     - seq (rows sequencer_bench, sequencer_reset: the self-checking bench on the RTL and on
+       the routed netlist, against a model of the wake timeline); wake (READY at transistor level)
    * - R11
      - 10 MOhm pin terms to an unstated supply move Ib and the inputs
      - lesser
@@ -168,10 +169,11 @@ drawn core extracted and the other blocks as their schematics, unless a line say
    * - R21
      - sequencer: a reset released by its own clock; a runt PD pulse clearing some flops
      - serious
-     - partly: the counter and outputs are cleared synchronously while run is low, and PD clears
-       them at once (rtl/rqm_seq.sv); READY gating by the enables and the runt-PD case are the
-       next issue
-     - make seq-test (RTL and gates); the sequencer's signoff rows open (signoff/pending)
+     - PD reaches one flop only (pdq), which clears every other flop at once and, with run,
+       synchronously until E1, so a runt PD either clears all or none; enables set and cleared
+       on ranges of the count; READY ANDed with en_bias, en_in and en_out (rtl/rqm_seq.sv)
+     - seq (runt-PD cases, rows sequencer_bench and sequencer_reset); flow (setup and hold
+       slack, routing, slow and fast corners); planted fault ready_one_count_early (seq)
    * - R22
      - tf (start-sink gate line) floats while awake and leaks; after a long awake a short PD
        reconnects it for 0.2 us only

@@ -36,3 +36,6 @@ seq-test: $(SEQ_NETLIST)
 
 seq-flow-figures: $(SEQ_NETLIST)
 	python3 scripts/seq_flow_figures.py $(SEQ_FLOW_DIR)
+
+# The typical table runs the sequencer's bench and flow figures too.
+BENCHES += seq flow

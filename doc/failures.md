@@ -53,10 +53,21 @@ Each entry: what failed, in which run, why, and what was changed.
 - Cause: `let ix = i(vsx)` replaced the node-voltage vector ix before `v(ix)` was read.
 - Fix: the pin voltages are read first (benches/dcgrid.sp says why).
 
+## Sequencer: a runt PD could clear some flops and leave others
+- Seen: in review (R21) of the first RTL, PD drove every flop's asynchronous clear; a pulse
+  shorter than the clear's minimum width may clear some flops and not others, leaving a state
+  the count never meant (an enable high with its predecessor low).
+- Fix: PD reaches one flop, pdq; pdq clears the rest at once and, with run, synchronously until
+  E1, and READY is ANDed with en_bias, en_in and en_out (rtl/rqm_seq.sv). The seq bench drives
+  runt PD pulses between edges and checks every output against its model of the timeline.
+
+The next three notes are from the first synthesis script (Yosys alone, since replaced by the
+stock OpenROAD flow, flow/; the flow's own synthesis picks the cells now).
+
 ## Sequencer synthesis: false "no driver" errors
 - Seen: `check -assert` in Yosys reported the five outputs undriven.
 - Cause: Yosys did not know the kit cells' pin directions.
-- Fix: scripts/seq_synth.tcl reads the typical Liberty as black boxes first.
+- Fix: the script read the typical Liberty as black boxes first.
 
 ## Sequencer synthesis: power-domain cells chosen
 - Seen: abc mapped eleven lpflow_isobufsrc isolation cells.
