@@ -6,13 +6,14 @@ Iout = Ix*Iy / (2 Ib), Ib = 10 uA from a bench reference, so full scale is +-5 u
 5 kOhm termination. It is built on the MOS square-law translinear squarer: a loop of saturated
 nfet_01v8_lvt devices over a bias stack shared by two squarers computes (Ix+Iy)^2/8Ib and
 (Ix-Iy)^2/8Ib, and their difference is the product. A power-down leaves only leakage, and a
-synthesised sequencer wakes the macro from a 32 MHz clock and raises READY after a fixed count.
+sequencer, synthesised, placed and routed by the kit's stock OpenROAD flow, wakes the macro from
+a 32 MHz clock and raises READY after a fixed count.
 
 This release: every analog block as hand-written transistors, the squarer core drawn
-(layout/rqm_squarer.py) and simulated extracted in every bench that holds it, the sequencer at
-transistor level, a bench for every transistor row of the specification, signed off in CI. The
-Verilog-A model, the lock-in record, the sequencer's own sign-off rows and flow and the
-datasheet come next (signoff/pending).
+(layout/rqm_squarer.py) and simulated extracted in every bench that holds it, the sequencer's
+routed netlist at transistor level, a bench for every row of the specification, signed off in
+CI; a Verilog-A model fitted to the transistors at each corner (model/rqm.va) with a long
+lock-in record on it; the datasheet, doc/datasheet.md.
 
 ## Block diagram
 
@@ -33,7 +34,8 @@ datasheet come next (signoff/pending).
 | rqm_input | ip/rqm_input.sp | receivers: a 20 uA static pedestal into each pin and a cascoded NMOS diode; half-size NMOS folds for the sign; cascoded copies (x 1:1, y 31/32) into the four loop nodes, every bottom at its diode's Vds; one static return a node; pin clamps until en_in |
 | rqm_squarer | ip/rqm_squarer.sp, layout/rqm_squarer.py | shared stack (14 fingers) and four loops (15 fingers each) of nfet_01v8_lvt W = 0.9 um L = 4 um, drawn in common centroid with dummies and a p+ guard ring (92.5 x 52.9 um) |
 | rqm_output | ip/rqm_output.sp | 35 uA static sources into c1, c2; pfet_01v8_lvt common gates hold c; squarer 2's excess goes straight to IOUT, squarer 1's through one cascoded NMOS mirror that sinks it; like steering switches give zero output until en_out |
-| rqm_seq | rtl/rqm_seq.sv | SystemVerilog, synthesised to sky130_fd_sc_hd (`make seq`), simulated at transistor level |
+| rqm_seq | rtl/rqm_seq.sv, flow/ | SystemVerilog; the stock OpenROAD flow on sky130_fd_sc_hd at 32 MHz, slow and fast corners (`make seq`); its routed netlist simulated at transistor level |
+| model | model/rqm.va | Verilog-A model of the signal path (OpenVAF, `make model`): gain, offset, feedthrough and quadratic error terms behind the input and output poles, fitted at each corner from the transistors (measure/fit.py) |
 
 ![the drawn squarer core](doc/rqm_squarer_layout.png)
 
@@ -82,20 +84,30 @@ on the wrong line (row saturation_margin) and a loop finger wired to the other s
 On a fresh machine with the tools below, two commands do all the set-up:
 
 ```
-make        # the sequencer netlist, the drawn core, then every bench at the typical corner
-make test   # CI: measurement tests, sequencer bench, `signoff run` on signoff/*.toml, pending list
+make        # the sequencer's flow and netlist, the drawn core, the model, then every bench at tt
+make test   # CI: measurement tests, then `signoff run` on signoff/*.toml, then the pending list
 ```
 
 `make` leaves the typical table in build/typical/table.txt. `.ci/run` installs what is missing
-and calls `make test`. `make layout` draws the squarer core (build/layout/rqm_squarer.gds, never
-committed) and its picture doc/rqm_squarer_layout.png. `make crossings` runs the block benches at
-six crossing corners, once, outside CI (crossings/crossings.toml; results in doc/crossings.md).
+and calls `make test`. Other targets, run by hand:
+
+- `make seq`: rqm_seq through the stock OpenROAD flow (flow/rqm_seq_flow.sh, in build/flow) and
+  the SPICE view of its final netlist (build/seq/rqm_seq.sp); `make seq-test` runs its
+  self-checking bench in Icarus on the RTL and the routed netlist.
+- `make model`: model/rqm.va compiled by OpenVAF to build/model/rqm.osdi (ngspice loads it with
+  pre_osdi).
+- `make layout`: the squarer core, build/layout/rqm_squarer.gds (never committed), and its
+  picture doc/rqm_squarer_layout.png.
+- `make sheet`: the datasheet's design benches at tt (and mc at ss) and its plots, doc/*.png.
+- `make crossings`: the block benches at six crossed corners, once, outside CI
+  (crossings/crossings.toml; results in doc/crossings.md).
 
 Tools the project needs, on PATH: **`signoff`**, the project's sign-off command (`signoff help`):
 its last line is the verdict, and only **SIGNOFF PASS** is signed off (SIGNOFF OPEN means every
-failure is on the pending list); ngspice, Yosys, Icarus Verilog (iverilog, vvp), KLayout (and a
-Python with its klayout module), Magic and netgen (for signoff's DRC, LVS and extraction),
-python3 with venv; the SKY130 kit under $PDK_ROOT (sky130A).
+failure is on the pending list); ngspice; OpenROAD (openroad) with the OpenROAD flow scripts in
+$FLOW_HOME, and Yosys, which that flow calls; OpenVAF (openvaf); Icarus Verilog (iverilog, vvp);
+KLayout (and a Python with its klayout module); Magic and netgen (for signoff's DRC, LVS and
+extraction); flock; python3 with venv; the SKY130 kit under $PDK_ROOT (sky130A).
 
 ## Design notes
 
@@ -119,8 +131,10 @@ stands, is in doc/design_review.rst; the crossings are in doc/crossings.md.
 ## Layout of the repository
 
 `ip/` one subcircuit a file (rqm_core and rqm_top are the levels above); `layout/` the
-klayout.db script of the squarer core; `rtl/` the sequencer; `scripts/` the sequencer's
-synthesis and SPICE writer, the headroom device list, the crossings' table; `benches/` plain
-ngspice decks; `measure/` measurement code (numpy) with its tests in `tests/`; `tests/faults/`
+klayout.db script of the squarer core; `rtl/` the sequencer, `flow/` its OpenROAD flow script
+and configuration; `model/` the Verilog-A model; `scripts/` the sequencer's SPICE writer and
+bench scripts, the model's command bench, the headroom device list, the crossings' table, the
+datasheet's plots; `benches/` plain ngspice decks; `measure/` measurement code (numpy) with its
+tests in `tests/`; `tests/seq/` the sequencer's self-checking bench; `tests/faults/`
 the planted faults (patches); `signoff/` the configurations, the locked limits' copy and the
 pending list; `crossings/` the crossings' configuration; `mk/` the Makefile's parts; `doc/`.
