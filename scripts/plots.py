@@ -1,20 +1,25 @@
 """The datasheet's curves: draws doc/*.png from the records of `make sheet` (mk/sheet.mk).
 
-    build/venv/bin/python scripts/plots.py SHEET OUT
+    build/venv/bin/python scripts/plots.py SHEET OUT [--only CURVE ...]
 
 SHEET is the folder `make sheet` fills (build/sheet): tt/ holds the runs of dcgrid, squarer,
 sqinv, acsweep and noise at tt_1v80_27c, wake/ the wake record wakerec at tt, thd/ the runs of thdamp and thdamp100k at
-tt with --at amp=..., mc/ the 40 Monte Carlo samples of mc at ss_1v62_m20c. Every run folder is
-signoff's (spec/BENCH/CORNER[_...]/ with run.log, post.log and the .dat files the deck wrote).
+tt with --at amp=..., mc/ the 40 Monte Carlo samples of mc at ss_1v62_m20c, lockin/ the lockin
+command bench at tt (the Verilog-A model fitted to the transistors there; its lockin.csv, one
+row a reference period, and lockin_wave.csv, three periods of the output, from
+scripts/model_bench.py). Every run folder is signoff's (spec/BENCH/CORNER[_...]/ with run.log,
+post.log or command.log and the files the deck or command wrote).
 OUT is where the PNGs go (doc/). The figures the datasheet quotes from these records are
 printed on stdout as 'name = value' and written to SHEET/figures.txt.
 
 A record that is missing, short or garbled stops the script with an error: no curve is drawn
-from part of its data, and nothing is drawn in its place.
+from part of its data, and nothing is drawn in its place. --only draws the named curves alone
+(dc_transfer, bandwidth, thd, wake, mc, k_inversion, lockin, noise), from their records only.
 """
 
 import argparse
 import glob
+import io
 import math
 import os
 import re
@@ -88,11 +93,22 @@ def first_column(path):
     return b[next(iter(b))]
 
 
-def finish(fig, out, name, note):
+def finish(fig, out, name, note, palette=False):
+    """Footer, then the PNG without text chunks. palette: written as 256 colours (Pillow,
+    matplotlib's own dependency), for a busy curve that would not stay small otherwise."""
     fig.text(0.995, 0.005, f"{note}; {SOURCE}", ha="right", va="bottom", fontsize=6,
              color="0.4")
     path = os.path.join(out, name)
-    fig.savefig(path, dpi=DPI, metadata={"Software": None})
+    if palette:
+        from PIL import Image
+
+        buf = io.BytesIO()
+        fig.savefig(buf, dpi=DPI, metadata={"Software": None})
+        buf.seek(0)
+        with Image.open(buf) as im:
+            im.convert("RGB").quantize(256).save(path, "PNG", optimize=True)
+    else:
+        fig.savefig(path, dpi=DPI, metadata={"Software": None})
     plt.close(fig)
     print(f"wrote {path}", file=sys.stderr)
 
@@ -331,6 +347,93 @@ def k_inversion(sheet, out, figs):
     finish(fig, out, "k_inversion.png", "sqinv, tt 27 C, extr. core (what-if: schematic)")
 
 
+def read_csv(path, names):
+    """The columns `names` of a comma-separated record with exactly that header line, as
+    float arrays; a missing file, another header, a short row or a non-finite value is an
+    error."""
+    if not os.path.isfile(path):
+        raise PlotError(f"{path}: missing")
+    with open(path) as f:
+        lines = [s.strip() for s in f if s.strip()]
+    if not lines or lines[0].split(",") != list(names):
+        raise PlotError(f"{path}: header is not {','.join(names)}")
+    rows = []
+    for n, s in enumerate(lines[1:], 2):
+        w = s.split(",")
+        if len(w) != len(names):
+            raise PlotError(f"{path}:{n}: {len(w)} fields, expected {len(names)}")
+        try:
+            rows.append([float(v) for v in w])
+        except ValueError:
+            raise PlotError(f"{path}:{n}: not a number in {s!r}") from None
+    a = np.array(rows, dtype=float).reshape(-1, len(names))
+    if len(a) == 0 or not np.all(np.isfinite(a)):
+        raise PlotError(f"{path}: no rows, or a non-finite value")
+    return [a[:, k] for k in range(len(names))]
+
+
+# The lock-in record of benches/lockin.sp (measure.lockin.RECORD): a 0.1 uA tone at 10 kHz,
+# a +-10 uA square reference, 1000 whole periods measured.
+LOCKIN_AMP_UA = 0.1
+LOCKIN_F0 = 10e3
+LOCKIN_PERIODS = 1000
+LOCKIN_IREF = 10e-6
+
+
+def lockin(sheet, out, figs):
+    d = run_dir(sheet, "lockin", "lockin", TT)
+    f = figures_of(os.path.join(d, "command.log"))
+    for name in ("amp_ua", "amp_err_pct", "periods", "record_ms", "model_gain",
+                 "model_offset_ua"):
+        figs[f"lockin_{name}"] = need(f, name, d)
+    k, _t_end, mean, running = read_csv(os.path.join(d, "lockin.csv"),
+                                       ("period", "t_end_ms", "mean_ua", "amp_running_ua"))
+    if figs["lockin_periods"] != LOCKIN_PERIODS or len(k) != LOCKIN_PERIODS \
+            or np.any(k != np.arange(1, LOCKIN_PERIODS + 1)):
+        raise PlotError(f"{d}/lockin.csv: periods are not 1..{LOCKIN_PERIODS}")
+    if not math.isclose(running[-1], figs["lockin_amp_ua"], rel_tol=1e-5):
+        raise PlotError(f"{d}: lockin.csv ends at {running[-1]:.6g} uA, the bench printed "
+                        f"amp_ua = {figs['lockin_amp_ua']:.6g}")
+    tw, iw = read_csv(os.path.join(d, "lockin_wave.csv"), ("t_us", "iterm_ua"))
+    if len(tw) < 500 or np.any(np.diff(tw) <= 0):
+        raise PlotError(f"{d}/lockin_wave.csv: not three periods of a rising time scale")
+    if abs(tw[0] * 1e-6 * LOCKIN_F0 - round(tw[0] * 1e-6 * LOCKIN_F0)) > 1e-6:
+        raise PlotError(f"{d}/lockin_wave.csv: starts at {tw[0]:g} us, not on a reference period")
+    # the amplitude each period gives alone (A = pi Ib mean / Iref, measure.lockin)
+    single = np.pi * I0 * mean / LOCKIN_IREF
+    figs["lockin_single_sigma_ua"] = float(np.std(single, ddof=1))
+    for n in (10, 100):
+        figs[f"lockin_amp_{n}p_err_pct"] = float((running[n - 1] / LOCKIN_AMP_UA - 1) * 100)
+    figs["lockin_wave_pp_ua"] = float(np.ptp(iw))
+
+    fig, (a, b) = plt.subplots(1, 2, figsize=(FIG[0] * 1.5, FIG[1]))
+    t0 = tw[0]
+    # the reference's half periods, high from 50 ns to 50.05 us of each period
+    for p in range(int((tw[-1] - t0) * LOCKIN_F0 * 1e-6) + 1):
+        ts = p * 1e6 / LOCKIN_F0 + 0.05
+        a.axvspan(ts, ts + 50.0, color="0.92", lw=0)
+    a.plot(tw - t0, iw, color="C0", lw=0.8)
+    a.set_xlim(0, tw[-1] - t0)
+    a.set_xlabel("time from 0.2 ms (us); shaded: reference Iy = +10 uA")
+    a.set_ylabel("Iout, termination current (uA)")
+    a.set_title("output, three reference periods (tone's share: 0.05 uA peak)", fontsize=9)
+    a.grid(alpha=0.3)
+    b.semilogx(k, running, "-", color="C0", lw=1.4, label="mean over the first N periods")
+    b.axhline(LOCKIN_AMP_UA, color="C3", lw=0.8, ls="--", label="true amplitude 0.1 uA")
+    span = max(0.1, 1.1 * float(np.max(np.abs(running - LOCKIN_AMP_UA))))
+    b.set_ylim(LOCKIN_AMP_UA - span, LOCKIN_AMP_UA + span)
+    b.set_xlim(1, LOCKIN_PERIODS)
+    b.set_xlabel("reference periods averaged, N (100 us each)")
+    b.set_ylabel("recovered amplitude (uA)")
+    b.set_title(f"recovered tone: {figs['lockin_amp_ua']:.4f} uA over {LOCKIN_PERIODS} "
+                f"periods ({figs['lockin_amp_err_pct']:+.2f} %)", fontsize=9)
+    b.grid(alpha=0.3, which="both")
+    b.legend(fontsize=7, loc="upper right")
+    fig.tight_layout()
+    finish(fig, out, "lockin.png", "lockin, tt 1.80 V 27 C, Verilog-A model fitted to the "
+           "extr. core at tt", palette=True)
+
+
 def noise(sheet, figs):
     d = run_dir(sheet, "tt", "noise", TT)
     f = figures_of(os.path.join(d, "run.log"))
@@ -339,25 +442,32 @@ def noise(sheet, figs):
             figs[f"noise_{name}_{t}"] = need(f, f"{name}_{t}", d)
 
 
-CURVES = (dc_transfer, bandwidth, thd, wake, mc, k_inversion)
+CURVES = (dc_transfer, bandwidth, thd, wake, mc, k_inversion, lockin)
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("sheet", help="the records' folder, build/sheet")
     ap.add_argument("out", help="where the PNGs go, doc")
+    ap.add_argument("--only", nargs="+", metavar="CURVE",
+                    choices=[c.__name__ for c in CURVES] + ["noise"],
+                    help="draw these alone (default: every curve and the noise figures)")
     args = ap.parse_args(argv)
+    chosen = set(args.only) if args.only else None
     figs = {}
     failed = []
     for draw in CURVES:
+        if chosen is not None and draw.__name__ not in chosen:
+            continue
         try:
             draw(args.sheet, args.out, figs)
         except (PlotError, MeasureError, OSError, KeyError, IndexError, ValueError) as e:
             failed.append(f"{draw.__name__}: {e}")
-    try:
-        noise(args.sheet, figs)
-    except (PlotError, OSError) as e:
-        failed.append(f"noise: {e}")
+    if chosen is None or "noise" in chosen:
+        try:
+            noise(args.sheet, figs)
+        except (PlotError, OSError) as e:
+            failed.append(f"noise: {e}")
     lines = [f"{k} = {v:.6g}" for k, v in figs.items()]
     print("\n".join(lines))
     with open(os.path.join(args.sheet, "figures.txt"), "w") as fh:
