@@ -2,7 +2,7 @@
 * Hand-written. Ports: IX IY IBIAS IOUT (analog), CLK (32 MHz), PD (1 = power-down,
 * asynchronous; high while the supplies ramp: the macro's contract), READY (1 = output valid),
 * VDDA VSSA (analog supply), VDDD VSSD (sequencer supply).
-* rqm_seq is the synthesised netlist (build/seq/rqm_seq.sp, sky130_fd_sc_hd cells).
+* rqm_seq is the OpenROAD flow's routed netlist (build/seq/rqm_seq.sp, sky130_fd_sc_hd cells).
 
 .include ip/rqm_core.sp
 
