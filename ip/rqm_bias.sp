@@ -18,9 +18,14 @@
 * drawn squarer extracted; at XPC W = 8 it was 10.005 / 9.925 / 10.021, xp 44 mV under d at ss).
 * vbp: four static units as diode on four sink units (20 uA). The sinks' drain is vbp itself,
 * 0.14 V at ss: low density keeps 75 mV over Vdsat there.
-* vbc: the gate line of rqm_output's common gates, a pfet_01v8_lvt W = 1 L = 3 diode on one
+* vbc: the gate line of rqm_output's common gates, a pfet_01v8_lvt W = 1 L = 2 diode on one
 * sink unit (5.1 uA): the common gates' sources, c1 and c2, sit one VSG(W = 28 L = 1 at
-* 7..14 uA) above it, 1.29 / 1.17 / 1.41 V at zero input (tt / ss / ff).
+* 7..14 uA) above it, so c = VDDA less the two lvt devices' overdrive difference: 1.40 / 1.26 /
+* 1.53 V at zero input (tt / ss / ff), 1.18 V at ff 1.62 V 85 C (headroom bench's op). L sets
+* c inside a narrow window at 1.62 V: the static sources S above (Vdsat 0.29 V at ss -20 C) and
+* the common gate MC2 over IOUT's 0.9 V below (worst at ff 85 C). L = 3 left MC2 59 mV short at
+* ff 1.62 V 85 C; L = 1.8 left S 13 mV short at ss; L = 2.0: S 63.6 mV at ss, MC2 57.7 mV at ff
+* 1.62 V 85 C, 74 mV tt (headroom bench, and make crossings' corners; doc/failures.md).
 * vbnc: nfet_01v8 W = 1 L = 16 diode at 2.5 uA from g: 1.19 V at every corner, which puts the
 * output mirror's bottoms at Vds 0.39..0.49 V, >= 79 mV over Vdsat (headroom bench, three
 * corners; at L = 12, 1.10 V, the earlier W = 4 L = 5 bottoms had 50 mV at ss, -16 mV at ff).
@@ -52,11 +57,11 @@
 * Supply (tt): feed 10 + XPR 5 + vbp 20 + vbc 5.1 + vbnc 2.5 + gw 5 + vbni 6.0 = 54.8 uA;
 * during en_fast about 0.2 mA more. Power-down (ff 1.98 V 85 C): the macro 1.5 nA (pd bench).
 * Operating points (an op of the joined macro, squarer extracted, zero input; the unit is
-* one of rqm_input's pedestal units on vbp):
+* one of rqm_input's pedestal units on vbp; vbc from the headroom bench's op with L = 2):
 *              pin      d       vbp     vbc     vbnc    vbni    Ib         unit (vbp)
-*   tt 1.80 V  0.814    1.322   0.371   0.600   1.191   1.056   10.014 uA  5.10 uA
-*   ss 1.62 V  0.876    1.413   0.145   0.327   1.191   1.106    9.997 uA  4.89 uA
-*   ff 1.98 V  0.745    1.224   0.612   0.877   1.198   0.995   10.027 uA  5.23 uA
+*   tt 1.80 V  0.814    1.322   0.371   0.729   1.191   1.056   10.014 uA  5.10 uA
+*   ss 1.62 V  0.876    1.413   0.145   0.444   1.191   1.106    9.997 uA  4.89 uA
+*   ff 1.98 V  0.745    1.224   0.612   1.022   1.198   0.995   10.027 uA  5.23 uA
 * (Ib includes the bench reference's 10 MOhm term, +0.16 % at ff.) Least margin over Vdsat of
 * a saturated device (headroom bench's five points, each device printed): 63 mV at ss (the
 * feed XPF1, XPF2, d at 1.413 V), 99 mV at tt and 70 mV at ff (XNR1).
@@ -136,7 +141,7 @@ XNB4 vbp vns VSSA VSSA sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58
 XKB vbp enb VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * ---- vbc: lvt diode on one sink unit ----
-XPBC vbc vbc VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPBC vbc vbc VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNC vbc vns VSSA VSSA sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XKC vbc enb VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -6,8 +6,9 @@
 * Readout (a) of the plan, each squarer's excess on a common gate of its own:
 *   a static source S (seven units) feeds each c; the upper devices take Ic; the excess
 *   E = S - Ic leaves c through a pfet_01v8_lvt common gate (source at c, gate on the bias
-*   line vbc: no PMOS gate at c), which holds c1 and c2 at one voltage: 1.29 V tt, 1.17 V ss,
-*   1.41 V ff at zero input, 31 mV lower on the side that carries the larger Ic.
+*   line vbc: no PMOS gate at c), which holds c1 and c2 at one voltage: 1.40 V tt, 1.26 V ss,
+*   1.53 V ff at zero input (1.18 V at ff 1.62 V 85 C), 30 mV lower on the side that carries
+*   the larger Ic (rqm_bias, vbc, says how the level is set between S above and MC2 below).
 *   E2 leaves its common gate straight into IOUT. E1 goes into one low-voltage-cascode NMOS
 *   diode (XME1C over XME1); the 1:1 cascoded copy (XMO1C over XMO1) sinks E1 from IOUT.
 *   IOUT = E2 - E1 = (S2 - Ic2) - (S1 - Ic1) = Ic1 - Ic2 + (S2 - S1). No fold, no third source.
@@ -52,7 +53,9 @@
 * - Common gates MC1, MC2: pfet_01v8_lvt W = 28 um L = 1 um. Wide for a low VSG and a small
 *   VSG swing with E (c lower and steadier, see Gain); their capacitance loads both paths
 *   alike. Their mismatch moves c by a few millivolts, i.e. S by nanoamperes.
-*   Least margin 76 mV (MC2, ss, full scale; headroom bench's five points, per device).
+*   Least margin 299 / 173 / 408 mV (tt / ss / ff), 57.7 mV at ff 1.62 V 85 C, its worst
+*   (headroom bench's five points, per device; make crossings' corner). S's least: 74 / 63.6 /
+*   90 mV, 62.8 mV at ss 1.62 V with low-resistance passives.
 * - Mirror bottoms XME1, XMO1: nfet_01v8 W = 4.8 um L = 6 um (29 um2). Offset against the
 *   pole at e1: at a fixed W/L (0.8) the copy's error goes as 1/L and the pole as 1/L^2.
 *   40 seeds at ss: sigma(mirror) 0.071 and 0.072 uA in two sets (L = 5: 0.086 uA); with S,

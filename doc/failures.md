@@ -296,3 +296,14 @@ stock OpenROAD flow, flow/; the flow's own synthesis picks the cells now).
 - Fix: a new noise value every 5 us (0.48 M rows, 4.6 s of simulation); the raw record is
   measured and then deleted, and the bench keeps lockin.csv (one row a period) and three
   periods of the output.
+
+## Output: the common gate out of saturation at 1.62 V, fast and hot
+- Seen: make crossings, ff 1.62 V 85 C: saturation margin -59.1 mV on MC2 (18.9 mV at tt with
+  VDDA 1.62 V). c sat at 1.07 V, 0.17 V over IOUT's 0.9 V.
+- Cause: c = VDDA less the overdrive difference of vbc's diode (lvt W = 1 L = 3) and the common
+  gate (W = 28 L = 1), 0.55 V at ff 85 C; the window for c at 1.62 V is about 0.1 V wide, with
+  the static sources S (Vdsat 0.29 V at ss -20 C) above and MC2 over IOUT below.
+- Attempt 1, diode L = 1.8: MC2 91 mV at ff 1.62 V 85 C, but S 36.8 mV at ss (the locked row).
+- Fix (attempt 2), L = 2.0: c 1.40 / 1.26 / 1.53 V (tt / ss / ff), 1.18 V at ff 1.62 V 85 C;
+  S 63.6 mV at ss, MC2 57.7 mV at ff 1.62 V 85 C, the macro's least 74.2 mV at tt (headroom
+  bench at the three corners and the six crossed corners).
