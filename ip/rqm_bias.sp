@@ -14,8 +14,11 @@
 * VSSA) holds XPR's drain one VSG above its gate, xp = 1.352 / 1.412 / 1.277 V against
 * V(d) = 1.322 / 1.413 / 1.224 V at tt / ss / ff, so XPF sees XPR's Vds where the feed has
 * least room (ss: 0.21 V of Vsd, 0.02 % of Ib a mV). Its sink is a copy of the reference
-* cascode pair: ys = y. Ib = 10.015 / 9.997 / 10.027 uA (an op of the joined blocks with the
-* drawn squarer extracted; at XPC W = 8 it was 10.005 / 9.925 / 10.021, xp 44 mV under d at ss).
+* cascode pair: ys = y. The feed is 1.972 units (XPF2 at W = 19.44): Ib' into the stack is
+* 1.4 % under IBIAS, which sets the product's scale back to 1 after rqm_output's 1.4 % loss
+* (its static sources nearer their knee since c was raised, see vbc): Ib' = 9.879 / 9.867 /
+* 9.891 uA (stages bench, tt / ss / ff, drawn squarer extracted; 10.014 / 9.997 / 10.027 uA at
+* two whole units; at XPC W = 8 it was 10.005 / 9.925 / 10.021, xp 44 mV under d at ss).
 * vbp: four static units as diode on four sink units (20 uA). The sinks' drain is vbp itself,
 * 0.14 V at ss: low density keeps 75 mV over Vdsat there.
 * vbc: the gate line of rqm_output's common gates, a pfet_01v8_lvt W = 1 L = 2 diode on one
@@ -54,14 +57,15 @@
 * vsc (a diode at about 0.65 V) drives the start switches, so the sinks' drains swing by
 * 0.1..0.4 V only. Power-down clamps: vbp, vbc, g, gw to VDDA; vbnc, vbni, vns, vcs to VSSA;
 * each line is at its off level 100 ns after en_bias falls.
-* Supply (tt): feed 10 + XPR 5 + vbp 20 + vbc 5.1 + vbnc 2.5 + gw 5 + vbni 6.0 = 54.8 uA;
+* Supply (tt): feed 9.9 + XPR 5 + vbp 20 + vbc 5.1 + vbnc 2.5 + gw 5 + vbni 6.0 = 54.7 uA;
 * during en_fast about 0.2 mA more. Power-down (ff 1.98 V 85 C): the macro 1.5 nA (pd bench).
 * Operating points (an op of the joined macro, squarer extracted, zero input; the unit is
-* one of rqm_input's pedestal units on vbp; vbc from the headroom bench's op with L = 2):
+* one of rqm_input's pedestal units on vbp; vbc from the headroom bench's op with L = 2, Ib'
+* from the stages bench with the feed at 1.972 units; the rest at two units and L = 3):
 *              pin      d       vbp     vbc     vbnc    vbni    Ib         unit (vbp)
-*   tt 1.80 V  0.814    1.322   0.371   0.729   1.191   1.056   10.014 uA  5.10 uA
-*   ss 1.62 V  0.876    1.413   0.145   0.444   1.191   1.106    9.997 uA  4.89 uA
-*   ff 1.98 V  0.745    1.224   0.612   1.022   1.198   0.995   10.027 uA  5.23 uA
+*   tt 1.80 V  0.814    1.322   0.371   0.729   1.191   1.056    9.879 uA  5.10 uA
+*   ss 1.62 V  0.876    1.413   0.145   0.444   1.191   1.106    9.867 uA  4.89 uA
+*   ff 1.98 V  0.745    1.224   0.612   1.022   1.198   0.995    9.891 uA  5.23 uA
 * (Ib includes the bench reference's 10 MOhm term, +0.16 % at ff.) Least margin over Vdsat of
 * a saturated device (headroom bench's five points, each device printed): 63 mV at ss (the
 * feed XPF1, XPF2, d at 1.413 V), 99 mV at tt and 70 mV at ff (XNR1).
@@ -120,7 +124,7 @@ XKCS vcs enbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 XTFN t efn tf VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTFP t ef tf VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- feed: sink (unit + cascode, 5 uA), cascoded diode XPR, feed XPF1..2 (10 uA) ----
+* ---- feed: sink (unit + cascode, 5 uA), cascoded diode XPR, feed XPF1..2 (9.86 uA) ----
 XNS ys t VSSA VSSA sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XNSC g vcs ys VSSA sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPC g VSSA xp xp sky130_fd_pr__pfet_01v8 w=5.6 l=4 ad=1.624 as=1.624 pd=11.78 ps=11.78

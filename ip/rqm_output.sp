@@ -25,11 +25,13 @@
 *   vbnc take no enable charge); en_out is re-buffered on VDDA.
 * Supply: S, 2 x 7 units, 70.0 uA at tt, constant with signal (idd bench: macro 366.9 uA).
 *
-* Gain. IOUT / (Ic1 - Ic2) over the four full-scale corners (probe at the c nodes): 0.994 tt,
-*   0.992 ss, 0.994 ff. The loss is S's output conductance: c moves 31 mV with E, and S
-*   with it by 1.1 uS x 31 mV = 0.034 uA at tt (1.35 uS ss, 0.9 uS ff). With common gates
-*   of W = 14 um (c 1.34 V at tt, 37 mV of swing, S nearer its knee) the loss was 1.2 % tt,
-*   1.4 % ss, 1.0 % ff.
+* Gain. IOUT / (Ic1 - Ic2) (stages bench, gout): 0.980 tt, 0.976 ss, 0.983 ff. The loss is
+*   S's output conductance: c moves 30 mV with E, and S with it. With c at 1.40 / 1.26 /
+*   1.53 V, S sits 63..90 mV over its knee, where its conductance is larger: the loss was
+*   0.6 % with c 0.1 V lower (vbc's diode at L = 3), but that left MC2 in triode at 1.62 V,
+*   fast and hot (rqm_bias, vbc). rqm_bias's feed sets Ib' 1.4 % low for it, so the chain
+*   keeps a scale of 1 at tt. With common gates of W = 14 um (c higher still, 37 mV of
+*   swing) the loss was larger again.
 * Delay of the two paths (ac probe at tt, Ix = 0, Iy = 10 uA, c-node current to IOUT):
 *   path 1 (c1, common gate, mirror node e1) lags path 2 (c2, common gate) by 2.2 deg at 1 MHz
 *   (6 ns). With W = 14 um common gates and the schematic squarer, a MIM cap of 14 x 14 um at
