@@ -10,9 +10,11 @@
 * Each case's record runs at least 6 us past its t0; measure.wake cuts case 1 at 7.0 us
 * (wake13.dat@0.5e-6:7.0e-6) and prints the worst of the three.
 * vpin_min_v: the lowest IX or IY pin voltage over both runs.
-* Max step 0.5 ns and trtol = 1: at 1 ns, or at ngspice's default trtol at VDDA 1.62 V /
-* VDDD 1.98 V, the synthesised sequencer mis-counts in ngspice (doc/failures.md). Cases 1 and
-* 3 share one run so that trtol = 1 fits signoff's 30 minute limit (19.7 us simulated, was 26.3).
+* Max step 0.5 ns and trtol = 3: at 1 ns, or at ngspice's default trtol (7) at VDDA 1.62 V /
+* VDDD 1.98 V, the routed sequencer mis-counts in ngspice (doc/failures.md): the first 2.6 us of
+* case 1 there gave READY 1.667 us after PD falls at the default, 1.792 us at trtol = 3 (304 s
+* against 222 s) and with method = gear (334 s); at trtol = 1 (as func and pd) the 19.7 us of
+* this bench overran signoff's 30 minutes under CI's load. Cases 1 and 3 share one run.
 .include ip/rqm_top.sp
 vdda VDDA 0 {vdd}
 vddd VDDD 0 {vddd}
@@ -35,7 +37,7 @@ xdut IX IY IBIAS IOUT CLK PD READY VDDA 0 VDDD 0 rqm_top
 xcl IOUT 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xrt IOUT tm 0 sky130_fd_pr__res_high_po w=1.41 l=20.45
 vterm tm vr 0
-.option trtol=1
+.option trtol=3
 .tran 0.5n 13.1u 0 0.5n
 .control
 set num_threads=1

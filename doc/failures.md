@@ -46,7 +46,11 @@ Each entry: what failed, in which run, why, and what was changed.
   every clock (en_out 1.292 us, READY 2.292 us absolute: 1.792 us after PD falls).
 - Fix: func and pd run with .option trtol=1 (3 min 38 s against 3 min 02 s for the 2.4 us
   rerun). The wake bench at trtol = 1 overran signoff's 30 minutes in CI (a loaded machine),
-  so it is back at the default and this stays open for it (signoff/pending, wake-trtol).
+  and again with its records cut from 26.3 to 19.7 us (cases 1 and 3 in one run): the first
+  13.1 us run was not done after 28 minutes with five runs side by side. With the routed
+  sequencer the first 2.6 us of case 1 at VDDA 1.62 / VDDD 1.98 V still mis-count at the default
+  trtol (READY 1.667 us after PD falls, under 57 T); trtol = 3 and method = gear both count every
+  clock (1.792 us) at 1.37 and 1.51 times the default's time. The wake bench runs at trtol = 3.
 
 ## Bench: a wrdata vector shadowed a node
 - Seen: dcgrid printed the input currents as the pin voltages.
