@@ -1,20 +1,20 @@
 * wake: power-down release to the output within 1 % of its settled value, and READY
 * rqm_top with its sequencer at transistor level. CLK 32 MHz and PD from PWL sources through kit
 * buffers on their own VDDD-level supply (real edges); READY loaded by a kit buffer. Inputs are
-* live through power-down. Three cases in two runs:
-*   wake13.dat, 13.1 us at (+10, +10) uA, holds two cases:
-*     case 1  settled power-down, PD falls at t0 = 0.5 us; its record ends at 7.0 us
-*     case 3  awake and settled, then a short power-down: PD high for 50 ns from 7.0 us,
-*             falling at t0 = 7.05 us
-*   wake2.dat, 6.6 us at (+10, -10) uA: case 2, as case 1 (the pulse at 7.0 us is past its end)
+* live through power-down. Two cases in one 13.1 us run at (+10, +10) uA, wake13.dat:
+*   case 1  settled power-down, PD falls at t0 = 0.5 us; its record ends at 7.0 us
+*   case 3  awake and settled, then a short power-down: PD high for 50 ns from 7.0 us,
+*           falling at t0 = 7.05 us
+* Case 2, (+10, -10) uA, is the same deck's first case with IY negative: benches/wake2.sp, a
+* bench of its own so that the two runs go side by side.
 * Each case's record runs at least 6 us past its t0; measure.wake cuts case 1 at 7.0 us
-* (wake13.dat@0.5e-6:7.0e-6) and prints the worst of the three.
-* vpin_min_v: the lowest IX or IY pin voltage over both runs.
+* (wake13.dat@0.5e-6:7.0e-6) and prints the worst of the two.
+* vpin_min_v: the lowest IX or IY pin voltage over the run.
 * Max step 0.5 ns and trtol = 3: at 1 ns, or at ngspice's default trtol (7) at VDDA 1.62 V /
 * VDDD 1.98 V, the routed sequencer mis-counts in ngspice (doc/failures.md): the first 2.6 us of
 * case 1 there gave READY 1.667 us after PD falls at the default, 1.792 us at trtol = 3 (304 s
 * against 222 s) and with method = gear (334 s); at trtol = 1 (as func and pd) the 19.7 us of
-* this bench overran signoff's 30 minutes under CI's load. Cases 1 and 3 share one run.
+* the wake cases overran signoff's 30 minutes under CI's load.
 .include ip/rqm_top.sp
 vdda VDDA 0 {vdd}
 vddd VDDD 0 {vddd}
@@ -48,22 +48,13 @@ run
 let iterm = i(vterm)
 let ready = v(ready)
 wrdata wake13.dat iterm ready
+* lowest input pin voltage (an input must not be pulled below VSSA while the clamps open and
+* the pedestals come up)
 meas tran vx1 min v(ix)
 meas tran vy1 min v(iy)
 set px1 = $&vx1
 set py1 = $&vy1
-alter iiy dc = -10u
-tran 0.5n 6.6u 0 0.5n
-let iterm = i(vterm)
-let ready = v(ready)
-wrdata wake2.dat iterm ready
-meas tran vx2 min v(ix)
-meas tran vy2 min v(iy)
-set px2 = $&vx2
-set py2 = $&vy2
-* lowest input pin voltage over both runs (a negative input must not pull its pin below
-* VSSA while the clamps open and the pedestals come up)
-compose vmins values $px1 $py1 $px2 $py2
+compose vmins values $px1 $py1
 let vpin_min_v = minimum(vmins)
 echo "vpin_min_v = $&vpin_min_v"
 .endc

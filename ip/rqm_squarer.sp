@@ -17,15 +17,16 @@
 * sides") and purely geometric. Chosen from the squarer block bench (benches/squarer.sp: ideal
 * Ib = 10 uA, c held at 1.2 V, s = -20..20 uA, k fitted with Ib = 10 uA, so k = 1 is the
 * macro's ideal gain) together with the input's copy ratio, for a whole-chain gain of 1 at tt:
-*     signoff sim, schematic      tt_1v80_27c   ss_1v62_m20c   ff_1v98_85c
+*     signoff sim, core extracted tt_1v80_27c   ss_1v62_m20c   ff_1v98_85c
 *     k (14 : 15)                 1.064         1.078          1.055
 *     curvature after best gain   0.05 % FS     0.15 % FS      0.06 % FS
-* Without the ratio (15 : 15) k would be about 1.13..1.14 at tt. k moves +-1.1 % over the
-* corners here; in the macro (stages bench, drawn core extracted, tt / ss / ff) k is 1.056 /
-* 1.075 / 1.042 and the whole chain 1.001 / 1.020 / 0.986: the input (0.978) and output
-* (0.993) stages hardly move, so the chain's spread, +2.0 / -1.4 %, is the squarer's own and
-* over the plan's +-1 %. The replica gain servo was tried and left out (doc/failures.md;
-* signoff/pending).
+* (squarer bench of signoff/rqm_squarer.toml, the drawn core extracted.) Without the ratio
+* (15 : 15) k would be about 1.13..1.14 at tt. k moves +-1.1 % over the corners here; in the
+* macro (stages bench, drawn core extracted, tt / ss / ff) k is 1.054 / 1.073 / 1.041 and the
+* whole chain 0.999 / 1.015 / 0.987, with Ib' 1.4 % under IBIAS (rqm_bias's feed) for the
+* output's loss (0.980 / 0.976 / 0.983); the input (0.978) hardly moves, so the chain's
+* spread, +1.6 / -1.2 %, is mostly the squarer's own and over the plan's +-1 %. The replica
+* gain servo was tried and left out (doc/failures.md; signoff/pending).
 *
 * Sizes. Every stack and loop device is built of one finger, nfet_01v8_lvt W = 0.9 um,
 * L = 4 um (nf fingers in one instance, one mismatch draw per device):

@@ -1,0 +1,55 @@
+* wake2: the wake bench's case 2, power-down release with IY negative
+* rqm_top with its sequencer at transistor level, as benches/wake.sp (same sources, loads and
+* options), inputs live at (+10, -10) uA through power-down; PD falls at t0 = 0.5 us and the
+* record, wake2.dat, runs 6.1 us past it. A bench of its own so that it runs beside wake's
+* 13.1 us run. measure.wake prints its settling, READY and READY-less-settling times.
+* vpin_min_v: the lowest IX or IY pin voltage over the run (IY is pulled negative here).
+* Max step 0.5 ns and trtol = 3: at 1 ns, or at ngspice's default trtol (7) at VDDA 1.62 V /
+* VDDD 1.98 V, the routed sequencer mis-counts in ngspice (doc/failures.md): the first 2.6 us of
+* case 1 there gave READY 1.667 us after PD falls at the default, 1.792 us at trtol = 3 (304 s
+* against 222 s) and with method = gear (334 s); at trtol = 1 (as func and pd) the 19.7 us of
+* the wake cases overran signoff's 30 minutes under CI's load.
+.include ip/rqm_top.sp
+vdda VDDA 0 {vdd}
+vddd VDDD 0 {vddd}
+vbuf VB 0 {vddd}
+vref vr 0 0.9
+vclk ckr 0 pulse(0 {vddd} 10n 1n 1n 14.625n 31.25n)
+xbck ckr 0 0 VB VB CLK sky130_fd_sc_hd__buf_2
+vpd pdr 0 pwl(0 {vddd} 0.5u {vddd} 0.501u 0)
+xbpd pdr 0 0 VB VB PD sky130_fd_sc_hd__buf_2
+xbrd READY 0 0 VB VB rdo sky130_fd_sc_hd__buf_2
+iix 0 IX 10u
+rix IX vr 10meg
+cix IX 0 0.5p
+iiy 0 IY -10u
+riy IY vr 10meg
+ciy IY 0 0.5p
+iib 0 IBIAS 10u
+rib IBIAS vr 10meg
+xdut IX IY IBIAS IOUT CLK PD READY VDDA 0 VDDD 0 rqm_top
+xcl IOUT 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xrt IOUT tm 0 sky130_fd_pr__res_high_po w=1.41 l=20.45
+vterm tm vr 0
+.option trtol=3
+.tran 0.5n 6.6u 0 0.5n
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save i(vterm) v(ready) v(ix) v(iy)
+run
+let iterm = i(vterm)
+let ready = v(ready)
+wrdata wake2.dat iterm ready
+* lowest input pin voltage (an input must not be pulled below VSSA while the clamps open and
+* the pedestals come up)
+meas tran vx1 min v(ix)
+meas tran vy1 min v(iy)
+set px1 = $&vx1
+set py1 = $&vy1
+compose vmins values $px1 $py1
+let vpin_min_v = minimum(vmins)
+echo "vpin_min_v = $&vpin_min_v"
+.endc
+.end
