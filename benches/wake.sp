@@ -10,11 +10,12 @@
 * Each case's record runs at least 6 us past its t0; measure.wake cuts case 1 at 7.0 us
 * (wake13.dat@0.5e-6:7.0e-6) and prints the worst of the two.
 * vpin_min_v: the lowest IX or IY pin voltage over the run.
-* Max step 0.5 ns and trtol = 3: at 1 ns, or at ngspice's default trtol (7) at VDDA 1.62 V /
-* VDDD 1.98 V, the routed sequencer mis-counts in ngspice (doc/failures.md): the first 2.6 us of
-* case 1 there gave READY 1.667 us after PD falls at the default, 1.792 us at trtol = 3 (304 s
-* against 222 s) and with method = gear (334 s); at trtol = 1 (as func and pd) the 19.7 us of
-* the wake cases overran signoff's 30 minutes under CI's load.
+* Max step 0.5 ns and trtol = 1 (as func and pd): at a 1 ns step, or at ngspice's default trtol
+* (7), trtol = 3 or method = gear, the routed sequencer mis-counts in ngspice at one corner or
+* another (doc/failures.md): its flops let a count through on the clock's falling edge. The
+* first 2.6 us of case 1 at ff 1.98 V 85 C: READY 0.98 us after PD falls at trtol = 3, never with
+* gear, 1.792 us at trtol = 1 (339 s against 250 s at trtol = 3) and at the default (172 s);
+* at VDDA 1.62 / VDDD 1.98 V the default gave 1.667 us.
 .include ip/rqm_top.sp
 vdda VDDA 0 {vdd}
 vddd VDDD 0 {vddd}
@@ -37,7 +38,7 @@ xdut IX IY IBIAS IOUT CLK PD READY VDDA 0 VDDD 0 rqm_top
 xcl IOUT 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xrt IOUT tm 0 sky130_fd_pr__res_high_po w=1.41 l=20.45
 vterm tm vr 0
-.option trtol=3
+.option trtol=1
 .tran 0.5n 13.1u 0 0.5n
 .control
 set num_threads=1
