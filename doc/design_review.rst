@@ -25,8 +25,9 @@ drawn core extracted and the other blocks as their schematics, unless a line say
      - serious
      - scale by a fixed unit ratio in the squarer, stack 14 fingers to loop 15 (K_s/K_l = 0.933),
        with the input's y copies at 31/32 (r_x r_y = 0.969); k 1.064 / 1.078 / 1.055 (tt / ss /
-       ff, squarer bench). In the macro the chain gain is 1.001 / 1.020 / 0.986 (stages), a
-       spread of +2.0 / -1.4 %, the squarer's own. The plan's replica gain servo was built on a
+       ff, squarer bench), and Ib' 1.4 % under IBIAS for the output's loss. In the macro the
+       chain gain is 0.999 / 1.015 / 0.987 (stages), a spread of +1.6 / -1.2 %, mostly the
+       squarer's own. The plan's replica gain servo was built on a
        branch and left out: its references and the replica's mismatch moved the gain more than
        they took out (doc/failures.md). Open for the plan's +-1 %: signoff/pending
        (replica-gain-servo); product_error and function are met at every corner
@@ -138,8 +139,8 @@ drawn core extracted and the other blocks as their schematics, unless a line say
      - serious
      - every bottom of rqm_input (diode, copy, fold copy) under a cascode on vbni at its diode's
        density, so all bottoms of one input sit at their diode's Vds while the loop nodes move
-       0.48..0.73 V: gin 0.9776 / 0.9777 / 0.9768 (tt / ss / ff), chain 1.001 / 1.020 / 0.986;
-       product_error 0.39 / 2.19 / 1.77 % FS
+       0.48..0.73 V: gin 0.9776 / 0.9777 / 0.9768 (tt / ss / ff), chain 0.999 / 1.015 / 0.987;
+       product_error 0.39 / 1.66 / 1.65 % FS (signoff run of 2026-12-24)
      - stages (gin, kcm, chain per corner); dcgrid and func at every corner
    * - R18
      - fold copies and T/U at other Vds than their diodes: offset and (x+y) feedthrough
@@ -154,8 +155,8 @@ drawn core extracted and the other blocks as their schematics, unless a line say
      - serious
      - the copies' area traded against the pin pole (bottoms W x L 0.504 x 3 um, the longest
        that keeps 12 MHz at ss), the output's static sources at twice the unit's area and its
-       mirror at L = 6 um: sigma 0.259 uA at ss, 39 of 40 pass. A row of 40 other seeds would
-       pass with probability about 0.63; the design target of 0.2 uA (about 0.99) is not met,
+       mirror at L = 6 um: sigma 0.253 uA at ss, 39 of 40 pass. A row of 40 other seeds would
+       pass with probability about 0.70; the design target of 0.2 uA (about 0.99) is not met,
        since the squarer (135 nA) and the output (83 nA) leave the input ~70 nA, five times
        its copies' area. Open: signoff/pending (offset-sigma)
      - mc at ss (row mismatch_yield)

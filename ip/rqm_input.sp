@@ -20,9 +20,10 @@
 * (32-finger copies), y by 31 fingers against its 32-finger diode, so r_x r_y = 31/32, and
 * every loop node's pedestal is (1 + 31/32) P = 39.375 uA, which each return meets with seven
 * units and a 7/8 unit (W = 8 L = 9.14: 0.875 of a unit within 0.06 % at every corner, a
-* scratch op). stages (signoff sim, squarer extracted; tt / ss / ff): gin 0.9776 / 0.9777 /
-* 0.9768, the squarer's k 1.0557 / 1.0754 / 1.0419, chain 1.0010 / 1.0202 / 0.9858, e0 (the
-* loop nodes' common-mode draw at zero input) -85 / -91 / -82 nA.
+* scratch op). stages (signoff run of 2026-12-24, squarer extracted; tt / ss / ff): gin 0.9776
+* / 0.9777 / 0.9768, the squarer's k 1.0539 / 1.0733 / 1.0405, chain 0.9990 / 1.0150 / 0.9870
+* (with rqm_bias's Ib' 1.4 % low and rqm_output's 0.980 / 0.976 / 0.983), e0 (the loop nodes'
+* common-mode draw at zero input) -86 / -92 / -83 nA.
 * Unit instances. Every bottom is built of 16-finger instances (a 32-finger device is two, a
 * 31-finger one 16 + 15), so the half-size fold's copy ratios hold at the corners: this kit's
 * ss and ff models move a finger's current with the instance's total width (an op at equal
@@ -54,13 +55,15 @@
 * 1 mV on each gate (op, ss, nominal) times the kit's sigma(Vt) (nfet_01v8 3.36 mV um): a
 * 32-finger loop copy (two 24.2 um2 halves, 0.68 mV, 55.0 nA/mV each: gm 110 uS at 10 uA)
 * 53 nA, a return 29 nA; the input's share 160 nA (copies 150), rqm_output's 83 nA in the
-* same run, with the squarer's 135 nA about 0.22 uA in all. mc, ss, 40 samples: sigma 0.259
-* uA, 39 of 40 pass (one at 0.613 uA); gain error +2.23 % mean, sigma 1.82 %. The copies are
+* same run, with the squarer's 135 nA about 0.22 uA in all. mc, ss, 40 samples (signoff run
+* of 2026-12-24): sigma 0.253 uA, 39 of 40 pass (one at 0.593 uA); gain error +1.69 % mean,
+* sigma 1.73 % (0.259 uA and +2.23 % before c was raised and Ib' set 1.4 % low). The copies are
 * held by two walls: their Vov by the loop nodes' headroom at ff, their area by the pin pole.
 * At a fixed W/L (fixed Vov) the offset goes as 1/L and the gate area as L^2: W x L = 0.42 x
 * 2.5 um gave sigma 0.282 uA (mc, 39 of 40, one at 0.658 uA) and 14.25 MHz at ss, 0.462 x
-* 2.75 13.55 MHz, 0.504 x 3 (this netlist) 12.74 MHz: the longest that keeps 12 MHz at ss.
-* Systematic (dcgrid, tt / ss / ff): 0.39 / 2.19 / 1.77 % FS, gain 1.0018 / 1.0225 / 0.9855;
+* 2.75 13.55 MHz, 0.504 x 3 (this netlist) 12.74 MHz (12.47 MHz since c was raised, rqm_output):
+* the longest that keeps 12 MHz at ss.
+* Systematic (dcgrid, tt / ss / ff): 0.39 / 1.66 / 1.65 % FS, gain 0.9994 / 1.0171 / 0.9866;
 * x and y feedthrough +0.16 / +0.12 / +0.21 % FS (the bench's 10 MOhm pin terms feed P on the
 * receiver's side only), x^2, y^2 below 0.03 % FS.
 * Supply: pedestals 2 x 20, folds 2 x 20, returns 4 x 39.4 = 237.5 uA, constant with signal;

@@ -46,11 +46,20 @@ Each entry: what failed, in which run, why, and what was changed.
   every clock (en_out 1.292 us, READY 2.292 us absolute: 1.792 us after PD falls).
 - Fix: func and pd run with .option trtol=1 (3 min 38 s against 3 min 02 s for the 2.4 us
   rerun). The wake bench at trtol = 1 overran signoff's 30 minutes in CI (a loaded machine),
-  and again with its records cut from 26.3 to 19.7 us (cases 1 and 3 in one run): the first
-  13.1 us run was not done after 28 minutes with five runs side by side. With the routed
-  sequencer the first 2.6 us of case 1 at VDDA 1.62 / VDDD 1.98 V still mis-count at the default
-  trtol (READY 1.667 us after PD falls, under 57 T); trtol = 3 and method = gear both count every
-  clock (1.792 us) at 1.37 and 1.51 times the default's time. The wake bench runs at trtol = 3.
+  and again with its records cut from 26.3 to 19.7 us (cases 1 and 3 in one run).
+- Tried for the wake bench, on the routed sequencer: trtol = 3, and method = gear at the default
+  trtol. Both counted every clock in the first 2.6 us of case 1 at VDDA 1.62 / VDDD 1.98 V
+  (where the default gave READY 1.667 us after PD falls) and at tt. A whole signoff run at trtol
+  = 3 then mis-counted at ff 1.98 V 85 C in all three cases: READY 0.98 us after PD falls, the
+  output settled 0.5 us after it, and IY at -0.44 V in case 2 (in a rerun of case 1, en_in rose
+  0.385 us after PD falls instead of 0.594..0.625 us, before the bias lines settle). With gear,
+  READY never rose in 2.6 us there. The saved flop outputs show the count bit 0 toggling on the
+  clock's falling edge as well as its rising one (the flop passing data on both edges) until
+  0.82 us (0.32 us after PD falls). A hold margin of 1 ns in the flow (47 delay cells more) did not change it at
+  trtol = 3.
+- Fix: the wake benches run at trtol = 1 too, which counted every clock at every corner and
+  crossing where it ran. Case 2 runs in a bench of its own (wake2), beside cases 1 and 3, and
+  both may take 45 minutes.
 
 ## Bench: a wrdata vector shadowed a node
 - Seen: dcgrid printed the input currents as the pin voltages.
