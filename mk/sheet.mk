@@ -5,11 +5,13 @@
 #                run) into build/sheet/: dcgrid, squarer, sqinv, acsweep, noise at tt; thdamp and
 #                thdamp100k at tt over five amplitudes; mc at ss with its 40 fixed seeds (a few
 #                minutes of one core); the wake record wakerec at tt (the longest single run, about
-#                6 min, so it runs beside the others on the second core), then on that core the
-#                lockin command bench at tt (the transistors' grid and ac, the fit, the model's
-#                lock-in record: about 3 min; it needs build/model/rqm.osdi, `make model`).
-#                Then scripts/plots.py draws doc/*.png from those records and writes the figures
-#                it quotes to build/sheet/figures.txt. What each step printed is in
+#                6 min on an idle machine, 15 min on a shared one, so it runs beside the others on
+#                the second core), then on that core the lockin command bench at tt (the
+#                transistors' grid and ac, the fit, the model's lock-in record: about 3 to 4 min;
+#                it needs build/model/rqm.osdi, `make model`).
+#                Then scripts/plots.py draws doc/*.png from those records (dcgrid's gives two:
+#                dc_transfer.png and grid_error.png) and writes the figures it quotes to
+#                build/sheet/figures.txt. What each step printed is in
 #                build/sheet/*.txt. A failed run or a curve that cannot be drawn stops it.
 #
 # doc/datasheet.md names the run behind every figure; the PNGs are committed, with this target

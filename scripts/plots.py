@@ -2,8 +2,9 @@
 
     build/venv/bin/python scripts/plots.py SHEET OUT [--only CURVE ...]
 
-SHEET is the folder `make sheet` fills (build/sheet): tt/ holds the runs of dcgrid, squarer,
-sqinv, acsweep and noise at tt_1v80_27c, wake/ the wake record wakerec at tt, thd/ the runs of thdamp and thdamp100k at
+SHEET is the folder `make sheet` fills (build/sheet): tt/ holds the runs of dcgrid (drawn twice:
+the transfer family and the error over its 21 x 21 grid), squarer, sqinv, acsweep and noise at
+tt_1v80_27c, wake/ the wake record wakerec at tt, thd/ the runs of thdamp and thdamp100k at
 tt with --at amp=..., mc/ the 40 Monte Carlo samples of mc at ss_1v62_m20c, lockin/ the lockin
 command bench at tt (the Verilog-A model fitted to the transistors there; its lockin.csv, one
 row a reference period, and lockin_wave.csv, three periods of the output, from
@@ -14,7 +15,7 @@ printed on stdout as 'name = value' and written to SHEET/figures.txt.
 
 A record that is missing, short or garbled stops the script with an error: no curve is drawn
 from part of its data, and nothing is drawn in its place. --only draws the named curves alone
-(dc_transfer, bandwidth, thd, wake, mc, k_inversion, lockin, noise), from their records only.
+(dc_transfer, grid_error, bandwidth, thd, wake, mc, k_inversion, lockin, noise), from their records only.
 """
 
 import argparse
@@ -153,6 +154,68 @@ def dc_transfer(sheet, out, figs):
                 fontsize=9)
     fig.tight_layout()
     finish(fig, out, "dc_transfer.png", "dcgrid, tt 1.80 V 27 C, extr. core")
+
+
+def grid_error(sheet, out, figs):
+    """The product error at each of the 441 points of the dcgrid record, against Ix (one line
+    an Iy) and against Iy (one line an Ix). The largest must agree with the figure that
+    measure.grid printed for the same record (post.log), or the curve is not drawn."""
+    d = run_dir(sheet, "tt", "dcgrid", TT)
+    p = figures_of(os.path.join(d, "post.log"))
+    printed = need(p, "err_pct_fs", d)
+    ix, iy, it = one_block(os.path.join(d, "dcgrid.dat"), ("ix", "iy", "iterm"))
+    if len(ix) != 441:
+        raise PlotError(f"{d}/dcgrid.dat: {len(ix)} points, expected 441")
+    ixu, iyu = np.round(ix * 1e6, 3), np.round(iy * 1e6, 3)
+    if not np.allclose(ixu, np.round(ixu)) or not np.allclose(iyu, np.round(iyu)):
+        raise PlotError(f"{d}/dcgrid.dat: inputs off the 1 uA grid")
+    grid = np.full((21, 21), np.nan)          # [Iy + 10, Ix + 10], % of 5 uA, signed
+    for x, y, e in zip(ixu, iyu, (it - ix * iy / (2 * I0)) / FS * 100):
+        jx, jy = int(round(x)) + 10, int(round(y)) + 10
+        if not (0 <= jx <= 20 and 0 <= jy <= 20) or not np.isnan(grid[jy, jx]):
+            raise PlotError(f"{d}/dcgrid.dat: point ({x:g}, {y:g}) uA off the grid or repeated")
+        grid[jy, jx] = e
+    if np.isnan(grid).any():
+        raise PlotError(f"{d}/dcgrid.dat: the grid has holes")
+    worst = np.unravel_index(int(np.argmax(np.abs(grid))), grid.shape)
+    figs["grid_err_max_pct_fs"] = float(np.abs(grid[worst]))
+    figs["grid_err_max_signed_pct_fs"] = float(grid[worst])
+    figs["grid_err_worst_ix_ua"] = float(worst[1] - 10)
+    figs["grid_err_worst_iy_ua"] = float(worst[0] - 10)
+    figs["grid_err_rms_pct_fs"] = float(np.sqrt(np.mean(grid ** 2)))
+    figs["grid_err_axes_max_pct_fs"] = float(max(np.max(np.abs(grid[10, :])),
+                                                 np.max(np.abs(grid[:, 10]))))
+    if not math.isclose(figs["grid_err_max_pct_fs"], printed, rel_tol=1e-3, abs_tol=1e-4):
+        raise PlotError(f"{d}: largest error {figs['grid_err_max_pct_fs']:.6g} % FS, "
+                        f"measure.grid printed err_pct_fs = {printed:.6g}")
+
+    u = np.arange(-10, 11)
+    cmap = plt.get_cmap("coolwarm")
+    fig, (a, b) = plt.subplots(1, 2, figsize=(FIG[0] * 1.5, FIG[1]), sharey=True)
+    for k in range(21):
+        a.plot(u, grid[k, :], "-", lw=0.9, color=cmap(k / 20))
+        b.plot(u, grid[:, k], "-", lw=0.9, color=cmap(k / 20))
+    for ax, other in ((a, "Iy"), (b, "Ix")):
+        ax.axhline(0, color="0.3", lw=0.6)
+        ax.grid(alpha=0.3)
+        ax.set_xlim(-10.5, 10.5)
+        ax.set_xticks(range(-10, 11, 5))
+        sm = plt.cm.ScalarMappable(cmap=cmap, norm=plt.Normalize(-10, 10))
+        cb = fig.colorbar(sm, ax=ax, pad=0.02)
+        cb.set_label(f"{other} (uA), one line each", fontsize=8)
+        cb.set_ticks(range(-10, 11, 5))
+    wx, wy = worst[1] - 10, worst[0] - 10
+    a.plot(wx, grid[worst], "ko", mfc="none", ms=7)
+    b.plot(wy, grid[worst], "ko", mfc="none", ms=7)
+    a.set_xlabel("Ix (uA)")
+    b.set_xlabel("Iy (uA)")
+    a.set_ylabel("Iout - Ix Iy / 2Ib (% of 5 uA)")
+    a.set_title("against Ix, a line for each Iy", fontsize=9)
+    b.set_title("against Iy, a line for each Ix", fontsize=9)
+    fig.suptitle(f"DC product error over the 21 x 21 grid: largest {grid[worst]:+.2f} % FS "
+                 f"at ({wx:+d}, {wy:+d}) uA (circled)", fontsize=9)
+    fig.tight_layout()
+    finish(fig, out, "grid_error.png", "dcgrid, tt 1.80 V 27 C, extr. core", palette=True)
 
 
 def bandwidth(sheet, out, figs):
@@ -330,7 +393,7 @@ def k_inversion(sheet, out, figs):
     a.semilogx(ic, kk["cd"], "o", color="C0", label="squarer, body on VSSA, c at V(d)")
     ok = vd <= 1.5
     a.semilogx(ic[ok], kk["c12"][ok], "^", color="C1",
-               label="squarer, body on VSSA, c at 1.2 V (as in the macro)")
+               label="squarer, body on VSSA, c at 1.2 V")
     i10 = int(np.flatnonzero(np.isclose(ib, 10))[0])
     a.axvline(ic[i10], color="C3", lw=0.8, ls="--")
     a.text(ic[i10] * 1.08, 0.62, "design point, Ib = 10 uA", color="C3", fontsize=7)
@@ -442,7 +505,7 @@ def noise(sheet, figs):
             figs[f"noise_{name}_{t}"] = need(f, f"{name}_{t}", d)
 
 
-CURVES = (dc_transfer, bandwidth, thd, wake, mc, k_inversion, lockin)
+CURVES = (dc_transfer, grid_error, bandwidth, thd, wake, mc, k_inversion, lockin)
 
 
 def main(argv=None):

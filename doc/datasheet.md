@@ -22,34 +22,25 @@ How to read the figures. Every figure names the run that made it and its netlist
 Netlists: **extr. core** = the squarer as its drawn core extracted (capacitance only), the other
 analog blocks as their hand-written schematics with estimated wire loads, and, in the benches
 that hold the sequencer (func, wake, pd, wakerec), the sequencer at transistor level as the SPICE
-view of a gate netlist: in every such figure here, its earlier netlist synthesised by Yosys
-alone, not the OpenROAD flow's netlist the sequencer now has (marked [^yosys]);
-**schematic** = every block as its schematic; **model** = the Verilog-A model (model/rqm.va)
-with its parameters fitted, in the same run, to the transistors (extr. core, sequencer replaced
-by tie cells) at that corner; **flow netlist** = the sequencer's routed netlist from the stock
-OpenROAD flow (flow/), in logic simulation.
+view of the OpenROAD flow's routed netlist (`make seq`); **schematic** = every block as its
+schematic; **model** = the Verilog-A model (model/rqm.va) with its parameters fitted, in the
+same run, to the transistors (extr. core, sequencer replaced by tie cells) at that corner;
+**flow netlist** = the sequencer's routed netlist from the stock OpenROAD flow (flow/), in logic
+simulation.
 
 Runs:
-- **f532139 runs**: `signoff sim BENCH --corner C` of 2026-12-24 on commit f532139, one run a
-  bench and corner, and for the squarer block's own rows `signoff run signoff/rqm_squarer.toml`
-  (the figures of README.md's results table).
-- **model runs**: `signoff sim` of the model and lockin benches at the three corners on branch
-  helper/model, 2026-12-24, design as in commit f532139; the table takes its ss and ff
-  figures, and its tt figures agree with the sheet2 runs.
-- **sheet2 runs**: `signoff sim signoff/romquadmult.toml lockin --corner tt_1v80_27c` and
-  `... model --corner tt_1v80_27c` of 2026-12-24 on commit 28bef0d (branch sheet2; ip/ and
-  layout/ differ from f532139 in comments only); lockin.png is drawn from the first.
-- **seq and flow runs**: `signoff sim` of the seq and flow command benches of 2026-12-24 in a
-  checkout of main after the sequencer's merge (RTL as in commit 46516c7, unchanged since).
+- **a3e345a run**: `signoff run signoff/romquadmult.toml` of 2026-12-24 on commit a3e345a, whole:
+  every bench at the three corners, mc with its 40 fixed seeds at ss, and the command benches
+  (model, lockin, seq, flow). Its table is signoff's spec/table.md and values.csv of that run.
+  The design is that of the vbc merge (commit d99ed9f): vbc's diode at L = 2, the feed's
+  XPF2 at W = 19.44. Its wake bench at ff is not quoted: the transistor-level sequencer
+  mis-counted in ngspice at ff in that run (READY at 0.98 us, before settling), so the ff
+  cells of the wake rows read "rerun"[^wake].
 - **sheet runs**: this sheet's own runs by `make sheet` (mk/sheet.mk) at tt_1v80_27c (and mc at
-  ss), from which every curve but lockin.png is drawn; they are listed under
-  [How this sheet is made](#how-this-sheet-is-made).
+  ss), on commit 960b973 (ip/ and layout/ as in a3e345a but for comments), from which every
+  curve is drawn; they are listed under [How this sheet is made](#how-this-sheet-is-made).
 
-[^yosys]: The sequencer in these runs is the SPICE view of its earlier netlist: the RTL as of
-    commit f532139, synthesised by Yosys alone (scripts/seq_synth.tcl, since retired). The
-    sequencer now has the RTL of commit 46516c7, synthesised, placed and routed by the OpenROAD
-    flow (commit 672bc28). These figures stand until the func, wake and pd benches are run
-    again on the flow's netlist; no figure of such a rerun is in this sheet.
+[^wake]: To be filled from the wake benches' rerun.
 
 Contents: [pins](#pins) - [block diagram](#block-diagram) - [design equation](#design-equation)
 - [electrical characteristics](#electrical-characteristics) - [curves](#curves) -
@@ -103,7 +94,7 @@ cells; READY is loaded by a kit buffer.
 
 | block | file | function |
 |---|---|---|
-| rqm_bias | ip/rqm_bias.sp | cascoded mirrors from IBIAS; 10 uA PMOS feed into the stack (d); bias lines; start legs on en_fast; power-down switches and gate-discharge clamps |
+| rqm_bias | ip/rqm_bias.sp | cascoded mirrors from IBIAS; PMOS feed into the stack (d), 1.4 % under IBIAS (9.88 uA at tt); bias lines; start legs on en_fast; power-down switches and gate-discharge clamps |
 | rqm_input | ip/rqm_input.sp | per input a 20 uA pedestal and a cascoded NMOS receiver diode; a half-size NMOS fold for the sign; cascoded NMOS copies draw +-(x + r y) and +-(x - r y) out of the four loop nodes, r = 31/32; one static return a node; pin clamps until en_in |
 | rqm_squarer | ip/rqm_squarer.sp | the shared stack TN1 over TN2 (14 fingers each) and four loops TN3..TN10 (15 fingers each), nfet_01v8_lvt W 0.9 um L 4 um a finger; drawn in common centroid |
 | rqm_output | ip/rqm_output.sp | 35 uA static sources into c1, c2; pfet_01v8_lvt common gates hold c; squarer 2's excess straight to IOUT, squarer 1's through one cascoded NMOS mirror; zero output until en_out |
@@ -163,24 +154,33 @@ Ic = 2 Ib' + k s^2 / (8 Ib'),       k = 2 dln(gm) / dln(I)   at the loop's zero-
 loops' x add.) k is 1 in strong inversion (gm grows as sqrt(I)), 2 in weak inversion (gm grows
 as I: the loop becomes Iu Il = Ib'^2) and between the two in moderate inversion, where the
 headroom at 1.62 V puts the loop: Vov near 0.15 V, k about 1.13..1.14 at tt before the ratio
-below. Written against
-the macro's Ib (k = 1 is the ideal gain Ix Iy / 2 Ib), the scale is set by two fixed unit ratios,
-equal on both squarers:
+below. Written against the stack's current Ib (k = 1 is the ideal gain Ix Iy / 2 Ib), the scale
+is set by two fixed unit ratios, equal on both squarers, and by the stack's current against the
+pin's:
 
 - the stack has 14 fingers and every loop device 15, so K_l / K_s = 15 / 14, Ib' = (15/14) Ib,
   and the product's gain falls by 14/15 (ip/rqm_squarer.sp);
-- the input copies y at 31/32 of its receiver (x at 1:1), r_x r_y = 31/32 (ip/rqm_input.sp).
+- the input copies y at 31/32 of its receiver (x at 1:1), r_x r_y = 31/32 (ip/rqm_input.sp);
+- the stack's current is not IBIAS but rqm_bias's feed into d, 1.972 units (XPF2 at W = 19.44):
+  1.4 % under IBIAS, Ib = 9.879 / 9.867 / 9.891 uA at tt / ss / ff (stages bench; rqm_bias's
+  header calls this current Ib'). Against the pin's IBIAS = 10 uA the product's gain is
+  therefore IBIAS / Ib = 1.012 / 1.013 / 1.011 times its gain against the stack's current:
+  the feed is set low for the output's loss, gout 0.980 / 0.976 / 0.983 (0.993 in the earlier
+  stages runs, with vbc's diode at L = 3 and c about 0.1 V lower; rqm_output's header, Gain).
 
-The whole chain is then Iout = chain x Ix Iy / (2 Ib), chain = k gin^2 gout (stages bench):
+The whole chain is then Iout = chain x Ix Iy / (2 IBIAS), chain = k gin^2 gout (IBIAS / Ib),
+with k the squarer's gain in the macro against the stack's current (stages bench, whose chain is
+the product part of IOUT over its ideal 5 uA):
 
-| corner | squarer k (squarer bench) | k in the macro | input gin | output gout | chain | source |
-|---|---|---|---|---|---|---|
-| tt | 1.064 | 1.056 | 0.978 | 0.993 | 1.001 | f532139 runs, extr. core |
-| ss | 1.078 | 1.075 | 0.978 | 0.993 | 1.020 | f532139 runs, extr. core |
-| ff | 1.055 | 1.042 | 0.977 | 0.993 | 0.986 | f532139 runs, extr. core |
+| corner | squarer k (squarer bench) | k in the macro | input gin | output gout | IBIAS / Ib | chain | source |
+|---|---|---|---|---|---|---|---|
+| tt | 1.064 | 1.054 | 0.978 | 0.980 | 1.012 | 0.999 | a3e345a run, extr. core |
+| ss | 1.078 | 1.073 | 0.978 | 0.976 | 1.013 | 1.015 | a3e345a run, extr. core |
+| ff | 1.055 | 1.040 | 0.977 | 0.983 | 1.011 | 0.987 | a3e345a run, extr. core |
 
-k's spread over the corners, +2.0 / -1.4 %, is the whole of the chain's spread; the plan's
-replica gain servo was tried and left out (Open items).
+About tt the chain spreads +1.6 / -1.2 % (ss / ff): k in the macro moves +1.8 / -1.3 % and the
+output's gout -0.4 / +0.4 %, the other way; gin and IBIAS / Ib hardly move. The plan's replica
+gain servo was tried and left out (Open items).
 
 ### Where it bends: inversion level, body effect, mobility degradation, Vds
 
@@ -228,72 +228,75 @@ with that Ib. Three readings of the squarer, and the device law alone:
    from 0.25 to 40 uA, 1.2..1.6 % above. At the design point the two differ by +0.2 %, the
    other sign, so there body effect is below what this comparison resolves (the what-if also
    moves V(d) and TN1's own threshold).
-4. **Vds.** In the macro rqm_output holds c at 1.17..1.41 V (1.29 V at tt, zero input), so the upper devices
+4. **Vds.** In the macro rqm_output holds c at 1.26..1.53 V over the three corners (1.40 V at tt,
+   zero input; 1.18 V at ff 1.62 V 85 C; rqm_output's header), so the upper devices
    run at a Vds that is not TN1's (TN1's Vds is its own VGS); channel-length modulation then
    moves the upper current against the loop law. The triangles hold c at 1.2 V, the circles at
    V(d) (every upper device at TN1's Vds): k_1.2V - k_V(d) is +0.005 (+0.4 %) at Ib = 10 uA,
    +0.008 at 20 uA, and -0.039 at 0.25 uA, where V(d) is 0.88 V and c at 1.2 V gives the upper
    devices a much larger Vds than TN1's. L = 4 um keeps it small at the design point. The triangles
    stop at Ib = 20 uA, where V(d) reaches 1.48 V and c at 1.2 V would take the upper devices out
-   of saturation.
+   of saturation. The bench's 1.2 V is the level c had before vbc's diode went to L = 2;
+   the macro's own k at its c, 1.40 V at tt, is the stages bench's 1.054 (the table above,
+   the input's common-mode draw included).
 
 The curvature left after the best gain, largest residual of the fit over s = +-2 Ib, is 0.05 %
 FS at the design point (sqinv, c at 1.2 V, and the squarer bench, tt) against 3.4 % FS at
 Ib = 0.25 uA, 0.9 % FS at 5 uA and 0.24..0.44 % FS at 20..160 uA (c at V(d)): the design point
-sits near the least curvature of the range. Over the corners (squarer bench, rqm_squarer.toml, extracted core; f532139 runs) the
-curvature is 0.050 / 0.145 / 0.055 % FS and k 1.064 / 1.078 / 1.055 (tt / ss / ff).
+sits near the least curvature of the range. Over the corners (squarer bench, c at 1.2 V, extr. core;
+a3e345a run) the curvature is 0.050 / 0.145 / 0.055 % FS and k 1.064 / 1.078 / 1.055 (tt / ss / ff).
 
 ## Electrical characteristics
 
 Limits are the specification's (signoff/romquadmult.limits.toml); "stretch" rows gate nothing.
-Every figure is from the f532139 runs (**extr. core**) unless its row says otherwise; the bench
-named is the deck in benches/, or for a command bench its script (scripts/). Rows marked
-[^yosys] hold the sequencer as its earlier Yosys netlist.
+Every figure is from the a3e345a run (**extr. core**, the sequencer at transistor level as the
+flow's routed netlist where the bench holds it) unless its row says otherwise; the bench named is
+the deck in benches/, or for a command bench its script (scripts/). "rerun": the wake bench's ff
+run of the a3e345a run is not quoted (How to read the figures)[^wake].
 
 | parameter | conditions | limit | tt 1.80 V 27 C | ss 1.62 V -20 C | ff 1.98 V 85 C | bench, netlist, run |
 |---|---|---|---|---|---|---|
-| DC product error (%FS) | 21 x 21 grid, Ix, Iy -10..10 uA, of 5 uA | <= 3 | 0.39 | 2.19 | 1.77 | dcgrid, extr. core, f532139 |
-| function (%FS) | whole macro with its sequencer: wakes, then five held products | <= 3 | 0.36 | 2.19 | 1.08 | func, extr. core[^yosys], f532139 |
-| chain gain | product part of IOUT over Ix Iy / 2 Ib (stretch) | | 1.001 | 1.020 | 0.986 | stages, extr. core, f532139 |
-| -3 dB bandwidth (MHz) | Ix to IOUT, Iy = 10 uA, worst of Ix = -10, 0, +10 uA | >= 10 (stretch 25) | 13.55 | 12.74 | 13.87 | ac, extr. core, f532139 |
-| THD at 1 MHz (%) | Ix 8 uA peak, Iy = 10 uA, harmonics 2..9 | <= 1.5 (stretch 0.5) | 0.72 | 0.66 | 0.81 | thd, extr. core, f532139 |
-| THD at 100 kHz (%) | as above at 100 kHz (stretch) | | 0.075 | 0.086 | 0.084 | thd100k, extr. core, f532139 |
-| offset sigma (uA) | untrimmed, zero input, 40 fixed seeds | | | 0.259 | | mc, extr. core, f532139 |
-| mismatch yield (share) | 40 seeds with offset within 0.5 uA and gain within 8 % | >= 0.95 | | 0.975 | | mc, extr. core, f532139 |
-| saturation margin (mV) | least Vds - Vdsat of every saturated device, zero and four full-scale inputs | >= 50 | 98.8 | 63.1 | 63.7 | headroom, extr. core, f532139 |
-| wake-up (us) | PD falls to IOUT within 1 % of settled, worst of three cases | <= 2 | 0.99 | 1.05 | 1.10 | wake, extr. core[^yosys], f532139 |
-| READY (us) | PD falls to READY's rise | <= 2 | 1.74 | 1.81 | 1.84 | wake, extr. core[^yosys], f532139 |
-| READY after settling (us) | READY less wake-up, least of three cases | >= 0 | 0.75 | 0.75 | 0.74 | wake, extr. core[^yosys], f532139 |
-| input pin in rails (V) | lowest IX or IY voltage over the wake records, inputs live at +-10 uA | >= -0.1 | -0.001 | -0.001 | -0.002 | wake, extr. core[^yosys], f532139 |
-| active current (uA) | VDDA, largest of zero and four full-scale inputs | <= 400 | 366.9 | | | idd, extr. core, f532139 |
-| power-down current (uA) | VDDA, PD high, clock running, inputs live at +-10 uA | <= 1 | | | 0.0015 | pd, extr. core[^yosys], f532139 |
-| sequencer current (uA) | VDDD in power-down, clock running (reported) | | | | 5.09 | pd, extr. core[^yosys], f532139 |
-| squarer curvature (%FS) | squarer alone, after the best gain, s = -20..20 uA | <= 1 | 0.050 | 0.145 | 0.055 | squarer (rqm_squarer.toml), extracted core, f532139 |
-| squarer k | as above (stretch) | | 1.064 | 1.078 | 1.055 | squarer, extracted core, f532139 |
-| output noise at 1 kHz (pA/rtHz) | .noise estimate, zero input / Iy = 10 uA | | 48.4 / 54.5 | not run | not run | noise, extr. core, sheet run |
-| output noise, 1 Hz..1 MHz (nA rms) | .noise estimate, zero input / Iy = 10 uA | | 8.6 / 9.5 | not run | not run | noise, extr. core, sheet run |
-| model agreement (%FS) | Verilog-A model against the transistors on the 21 x 21 DC grid, worst point, of 5 uA | <= 0.5 | 0.075 | 0.075 | 0.084 | model (scripts/model_bench.py), model against extr. core; tt sheet2 run (0.0745; the model run at tt gave 0.075), ss and ff model runs |
-| model full-scale gain | the fitted model's g + 2 ecu: the product part of the output at the four full-scale corners, over 5 uA | 0.97..1.03 | 1.0028 | 1.0220 | 0.9877 | model, fitted to extr. core; tt sheet2 run (as the model run at tt), ss and ff model runs |
-| lock-in amplitude error (%) | 0.1 uA tone at 10 kHz under interference, 1000 reference periods, on the model (reported) | | -0.03 | +1.52 | -1.57 | lockin, model fitted to extr. core; tt sheet2 run (-0.0305; the model run at tt gave -0.03), ss and ff model runs |
-| sequencer bench failures (count) | self-checking bench in Icarus, on the RTL and on the routed netlist at unit delay (logic: no corner) | 0 | 0 | | | seq (scripts/seq_bench.sh), RTL and flow netlist, seq and flow runs |
-| sequencer unknown outputs (count) | outputs X or Z at a check after PD first rose, RTL and routed netlist (logic) | 0 | 0 | | | seq, RTL and flow netlist, seq and flow runs |
-| sequencer setup slack (ns) | routed, at 32 MHz; Liberty slow ss 1.60 V -40 C and fast ff 1.95 V -40 C, 5 % derate, recovery included | >= 0 | 22.45 | | | flow (scripts/seq_flow_figures.py), flow netlist, seq and flow runs |
-| sequencer hold slack (ns) | as above, removal included | >= 0 | 0.125 | | | flow, flow netlist, seq and flow runs |
-| sequencer route violations (count) | left by the detailed router | 0 | 0 | | | flow, flow netlist, seq and flow runs |
+| DC product error (%FS) | 21 x 21 grid, Ix, Iy -10..10 uA, of 5 uA | <= 3 | 0.394 | 1.660 | 1.654 | dcgrid, extr. core, a3e345a |
+| function (%FS) | whole macro with its sequencer: wakes, then five held products | <= 3 | 0.213 | 1.659 | 0.966 | func, extr. core, a3e345a |
+| chain gain | product part of IOUT over Ix Iy / 2 IBIAS (stretch) | | 0.9990 | 1.0150 | 0.9870 | stages, extr. core, a3e345a |
+| -3 dB bandwidth (MHz) | Ix to IOUT, Iy = 10 uA, worst of Ix = -10, 0, +10 uA | >= 10 (stretch 25) | 13.33 | 12.47 | 13.69 | ac, extr. core, a3e345a |
+| THD at 1 MHz (%) | Ix 8 uA peak, Iy = 10 uA, harmonics 2..9 | <= 1.5 (stretch 0.5) | 0.710 | 0.648 | 0.800 | thd, extr. core, a3e345a |
+| THD at 100 kHz (%) | as above at 100 kHz (stretch) | | 0.0748 | 0.0831 | 0.0847 | thd100k, extr. core, a3e345a |
+| offset sigma (uA) | untrimmed, zero input, 40 fixed seeds: sample standard deviation | | | 0.253 | | mc, extr. core, a3e345a |
+| mismatch yield (share) | 40 seeds with offset within 0.5 uA and gain within 8 % | >= 0.95 | | 0.975 | | mc, extr. core, a3e345a |
+| saturation margin (mV) | least Vds - Vdsat of every saturated device, zero and four full-scale inputs | >= 50 | 72.8 | 62.4 | 63.7 | headroom, extr. core, a3e345a |
+| wake-up (us) | PD falls to IOUT within 1 % of settled, worst of three cases | <= 2 | 1.072 | 1.133 | rerun | wake, extr. core, a3e345a |
+| READY (us) | PD falls to READY's rise | <= 2 | 1.805 | 1.805 | rerun | wake, extr. core, a3e345a |
+| READY after settling (us) | READY less wake-up, least of three cases | >= 0 | 0.732 | 0.672 | rerun | wake, extr. core, a3e345a |
+| input pin in rails (V) | lowest IX or IY voltage over the wake records, inputs live at +-10 uA | >= -0.1 | -0.001 | -0.001 | rerun | wake, extr. core, a3e345a |
+| active current (uA) | VDDA, largest of zero and four full-scale inputs | <= 400 | 366.35 | | | idd, extr. core, a3e345a |
+| power-down current (uA) | VDDA, PD high, clock running, inputs live at +-10 uA | <= 1 | | | 0.00154 | pd, extr. core, a3e345a |
+| sequencer current (uA) | VDDD in power-down, clock running (reported) | | | | 12.07 | pd, extr. core (sequencer: routed netlist), a3e345a |
+| squarer curvature (%FS) | squarer alone, after the best gain, s = -20..20 uA (limit of signoff/rqm_squarer.toml) | <= 1 | 0.050 | 0.145 | 0.055 | squarer, extr. core, a3e345a |
+| squarer k | as above (stretch) | | 1.0635 | 1.0782 | 1.0546 | squarer, extr. core, a3e345a |
+| output noise at 1 kHz (pA/rtHz) | .noise estimate, zero input / Iy = 10 uA | | 47.7 / 53.9 | not run | not run | noise, extr. core, sheet run |
+| output noise, 1 Hz..1 MHz (nA rms) | .noise estimate, zero input / Iy = 10 uA | | 8.5 / 9.3 | not run | not run | noise, extr. core, sheet run |
+| model agreement (%FS) | Verilog-A model against the transistors on the 21 x 21 DC grid, worst point, of 5 uA | <= 0.5 | 0.0805 | 0.0794 | 0.0904 | model (scripts/model_bench.py), model against extr. core, a3e345a |
+| model full-scale gain | the fitted model's g + 2 ecu: the product part of the output at the four full-scale corners, over 5 uA | 0.97..1.03 | 1.0007 | 1.0168 | 0.9889 | model, fitted to extr. core, a3e345a |
+| lock-in amplitude error (%) | 0.1 uA tone at 10 kHz under interference, 1000 reference periods, on the model (reported) | | -0.530 | +0.482 | -1.603 | lockin, model fitted to extr. core, a3e345a |
+| sequencer bench failures (count) | self-checking bench in Icarus, on the RTL and on the routed netlist at unit delay (logic: no corner) | 0 | 0 | | | seq (scripts/seq_bench.sh), RTL and flow netlist, a3e345a |
+| sequencer unknown outputs (count) | outputs X or Z at a check after PD first rose, RTL and routed netlist (logic) | 0 | 0 | | | seq, RTL and flow netlist, a3e345a |
+| sequencer setup slack (ns) | routed, at 32 MHz; Liberty slow ss 1.60 V -40 C and fast ff 1.95 V -40 C, 5 % derate, recovery included | >= 0 | 22.45 | | | flow (scripts/seq_flow_figures.py), flow netlist, a3e345a |
+| sequencer hold slack (ns) | as above, removal included | >= 0 | 0.125 | | | flow, flow netlist, a3e345a |
+| sequencer route violations (count) | left by the detailed router | 0 | 0 | | | flow, flow netlist, a3e345a |
 
 The sequencer's rows are logic figures with no corner: the flow times its own two Liberty
 corners (flow/config.mk: the kit has no Liberty at the macro's 1.62 V -20 C or 1.98 V 85 C; the
 nearest slow one is 1.60 V -40 C, the fastest 1.95 V -40 C), and they stand in the tt column.
 
-Not in the table: the bias lines' wake (biaswake bench, a design record: 1.09 / 1.35 / 1.02 us,
-f532139 runs, extr. core) and the six crossed corners of doc/crossings.md (two open misses there:
-Open items).
+Not in the table: the bias lines' wake (biaswake bench, a design record: 1.099 / 1.366 / 1.025
+us, a3e345a run, extr. core) and the six crossed corners of doc/crossings.md (run on the design
+before the vbc merge: Open items).
 
 ## Curves
 
-All curves are drawn by scripts/plots.py from the records of `make sheet` (the sheet runs; the
-lock-in record from a sheet2 run of the same command); each PNG names its bench, corner and
-netlist in its footer.
+All curves are drawn by scripts/plots.py from the records of `make sheet` (the sheet runs);
+each PNG names its bench, corner and netlist in its footer.
 
 ### DC transfer and error over the grid
 
@@ -301,18 +304,32 @@ netlist in its footer.
 
 *Sheet run dcgrid, tt 1.80 V 27 C, extr. core: Iout against Ix at Iy = -10, -5, 0, +5, +10 uA
 (dotted: the ideal Ix Iy / 2 Ib), and the error at every one of the 441 points in % of 5 uA
-(largest 0.39 % FS in this run, as in the f532139 run). It grows towards the (+, +) corner:
-the gain (1.0018 at tt) and the x and y feedthrough (+0.16 / +0.12 % FS, rqm_input's header,
-from the bench's 10 MOhm pin terms); at ss the gain of 1.020 makes it 2.19 % FS (f532139 run).*
+(largest 0.39 % FS, at Ix = Iy = -10 uA, as in the a3e345a run: 0.394 % FS there and here).*
+
+![DC product error against Ix and Iy over the grid](grid_error.png)
+
+*The same record: the product error, Iout - Ix Iy / 2 Ib in % of 5 uA, at each of the 441
+points, against Ix with a line for each Iy (left) and against Iy with a line for each Ix
+(right); circled, the largest.*
+
+The error is signed and smooth over the grid: -0.39 % FS at (-10, -10) uA, +0.15 % FS at
+(+10, +10) and +0.08 % FS at the two other full-scale corners, under 0.2 % FS at all but 58 of
+the 441 points, 0.13 % FS rms. Most of it is linear in each input: a least-squares fit of gain,
+offset and an x and a y feedthrough term to this grid gives a gain of 0.9994 and feedthrough of
++0.15 % FS at full scale on each input (rqm_input's header: the bench's 10 MOhm pin terms feed
+the pedestal on the receiver's side only), which add at (-10, -10) and cancel at (+10, -10) and
+(-10, +10); what these four terms leave is at most 0.11 % FS. The two panels are nearly alike: the error is close to symmetric in x and y. At ss
+and ff the gain moves (1.017 and 0.987, dcgrid, a3e345a run) and the largest error with it:
+1.66 % FS at (+10, +10) at ss, 1.65 % FS at (-10, -10) at ff.
 
 ### Bandwidth against Ix
 
 ![bandwidth against Ix](bandwidth.png)
 
 *Sheet run acsweep, tt, extr. core: the product's response from Ix to the termination current
-at Iy = 10 uA, and its -3 dB point at nine Ix operating points: 13.55 MHz at Ix = -10 uA
-rising to 14.80 at 0 and 15.61 at +10 uA (the f532139 ac runs: 13.55 / 14.80 / 15.61 at tt,
-12.74 / 14.07 / 14.75 at ss, 13.87 / 15.18 / 16.30 at ff). The worst point is
+at Iy = 10 uA, and its -3 dB point at nine Ix operating points: 13.33 MHz at Ix = -10 uA
+rising to 14.50 at 0 and 14.96 at +10 uA (the a3e345a ac runs: 13.33 / 14.50 / 14.96 at tt,
+12.47 / 13.78 / 14.21 at ss, 13.69 / 14.91 / 15.64 at ff). The worst point is
 Ix = -10 uA, where all of the product goes through squarer 2 and the x receiver carries its
 least current (10 uA), so the pin's pole (0.5 pF of bench capacitance and the copies' gates)
 is lowest; the termination's own pole is about 32 MHz at tt.*
@@ -323,9 +340,9 @@ is lowest; the termination's own pole is about 32 MHz at tt.*
 
 *Sheet runs thdamp and thdamp100k, tt, extr. core: Ix = A sin(2 pi f t) for A = 2..10 uA peak,
 Iy = 10 uA; harmonics 2..9 of the termination current over whole periods (measure/thd.py).
-At 8 uA: 0.72 % at 1 MHz and 0.075 % at 100 kHz, as in the f532139 thd and thd100k runs; at
-10 uA 0.92 % and 0.10 %. H2 dominates and grows with amplitude and about in proportion to
-frequency (H2 0.69 % at 1 MHz, 0.071 % at 100 kHz, 8 uA): it is the unequal delay of two
+At 8 uA: 0.71 % at 1 MHz and 0.075 % at 100 kHz, as in the a3e345a thd and thd100k runs; at
+10 uA 0.91 % and 0.10 %. H2 dominates and grows with amplitude and about in proportion to
+frequency (H2 0.68 % at 1 MHz, 0.072 % at 100 kHz, 8 uA): it is the unequal delay of two
 signal paths (rqm_input's header: the fold path against the pin's), while the squarers'
 curvature, which does not grow with frequency, is what is left at 100 kHz.*
 
@@ -333,10 +350,12 @@ curvature, which does not grow with frequency, is what is left at 100 kHz.*
 
 ![wake-up waveform with READY](wake.png)
 
-*Sheet run wakerec, tt, extr. core, sequencer at transistor level as its earlier Yosys
-netlist[^yosys]: PD falls at t = 0 with the inputs
-live at (+10, +10) uA (the wake bench's first case alone, benches/wakerec.sp); Iout, PD and
-READY. Within 1 % of its settled 5.02 uA at 0.97 us; READY at 1.79 us. Before en_out the
+*Sheet run wakerec, tt, extr. core, sequencer at transistor level as the flow's routed netlist:
+PD falls at t = 0 with the inputs live at (+10, +10) uA (the wake bench's first case alone,
+benches/wakerec.sp, trtol = 1); Iout, PD and READY. Within 1 % of its settled 5.01 uA at
+1.04 us; READY at 1.79 us (the a3e345a wake run's first case, at trtol = 3: 1.044 and 1.792 us;
+its worst of three cases, 1.072 and 1.805 us at tt, 1.133 and 1.805 us at ss, are the table's;
+ff: rerun[^wake]). Before en_out the
 output stays near zero but dips to -1.15 uA at 0.24 us, as the bias starts (en_bias, en_fast);
 at en_out (0.81 us) it peaks at 9.6 uA for a few tens of ns before settling. Both lie before
 READY, which is why the output is valid only with READY high.*
@@ -346,19 +365,21 @@ READY, which is why the output is valid only with READY high.*
 ![Monte Carlo offset histogram](mc_offset.png)
 
 *Sheet run mc, ss 1.62 V -20 C, 40 fixed seeds (signoff's), extr. core: the untrimmed zero-input
-offset of each sample; dashed, the +-0.5 uA pass window. Mean -0.010 uA, sigma 0.259 uA; gain
-error sigma 1.82 %; 39 of 40 pass (one at +0.61 uA), as in the f532139 mc run.*
+offset of each sample; dashed, the +-0.5 uA pass window. Mean -0.010 uA, sigma 0.253 uA (sample
+standard deviation); gain error sigma 1.73 %; 39 of 40 pass (one at +0.593 uA), as in the
+a3e345a mc run.*
 
 ### Lock-in record (from the model)
 
 ![lock-in record on the model](lockin.png)
 
-*From the **model**, not from transistors: sheet2 run of the lockin bench, tt 1.80 V 27 C
-(`signoff sim signoff/romquadmult.toml lockin --corner tt_1v80_27c`, 2026-12-24, commit
-28bef0d), which first fitted model/rqm.va to the transistors at tt (extr. core) and then ran
-the record on the fitted model; drawn from the run's lockin.csv and lockin_wave.csv. Left:
-the termination current over three reference periods from 0.2 ms. Right: the tone's amplitude
-recovered from the first N periods.*
+*From the **model**, not from transistors: sheet run of the lockin bench, tt 1.80 V 27 C
+(`signoff sim signoff/romquadmult.toml lockin --corner tt_1v80_27c`, make sheet), which first
+fitted model/rqm.va to the transistors at tt (extr. core) and then ran the record on the fitted
+model; drawn from the run's lockin.csv and lockin_wave.csv. Left: the termination current over
+three reference periods from 0.2 ms. Right: the tone's amplitude recovered from the first N
+periods. The sheet run's record is the a3e345a run's lockin record at tt figure for figure
+(-0.5297 % in both, and the same fitted card).*
 
 The record (benches/lockin.sp, measured by measure/lockin.py): IX carries the sensor tone,
 0.1 uA peak (1 % of the full-scale input) at 10 kHz, under interference: 3 uA at 50 Hz (30
@@ -372,29 +393,33 @@ mean of (Iref / 2 Ib)(2 / pi) A, so A = pi Ib mean / Iref.
 
 The output (left) swings 2.5 uA peak to peak, nearly all of it the interference chopped by the
 reference; the tone's own share is 0.05 uA peak. The recovered amplitude (right) is 49 % low
-after 10 periods and 4.8 % high after 100, and after 1000 periods it is 0.09997 uA:
-**lockin.amp_err_pct = -0.03 %** at tt (row lockin_error, reported, no limit). The model runs
-give +1.52 % at ss and -1.57 % at ff (the table above).
+after 10 periods and 4.3 % high after 100, and after 1000 periods it is 0.09947 uA:
+**lockin.amp_err_pct = -0.53 %** at tt (row lockin_error, reported, no limit; -0.530 % in the
+a3e345a run). That run gives +0.48 % at ss and -1.60 % at ff (the table above).
 
 What this figure is and is not:
 - It is the model's, with the parameters fitted to the transistors at that corner (at tt: gain
-  1.0028 at full scale, offset 0.73 nA; the [Verilog-A model](#verilog-a-model) below). It
+  1.0007 at full scale, offset 1.18 nA; the [Verilog-A model](#verilog-a-model) below). It
   tells how the macro's fitted DC law and its fitted linear dynamics carry the record; a
   transistor-level run of 100 ms was not made.
-- The model has no noise and no mismatch: the macro's own output noise (9.5 nA rms over
-  1 Hz..1 MHz, [noise](#noise-an-estimate)) and a part's untrimmed offset (sigma 0.259 uA at ss)
+- The model has no noise and no mismatch: the macro's own output noise (9.3 nA rms over
+  1 Hz..1 MHz, [noise](#noise-an-estimate)) and a part's untrimmed offset (sigma 0.253 uA at ss)
   are not in it. An output offset does not average out: 1 nA of it is +3.1 % of this tone, and
-  an offset of 0.26 uA would be about 8 times the tone's own mean output (0.032 uA). A lock-in
+  an offset of 0.25 uA would be about 8 times the tone's own mean output (0.032 uA). A lock-in
   use needs the offset trimmed or chopped away outside the macro.
 - The figure is one noise draw. By estimate (not run over seeds), the bench's noise alone leaves
   about +-1.1 % (one sigma) on the amplitude after 1000 periods: 20 independent values a period,
   0.1 uA rms each. The fitted model's DC law evaluated on the same record without its noise (a
-  calculation with measure.fit's product and the run's fitted card, not a simulation) gives
-  +0.26 %: +0.28 % from the gain, +0.13 % from the constant terms (the offset's 0.73 nA less
-  the Iy^2 term's 0.69 nA at Iy = +-10 uA), -0.15 % from the interference through the error
-  terms. The rest of the -0.03 %, about -0.3 %, is the noise draw and the model's dynamics.
-  At ss and ff the fitted full-scale gain is 1.022 and 0.988 (+2.2 % and -1.2 %), of the same
-  sign as those corners' figures; their other terms were not taken apart here.
+  calculation with measure.fit's product and the a3e345a run's fitted card at tt, at the pins'
+  own currents on a 25 ns grid, not a simulation) gives -0.31 %: -0.06 % is the bench's 10 MOhm
+  share of each pin current, which the ideal law shows as well; +0.04 % the gain (g and ecu);
+  -0.02 % the constant terms (the offset's 1.18 nA less the Iy^2 term's 1.19 nA at
+  Iy = +-10 uA); -0.26 % the interference through exx: the 50 Hz and 23.3 kHz currents' mean
+  square on IX (6.5 uA^2) puts a constant -0.08 nA on the output, which the record's mean reads
+  as tone. The other error terms give under 0.01 % each. The rest of the -0.53 %, about
+  -0.2 %, is the noise draw and the model's dynamics. At ss and ff the fitted full-scale gain is
+  1.017 and 0.989 (+1.7 % and -1.1 %), of the same sign as those corners' figures; their other
+  terms were not taken apart here.
 
 ## Power-down and wake-up
 
@@ -420,19 +445,19 @@ rises at phi + (N + 1) T after PD falls:
 A PD pulse of any length while awake starts the whole sequence again; en_bias then stays low for
 at least 5 T = 156 ns after PD falls, long enough for the clamps to discharge every line (the
 wake bench's third case: PD high for 50 ns after a settled wake). Settling (1 % of the final
-output, worst of the three wake cases): 0.99 / 1.05 / 1.10 us (tt / ss / ff, f532139 runs,
-sequencer as its earlier Yosys netlist[^yosys]), well before READY. The sheet's own record
-(wakerec, tt, the first case, same netlist): settled at 0.97 us, READY at 1.79 us, 0.82 us
-later. Note: the f532139 tt READY figure, 1.74 us, lies under the sequencer's own earliest
-57 T = 1.781 us; the sheet run of the same case gives 1.792 us. That figure is unexplained
-and stands until the wake bench is run on the flow's netlist. In logic simulation of the flow's
-routed netlist (seq bench, Icarus at unit delay, seq and flow runs) READY rose 1.7825..1.8132 us
+output, worst of the three wake cases): 1.072 / 1.133 us at tt / ss, with READY at 1.805 /
+1.805 us, 0.732 / 0.672 us later (a3e345a run, extr. core, the sequencer as the flow's routed
+netlist at transistor level); ff: rerun[^wake]. The sheet's own record (wakerec, tt, the first
+case, same netlists): settled at 1.042 us, READY at 1.793 us, 0.750 us later. Every READY
+figure here, 1.793..1.805 us, lies between the sequencer's own 57 T = 1.781 us and 58 T =
+1.813 us. In logic simulation of the
+flow's routed netlist (seq bench, Icarus at unit delay, a3e345a run) READY rose 1.7825..1.8132 us
 after PD fell, over 37 wakes at different clock phases.
 
-Supply currents: VDDA 366.9 uA awake at tt (idd, largest over zero and the four full-scale
-inputs); 1.5 nA in power-down at ff 1.98 V 85 C with the clock running and the inputs live (pd),
-and the sequencer 5.09 uA from VDDD there (f532139 runs, extr. core, the sequencer as its
-earlier Yosys netlist[^yosys]).
+Supply currents: VDDA 366.35 uA awake at tt (idd, largest over zero and the four full-scale
+inputs); 1.54 nA in power-down at ff 1.98 V 85 C with the clock running and the inputs live (pd),
+and the sequencer 12.07 uA from VDDD there (a3e345a run, extr. core, the sequencer as the flow's
+routed netlist at transistor level).
 
 ## Noise (an estimate)
 
@@ -445,8 +470,8 @@ through a noiseless 1 V/A current-controlled source in the ammeter's branch.
 
 | operating point | at 1 kHz | at 100 kHz | 1 Hz..1 MHz | full scale 3.54 uA rms over it |
 |---|---|---|---|---|
-| zero input | 48.4 pA/rtHz | 9.0 pA/rtHz | 8.6 nA rms | 52.2 dB |
-| Ix = 0, Iy = 10 uA | 54.5 pA/rtHz | 10.0 pA/rtHz | 9.5 nA rms | 51.4 dB |
+| zero input | 47.7 pA/rtHz | 8.9 pA/rtHz | 8.5 nA rms | 52.4 dB |
+| Ix = 0, Iy = 10 uA | 53.9 pA/rtHz | 9.8 pA/rtHz | 9.3 nA rms | 51.6 dB |
 
 The 1 kHz figure is mostly flicker noise (the density falls about fivefold by 100 kHz). It is
 the multiplier's own output noise, so in a lock-in use it lands in the demodulated band
@@ -489,33 +514,33 @@ least-squares fit of the product terms to the termination current at the pins' o
 runs, each pin's capacitance from its admittance beyond the bench's source up to 10 MHz, then
 fo, qo and ta by a least-squares fit of the macro's output current, normalised to its 10 kHz
 value, up to 30 MHz. The run leaves the .model card (rqm_fit.sp) and fit.txt in its folder.
-At tt (sheet2 run of the model bench):
+At tt (a3e345a run of the model bench, fitted to the extr. core):
 
 | parameter | tt | parameter | tt |
 |---|---|---|---|
-| g (g + 2 ecu) | 1.0028 (1.0028) | vx0, vy0 | 0.740 V |
-| ioff | 0.73 nA | rx1, ry1 | 5.09 kOhm |
-| fx, fy | 2.1e-7, 1.9e-7 | cx, cy | 0.88, 0.86 pF |
-| exx, eyy | -0.015 %, -0.014 % | fo | 32.4 MHz |
-| exxy, exyy | -0.033 %, -0.032 % | qo | 0.592 |
-| ecu | 0.0005 % | ta | 2.66 ns |
+| g (g + 2 ecu) | 0.9999 (1.0007) | vx0, vy0 | 0.740 V |
+| ioff | 1.18 nA | rx1, ry1 | 5.09 kOhm |
+| fx, fy | -5.2e-7, -5.5e-7 | cx, cy | 0.88, 0.86 pF |
+| exx, eyy | -0.025 %, -0.024 % | fo | 29.9 MHz |
+| exxy, exyy | -0.032 %, -0.031 % | qo | 0.595 |
+| ecu | 0.040 % | ta | 2.68 ns |
 
-The fit's own worst residual on the grid is 0.073 % FS (at Ix = +10, Iy = -10 uA); the model
-run on the same grid agrees with the transistors within 0.075 % FS (row model_agreement; 0.075 /
-0.075 / 0.084 % FS at tt / ss / ff, the table above).
+The fit's own worst residual on the grid is 0.079 % FS (at Ix = +10, Iy = -10 uA); the model
+run on the same grid agrees with the transistors within 0.0805 % FS (row model_agreement; 0.0805 /
+0.0794 / 0.0904 % FS at tt / ss / ff, the table above).
 
 **Where it departs from the transistors** (the design failures notes, "Design failures met,
 with cause and fix", section "Model: one output pole could not follow the chain's phase"):
 - The ac shape. The chain holds 17.8 ns of group delay at Ix = -10 uA (23 ns at +10 uA) while its
   magnitude is down only 1.2 dB at 10 MHz: four or more poles near 35 MHz. The pole pair and
-  all-pass follow it within 1.2..1.4 dB and 30..33 degrees up to 30 MHz (1.23 dB and 30.9
-  degrees at tt in the sheet2 run), not closer.
-- Bandwidth several % low: 12.60 MHz against the transistors' 13.53 MHz at tt (sheet2 run,
-  worst of the three Ix-driven runs, -6.9 %); that section records 12.5 / 11.9 / 12.9 MHz
-  against 13.5 / 12.7 / 13.9 (tt / ss / ff) from the model bench on branch helper/model.
+  all-pass follow it within 1.35..1.49 dB and 29..33 degrees up to 30 MHz (1.36 / 1.35 / 1.49
+  dB and 30.2 / 29.4 / 32.3 degrees at tt / ss / ff in the a3e345a run), not closer.
+- Bandwidth several % low: 12.38 / 11.72 / 12.70 MHz against the transistors' 13.30 / 12.46 /
+  13.68 MHz at tt / ss / ff (a3e345a run of the model bench, worst of the three Ix-driven runs;
+  -7.0 % at tt).
 - Unequal delays between signal paths are not in it: the output's two paths (squarer 1's
   excess through the mirror, as that section says) and the input's fold path against the pin's
-  (rqm_input's header; the H2 that dominates THD at 1 MHz, 0.72 % at tt). The model forms its
+  (rqm_input's header; the H2 that dominates THD at 1 MHz, 0.71 % at tt). The model forms its
   product before one linear output filter, so by its structure it has no distortion that grows
   with frequency; it was not run for THD.
 - No noise, no mismatch (the nominal part at each corner), no supply or temperature inside (one
@@ -552,22 +577,27 @@ figure here is from its extracted layout.
 
 ## Open items
 
-From signoff/pending and the design review (doc/design_review.rst), as they stand:
+From signoff/pending and the design review (doc/design_review.rst), with the figures of the
+a3e345a run:
 
-- Gain spread: the chain's gain 1.001 / 1.020 / 0.986 (tt / ss / ff) against the plan's +-1 %;
+- Gain spread: the chain's gain 0.999 / 1.015 / 0.987 (tt / ss / ff) against the plan's +-1 %;
   the replica gain servo's first attempt was left out (doc/failures.md). Product error at ss
-  2.19 % FS against a 2 % FS design target (limit 3 %, met).
-- Offset sigma 0.259 uA at ss against a 0.2 uA design target (the mismatch row passes, 39 of 40).
-- Crossings (doc/crossings.md): saturation margin misses at ff 1.62 V 85 C and tt with VDDA 1.62 V
-  (the output's common gate), and at ff 1.98 V 85 C with high-resistance passives (an input
-  cascode); at ff 1.62 V 85 C the wake bench's third case did not raise READY again within
-  13.1 us (default trtol; not taken apart, and run on the sequencer's earlier netlist).
-- The wake bench at trtol = 1 (the transistor-level sequencer mis-counts in ngspice at VDDA
-  1.62 V / VDDD 1.98 V with the default): its records have since been shortened (cases 1 and 3
-  share one run, benches/wake.sp) to bring it under signoff's 30-minute limit at trtol = 1; no
-  run of it is in this sheet.
-- The func, wake and pd figures here hold the sequencer as its earlier Yosys netlist[^yosys];
-  they stand until those benches are run on the OpenROAD flow's netlist.
+  1.66 % FS, under the 2 % FS design target (limit 3 %, met).
+- Offset sigma 0.253 uA at ss against a 0.2 uA design target (the mismatch row passes, 39 of 40;
+  the largest offset, the one that fails, +0.593 uA).
+- The wake bench at ff: in the a3e345a run (trtol = 3, the three cases in one run) the
+  transistor-level sequencer mis-counted in ngspice at ff 1.98 V 85 C: READY at 0.98 us, before
+  the output settled, and the pin-in-rails row at -0.44 V, both missed. Those cells read
+  "rerun"[^wake]; the bench has since been split in two (wake: cases 1 and 3, wake2: case 2,
+  commit 960b973).
+- Crossings (doc/crossings.md): run on the design before the vbc merge. Its misses on the
+  output's common gate (ff 1.62 V 85 C, and tt with VDDA 1.62 V) are what vbc's diode at L = 2
+  answers (the design failures notes, "Output: the common gate out of saturation at 1.62 V, fast
+  and hot": MC2 57.7 mV at ff 1.62 V 85 C in the headroom bench), but the crossings were not run
+  again whole on the new design; the input cascode's miss at ff 1.98 V 85 C with high-resistance
+  passives (vbni), and the wake bench's third case at ff 1.62 V 85 C not raising READY again
+  within 13.1 us (default trtol, the sequencer's earlier netlist; not taken apart), stand as
+  recorded there.
 - Noise is an estimate from .noise at one DC point, at tt only (above); no periodic noise analysis exists in
   ngspice, and none was run.
 - Of the analog blocks only the squarer is drawn (the sequencer has the OpenROAD flow's placed
@@ -578,37 +608,31 @@ From signoff/pending and the design review (doc/design_review.rst), as they stan
 `make sheet` (mk/sheet.mk, run once, outside CI) runs, with
 `signoff sim signoff/romquadmult.toml ...`, one ngspice thread a run, the wake record and then
 the lock-in bench on one core beside the rest on the other. It needs the model compiled
-(`make model`) besides the sequencer and the drawn core. Without the lock-in bench it took
-6 min 23 s on 2 cores of an otherwise idle machine; the lock-in bench adds its own 3 to 4 min
-(3 min 37 s in the sheet2 run, on a shared machine) to the wake record's core, so about 10 min
-in all by that estimate: a whole `make sheet` with it has not been timed.
+(`make model`) besides the sequencer and the drawn core.
 
 | folder | benches | corner, samples | what the sheet takes |
 |---|---|---|---|
-| build/sheet/tt | dcgrid, squarer, sqinv, acsweep, noise | tt_1v80_27c | dc_transfer.png, k_inversion.png, bandwidth.png, noise figures |
+| build/sheet/tt | dcgrid, squarer, sqinv, acsweep, noise | tt_1v80_27c | dc_transfer.png, grid_error.png, k_inversion.png, bandwidth.png, noise figures |
 | build/sheet/wake | wakerec (the wake bench's first case) | tt_1v80_27c | wake.png |
 | build/sheet/thd | thdamp, thdamp100k, `--at amp=2u,4u,6u,8u,10u` | tt_1v80_27c | thd.png |
 | build/sheet/mc | mc, 40 fixed seeds | ss_1v62_m20c | mc_offset.png |
 | build/sheet/lockin | lockin (command bench: the transistors' grid and ac, the fit, the record on the model) | tt_1v80_27c | lockin.png, the lock-in figures |
 
 then `build/venv/bin/python scripts/plots.py build/sheet doc`, which draws the PNGs and writes the
-figures it quotes to build/sheet/figures.txt (`--only CURVE ...` draws some alone). The PNGs in doc/ (but rqm_squarer_layout.png, from
-`make layout`) are generated files, committed with this target as their generator. The design
-benches sqinv, acsweep, thdamp, thdamp100k, noise and wakerec are plain decks in benches/ with entries in
-signoff/romquadmult.toml and no rows: they gate nothing, and CI does not run them.
+figures it quotes to build/sheet/figures.txt (`--only CURVE ...` draws some alone). The PNGs in
+doc/ (but rqm_squarer_layout.png, from `make layout`) are generated files, committed with this
+target as their generator. The design benches sqinv, acsweep, thdamp, thdamp100k, noise and
+wakerec are plain decks in benches/ with entries in signoff/romquadmult.toml and no rows: they
+gate nothing, and CI does not run them.
 
-The sheet runs of this text: `make sheet`'s commands, run on 2026-12-24 on branch helper/sheet
-with the benches as committed in 7d68aef (the design as on main's f532139 and after: ip/ and
-layout/ untouched): the tt group (dcgrid, squarer, sqinv, acsweep, noise), the thd group (ten
-runs), mc (40 samples at ss) and wakerec; every run passed and every curve was drawn. Their
-figures agree with the f532139 runs wherever both exist (dcgrid 0.389 % FS, ac worst 13.55 MHz,
-THD 0.718 % and 0.0753 % at 8 uA, squarer k 1.0635 and curvature 0.050 % FS, mc sigma 0.259 uA
-and 0.975). A second, whole `make sheet` on the same benches exited 0 and drew the same PNGs, byte
-for byte. The full wake bench (three cases) was also started in a sheet run and stopped at
-signoff's 30-minute limit while the machine was shared; wakerec is its first case.
-
-lockin.png comes from the sheet2 run of the lockin bench (2026-12-24, commit 28bef0d, the same
-`signoff sim` command as make sheet's, less its --out, --samples 0 and -j 1), drawn by
-`scripts/plots.py SHEET doc --only lockin` with that run's folder as SHEET's lockin/ group; the
-other PNGs were not drawn again. The hook in mk/sheet.mk was checked with `make -n sheet`, not
-by a whole `make sheet`.
+The sheet runs of this text: one whole `make sheet` of 2026-12-24 on branch sheet3 at commit
+960b973 (ip/ and layout/ as in a3e345a but for comments; the drawn core, the sequencer's routed
+netlist and the compiled model as built on main), on 2 cores of a machine shared with other
+ngspice runs. It exited 0, every run passed and every curve was drawn, in 18 min 55 s: on one
+core wakerec took 15 min and lockin 3 min 50 s after it; on the other the tt group, the thd
+group (ten runs) and mc (40 samples at ss) were done 7 min after the start. Their figures agree
+with the a3e345a run wherever both exist: dcgrid 0.394 % FS, ac worst 13.33 MHz, THD 0.710 % and
+0.0748 % at 8 uA, squarer k 1.0635 and curvature 0.050 % FS, mc sigma 0.253 uA and 0.975,
+lock-in -0.530 %; wakerec's first case (trtol = 1) settles at 1.042 us against the wake run's
+1.044 us (trtol = 3), READY at 1.793 us against 1.792 us. Every PNG of doc/ but the layout's
+was drawn in that run.
