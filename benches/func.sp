@@ -4,8 +4,9 @@
 * Held points (uA), 0.8 us each from 2.6 us: (7, 5), (-6, 8), (-9, -4), (4, -10), (10, 10).
 * measure.func averages the last 20 % of each hold and prints the largest error in % of 5 uA.
 * Max step 0.5 ns and trtol = 1 (ngspice's default is 7): at 1 ns, or at 0.5 ns with the
-* default trtol at VDDA 1.62 V / VDDD 1.98 V, the synthesised sequencer mis-counts in ngspice
-* (doc/failures.md); trtol = 1 holds its truncation error to every edge for ~20 % more time.
+* default trtol, trtol = 3 or method = gear at one corner or another, the routed sequencer
+* mis-counts in ngspice (doc/failures.md); trtol = 1 costs about twice the default's time (the
+* wake deck's first 2.6 us at ff: 339 s against 172 s).
 .include ip/rqm_top.sp
 vdda VDDA 0 {vdd}
 vddd VDDD 0 {vddd}

@@ -5,8 +5,8 @@
 * operating point is trusted for idle current). Prints iddq_ua (VDDA), iseq_ua (VDDD) and the
 * pin voltages, which the clamps hold at VSSA.
 * Max step 0.5 ns and trtol = 1 (ngspice's default is 7): at 1 ns, or at 0.5 ns with the
-* default trtol at VDDA 1.62 V / VDDD 1.98 V, the synthesised sequencer mis-counts in ngspice
-* (doc/failures.md); trtol = 1 holds its truncation error to every edge for ~20 % more time.
+* default trtol, trtol = 3 or method = gear at one corner or another, the routed sequencer
+* mis-counts in ngspice (doc/failures.md); trtol = 1 costs about twice the default's time.
 .include ip/rqm_top.sp
 vdda VDDA 0 {vdd}
 vddd VDDD 0 {vddd}

@@ -1,14 +1,10 @@
 * wake: power-down release to the output within 1 % of its settled value, and READY
 * rqm_top with its sequencer at transistor level. CLK 32 MHz and PD from PWL sources through kit
 * buffers on their own VDDD-level supply (real edges); READY loaded by a kit buffer. Inputs are
-* live through power-down. Two cases in one 13.1 us run at (+10, +10) uA, wake13.dat:
-*   case 1  settled power-down, PD falls at t0 = 0.5 us; its record ends at 7.0 us
-*   case 3  awake and settled, then a short power-down: PD high for 50 ns from 7.0 us,
-*           falling at t0 = 7.05 us
-* Case 2, (+10, -10) uA, is the same deck's first case with IY negative: benches/wake2.sp, a
-* bench of its own so that the two runs go side by side.
-* Each case's record runs at least 6 us past its t0; measure.wake cuts case 1 at 7.0 us
-* (wake13.dat@0.5e-6:7.0e-6) and prints the worst of the two.
+* live through power-down. Case 1: (+10, +10) uA, settled power-down, PD falls at t0 = 0.5 us;
+* the record, wake1.dat, runs 6.1 us past it. The other cases are benches of their own, so that
+* the three runs go side by side: wake2 (IY at -10 uA) and wake3 (a short power-down while
+* awake). measure.wake prints settling, READY and READY less settling.
 * vpin_min_v: the lowest IX or IY pin voltage over the run.
 * Max step 0.5 ns and trtol = 1 (as func and pd): at a 1 ns step, or at ngspice's default trtol
 * (7), trtol = 3 or method = gear, the routed sequencer mis-counts in ngspice at one corner or
@@ -23,7 +19,7 @@ vbuf VB 0 {vddd}
 vref vr 0 0.9
 vclk ckr 0 pulse(0 {vddd} 10n 1n 1n 14.625n 31.25n)
 xbck ckr 0 0 VB VB CLK sky130_fd_sc_hd__buf_2
-vpd pdr 0 pwl(0 {vddd} 0.5u {vddd} 0.501u 0 7.0u 0 7.001u {vddd} 7.05u {vddd} 7.051u 0)
+vpd pdr 0 pwl(0 {vddd} 0.5u {vddd} 0.501u 0)
 xbpd pdr 0 0 VB VB PD sky130_fd_sc_hd__buf_2
 xbrd READY 0 0 VB VB rdo sky130_fd_sc_hd__buf_2
 iix 0 IX 10u
@@ -39,7 +35,7 @@ xcl IOUT 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xrt IOUT tm 0 sky130_fd_pr__res_high_po w=1.41 l=20.45
 vterm tm vr 0
 .option trtol=1
-.tran 0.5n 13.1u 0 0.5n
+.tran 0.5n 6.6u 0 0.5n
 .control
 set num_threads=1
 set wr_singlescale
@@ -48,7 +44,7 @@ save i(vterm) v(ready) v(ix) v(iy)
 run
 let iterm = i(vterm)
 let ready = v(ready)
-wrdata wake13.dat iterm ready
+wrdata wake1.dat iterm ready
 * lowest input pin voltage (an input must not be pulled below VSSA while the clamps open and
 * the pedestals come up)
 meas tran vx1 min v(ix)

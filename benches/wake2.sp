@@ -1,8 +1,8 @@
 * wake2: the wake bench's case 2, power-down release with IY negative
 * rqm_top with its sequencer at transistor level, as benches/wake.sp (same sources, loads and
 * options), inputs live at (+10, -10) uA through power-down; PD falls at t0 = 0.5 us and the
-* record, wake2.dat, runs 6.1 us past it. A bench of its own so that it runs beside wake's
-* 13.1 us run. measure.wake prints its settling, READY and READY-less-settling times.
+* record, wake2.dat, runs 6.1 us past it. A bench of its own so that it runs beside wake and
+* wake3. measure.wake prints its settling, READY and READY-less-settling times.
 * vpin_min_v: the lowest IX or IY pin voltage over the run (IY is pulled negative here).
 * Max step 0.5 ns and trtol = 1 (as func and pd): at a 1 ns step, or at ngspice's default trtol
 * (7), trtol = 3 or method = gear, the routed sequencer mis-counts in ngspice at one corner or

@@ -70,7 +70,7 @@
 * a saturated device (headroom bench's five points, each device printed): 63 mV at ss (the
 * feed XPF1, XPF2, d at 1.413 V), 99 mV at tt and 70 mV at ff (XNR1).
 * Wake (biaswake bench, tt / ss / ff, enables in the sequencer's order): d within 0.1 % 0.64 /
-* 0.67 / 0.61 us after en_bias rises; vbp, the last line, within 1 % by 1.09 / 1.35 / 1.02 us
+* 0.67 / 0.61 us after en_bias rises; vbp, the last line, within 1 % by 1.10 / 1.37 / 1.03 us
 * (rqm_output switches no gate line, so en_out at 0.625 us puts no charge on vbp).
 *
 * Sizes:

@@ -67,7 +67,7 @@
 * x and y feedthrough +0.16 / +0.12 / +0.21 % FS (the bench's 10 MOhm pin terms feed P on the
 * receiver's side only), x^2, y^2 below 0.03 % FS.
 * Supply: pedestals 2 x 20, folds 2 x 20, returns 4 x 39.4 = 237.5 uA, constant with signal;
-* idd at tt 366.9 uA (the macro, idd bench).
+* idd at tt 366.4 uA (the macro, idd bench, signoff run of 2026-12-24).
 *
 * Sizes:
 * - PMOS static unit, pfet_01v8 W = 8 um L = 8 um at 5 uA (Vov ~0.33 V, Vdsat 0.30..0.36 V):

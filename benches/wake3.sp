@@ -1,0 +1,57 @@
+* wake3: the wake bench's case 3, a short power-down while awake and settled
+* rqm_top with its sequencer at transistor level, as benches/wake.sp (same sources, loads and
+* options), inputs live at (+10, +10) uA. PD falls at 0.5 us; the macro wakes (READY near
+* 2.29 us, the output settled by 1.7 us); PD is high again for 50 ns from 3.0 us and falls at
+* t0 = 3.05 us. The record, wake3.dat, runs 6.05 us past t0; measure.wake judges it from t0
+* (READY is searched from t0, when the pulse has pulled it low).
+* vpin_min_v: the lowest IX or IY pin voltage over the run.
+* Max step 0.5 ns and trtol = 1 (as func and pd): at a 1 ns step, or at ngspice's default trtol
+* (7), trtol = 3 or method = gear, the routed sequencer mis-counts in ngspice at one corner or
+* another (doc/failures.md): its flops let a count through on the clock's falling edge. The
+* first 2.6 us of case 1 at ff 1.98 V 85 C: READY 0.98 us after PD falls at trtol = 3, never with
+* gear, 1.792 us at trtol = 1 (339 s against 250 s at trtol = 3) and at the default (172 s);
+* at VDDA 1.62 / VDDD 1.98 V the default gave 1.667 us.
+.include ip/rqm_top.sp
+vdda VDDA 0 {vdd}
+vddd VDDD 0 {vddd}
+vbuf VB 0 {vddd}
+vref vr 0 0.9
+vclk ckr 0 pulse(0 {vddd} 10n 1n 1n 14.625n 31.25n)
+xbck ckr 0 0 VB VB CLK sky130_fd_sc_hd__buf_2
+vpd pdr 0 pwl(0 {vddd} 0.5u {vddd} 0.501u 0 3.0u 0 3.001u {vddd} 3.05u {vddd} 3.051u 0)
+xbpd pdr 0 0 VB VB PD sky130_fd_sc_hd__buf_2
+xbrd READY 0 0 VB VB rdo sky130_fd_sc_hd__buf_2
+iix 0 IX 10u
+rix IX vr 10meg
+cix IX 0 0.5p
+iiy 0 IY 10u
+riy IY vr 10meg
+ciy IY 0 0.5p
+iib 0 IBIAS 10u
+rib IBIAS vr 10meg
+xdut IX IY IBIAS IOUT CLK PD READY VDDA 0 VDDD 0 rqm_top
+xcl IOUT 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xrt IOUT tm 0 sky130_fd_pr__res_high_po w=1.41 l=20.45
+vterm tm vr 0
+.option trtol=1
+.tran 0.5n 9.1u 0 0.5n
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save i(vterm) v(ready) v(ix) v(iy)
+run
+let iterm = i(vterm)
+let ready = v(ready)
+wrdata wake3.dat iterm ready
+* lowest input pin voltage (an input must not be pulled below VSSA while the clamps open and
+* the pedestals come up)
+meas tran vx1 min v(ix)
+meas tran vy1 min v(iy)
+set px1 = $&vx1
+set py1 = $&vy1
+compose vmins values $px1 $py1
+let vpin_min_v = minimum(vmins)
+echo "vpin_min_v = $&vpin_min_v"
+.endc
+.end

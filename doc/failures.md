@@ -319,4 +319,7 @@ stock OpenROAD flow, flow/; the flow's own synthesis picks the cells now).
 - Attempt 1, diode L = 1.8: MC2 91 mV at ff 1.62 V 85 C, but S 36.8 mV at ss (the locked row).
 - Fix (attempt 2), L = 2.0: c 1.40 / 1.26 / 1.53 V (tt / ss / ff), 1.18 V at ff 1.62 V 85 C;
   S 63.6 mV at ss, MC2 57.7 mV at ff 1.62 V 85 C, the macro's least 74.2 mV at tt (headroom
-  bench at the three corners and the six crossed corners).
+  bench at the three corners and the six crossed corners). The output then lost 1.4 % of gain
+  (S nearer its knee) and product error at ff rose to 3.20 %FS, over the limit: the feed's
+  second half at W = 19.44 sets Ib' 1.4 % low for it (0.39 / 1.66 / 1.65 %FS; the signoff run
+  of 2026-12-24 gives 72.8 / 62.4 / 63.7 mV of margin).
