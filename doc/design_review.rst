@@ -71,7 +71,9 @@ drawn core extracted and the other blocks as their schematics, unless a line say
      - enables at VDDD starving VDDA switches at split supplies
      - serious
      - enables re-buffered on VDDA in each analog block
-     - crossings at VDDA/VDDD 1.98/1.62 and 1.62/1.98 (doc/crossings.md) @@
+     - crossings at VDDA/VDDD 1.98/1.62 and 1.62/1.98 (doc/crossings.md, second run): every
+       binding row of the short benches met at both (product_error 0.89 / 0.40 %FS, least margin 74.1 / 72.5 mV,
+       wake at 1.62/1.98 V 1.108 us, READY 1.805 us at trtol = 1)
    * - R9
      - wake settling undefined (vacuous pass)
      - serious

@@ -41,43 +41,57 @@ lock-in record on it; the datasheet, doc/datasheet.md.
 
 ## Results
 
-Figures of this release's design, from `signoff sim BENCH --corner C` runs of 2026-12-24 on
-commit f532139 (one run a bench and corner; the MC with 40 fixed seeds). Netlist: every bench
-that holds the squarer simulates its **drawn core extracted** (capacitance only) with the
-other analog blocks as their **schematics**, and the sequencer as its synthesised netlist
-("extr. core"); the squarer's rows come from `signoff run signoff/rqm_squarer.toml`
-(SIGNOFF PASS: DRC, LVS, extraction, its row and its planted fault). CI's `signoff run` runs
-all of them again; its verdict is its last line.
+Figures of this release's design from one whole `signoff run signoff/romquadmult.toml` of
+2026-12-24 on commit a3e345a (the MC with 40 fixed seeds), but the wake rows, which come from
+the wake benches' runs named in their rows. Netlist: every bench that holds the squarer
+simulates its **drawn core extracted** (capacitance only) with the other analog blocks as their
+**schematics** and the sequencer as the OpenROAD flow's routed netlist at transistor level
+("extr. core"); "model" is the Verilog-A model fitted at that corner; the squarer's rows come
+from `signoff run signoff/rqm_squarer.toml` (SIGNOFF PASS: DRC, LVS, extraction, its row and its
+planted fault). CI's `signoff run` runs all of them again; its verdict is its last line.
 
 | row | limit | tt 1.80 V 27 C | ss 1.62 V -20 C | ff 1.98 V 85 C | netlist, bench |
 |---|---|---|---|---|---|
-| product_error (%FS) | <= 3 | 0.39 | 2.19 | 1.77 | extr. core, dcgrid |
-| function (%FS) | <= 3 | 0.36 | 2.19 | 1.08 | extr. core, func (READY, five products) |
-| bandwidth (MHz, worst of Ix = -10, 0, +10 uA) | >= 10 | 13.55 | 12.74 | 13.87 | extr. core, ac |
-| thd at 1 MHz (%) | <= 1.5 | 0.72 | 0.66 | 0.81 | extr. core, thd |
-| mismatch_yield (share of 40 seeds) | >= 0.95 | | 0.975 (sigma 0.259 uA) | | extr. core, mc |
-| saturation_margin (mV) | >= 50 | 98.8 | 63.1 | 63.7 | extr. core, headroom (locked at ss; own row tt, ff) |
-| wakeup (us) | <= 2 | 0.99 | 1.05 | 1.10 | extr. core, wake (worst of three cases) |
-| ready_time (us) | <= 2 | 1.74 | 1.81 | 1.84 | extr. core, wake |
-| ready_not_early (us) | >= 0 | 0.75 | 0.75 | 0.74 | extr. core, wake |
-| input_pin_in_rails (V, own) | >= -0.1 | -0.001 | -0.001 | -0.002 | extr. core, wake |
-| active_current (uA) | <= 400 | 366.9 | 353.5 | 376.0 | extr. core, idd |
+| product_error (%FS) | <= 3 | 0.39 | 1.66 | 1.65 | extr. core, dcgrid |
+| function (%FS) | <= 3 | 0.21 | 1.66 | 0.97 | extr. core, func (READY, five products) |
+| bandwidth (MHz, worst of Ix = -10, 0, +10 uA) | >= 10 | 13.33 | 12.47 | 13.69 | extr. core, ac |
+| thd at 1 MHz (%) | <= 1.5 | 0.71 | 0.65 | 0.80 | extr. core, thd |
+| mismatch_yield (share of 40 seeds) | >= 0.95 | | 0.975 (sigma 0.253 uA) | | extr. core, mc |
+| saturation_margin (mV) | >= 50 | 72.8 | 62.4 | 63.7 | extr. core, headroom (locked at ss; own row tt, ff) |
+| wakeup (us) | <= 2 | @@W1 | | | extr. core, wake (cases 1 and 3), wake2 (case 2) |
+| ready_time (us) | <= 2 | @@W2 | | | extr. core, wake, wake2 |
+| ready_not_early (us) | >= 0 | @@W3 | | | extr. core, wake, wake2 |
+| input_pin_in_rails (V, own) | >= -0.1 | @@W4 | | | extr. core, wake, wake2 |
+| active_current (uA) | <= 400 | 366.4 | | | extr. core, idd |
 | powerdown_current (uA) | <= 1 | | | 0.0015 | extr. core, pd |
-| sequencer_current (uA, reported) | | | | 5.09 | pd |
+| sequencer_current (uA, reported) | | | | 12.07 | pd (VDDD, power-down, clock running) |
+| model_agreement (%FS) | <= 0.5 | 0.080 | 0.079 | 0.090 | model against extr. core, model |
+| model_gain (own) | 0.97..1.03 | 1.001 | 1.017 | 0.989 | model fitted to extr. core, model |
+| lockin_error (%, reported) | | -0.53 | +0.48 | -1.60 | model, lockin |
+| sequencer_bench (failures) | 0 | 0 | | | RTL and routed netlist, Icarus, seq |
+| sequencer_reset (unknown outputs) | 0 | 0 | | | RTL and routed netlist, Icarus, seq |
+| sequencer_setup_slack (ns) | >= 0 | 22.45 | | | OpenROAD flow, slow and fast corners, 5 % derate, flow |
+| sequencer_hold_slack (ns) | >= 0 | 0.125 | | | the same, flow |
+| sequencer_route (violations) | 0 | 0 | | | the same, flow |
 | squarer_curvature (%FS, rqm_squarer) | <= 1 | 0.050 | 0.145 | 0.055 | extracted core, squarer |
 | squarer_k (stretch) | | 1.064 | 1.078 | 1.055 | extracted core, squarer |
-| chain_gain (stretch) | | 1.001 | 1.020 | 0.986 | extr. core, stages |
-| thd_100k (%, stretch) | | 0.075 | 0.086 | 0.084 | extr. core, thd100k |
-| bias_wake (us, stretch) | | 1.09 | 1.35 | 1.02 | extr. core, biaswake |
-| bandwidth_stretch (MHz) | >= 25 | 13.55 | 12.74 | 13.87 | missed, stretch |
-| thd_stretch (%) | <= 0.5 | 0.72 | 0.66 | 0.81 | missed, stretch |
+| chain_gain (stretch) | | 0.999 | 1.015 | 0.987 | extr. core, stages |
+| thd_100k (%, stretch) | | 0.075 | 0.083 | 0.085 | extr. core, thd100k |
+| bias_wake (us, stretch) | | 1.10 | 1.37 | 1.03 | extr. core, biaswake |
+| bandwidth_stretch (MHz) | >= 25 | 13.33 | 12.47 | 13.69 | missed, stretch |
+| thd_stretch (%) | <= 0.5 | 0.71 | 0.65 | 0.80 | missed, stretch |
 
-Open (signoff/pending, printed by CI): the Verilog-A model and its row model_agreement, the
-lock-in record, the sequencer's signoff rows and OpenROAD flow, the datasheet, and the faults
-that come with them; the replica gain servo (attempt 1 left out: the chain's gain spreads +2.0
-/ -1.4 %, product error 2.19 % FS at ss against a 2 % design target); the offset sigma, 0.259
-uA at ss against a 0.2 uA design target. Planted faults caught: the output copy's cascode gate
-on the wrong line (row saturation_margin) and a loop finger wired to the other squarer (LVS).
+Planted faults, caught in that run: the output copy's cascode gate on the wrong line (row
+saturation_margin), the stack drawn with 15 fingers (row model_gain), READY one count early
+(row sequencer_bench); in rqm_squarer.toml, a loop finger wired to the other squarer (LVS).
+
+Open (signoff/pending, printed by CI): the replica gain servo (attempt 1 left out; the chain's
+gain spreads +1.6 / -1.2 %, product error within 1.66 %FS); the offset sigma, 0.253 uA at ss
+against a 0.2 uA design target (the Monte Carlo row passes another 40 seeds with probability
+about 0.70); the input cascode level vbni at two crossed corners (-10.2 mV at ff 1.98 V with
+high-resistance passives, 46.2 mV at ff 1.62 V 85 C; doc/crossings.md); CI's time, over the
+30 minute aim with the sequencer at trtol = 1. `signoff run --release` has not been run on this
+design.
 
 ## Commands
 
@@ -112,16 +126,20 @@ extraction); flock; python3 with venv; the SKY130 kit under $PDK_ROOT (sky130A).
 ## Design notes
 
 - Scale. The square-law loop in moderate inversion gives k = 1.13..1.14 at tt; a 14 : 15
-  stack-to-loop finger ratio and y copies at 31/32 bring the chain to 1.001 at tt. The
-  squarer's own k moves +-1.6 % over the corners in the macro, and nothing downstream moves
-  (input 0.978, output 0.993 at every corner): that is the whole of the gain spread.
+  stack-to-loop finger ratio, y copies at 31/32 and Ib' 1.4 % under IBIAS (for the output's
+  loss) bring the chain to 0.999 at tt. The squarer's own k moves +1.8 / -1.2 % over the corners
+  in the macro; the input (0.978) hardly moves and the output (0.976..0.983) a little: chain
+  0.999 / 1.015 / 0.987 (tt / ss / ff).
 - Drain levels. Every copy sits at its diode's Vds at every signal and corner: the input's
   bottoms under cascodes on vbni (a replica of the cascodes over a resistor that stands for
   the bottoms' level), the output mirror's two bottoms under one cascode line vbnc.
 - Bandwidth. The worst point is Ix = -10 uA, where the x receiver carries 10 uA and the pin
   (0.5 pF of bench capacitance and the copies' gates) sets the pole; the copies' area is the
   trade between that pole and the offset (rqm_input's header).
-- Headroom. At 1.62 V and -20 C the PMOS feed into the stack is the tightest device (63 mV).
+- Headroom. The output's node c sits between its static sources above and the common gate
+  over IOUT below, a window about 0.1 V wide at 1.62 V; vbc's diode sets it (rqm_bias). The
+  tightest devices: the static sources at ss 1.62 V -20 C (62.4 mV), an input bottom at ff
+  (63.7 mV).
 - Crossings (doc/crossings.md, `make crossings`, once, outside CI): the six crossed corners
   and what they showed.
 

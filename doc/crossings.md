@@ -1,11 +1,10 @@
 # Crossings
 
-`make crossings` (crossings/crossings.toml: the macro's configuration and six crossed corners)
-ran once, outside CI, on 2026-12-24 at commit ef9ff21 (the design of f532139): `signoff sim`
-of the benches squarer, biaswake, stages, headroom, ac, thd, dcgrid, idd, pd, wake and func at
-each corner, 4 cores, one ngspice thread a run. Every bench that holds the squarer simulates its
-drawn core extracted; the other analog blocks are their schematics, the sequencer its
-synthesised netlist at transistor level.
+The six crossed corners of crossings/crossings.toml (the macro's configuration and six more
+corners where process, temperature, supplies and passives are crossed). Every bench that holds
+the squarer simulates its drawn core extracted; the other analog blocks are their schematics,
+the sequencer the OpenROAD flow's routed netlist at transistor level (the first run: the
+Yosys-only netlist of that time).
 
 | corner | process | VDDA / VDDD | temperature | passives |
 |---|---|---|---|---|
@@ -15,6 +14,64 @@ synthesised netlist at transistor level.
 | ff_1v98_85c_rchigh | ff | 1.98 / 1.98 V | 85 C | high |
 | tt_a1v98_d1v62_27c | tt | 1.98 / 1.62 V | 27 C | typical |
 | tt_a1v62_d1v98_27c | tt | 1.62 / 1.98 V | 27 C | typical |
+
+## Second run: the design after the output's repair (commit 960b973)
+
+After the first run's misses, vbc's diode went to L = 2 (c 0.1 V higher, for the output's
+common gate MC2) and Ib' 1.4 % under IBIAS (doc/failures.md, the output's common gate). On
+2026-12-24, `signoff sim crossings/crossings.toml` ran the short benches squarer, biaswake,
+stages, headroom, ac, thd, dcgrid, idd and pd at the six corners (commit 960b973, 2 cores, one
+ngspice thread a run; the same command as `make crossings` with fewer benches and -j 2).
+scripts/crossings_table.py wrote this table from what it printed:
+
+| row | limit | ss_1v98_m20c | ff_1v62_85c | ss_1v62_m20c_rclow | ff_1v98_85c_rchigh | tt_a1v98_d1v62_27c | tt_a1v62_d1v98_27c |
+|---|---|---|---|---|---|---|---|
+| product_error | <= 3 %FS | 0.5452 | 1.152 | 1.387 | 1.745 | 0.8905 | 0.4044 |
+| bandwidth | >= 10 MHz | 12.96 | 13.06 | 13.7 | 12.2 | 13.55 | 13.03 |
+| thd | <= 1.5 % | 0.6029 | 0.8341 | 0.659 | 0.7931 | 0.6977 | 0.7331 |
+| powerdown_current | <= 1 uA | 0.0002722 | 0.001283 | 0.0001612 | 0.001536 | 0.0003274 | 0.0001889 |
+| active_current | <= 400 uA | 369.3 | 364.8 | 357 | 370.8 | 371.8 | 358.8 |
+| saturation_margin | >= 50 mV | 61.84 | 46.2 miss | 51.02 | -10.19 miss | 74.05 | 72.5 |
+| bandwidth_stretch (stretch) | >= 25 MHz | 12.96 | 13.06 | 13.7 | 12.2 | 13.55 | 13.03 |
+| thd_stretch (stretch) | <= 0.5 % | 0.6029 | 0.8341 | 0.659 | 0.7931 | 0.6977 | 0.7331 |
+| sequencer_current (stretch) | reported uA | 12.73 | 9.161 | 8.215 | 12.07 | 8.366 | 10.79 |
+| squarer_k (stretch) | reported 1 | 1.078 | 1.055 | 1.078 | 1.055 | 1.063 | 1.063 |
+| chain_gain (stretch) | reported 1 | 1.003 | 0.9928 | 1.013 | 0.9864 | 0.9939 | 1.002 |
+| bias_wake (stretch) | reported us | 0.9693 | 1.292 | 1.358 | 1.03 | 0.9939 | 1.306 |
+| saturation_margin_tt_ff | >= 50 mV | 61.84 | 46.2 miss | 51.02 | -10.19 miss | 74.05 | 72.5 |
+
+4 binding misses or missing figures.
+
+The wake benches at trtol = 1 ran separately (`signoff sim crossings/crossings.toml wake
+--corner C`, commit 6520f43, the same design; then one deck held cases 1 and 3): at
+ff_1v62_85c settling 1.136 us, READY 1.805 us, READY after settling 0.669 us, and the third
+case woke again (READY 1.805 us after its short power-down); at tt_a1v62_d1v98_27c 1.108 /
+1.805 / 0.697 us, the sequencer counting every clock at the split supplies. @@WAKE3 func and
+the model benches were not rerun at the crossings.
+
+What the second run shows:
+
+- **The output's common gate is mended**: at every crossing the output's least margin is at
+  least 61.8 mV (the static sources S, ss 1.98 V -20 C), 72.5 mV at tt VDDA 1.62 V; MC2 57.7 mV
+  at ff 1.62 V 85 C (headroom bench, per device, before the feed's change).
+- **saturation_margin, ff_1v98_85c_rchigh: -10.2 mV, an input cascode (xin.xcya1c)**, as in the
+  first run, and **ff_1v62_85c: 46.2 mV, the input bottoms (xin.xcya1b)**, which MC2's miss hid
+  in the first run. Both are vbni's: at ff the input's window for vbni is about 0.974..1.094 V,
+  and vbni spans 0.970 V (1.62 V: XPI's current falls with VDDA, 25 mV) to 1.103 V (high
+  passives: XRNI's absolute value, 108 mV), while ss 1.62 V with low passives leaves the bottoms
+  51.0 mV. A level that follows neither the resistor's absolute value nor VDDA (a V/R current
+  of a like resistor) is owed: open in signoff/pending (crossings-vbni). The function holds
+  there (product_error 1.75 / 1.15 %FS, bandwidth 12.20 / 13.06 MHz, thd 0.79 / 0.83 %).
+- Every other binding row holds at every crossing: product_error at most 1.75 %FS, bandwidth
+  at least 12.20 MHz, thd at most 0.83 %, active current at most 371.8 uA, power-down current
+  at most 1.5 nA. The sequencer's power-down current (reported) is 8.2..12.7 uA with the routed
+  netlist.
+
+## First run: the design of f532139
+
+`make crossings` ran once, on 2026-12-24 at commit ef9ff21 (the design of f532139): `signoff
+sim` of the benches squarer, biaswake, stages, headroom, ac, thd, dcgrid, idd, pd, wake and func
+at each corner, 4 cores, one ngspice thread a run.
 
 The table below is generated: scripts/crossings_table.py wrote it from what `make crossings`
 printed (build/crossings/sim.txt). "miss" marks a binding row outside its limit; "no figure" a
@@ -44,10 +101,9 @@ row whose bench gave no value there.
 
 12 binding misses or missing figures.
 
-## What the misses are
+### What the misses were
 
-Every miss is open and listed in signoff/pending (key crossings-*); none is mended in this
-release.
+Each was then taken apart; the second run above shows what stands.
 
 - **saturation_margin, ff_1v62_85c: -59.1 mV, the output's common gate MC2** (and 18.9 mV at
   tt_a1v62_d1v98_27c, the same device). c = vbc + VSG(common gate) and vbc = VDDA - VSG(vbc
