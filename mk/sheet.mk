@@ -15,7 +15,7 @@
 #                build/sheet/*.txt. A failed run or a curve that cannot be drawn stops it.
 #
 # doc/datasheet.md names the run behind every figure; the PNGs are committed, with this target
-# as their generator. matplotlib is the plots' own need and goes into build/venv here.
+# as their generator. matplotlib, the plots' own need, is in requirements.txt (build/venv).
 
 SHEET_CONFIG := signoff/romquadmult.toml
 SHEET_TT     := dcgrid squarer sqinv acsweep noise
@@ -28,7 +28,7 @@ SHEET_PLT    := build/sheet/.matplotlib
 sheet: sheet-runs sheet-plots
 
 $(SHEET_PLT): $(PY)
-	$(PY) -m pip install --quiet matplotlib
+	$(PY) -c 'import matplotlib'
 	@mkdir -p build/sheet
 	touch $@
 

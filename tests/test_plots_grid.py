@@ -1,8 +1,4 @@
-"""scripts/plots.py's grid error curve on a made-up record of the dcgrid bench's shape.
-
-matplotlib is the plots' own need (make sheet installs it into build/venv); without it these
-tests are skipped.
-"""
+"""scripts/plots.py's grid error curve on a made-up record of the dcgrid bench's shape."""
 
 import importlib.util
 import struct
@@ -10,7 +6,6 @@ from pathlib import Path
 
 import pytest
 
-pytest.importorskip("matplotlib")
 
 ROOT = Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("plots", ROOT / "scripts/plots.py")

@@ -1,8 +1,4 @@
-"""scripts/plots.py's lock-in curve on a made-up record of the lockin bench's shape.
-
-matplotlib is the plots' own need (make sheet installs it into build/venv); without it these
-tests are skipped.
-"""
+"""scripts/plots.py's lock-in curve on a made-up record of the lockin bench's shape."""
 
 import importlib.util
 import struct
@@ -11,7 +7,6 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-pytest.importorskip("matplotlib")
 
 ROOT = Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("plots", ROOT / "scripts/plots.py")
