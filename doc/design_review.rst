@@ -61,7 +61,7 @@ drawn core extracted and the other blocks as their schematics, unless a line say
      - serious
      - start legs on en_fast at the main legs' current density; clamps bring each line to its
        off level in 100 ns; no gate switched on vbp
-     - wake (rows wakeup, ready_time, ready_not_early, three cases); biaswake (row bias_wake)
+     - wake, wake2, wake3 (rows wakeup, ready_time, ready_not_early and their case rows); biaswake (row bias_wake)
    * - R7
      - live inputs in power-down draw current or pull a pin below ground
      - serious
@@ -120,12 +120,12 @@ drawn core extracted and the other blocks as their schematics, unless a line say
      - input clamps open before the pedestals are up: a negative input pulls its pin below VSSA
      - serious
      - en_in releases the clamps after en_bias and before en_out
-     - wake (own row input_pin_in_rails)
+     - wake2 (own row input_pin_in_rails)
    * - S3
      - wake shown only from a fully discharged power-down
      - serious
      - en_bias held low at least 156 ns after any PD pulse; start legs head for the line's value
-     - wake's third case (50 ns PD after settling)
+     - wake3 (50 ns PD after settling; rows wakeup_case3, ready_time_case3, ready_not_early_case3)
    * - R16
      - the two squarers' currents reach IOUT through unlike paths: bandwidth 9.39 MHz at
        Ix = -10 uA (tt), THD 0.94 % at 1 MHz (H2 from the delays), a starved fold
@@ -205,13 +205,13 @@ in the first cut; seven units and a 7/8 unit at P = 20 uA in this release, 366.9
 S2. Input clamps open before the pedestals are up. With one enable for clamps and bias, a
 negative input current would pull its pin below VSSA until the pedestal passes 10 uA. The
 sequencer has a separate output, en_in, that releases the IX and IY clamps at count 18, after
-en_bias at count 4 and before en_out at 24. The wake bench runs a case with IY = -10 uA and
-prints the lowest pin voltage over its records (wake.vpin_min_v, own row input_pin_in_rails,
+en_bias at count 4 and before en_out at 24. The wake2 bench runs the case with IY = -10 uA and
+prints the lowest pin voltage over its record (wake2.vpin_min_v, own row input_pin_in_rails,
 at least -0.1 V).
 
 S3. Wake-up proved only from a fully discharged power-down. After a short PD pulse the bias
 lines may not be discharged when the bias restarts, so start legs sized for a full swing would
 overshoot. The sequencer holds en_bias low for the two synchroniser clocks and four counts
 after any PD pulse (at least 156 ns); rqm_bias's clamps bring every line to its off level within
-100 ns; the start legs are extra diodes at the main legs' current density. The wake bench's
-third case is awake and settled, then PD high for 50 ns.
+100 ns; the start legs are extra diodes at the main legs' current density. The wake3 bench's
+case is awake and settled, then PD high for 50 ns.

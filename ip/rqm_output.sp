@@ -51,7 +51,7 @@
 *   The area loads vbp: 1792 um2 of gate against 896 (and the old T, U's 384 gone), so vbp
 *   reaches 1 % in 1.20 us at ss (biaswake bench; 0.86 us with W = L = 8 units, 1.01 us with
 *   W = L = 9.8). S1 and S2 ride vbp together, so IOUT does not wait for it: the wake bench
-*   settles to 1 % in 0.87 us at ss, 0.86 tt, 0.92 ff.
+*   settles to 1 % in 1.108 us at ss, 1.042 tt, 1.096 ff (case 1, wake bench at trtol = 1).
 * - Common gates MC1, MC2: pfet_01v8_lvt W = 28 um L = 1 um. Wide for a low VSG and a small
 *   VSG swing with E (c lower and steadier, see Gain); their capacitance loads both paths
 *   alike. Their mismatch moves c by a few millivolts, i.e. S by nanoamperes.

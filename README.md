@@ -42,8 +42,9 @@ lock-in record on it; the datasheet, doc/datasheet.md.
 ## Results
 
 Figures of this release's design from one whole `signoff run signoff/romquadmult.toml` of
-2026-12-24 on commit a3e345a (the MC with 40 fixed seeds), but the wake rows, which come from
-the wake benches' runs named in their rows. Netlist: every bench that holds the squarer
+2026-12-24 on commit a3e345a (the MC with 40 fixed seeds), but the wake rows: those come from
+`signoff sim` runs of the three wake benches at trtol = 1 (wake and wake3 on commit 720be08,
+wake2 on 6520f43, the same circuit and deck), one run a bench and corner. Netlist: every bench that holds the squarer
 simulates its **drawn core extracted** (capacitance only) with the other analog blocks as their
 **schematics** and the sequencer as the OpenROAD flow's routed netlist at transistor level
 ("extr. core"); "model" is the Verilog-A model fitted at that corner; the squarer's rows come
@@ -58,10 +59,10 @@ planted fault). CI's `signoff run` runs all of them again; its verdict is its la
 | thd at 1 MHz (%) | <= 1.5 | 0.71 | 0.65 | 0.80 | extr. core, thd |
 | mismatch_yield (share of 40 seeds) | >= 0.95 | | 0.975 (sigma 0.253 uA) | | extr. core, mc |
 | saturation_margin (mV) | >= 50 | 72.8 | 62.4 | 63.7 | extr. core, headroom (locked at ss; own row tt, ff) |
-| wakeup (us) | <= 2 | @@W1 | | | extr. core, wake (cases 1 and 3), wake2 (case 2) |
-| ready_time (us) | <= 2 | @@W2 | | | extr. core, wake, wake2 |
-| ready_not_early (us) | >= 0 | @@W3 | | | extr. core, wake, wake2 |
-| input_pin_in_rails (V, own) | >= -0.1 | @@W4 | | | extr. core, wake, wake2 |
+| wakeup (us, worst of three cases) | <= 2 | 1.071 | 1.133 | 1.129 | extr. core, wake (case 1: 1.042 / 1.108 / 1.096), wake2, wake3 |
+| ready_time (us) | <= 2 | 1.805 | 1.806 | 1.805 | extr. core, wake (1.793 at each corner), wake2, wake3 |
+| ready_not_early (us) | >= 0 | 0.734 | 0.673 | 0.676 | extr. core, wake, wake2, wake3 |
+| input_pin_in_rails (V, own) | >= -0.1 | -0.001 | -0.001 | -0.002 | extr. core, wake2 (IY at -10 uA) |
 | active_current (uA) | <= 400 | 366.4 | | | extr. core, idd |
 | powerdown_current (uA) | <= 1 | | | 0.0015 | extr. core, pd |
 | sequencer_current (uA, reported) | | | | 12.07 | pd (VDDD, power-down, clock running) |
@@ -90,8 +91,11 @@ gain spreads +1.6 / -1.2 %, product error within 1.66 %FS); the offset sigma, 0.
 against a 0.2 uA design target (the Monte Carlo row passes another 40 seeds with probability
 about 0.70); the input cascode level vbni at two crossed corners (-10.2 mV at ff 1.98 V with
 high-resistance passives, 46.2 mV at ff 1.62 V 85 C; doc/crossings.md); CI's time, over the
-30 minute aim with the sequencer at trtol = 1. `signoff run --release` has not been run on this
-design.
+30 minute aim with the sequencer at trtol = 1.
+
+Release bars: `signoff run signoff/rqm_squarer.toml --release` (2026-12-24, commit 67bc747)
+ended SIGNOFF PASS. `signoff run signoff/romquadmult.toml --release` has not been run on this
+design; with the rows above open in signoff/pending it cannot pass.
 
 ## Commands
 

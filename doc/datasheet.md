@@ -33,14 +33,15 @@ Runs:
   every bench at the three corners, mc with its 40 fixed seeds at ss, and the command benches
   (model, lockin, seq, flow). Its table is signoff's spec/table.md and values.csv of that run.
   The design is that of the vbc merge (commit d99ed9f): vbc's diode at L = 2, the feed's
-  XPF2 at W = 19.44. Its wake bench at ff is not quoted: the transistor-level sequencer
-  mis-counted in ngspice at ff in that run (READY at 0.98 us, before settling), so the ff
-  cells of the wake rows read "rerun"[^wake].
+  XPF2 at W = 19.44. Its wake bench is not quoted: it ran at trtol = 3, where the
+  transistor-level sequencer mis-counted in ngspice at ff (READY at 0.98 us, before settling).
+- **wake runs**: `signoff sim` of the three wake benches at trtol = 1, one run a bench and
+  corner, on 2026-12-24: wake (case 1) and wake3 (case 3, the short power-down) on commit
+  720be08, wake2 (case 2, IY at -10 uA) on 6520f43; the same circuit as a3e345a.
 - **sheet runs**: this sheet's own runs by `make sheet` (mk/sheet.mk) at tt_1v80_27c (and mc at
   ss), on commit 960b973 (ip/ and layout/ as in a3e345a but for comments), from which every
   curve is drawn; they are listed under [How this sheet is made](#how-this-sheet-is-made).
 
-[^wake]: To be filled from the wake benches' rerun.
 
 Contents: [pins](#pins) - [block diagram](#block-diagram) - [design equation](#design-equation)
 - [electrical characteristics](#electrical-characteristics) - [curves](#curves) -
@@ -251,8 +252,8 @@ a3e345a run) the curvature is 0.050 / 0.145 / 0.055 % FS and k 1.064 / 1.078 / 1
 Limits are the specification's (signoff/romquadmult.limits.toml); "stretch" rows gate nothing.
 Every figure is from the a3e345a run (**extr. core**, the sequencer at transistor level as the
 flow's routed netlist where the bench holds it) unless its row says otherwise; the bench named is
-the deck in benches/, or for a command bench its script (scripts/). "rerun": the wake bench's ff
-run of the a3e345a run is not quoted (How to read the figures)[^wake].
+the deck in benches/, or for a command bench its script (scripts/). The wake rows are from the
+wake runs.
 
 | parameter | conditions | limit | tt 1.80 V 27 C | ss 1.62 V -20 C | ff 1.98 V 85 C | bench, netlist, run |
 |---|---|---|---|---|---|---|
@@ -265,10 +266,10 @@ run of the a3e345a run is not quoted (How to read the figures)[^wake].
 | offset sigma (uA) | untrimmed, zero input, 40 fixed seeds: sample standard deviation | | | 0.253 | | mc, extr. core, a3e345a |
 | mismatch yield (share) | 40 seeds with offset within 0.5 uA and gain within 8 % | >= 0.95 | | 0.975 | | mc, extr. core, a3e345a |
 | saturation margin (mV) | least Vds - Vdsat of every saturated device, zero and four full-scale inputs | >= 50 | 72.8 | 62.4 | 63.7 | headroom, extr. core, a3e345a |
-| wake-up (us) | PD falls to IOUT within 1 % of settled, worst of three cases | <= 2 | 1.072 | 1.133 | rerun | wake, extr. core, a3e345a |
-| READY (us) | PD falls to READY's rise | <= 2 | 1.805 | 1.805 | rerun | wake, extr. core, a3e345a |
-| READY after settling (us) | READY less wake-up, least of three cases | >= 0 | 0.732 | 0.672 | rerun | wake, extr. core, a3e345a |
-| input pin in rails (V) | lowest IX or IY voltage over the wake records, inputs live at +-10 uA | >= -0.1 | -0.001 | -0.001 | rerun | wake, extr. core, a3e345a |
+| wake-up (us) | PD falls to IOUT within 1 % of settled, worst of three cases | <= 2 | 1.071 | 1.133 | 1.129 | wake, wake2, wake3, extr. core, wake runs |
+| READY (us) | PD falls to READY's rise, worst of three cases | <= 2 | 1.805 | 1.806 | 1.805 | wake, wake2, wake3, extr. core, wake runs |
+| READY after settling (us) | READY less wake-up, least of three cases | >= 0 | 0.734 | 0.673 | 0.676 | wake, wake2, wake3, extr. core, wake runs |
+| input pin in rails (V) | lowest IX or IY voltage over the wake records, inputs live at +-10 uA | >= -0.1 | -0.001 | -0.001 | -0.002 | wake2, extr. core, wake runs |
 | active current (uA) | VDDA, largest of zero and four full-scale inputs | <= 400 | 366.35 | | | idd, extr. core, a3e345a |
 | power-down current (uA) | VDDA, PD high, clock running, inputs live at +-10 uA | <= 1 | | | 0.00154 | pd, extr. core, a3e345a |
 | sequencer current (uA) | VDDD in power-down, clock running (reported) | | | | 12.07 | pd, extr. core (sequencer: routed netlist), a3e345a |
@@ -353,9 +354,9 @@ curvature, which does not grow with frequency, is what is left at 100 kHz.*
 *Sheet run wakerec, tt, extr. core, sequencer at transistor level as the flow's routed netlist:
 PD falls at t = 0 with the inputs live at (+10, +10) uA (the wake bench's first case alone,
 benches/wakerec.sp, trtol = 1); Iout, PD and READY. Within 1 % of its settled 5.01 uA at
-1.04 us; READY at 1.79 us (the a3e345a wake run's first case, at trtol = 3: 1.044 and 1.792 us;
-its worst of three cases, 1.072 and 1.805 us at tt, 1.133 and 1.805 us at ss, are the table's;
-ff: rerun[^wake]). Before en_out the
+1.04 us; READY at 1.79 us (the wake bench's run at tt: 1.042 and 1.793 us; the worst of the
+three cases, 1.071 / 1.133 / 1.129 us and READY 1.805 / 1.806 / 1.805 us at tt / ss / ff, are
+the table's). Before en_out the
 output stays near zero but dips to -1.15 uA at 0.24 us, as the bias starts (en_bias, en_fast);
 at en_out (0.81 us) it peaks at 9.6 uA for a few tens of ns before settling. Both lie before
 READY, which is why the output is valid only with READY high.*
@@ -445,9 +446,9 @@ rises at phi + (N + 1) T after PD falls:
 A PD pulse of any length while awake starts the whole sequence again; en_bias then stays low for
 at least 5 T = 156 ns after PD falls, long enough for the clamps to discharge every line (the
 wake bench's third case: PD high for 50 ns after a settled wake). Settling (1 % of the final
-output, worst of the three wake cases): 1.072 / 1.133 us at tt / ss, with READY at 1.805 /
-1.805 us, 0.732 / 0.672 us later (a3e345a run, extr. core, the sequencer as the flow's routed
-netlist at transistor level); ff: rerun[^wake]. The sheet's own record (wakerec, tt, the first
+output, worst of the three wake cases): 1.071 / 1.133 / 1.129 us at tt / ss / ff, with READY
+at 1.805 / 1.806 / 1.805 us, at least 0.734 / 0.673 / 0.676 us later (wake runs, extr. core,
+the sequencer as the flow's routed netlist at transistor level). The sheet's own record (wakerec, tt, the first
 case, same netlists): settled at 1.042 us, READY at 1.793 us, 0.750 us later. Every READY
 figure here, 1.793..1.805 us, lies between the sequencer's own 57 T = 1.781 us and 58 T =
 1.813 us. In logic simulation of the
@@ -585,19 +586,16 @@ a3e345a run:
   1.66 % FS, under the 2 % FS design target (limit 3 %, met).
 - Offset sigma 0.253 uA at ss against a 0.2 uA design target (the mismatch row passes, 39 of 40;
   the largest offset, the one that fails, +0.593 uA).
-- The wake bench at ff: in the a3e345a run (trtol = 3, the three cases in one run) the
-  transistor-level sequencer mis-counted in ngspice at ff 1.98 V 85 C: READY at 0.98 us, before
-  the output settled, and the pin-in-rails row at -0.44 V, both missed. Those cells read
-  "rerun"[^wake]; the bench has since been split in two (wake: cases 1 and 3, wake2: case 2,
-  commit 960b973).
-- Crossings (doc/crossings.md): run on the design before the vbc merge. Its misses on the
-  output's common gate (ff 1.62 V 85 C, and tt with VDDA 1.62 V) are what vbc's diode at L = 2
-  answers (the design failures notes, "Output: the common gate out of saturation at 1.62 V, fast
-  and hot": MC2 57.7 mV at ff 1.62 V 85 C in the headroom bench), but the crossings were not run
-  again whole on the new design; the input cascode's miss at ff 1.98 V 85 C with high-resistance
-  passives (vbni), and the wake bench's third case at ff 1.62 V 85 C not raising READY again
-  within 13.1 us (default trtol, the sequencer's earlier netlist; not taken apart), stand as
-  recorded there.
+- The simulation of the sequencer at transistor level needs trtol = 1 in ngspice: in the
+  a3e345a run (trtol = 3) it mis-counted at ff 1.98 V 85 C (READY at 0.98 us, before the output
+  settled; the pin-in-rails row at -0.44 V). The wake cases now run in three benches at
+  trtol = 1, which makes CI longer than its 30 minute aim (signoff/pending, ci-time).
+- Crossings (doc/crossings.md): the short benches ran again at the six crossed corners on the
+  repaired design (commit 960b973), and the wake benches at ff 1.62 V 85 C and at VDDA 1.62 /
+  VDDD 1.98 V (trtol = 1). The output's common gate holds everywhere; the input cascode level
+  vbni misses at two crossings (-10.2 mV at ff 1.98 V 85 C with high-resistance passives, 46.2
+  mV on the input bottoms at ff 1.62 V 85 C), open in signoff/pending (crossings-vbni). The
+  third wake case wakes again at ff 1.62 V 85 C (READY 1.805 us).
 - Noise is an estimate from .noise at one DC point, at tt only (above); no periodic noise analysis exists in
   ngspice, and none was run.
 - Of the analog blocks only the squarer is drawn (the sequencer has the OpenROAD flow's placed
