@@ -93,9 +93,11 @@ about 0.70); the input cascode level vbni at two crossed corners (-10.2 mV at ff
 high-resistance passives, 46.2 mV at ff 1.62 V 85 C; doc/crossings.md); CI's time, over the
 30 minute aim with the sequencer at trtol = 1.
 
-Release bars: `signoff run signoff/rqm_squarer.toml --release` (2026-12-24, commit 67bc747)
-ended SIGNOFF PASS. `signoff run signoff/romquadmult.toml --release` has not been run on this
-design; with the rows above open in signoff/pending it cannot pass.
+Release bars: `signoff run signoff/romquadmult.toml --release` ran once, on 2026-12-24 on a
+clean clone of commit 46124fb after its CI run: its last line was SIGNOFF PASS (spec 29 of 29,
+faults 3 of 3; 45 minutes). `signoff run signoff/rqm_squarer.toml --release` (commit 67bc747)
+also ended SIGNOFF PASS. The items above stay open in signoff/pending: they are design
+targets, a crossed corner and CI's time, none of them a locked row.
 
 ## Commands
 
