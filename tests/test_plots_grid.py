@@ -1,16 +1,8 @@
 """scripts/plots.py's grid error curve on a made-up record of the dcgrid bench's shape."""
 
-import importlib.util
-import struct
-from pathlib import Path
-
 import pytest
 
-
-ROOT = Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("plots", ROOT / "scripts/plots.py")
-plots = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(plots)
+from plotcheck import plots, png_chunks
 
 TT = "tt_1v80_27c"
 
@@ -36,17 +28,6 @@ def make_run(sheet, printed=None, drop=None, repeat=None):
     (d / "post.log").write_text(f"err_pct_fs = {worst if printed is None else printed:.6g}\n"
                                 "gain = 0.999\n")
     return d
-
-
-def png_chunks(path):
-    data = path.read_bytes()
-    assert data[:8] == b"\x89PNG\r\n\x1a\n"
-    i, kinds = 8, []
-    while i < len(data):
-        (n,) = struct.unpack(">I", data[i:i + 4])
-        kinds.append(data[i + 4:i + 8].decode())
-        i += 12 + n
-    return kinds
 
 
 def test_grid_error_draws_a_small_png_without_text(tmp_path):

@@ -1,17 +1,9 @@
 """scripts/plots.py's lock-in curve on a made-up record of the lockin bench's shape."""
 
-import importlib.util
-import struct
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-
-ROOT = Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("plots", ROOT / "scripts/plots.py")
-plots = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(plots)
+from plotcheck import plots, png_chunks
 
 TT = "tt_1v80_27c"
 
@@ -39,17 +31,6 @@ def make_run(sheet, amp_ua=0.1, periods=1000, printed=None, wave_rows=600):
         f"mean_ua = {mean.mean():.6g}\nperiods = {periods}\nrecord_ms = 100.2\n"
         "model_gain = 1.0028\nmodel_offset_ua = 0.00073\n")
     return d
-
-
-def png_chunks(path):
-    data = path.read_bytes()
-    assert data[:8] == b"\x89PNG\r\n\x1a\n"
-    i, kinds = 8, []
-    while i < len(data):
-        (n,) = struct.unpack(">I", data[i:i + 4])
-        kinds.append(data[i + 4:i + 8].decode())
-        i += 12 + n
-    return kinds
 
 
 def test_lockin_draws_a_small_png_without_text(tmp_path):
