@@ -5,12 +5,10 @@ over the record's last 1 us; the band is 1% of it. Settling ends at the earliest
 time after which the output stays in the band to the end of the record. READY is
 its first rise through VDDD/2 at or after t0, glitches included.
 
-    python -m measure.wake FILE[@T0[:TEND]] [...] --vddd V [--t0 S]
+    python -m measure.wake FILE[@T0] [FILE[@T0] ...] --vddd V [--t0 S]
 
 A FILE@T0 argument gives that file its own release time T0 (s), e.g. a case that is
-awake and settled before a short power-down; other files take --t0. FILE@T0:TEND also
-ends the case at TEND (s): the record is cut there, so one run can hold two cases
-(a first wake, then a second power-down after TEND). One file may be named twice.
+awake and settled before a short power-down; other files take --t0.
 
 FILE columns: time (s, the scale), iterm (A), ready (V; v(ready) matches).
 Every block of every file is a case (one per input point); the worst figures over
@@ -88,34 +86,17 @@ def worst(cases):
 
 
 def split_t0(arg, default):
-    """PATH@T0[:TEND] -> (PATH, T0, TEND or None); a plain PATH takes the default T0."""
+    """PATH@T0 -> (PATH, T0); a plain PATH takes the default release time."""
     if "@" not in arg:
-        return arg, default, None
-    path, _, spec = arg.rpartition("@")
-    t0, colon, tend = spec.partition(":")
+        return arg, default
+    path, _, t0 = arg.rpartition("@")
     try:
         value = float(t0)
     except ValueError:
         raise MeasureError(f"{arg}: release time {t0!r} is not a number") from None
-    end = None
-    if colon:
-        try:
-            end = float(tend)
-        except ValueError:
-            raise MeasureError(f"{arg}: end time {tend!r} is not a number") from None
-        if not np.isfinite(end) or end <= value:
-            raise MeasureError(f"{arg}: end time must come after the release time")
     if not path or not np.isfinite(value):
-        raise MeasureError(f"{arg}: expected FILE@T0 or FILE@T0:TEND")
-    return path, value, end
-
-
-def cut(t, *ys, end=None):
-    """The record before time `end` (all of it for None)."""
-    if end is None:
-        return (t, *ys)
-    keep = t < end
-    return (t[keep], *(y[keep] for y in ys))
+        raise MeasureError(f"{arg}: expected FILE@T0")
+    return path, value
 
 
 def main(argv=None):
@@ -128,9 +109,9 @@ def main(argv=None):
     def body():
         cases = []
         for arg in args.files:
-            path, t0, end = split_t0(arg, args.t0)
+            path, t0 = split_t0(arg, args.t0)
             for n, block in enumerate(read_blocks(path), 1):
-                t, i, r = cut(*(column(block, c) for c in ("time", "iterm", "ready")), end=end)
+                t, i, r = (column(block, c) for c in ("time", "iterm", "ready"))
                 try:
                     cases.append(wake(t, i, r, args.vddd, t0))
                 except MeasureError as e:
