@@ -20,10 +20,10 @@
 * (32-finger copies), y by 31 fingers against its 32-finger diode, so r_x r_y = 31/32, and
 * every loop node's pedestal is (1 + 31/32) P = 39.375 uA, which each return meets with seven
 * units and a 7/8 unit (W = 8 L = 9.14: 0.875 of a unit within 0.06 % at every corner, a
-* scratch op). stages (signoff run of 2026-12-24, squarer extracted; tt / ss / ff): gin 0.9776
-* / 0.9777 / 0.9768, the squarer's k 1.0539 / 1.0733 / 1.0405, chain 0.9990 / 1.0150 / 0.9870
-* (with rqm_bias's Ib' 1.4 % low and rqm_output's 0.980 / 0.976 / 0.983), e0 (the loop nodes'
-* common-mode draw at zero input) -86 / -92 / -83 nA.
+* scratch op). stages (signoff sim of 2026-12-24 with the fold bottoms at L = 3.6, squarer
+* extracted; tt / ss / ff): gin 0.9777 / 0.9777 / 0.9769, the squarer's k 1.0539 / 1.0733 /
+* 1.0406, chain 0.9991 / 1.0152 / 0.9873 (with rqm_bias's Ib' 1.4 % low and rqm_output's 0.980
+* / 0.976 / 0.983), e0 (the loop nodes' common-mode draw at zero input) -85 / -91 / -82 nA.
 * Unit instances. Every bottom is built of 16-finger instances (a 32-finger device is two, a
 * 31-finger one 16 + 15), so the half-size fold's copy ratios hold at the corners: this kit's
 * ss and ff models move a finger's current with the instance's total width (an op at equal
@@ -41,41 +41,59 @@
 * bench's five points): bottoms 100 / 126 / 64 mV, cascodes 133 / 188 / 80 mV, at full scale.
 *
 * Input pole. The pin carries the bench's 0.5 pF; at Ix = -10 uA the x diode carries 10 uA
-* (P - 10), and IX (0.5 pF and 112 fingers of gate) sets the ac bench's worst point. ac (signoff
-* sim, squarer extracted, tt / ss / ff), Ix = -10 / 0 / +10 uA: 13.55 / 14.80 / 15.61, 12.74 /
-* 14.07 / 14.75, 13.87 / 15.18 / 16.30 MHz (at P = 15 uA with a 1:1 fold: 10.81 / 9.92 / 11.15
-* MHz worst). The margin over 12 MHz is spent on the bottoms' area (offset, below).
-* THD (thd bench, 1 MHz, 8 uA peak): 0.72 / 0.66 / 0.81 %, H2 0.69 / 0.62 / 0.78 %; H2 scales
+* (P - 10), and IX (0.5 pF and 112 fingers of gate, 0.92 pF at ss) sets the ac bench's worst
+* point, where the fold path (fx: its diode and four copy halves) carries half of the signal
+* into b2. ac (signoff sim of 2026-12-24, squarer extracted, tt / ss / ff), Ix = -10 / 0 / +10
+* uA: 12.71 / 13.66 / 13.75, 12.04 / 13.06 / 13.04, 12.90 / 14.03 / 14.47 MHz; with the fold
+* bottoms at L = 3 (as the receivers): 13.33 / 12.47 / 13.69 MHz worst (at P = 15 uA with a 1:1
+* fold: 10.81 / 9.92 / 11.15 MHz worst). The margin over 12 MHz is spent on the bottoms' area
+* (offset, below).
+* THD (thd bench, 1 MHz, 8 uA peak, signoff sim of 2026-12-24): 0.84 / 0.79 / 0.93 %, H2 0.81
+* / 0.75 / 0.90 % (fold at L = 3: 0.71 / 0.65 / 0.80 %, H2 0.68 / 0.61 / 0.78 %). H2 is the
+* common x^2 term of Ic1 and Ic2 times the delay between the two output paths (rqm_output:
+* path 1 passes the mirror node e1, about 6 ns): 2 w tau x^2 / 16 Ib' gives 0.7 % at 1 MHz and
+* 8 uA peak; its mirror at L = 7 (W = 5.6) took it to 0.94 / 0.85 / 1.06 %. H2 scales
 * with frequency (0.17 % at 250 kHz, tt, L = 2.5). The fold path's extra pole (fx, a 16-finger
 * diode driving 80 fingers) moves its delay with x against the pin's (at L = 2.5, tt: 0.68 % H2;
 * 0.2 pF more on fx 0.78 %, 0.2 pF more on IX 0.61 %, a 1:1 fold at P = 20 uA 0.57 %; the
 * first pass, P = 15 uA with a 1:1 fold: 0.29 %).
 * Offset (mc at ss counts it): the receivers' and the folds' errors cancel (above); what is
 * left is each of the eight loop copies' own Vt and each return's. Sensitivity of IOUT to
-* 1 mV on each gate (op, ss, nominal) times the kit's sigma(Vt) (nfet_01v8 3.36 mV um): a
-* 32-finger loop copy (two 24.2 um2 halves, 0.68 mV, 55.0 nA/mV each: gm 110 uS at 10 uA)
-* 53 nA, a return 29 nA; the input's share 160 nA (copies 150), rqm_output's 83 nA in the
-* same run, with the squarer's 135 nA about 0.22 uA in all. mc, ss, 40 samples (signoff run
-* of 2026-12-24): sigma 0.253 uA, 39 of 40 pass (one at 0.593 uA); gain error +1.69 % mean,
-* sigma 1.73 % (0.259 uA and +2.23 % before c was raised and Ib' set 1.4 % low). The copies are
-* held by two walls: their Vov by the loop nodes' headroom at ff, their area by the pin pole.
-* At a fixed W/L (fixed Vov) the offset goes as 1/L and the gate area as L^2: W x L = 0.42 x
-* 2.5 um gave sigma 0.282 uA (mc, 39 of 40, one at 0.658 uA) and 14.25 MHz at ss, 0.462 x
-* 2.75 13.55 MHz, 0.504 x 3 (this netlist) 12.74 MHz (12.47 MHz since c was raised, rqm_output):
-* the longest that keeps 12 MHz at ss.
-* Systematic (dcgrid, tt / ss / ff): 0.39 / 1.66 / 1.65 % FS, gain 0.9994 / 1.0171 / 0.9866;
-* x and y feedthrough +0.16 / +0.12 / +0.21 % FS (the bench's 10 MOhm pin terms feed P on the
+* 1 mV in series with each gate (a scratch op at ss, no mismatch) times the kit's sigma(Vt)
+* for the instance (nfet_01v8 3.356, pfet_01v8 5.856, nfet_01v8_lvt 5.456 mV um), summed in
+* squares (doc/failures.md, offset sigma): the four loop copies on the pins 105 nA (a 32-finger
+* copy 52.7 nA: two 24.2 um2 halves, 0.69 mV, 54 nA/mV each), the four fold copies 87 nA (43.8
+* nA each at L = 3.6; 104 nA at L = 3), the returns 57 nA (28.3 nA a node), so the input 147
+* nA (158 nA at L = 3); rqm_output 83 nA and the squarer 130 nA in the same run; 213 nA in
+* all. mc, ss, 40 samples (signoff sim of 2026-12-24): sigma 0.244 uA, 39 of 40 pass (one at
+* 0.572 uA); gain error +1.71 % mean, sigma 1.73 % (with the fold at L = 3: 0.253 uA, 39 of 40,
+* one at 0.593 uA). The copies are held by two walls: their Vov by the loop nodes' headroom
+* at ff, their area by the poles. At a fixed W/L (fixed Vov) the offset goes as 1/L and the
+* gate area as L^2. Receivers and loop copies (on the pins): W x L = 0.42 x 2.5 um gave sigma
+* 0.282 uA (mc, 39 of 40, one at 0.658 uA) and 14.25 MHz at ss, 0.462 x 2.75 13.55 MHz, 0.504
+* x 3 (this netlist) 12.74 MHz (12.47 MHz since c was raised, rqm_output): 1.19 times the area
+* cost 0.8 MHz. Fold diodes and fold copies (on fx, fy): 0.554 x 3.3 um gave 0.248 uA and 12.29
+* MHz, 0.605 x 3.6 (this netlist) 0.244 uA and 12.04 MHz: 1.44 times the area cost 0.43 MHz,
+* the longest that keeps 12 MHz at ss. A native follower between each pin and its gate line
+* (doc/failures.md, attempt 3) freed the pin pole but moved the pin's level off fx's.
+* Systematic (dcgrid, signoff sim of 2026-12-24, tt / ss / ff): 0.35 / 1.65 / 1.60 % FS, gain
+* 0.9996 / 1.0173 / 0.9869. Fitted before the fold's L = 3.6 (not refitted): x and y
+* feedthrough +0.16 / +0.12 / +0.21 % FS (the bench's 10 MOhm pin terms feed P on the
 * receiver's side only), x^2, y^2 below 0.03 % FS.
 * Supply: pedestals 2 x 20, folds 2 x 20, returns 4 x 39.4 = 237.5 uA, constant with signal;
-* idd at tt 366.4 uA (the macro, idd bench, signoff run of 2026-12-24).
+* idd at tt 366.4 uA (the macro, idd bench, signoff sim of 2026-12-24, 366.35 uA).
 *
 * Sizes:
 * - PMOS static unit, pfet_01v8 W = 8 um L = 8 um at 5 uA (Vov ~0.33 V, Vdsat 0.30..0.36 V):
 *   long L for output resistance, 64 um2 a unit. The same unit and line as every static source
 *   of the macro.
-* - Bottoms (diodes, copies): nfet_01v8 fingers of W = 0.504 um, L = 3 um (W/L as the first
-*   pass's 0.42 / 2.5), 16-finger instances of W = 8.064 um. Vdsat ~0.24 V at 31 uA (ff), so
-*   their drains at ~0.31 V keep 64 mV over it; L = 3 is the offset-pole trade above.
+* - Bottoms (diodes, copies): nfet_01v8 at one W/L, 0.168 (the first pass's 0.42 / 2.5), so
+*   one Vov. Receivers, their loop copies and the fold copies on the pins: fingers of W = 0.504
+*   um, L = 3 um, 16-finger instances of W = 8.064 um (the pin pole). Fold diodes and their
+*   copies: fingers of W = 0.605 um, L = 3.6 um, 16-finger instances of W = 9.68 um (the fx pole
+*   and H2). Vdsat ~0.24 V at 31 uA (ff), so their drains at ~0.31 V keep 64 mV over it (the
+*   headroom bench's least margin, 72.8 / 62.4 / 63.7 mV for the macro, did not move with the
+*   fold's L); the L's are the offset-pole trades above.
 * - Cascodes: nfet_01v8 fingers of W = 0.75 um L = 0.5 um, as many as their bottom's: Vdsat
 *   ~0.10 V at 31 uA (ff), so under the lowest loop node (0.482 V at ff, full scale) they
 *   keep 80 mV over it. Short and wide for a low VGS.
@@ -112,18 +130,20 @@ XCXFC fx vbni sxf VSSA sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=16 ad=1.74 as=1.957
 XCXF sxf IX VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
 * ---- x fold: static P (4 units) into fx; the cascoded half-size diode (16 fingers)
 *      carries (P - x)/2; two cascoded 32-finger loop copies deliver P - x ----
+*      Fold bottoms at 0.605 x 3.6 um fingers (receivers 0.504 x 3): 1.44 times the area where
+*      the fx pole had margin (ac at ss 12.04 MHz worst, the pin's case; offset, above).
 XFX1 fx vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XFX2 fx vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XFX3 fx vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XFX4 fx vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XDFXC fx vbni rfx VSSA sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=16 ad=1.74 as=1.957 pd=16.64 ps=18.72
-XDFX rfx fx VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
+XDFX rfx fx VSSA VSSA sky130_fd_pr__nfet_01v8 w=9.68 l=3.6 nf=16 ad=1.404 as=1.579 pd=14.32 ps=16.11
 XCFXB1C b1 vbni sfxb1 VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=32 ad=3.48 as=3.697 pd=33.28 ps=35.36
-XCFXB1A sfxb1 fx VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
-XCFXB1B sfxb1 fx VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
+XCFXB1A sfxb1 fx VSSA VSSA sky130_fd_pr__nfet_01v8 w=9.68 l=3.6 nf=16 ad=1.404 as=1.579 pd=14.32 ps=16.11
+XCFXB1B sfxb1 fx VSSA VSSA sky130_fd_pr__nfet_01v8 w=9.68 l=3.6 nf=16 ad=1.404 as=1.579 pd=14.32 ps=16.11
 XCFXB2C b2 vbni sfxb2 VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=32 ad=3.48 as=3.697 pd=33.28 ps=35.36
-XCFXB2A sfxb2 fx VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
-XCFXB2B sfxb2 fx VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
+XCFXB2A sfxb2 fx VSSA VSSA sky130_fd_pr__nfet_01v8 w=9.68 l=3.6 nf=16 ad=1.404 as=1.579 pd=14.32 ps=16.11
+XCFXB2B sfxb2 fx VSSA VSSA sky130_fd_pr__nfet_01v8 w=9.68 l=3.6 nf=16 ad=1.404 as=1.579 pd=14.32 ps=16.11
 * ---- y receiver: pedestal P (4 units), cascoded diode (32 fingers), two cascoded
 *      31-finger loop copies (r_y = 31/32) and a cascoded half-size fold copy ----
 XPY1 IY vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -143,18 +163,20 @@ XCYFC fy vbni syf VSSA sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=16 ad=1.74 as=1.957
 XCYF syf IY VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
 * ---- y fold: static P (4 units) into fy; the cascoded half-size diode (16 fingers)
 *      carries (P - y)/2; two cascoded 31-finger loop copies deliver (31/32)(P - y) ----
+*      Fold bottoms at 0.605 x 3.6 um fingers (receivers 0.504 x 3): 1.44 times the area where
+*      the fy pole had margin (ac at ss 12.04 MHz worst, the pin's case; offset, above).
 XFY1 fy vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XFY2 fy vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XFY3 fy vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XFY4 fy vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XDFYC fy vbni rfy VSSA sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=16 ad=1.74 as=1.957 pd=16.64 ps=18.72
-XDFY rfy fy VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
+XDFY rfy fy VSSA VSSA sky130_fd_pr__nfet_01v8 w=9.68 l=3.6 nf=16 ad=1.404 as=1.579 pd=14.32 ps=16.11
 XCFYB1C b1 vbni sfyb1 VSSA sky130_fd_pr__nfet_01v8 w=23.25 l=0.5 nf=31 ad=3.48 as=3.48 pd=33.28 ps=33.28
-XCFYB1A sfyb1 fy VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
-XCFYB1B sfyb1 fy VSSA VSSA sky130_fd_pr__nfet_01v8 w=7.56 l=3 nf=15 ad=1.169 as=1.169 pd=12.7 ps=12.7
+XCFYB1A sfyb1 fy VSSA VSSA sky130_fd_pr__nfet_01v8 w=9.68 l=3.6 nf=16 ad=1.404 as=1.579 pd=14.32 ps=16.11
+XCFYB1B sfyb1 fy VSSA VSSA sky130_fd_pr__nfet_01v8 w=9.075 l=3.6 nf=15 ad=1.404 as=1.404 pd=14.32 ps=14.32
 XCFYA2C a2 vbni sfya2 VSSA sky130_fd_pr__nfet_01v8 w=23.25 l=0.5 nf=31 ad=3.48 as=3.48 pd=33.28 ps=33.28
-XCFYA2A sfya2 fy VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
-XCFYA2B sfya2 fy VSSA VSSA sky130_fd_pr__nfet_01v8 w=7.56 l=3 nf=15 ad=1.169 as=1.169 pd=12.7 ps=12.7
+XCFYA2A sfya2 fy VSSA VSSA sky130_fd_pr__nfet_01v8 w=9.68 l=3.6 nf=16 ad=1.404 as=1.579 pd=14.32 ps=16.11
+XCFYA2B sfya2 fy VSSA VSSA sky130_fd_pr__nfet_01v8 w=9.075 l=3.6 nf=15 ad=1.404 as=1.404 pd=14.32 ps=14.32
 * ---- loop-node returns, (63/32) P each: seven units and one 7/8 unit (L = 9.14 um) ----
 XRA1_1 a1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRA1_2 a1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58

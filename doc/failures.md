@@ -218,14 +218,67 @@ stock OpenROAD flow, flow/; the flow's own synthesis picks the cells now).
 
 ## Input: offset sigma over the target
 - Seen: mc at ss, 40 seeds: sigma 0.282 uA with bottoms W x L = 0.42 x 2.5 um (14.25 MHz at
-  ss), 0.259 uA at 0.504 x 3 (12.74 MHz); the design target was 0.2 uA. At 0.259 uA a row of
-  40 seeds passes (38 or more within 0.5 uA) with probability about 0.63.
-- Cause: a sensitivity budget at ss (1 mV on each gate times the kit's sigma(Vt)) gives the
-  input 160 nA (eight loop copies 53 nA each), the squarer 135 nA and the output 83 nA: with
-  the squarer and output as they are, 0.2 uA leaves the input about 70 nA, five times the
-  copies' area, and the pin pole goes as area.
-- Fix: none within the 12 MHz design target; the longest bottoms that keep it (L = 3). Listed
-  in signoff/pending.
+  ss), 0.259 uA at 0.504 x 3 (12.74 MHz); the design target was 0.2 uA. At 0.253 uA (after c
+  was raised, rqm_output) a row of 40 other seeds passes (38 or more within 0.5 uA) with
+  probability about 0.70 (zero-mean normal offset, binomial; 0.99 at 0.2 uA).
+- Budget at ss (a scratch op on the mc deck without mismatch: 1 mV in series with each gate,
+  the change of IOUT at zero input times the kit's sigma(Vt) for that instance, the drawn
+  core's fingers one by one; summed in squares; nA):
+
+  | device pair (four of each unless named) | each | before | attempt 2 | attempt 3 |
+  |---|---|---|---|---|
+  | input loop copies on the pins (XCXA1, XCXA2, XCYA1, XCYB2) | 52.7 (two halves, 0.69 mV, 54 nA/mV) | 104.6 | 104.6 | 74.0 |
+  | input fold copies (XCFXB1, XCFXB2, XCFYB1, XCFYA2) | 52.6; 43.8 at L = 3.6 | 104.4 | 86.7 | 86.9 |
+  | input returns (8 units a node) | 28.3 (unit 0.73 mV) | 56.6 | 56.6 | 56.6 |
+  | squarer lower diodes (15 lvt fingers each) | 48.5 (finger 2.88 mV, 4.4 nA/mV) | 97.1 | 97.1 | 97.1 |
+  | squarer upper devices | 42.8 | 85.6 | 85.6 | 85.6 |
+  | output mirror XME1 / XMO1 | 46.5 (0.64 mV, 73 nA/mV) | 65.9 | 65.9 | 65.9 |
+  | output static sources S1 / S2 (7 units) | 34.4 | 48.6 | 48.6 | 48.6 |
+  | output common gates MC1 / MC2 | 10.3 | 14.5 | 14.5 | 14.5 |
+  | receivers, folds, cascodes, bias | | 4.4 | 4.1 | 3.6 |
+  | all | | 220.8 | 212.9 | 199.8 |
+  | mc sigma, 40 seeds (uA) | | 0.253 | 0.244 | 0.231 |
+
+  The receivers' and the folds' own devices cancel across a and b (4 nA in all). On these 40
+  seeds mc runs 1.15 times the sum (a 40-sample sigma has about 11 % of spread of its own).
+- Attempt 1 (before): the input bottoms' W x L, 0.42 x 2.5 -> 0.504 x 3 um, 0.282 -> 0.253 uA,
+  held by the pin pole (0.5 pF and 112 fingers of gate, 0.92 pF at ss).
+- Attempt 2: area where the poles had margin, outside the pin. (a) The output mirror XME1 /
+  XMO1 at W 5.6 L 7 um (from 4.8 x 6): mc 0.253 uA, unchanged (budget 65.9 -> 56.6 nA); THD
+  0.97 / 0.88 / 1.08 % (tt / ss / ff; H2 0.94 / 0.85 / 1.06 %), over 1 % at ff: H2 is the
+  common x^2 term of Ic1 and Ic2 times the extra delay of path 1 at e1. Dropped. (b) The fold
+  diodes and fold copies (fx, fy; not on the pin) at one W/L with the receivers: 0.554 x 3.3
+  um gave 0.248 uA (39 of 40) and 12.29 MHz at ss; 0.605 x 3.6 um gave 0.244 uA (39 of 40, one
+  at 0.572 uA), ac worst 12.71 / 12.04 / 12.90 MHz (the Ix = -10 uA case: half of its signal
+  goes through fx into b2), THD 0.84 / 0.79 / 0.93 %, headroom 72.8 / 62.4 / 63.7 mV, dcgrid
+  0.35 / 1.65 / 1.60 % FS, idd at tt 366.35 uA, stages chain 0.9991 / 1.0152 / 0.9873. Kept:
+  the longest fold that keeps 12 MHz at ss. A row of 40 other seeds: about 0.78.
+- Attempt 3: a follower that shields the pin from the gate line. A native nfet_03v3_nvt (W 20
+  L 0.6 um, about 10 uA into a res_high_po of 0.35 x 75 um, drain through a pfet_01v8 switch
+  on inb since a native conducts at Vgs = 0) from each pin drives the bottoms' gates (gx, gy);
+  the receivers, loop copies and pin fold copies at twice the area (0.713 x 4.24 um), the fold
+  at 0.605 x 3.6. The gate line makes a two-pole loop, pin current to gx as 1 / (1 + s Cp/gm_d
+  + s^2 Cp Cg / (gm_d gm_f)), Q = sqrt(Cg gm_d / (Cp gm_f)): with the pin's own 0.5 pF Q came
+  to 1.5..3 (scratch ac: 1.5..10 dB of peaking), so a 22 x 22 um MIM on each pin set it (peak
+  0.26 / 0.09 / 0.45 dB at Ix = -10 uA, scratch ac). Figures (signoff sim): mc 0.231 uA, 38 of
+  40 (0.516 and 0.567 uA out; gain sigma 1.38 %); ac worst 15.23 / 13.97 / 15.88 MHz; THD 0.68
+  / 0.59 / 0.78 %; headroom 72.8 / 62.4 / 65.3 mV (the follower not yet in the bench's list; a
+  scratch op left the receiver cascode 147 mV and the pedestals 354 mV over Vdsat at their
+  worst); idd 385.8 uA; dcgrid
+  0.30 / 2.41 / 2.06 % FS, over the 2 % FS design target at ss and ff (worst at -10, -10).
+  Cause: the pin now sits at gx plus the native's Vgs (+0.14 / +0.05 / -0.05 V, ss / tt / ff),
+  off fx's level, so the pin pedestal's units (their output conductance) and the bench's
+  10 MOhm pin term leave the receiver's P 60 nA from the fold's at ss: a and b pedestals
+  differ by 120 nA and y feeds through. A follower on fx and fy too would put the folds at the
+  pins' level, but at the same current density it needs 20 uA more (idd 406 uA, over 400) and a
+  cap of its own at fx for Q, which slows the fold path; cascoded pedestals need a new bias
+  line in rqm_bias. Reverted: a row of 40 other seeds would pass with about 0.88 at 0.231 uA.
+- Why 0.2 uA is out of reach here: at the seeds' 1.15 it needs about 175 nA in the budget; the
+  squarer's drawn core gives 130 nA, which leaves about 117 nA for input and output, against
+  147 and 83 nA now (169 nA in squares). The pin copies are held by the pin pole (attempt 3: level and supply), the
+  fold copies by the fx pole and H2 (0.93 % at ff), the output mirror by H2 (attempt 2a), the
+  returns and S (57 and 49 nA) by vbp's load and wake time (at twice their area the sum would
+  fall only from 213 to 206 nA). Listed in signoff/pending, attempt 3 of 3.
 
 ## Gain servo (design review R1), first attempt: the references set the gain
 - Built on a branch and measured, not in the macro: a replica loop pair drawn +-10 uA and a
