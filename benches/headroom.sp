@@ -1,7 +1,8 @@
 * headroom: least Vds - Vdsat over a fixed list of devices, at zero input and the four
 * full-scale input corners (rqm_core awake, enables from kit tie cells).
 * The list holds every device of the four analog blocks but the named switches, clamps,
-* enable inverters and dummies (tests/test_headroom_list.py holds it to the netlists). A
+* enable inverters and dummies, and rqm_bias's XNIB, a MOS in triode by design (vbni's level)
+* (tests/test_headroom_list.py holds it to the netlists). A
 * device missing from the netlist is an ngspice error and voids the run; a device in triode
 * gives a negative margin, which fails the row. Prints sat_margin_mv and the worst device.
 * The squarer's devices are measured on replica fingers driven from its nets (the core is
@@ -69,8 +70,6 @@ set devs = ( xdut.xbias.xnrc1.msky130_fd_pr__nfet_01v8
 + xdut.xbias.xnc.msky130_fd_pr__nfet_01v8
 + xdut.xbias.xpn.msky130_fd_pr__pfet_01v8
 + xdut.xbias.xnn.msky130_fd_pr__nfet_01v8
-+ xdut.xbias.xpw.msky130_fd_pr__pfet_01v8
-+ xdut.xbias.xnw.msky130_fd_pr__nfet_01v8
 + xdut.xbias.xpi.msky130_fd_pr__pfet_01v8
 + xdut.xbias.xnic.msky130_fd_pr__nfet_01v8
 + xdut.xin.xpx1.msky130_fd_pr__pfet_01v8

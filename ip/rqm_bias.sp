@@ -32,18 +32,25 @@
 * vbnc: nfet_01v8 W = 1 L = 16 diode at 2.5 uA from g: 1.19 V at every corner, which puts the
 * output mirror's bottoms at Vds 0.39..0.49 V, >= 79 mV over Vdsat (headroom bench, three
 * corners; at L = 12, 1.10 V, the earlier W = 4 L = 5 bottoms had 50 mV at ss, -16 mV at ff).
-* vbni: the input's low-voltage cascode gate. A replica of the input cascodes (XNIC, nfet_01v8
-* L = 0.5, eight 0.5 um fingers at 0.75 uA a finger, 1.5 uA/um; the input's cascodes are 0.75 um
-* fingers at 0.83 uA/um at zero input and 1.29 uA/um at full scale, 31 uA on 32 fingers) over
-* XRNI, a res_high_po 0.35 um x 52 um (52.7 kOhm at tt) that stands for the bottoms' drain
-* level, fed 6.03 / 5.64 / 6.42 uA (tt / ss / ff) from the wide line gw (XPI). vbni = V(li) +
-* VGS(cascode): V(li) = 0.318 / 0.320 / 0.308 V, and the input's receiver diodes' drains sit at
-* 0.317 / 0.321 / 0.306 V at full scale (headroom bench's op), between their Vdsat (~0.24 V at
-* ff, 31 uA) and the lowest loop node less the cascodes' Vdsat (0.482 - ~0.10 V at ff). A flat
-* level is what the input needs: its window for vbni (50 mV on every input device, vbni forced
-* and swept, headroom bench's five points, scratch run) is 0.996..1.155 / 1.017..1.270 /
-* 0.978..1.031 V (tt / ss / ff), and vbni is 1.056 / 1.106 / 0.995 V.
-* Wake. en_fast (gated with en_bias) connects start legs on vbp, g and gw: extra diodes at
+* vbni: the input's low-voltage cascode gate. XPI, a feed unit on g (5 uA, L = 4: vbni moves
+* 1.6 mV from VDDA 1.98 to 1.62 V at tt, 0.9 mV at ff), into a replica of the input cascodes
+* (XNIC, nfet_01v8 L = 0.5, four 0.75 um fingers as theirs, 1.67 uA/um; the input's cascodes
+* run 0.83 uA/um at zero input and 1.29 uA/um at full scale, 31 uA on 32 fingers) over XNIB,
+* one finger of the bottoms' width (0.504 um) with its gate on vbni, in triode. vbni =
+* V(li) + VGS(cascode), V(li) = the feed (a copy of IBIAS) over XNIB's channel conductance,
+* which moves with the nfet's mobility as the bottoms' Vdsat does; no sheet resistance in it,
+* no supply. V(li) = 0.285 / 0.273 /
+* 0.301 V (tt / ss / ff); it rises at ff hot with the bottoms' Vdsat (~0.24 V at ff, 31 uA),
+* and the receiver diodes' drains sit at 0.296 / 0.287 / 0.311 V at full scale (headroom
+* bench's op), under the lowest loop node less the cascodes' Vdsat (0.481 - ~0.10 V at ff).
+* The input's window for vbni (50 mV on every input device; vbni forced, 0.90..1.20 V in
+* 20 mV steps, headroom bench's five points, scratch run) is 0.997..1.154 / 1.017..(above
+* 1.20) / 0.979..1.029 V (tt / ss / ff), at ff 1.62 V 85 C 0.975..1.027 V; vbni is 1.031 /
+* 1.066 / 1.001 V, and 1.001..1.002 V at the crossed ff corners (1.62 V; high passives).
+* Before, XNIB was a res_high_po fed from a wide PMOS line gw: vbni followed the sheet
+* resistance (1.103 V at ff, high passives) and the line's current fell with VDDA (0.970 V at
+* ff 1.62 V) (doc/failures.md, "Input: vbni at the crossed corners").
+* Wake. en_fast (gated with en_bias) connects start legs on vbp and g: extra diodes at
 * the line's current density, widened a little so they head 4..13 mV above the line's final
 * value, on sinks that copy the reference (same unit on vbp). Their gate line tf is the
 * reference's level held on its own capacitance: it floats only while ef is high (the start
@@ -55,22 +62,26 @@
 * close and would lift tf by 20..40 mV; the dummy XNDM takes the same charge back (its channel
 * forms as dm falls).
 * vsc (a diode at about 0.65 V) drives the start switches, so the sinks' drains swing by
-* 0.1..0.4 V only. Power-down clamps: vbp, vbc, g, gw to VDDA; vbnc, vbni, vns, vcs to VSSA;
+* 0.1..0.4 V only. Power-down clamps: vbp, vbc, g to VDDA; vbnc, vbni, vns, vcs to VSSA;
 * each line is at its off level 100 ns after en_bias falls.
-* Supply (tt): feed 9.9 + XPR 5 + vbp 20 + vbc 5.1 + vbnc 2.5 + gw 5 + vbni 6.0 = 54.7 uA;
-* during en_fast about 0.2 mA more. Power-down (ff 1.98 V 85 C): the macro 1.5 nA (pd bench).
+* Supply (tt): feed 9.9 + XPR 5 + vbp 20 + vbc 5.1 + vbnc 2.5 + vbni 5.0 = 47.5 uA (macro
+* 360.0 uA, idd bench); during en_fast the start legs' 130 uA more (by their sizes).
+* Power-down (ff 1.98 V 85 C): the macro 1.35 nA (pd bench; 1.5 nA with gw).
 * Operating points (an op of the joined macro, squarer extracted, zero input; the unit is
 * one of rqm_input's pedestal units on vbp; vbc from the headroom bench's op with L = 2, Ib'
-* from the stages bench with the feed at 1.972 units; the rest at two units and L = 3):
+* from the stages bench with the feed at 1.972 units, vbni from the headroom bench's op and
+* biaswake with XNIB; the rest at two units and L = 3):
 *              pin      d       vbp     vbc     vbnc    vbni    Ib         unit (vbp)
-*   tt 1.80 V  0.814    1.322   0.371   0.729   1.191   1.056    9.879 uA  5.10 uA
-*   ss 1.62 V  0.876    1.413   0.145   0.444   1.191   1.106    9.867 uA  4.89 uA
-*   ff 1.98 V  0.745    1.224   0.612   1.022   1.198   0.995    9.891 uA  5.23 uA
+*   tt 1.80 V  0.814    1.322   0.371   0.729   1.191   1.031    9.879 uA  5.10 uA
+*   ss 1.62 V  0.876    1.413   0.145   0.444   1.191   1.066    9.867 uA  4.89 uA
+*   ff 1.98 V  0.745    1.224   0.612   1.022   1.198   1.001    9.891 uA  5.23 uA
 * (Ib includes the bench reference's 10 MOhm term, +0.16 % at ff.) Least margin over Vdsat of
 * a saturated device (headroom bench's five points, each device printed): 63 mV at ss (the
-* feed XPF1, XPF2, d at 1.413 V), 99 mV at tt and 70 mV at ff (XNR1).
+* feed XPF1, XPF2, d at 1.413 V), 99 mV at tt and 70 mV at ff (XNR1); XPI keeps 410 mV (ss
+* 1.62 V), XNIC a diode. XNIB runs in triode by design and is not in the bench's list.
 * Wake (biaswake bench, tt / ss / ff, enables in the sequencer's order): d within 0.1 % 0.64 /
-* 0.67 / 0.61 us after en_bias rises; vbp, the last line, within 1 % by 1.10 / 1.37 / 1.03 us
+* 0.69 / 0.63 us after en_bias rises, vbni 0.54 / 0.68 / 0.60 us (0.57 us at tt from gw);
+* vbp, the last line, within 1 % by 1.10 / 1.35 / 1.01 us
 * (rqm_output switches no gate line, so en_out at 0.625 us puts no charge on vbp).
 *
 * Sizes:
@@ -86,8 +97,8 @@
 *   3840 um2 of gate: Cox*W*L = 32 pF, 21 pF biased (0.35 pF a unit); 22.6 pF with the diodes.
 *   Four diode units at 20 uA give 100 uS: 0.22 us of tail when the start legs let go.
 * - Start: vbp 20 diodes pfet_01v8 W = 1.7 L = 2 (one finger a 5 uA unit), 20 sinks; g 6
-*   diodes W = 3.6 L = 1; gw 4 x 4 fingers like XPW. vbp's start sinks are the NMOS unit;
-*   those of g and gw are W = 17.6 L = 1 (5 uA, +-7 % over corners: their lines' tails are
+*   diodes W = 3.6 L = 1. vbp's start sinks are the NMOS unit;
+*   those of g are W = 17.6 L = 1 (5 uA, +-7 % over corners: the line's tail is
 *   short). Start switches at L = 0.15; clamps and gates on the lines at L = 0.5 (a PMOS at
 *   L = 0.15 leaks 50 nA/um at ff 85 C).
 * - Enable inverters at L = 0.5, re-buffered on VDDA; en_fast is gated with en_bias.
@@ -154,13 +165,14 @@ XPN vbnc g VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=
 XNN vbnc vbnc VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKN vbnc enbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- gw: wide diode (W/L = 200, 5 uA) on one sink unit; vbni replica fed 6.0 uA ----
-XPW gw gw VDDA VDDA sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=4 ad=29 as=29 pd=200.6 ps=200.6
-XNW gw vns VSSA VSSA sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XKW gw enb VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPI vbni gw VDDA VDDA sky130_fd_pr__pfet_01v8 w=116 l=0.5 nf=4 ad=33.64 as=33.64 pd=232.6 ps=232.6
-XNIC vbni vbni li VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=8 ad=0.58 as=0.725 pd=6.32 ps=7.9
-XRNI li VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=52
+* ---- vbni: XPI, a feed unit on g (5 uA; L = 4 holds it as VDDA moves, 410 mV over Vdsat at
+*      ss 1.62 V); XNIC, four of the input cascodes' fingers (0.75 um, L = 0.5), 1.67 uA/um;
+*      XNIB, the bottoms' finger width, gate on vbni, in triode: L sets V(li), and 1.9 centres
+*      vbni in ff's window (headroom, ff 1.98 V: cascodes 73 mV, bottoms 69 mV; L = 2 put vbni
+*      11 mV higher, cascodes 64 mV; L = 2.5 69 mV higher, cascodes 16 mV) ----
+XPI vbni g VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XNIC vbni vbni li VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=4 ad=0.435 as=0.6525 pd=4.16 ps=6.24
+XNIB li vbni VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.504 l=1.9 ad=0.146 as=0.146 pd=1.59 ps=1.59
 XKI vbni enbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- start: switch gate vsc (about 0.65 V while ef is high), tf charge dummy ----
@@ -184,11 +196,4 @@ XSBS vs vsc ks VSSA sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58
 XTBN vs ef vbp VSSA sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XTBP vs efn vbp VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XKBS vs ef VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* gw start: 16 fingers like XPW, 4 sinks (20 uA)
-XPWS ws ws VDDA VDDA sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=16 ad=116 as=116 pd=800.6 ps=800.6
-XNWS kw tf VSSA VSSA sky130_fd_pr__nfet_01v8 w=70.4 l=1 nf=4 ad=20.42 as=20.42 pd=141.4 ps=141.4
-XSWS ws vsc kw VSSA sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XTWN ws ef gw VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTWP ws efn gw VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XKWS ws ef VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends rqm_bias

@@ -23,7 +23,8 @@
 * scratch op). stages (signoff run of 2026-12-24, squarer extracted; tt / ss / ff): gin 0.9776
 * / 0.9777 / 0.9768, the squarer's k 1.0539 / 1.0733 / 1.0405, chain 0.9990 / 1.0150 / 0.9870
 * (with rqm_bias's Ib' 1.4 % low and rqm_output's 0.980 / 0.976 / 0.983), e0 (the loop nodes'
-* common-mode draw at zero input) -86 / -92 / -83 nA.
+* common-mode draw at zero input) -86 / -92 / -83 nA. With vbni from rqm_bias's triode
+* replica (stages, signoff sim): gin 0.9774 / 0.9775 / 0.9769, chain 0.9983 / 1.0145 / 0.9873.
 * Unit instances. Every bottom is built of 16-finger instances (a 32-finger device is two, a
 * 31-finger one 16 + 15), so the half-size fold's copy ratios hold at the corners: this kit's
 * ss and ff models move a finger's current with the instance's total width (an op at equal
@@ -35,10 +36,11 @@
 * Drain levels. Every bottom (diode, copy, fold copy) sits under a cascode on vbni at the
 * same density as its diode's cascode, so all bottoms of one input carry their diode's Vds at
 * every signal and corner (the design review, R17 and R18), while the loop nodes move 0.48..0.73
-* V. At (10, 10) uA the receiver diode's drain is at 0.317 / 0.321 / 0.306 V (tt / ss / ff,
-* headroom bench's op). The cascodes are 0.75 um fingers (at 0.5 um the 30 uA bottoms kept
-* 52 mV over Vdsat at ff, 64 mV now). Least margin over Vdsat in this block (the headroom
-* bench's five points): bottoms 100 / 126 / 64 mV, cascodes 133 / 188 / 80 mV, at full scale.
+* V. At (10, 10) uA the receiver diode's drain is at 0.296 / 0.287 / 0.311 V (tt / ss / ff,
+* headroom bench's op, vbni from rqm_bias's triode replica). The cascodes are 0.75 um fingers
+* (at 0.5 um the 30 uA bottoms kept 52 mV over Vdsat at ff). Least margin over Vdsat in this
+* block (the headroom bench's five points): bottoms 79 / 92 / 69 mV, cascodes 153 / 220 /
+* 73 mV, at full scale; at the crossed corners (crossings/crossings.toml) at least 69 mV.
 *
 * Input pole. The pin carries the bench's 0.5 pF; at Ix = -10 uA the x diode carries 10 uA
 * (P - 10), and IX (0.5 pF and 112 fingers of gate) sets the ac bench's worst point. ac (signoff
@@ -61,13 +63,15 @@
 * held by two walls: their Vov by the loop nodes' headroom at ff, their area by the pin pole.
 * At a fixed W/L (fixed Vov) the offset goes as 1/L and the gate area as L^2: W x L = 0.42 x
 * 2.5 um gave sigma 0.282 uA (mc, 39 of 40, one at 0.658 uA) and 14.25 MHz at ss, 0.462 x
-* 2.75 13.55 MHz, 0.504 x 3 (this netlist) 12.74 MHz (12.47 MHz since c was raised, rqm_output):
+* 2.75 13.55 MHz, 0.504 x 3 (this netlist) 12.74 MHz (12.47 MHz since c was raised, rqm_output;
+* 12.35 MHz with vbni from rqm_bias's triode replica):
 * the longest that keeps 12 MHz at ss.
-* Systematic (dcgrid, tt / ss / ff): 0.39 / 1.66 / 1.65 % FS, gain 0.9994 / 1.0171 / 0.9866;
+* Systematic (dcgrid, tt / ss / ff): 0.39 / 1.66 / 1.65 % FS, gain 0.9994 / 1.0171 / 0.9866
+* (0.45 / 1.59 / 1.63 % FS, gain 0.9989 / 1.0166 / 0.9869 with vbni from the triode replica);
 * x and y feedthrough +0.16 / +0.12 / +0.21 % FS (the bench's 10 MOhm pin terms feed P on the
 * receiver's side only), x^2, y^2 below 0.03 % FS.
 * Supply: pedestals 2 x 20, folds 2 x 20, returns 4 x 39.4 = 237.5 uA, constant with signal;
-* idd at tt 366.4 uA (the macro, idd bench, signoff run of 2026-12-24).
+* idd at tt 360.0 uA (the macro, idd bench, after rqm_bias's vbni change).
 *
 * Sizes:
 * - PMOS static unit, pfet_01v8 W = 8 um L = 8 um at 5 uA (Vov ~0.33 V, Vdsat 0.30..0.36 V):
@@ -75,10 +79,10 @@
 *   of the macro.
 * - Bottoms (diodes, copies): nfet_01v8 fingers of W = 0.504 um, L = 3 um (W/L as the first
 *   pass's 0.42 / 2.5), 16-finger instances of W = 8.064 um. Vdsat ~0.24 V at 31 uA (ff), so
-*   their drains at ~0.31 V keep 64 mV over it; L = 3 is the offset-pole trade above.
+*   their drains at ~0.31 V keep 69 mV over it; L = 3 is the offset-pole trade above.
 * - Cascodes: nfet_01v8 fingers of W = 0.75 um L = 0.5 um, as many as their bottom's: Vdsat
-*   ~0.10 V at 31 uA (ff), so under the lowest loop node (0.482 V at ff, full scale) they
-*   keep 80 mV over it. Short and wide for a low VGS.
+*   ~0.10 V at 31 uA (ff), so under the lowest loop node (0.481 V at ff, full scale) they
+*   keep 73 mV over it. Short and wide for a low VGS.
 * - Clamps: nfet_01v8 W = 2 um L = 0.15 um; hold IX, IY at VSSA while en_in is low
 *   (power-down and the first counts of wake), so a live +-10 uA input leaves VDDA alone and a
 *   negative one cannot pull the pin below VSSA. en_in is re-buffered on VDDA by an inverter

@@ -23,7 +23,7 @@
 *   g1 -> e1 and g2 -> IOUT; off, both -> VSSA, so the diode and its copy carry nothing and
 *   IOUT carries zero; both paths pass one like switch. No gate line is switched (vbp, vbc,
 *   vbnc take no enable charge); en_out is re-buffered on VDDA.
-* Supply: S, 2 x 7 units, 70.0 uA at tt, constant with signal (idd bench: macro 366.4 uA).
+* Supply: S, 2 x 7 units, 70.0 uA at tt, constant with signal (idd bench: macro 360.0 uA).
 *
 * Gain. IOUT / (Ic1 - Ic2) (stages bench, gout): 0.980 tt, 0.976 ss, 0.983 ff. The loss is
 *   S's output conductance: c moves 30 mV with E, and S with it. With c at 1.40 / 1.26 /

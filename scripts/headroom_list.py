@@ -4,7 +4,8 @@
     python3 scripts/headroom_list.py --check    exit 1 unless the deck's list equals it
 
 Every kit device of rqm_bias, rqm_input, rqm_squarer and rqm_output is listed but those named
-in EXCLUDED (switches, clamps, enable inverters, dummies), which carry no bias current.
+in EXCLUDED (switches, clamps, enable inverters, dummies), which carry no bias current, and
+rqm_bias's XNIB, a MOS meant to run in triode (vbni's level, where a resistor stood before).
 
 The squarer is simulated as its drawn core extracted: one device a finger, renumbered, so its
 devices cannot be probed by name. For each of its devices the deck gets a replica finger
@@ -24,12 +25,12 @@ EXCLUDED = {
     "rqm_bias": {"XEB1P", "XEB1N", "XEB2P", "XEB2N", "XEF1P", "XEF1Q", "XEF1N", "XEF1M",
                  "XEF2P", "XEF2N",                                  # enable inverters
                  "XTVN", "XTVP", "XKVN", "XTCN", "XTCP", "XKCS", "XTFN", "XTFP",
-                 "XKG", "XKB", "XKC", "XKN", "XKW", "XKI",          # switches and clamps
+                 "XKG", "XKB", "XKC", "XKN", "XKI",                 # switches and clamps
+                 "XNIB",            # vbni's level: a MOS in triode by design (stands for a resistor)
                  # start legs: on only while en_fast is high, off when awake and settled
                  "XPSC", "XNSD", "XKSC", "XNDM", "XDMP", "XDMN",
                  "XPGS", "XNGS", "XSGS", "XTGN", "XTGP", "XKGS",
-                 "XPBS", "XNBS", "XSBS", "XTBN", "XTBP", "XKBS",
-                 "XPWS", "XNWS", "XSWS", "XTWN", "XTWP", "XKWS"},
+                 "XPBS", "XNBS", "XSBS", "XTBN", "XTBP", "XKBS"},
     "rqm_input": {"XEI1P", "XEI1N", "XKX", "XKY"},
     "rqm_output": {"XEO1P", "XEO1N", "XEO2P", "XEO2N",
                    "XSE1", "XSD1", "XSE2", "XSD2"},             # steering switches

@@ -62,6 +62,12 @@ What the second run shows:
   51.0 mV. A level that follows neither the resistor's absolute value nor VDDA (a V/R current
   of a like resistor) is owed: open in signoff/pending (crossings-vbni). The function holds
   there (product_error 1.75 / 1.15 %FS, bandwidth 12.20 / 13.06 MHz, thd 0.79 / 0.83 %).
+  Since this run: a sweep of vbni forced (headroom bench's five points) puts the ff window at
+  0.979..1.029 V (0.975..1.027 V at 1.62 V), narrower than the estimate above; rqm_bias now
+  sets vbni from a triode MOS under the replica cascode, fed from g (doc/failures.md, "Input:
+  vbni at the crossed corners"): vbni 1.001..1.002 V at the three ff corners, headroom at
+  least 56.9 mV at all nine corners (headroom bench only; the other benches not rerun at the
+  crossings), and the pending row is closed.
 - Every other binding row holds at every crossing: product_error at most 1.75 %FS, bandwidth
   at least 12.20 MHz, thd at most 0.83 %, active current at most 371.8 uA, power-down current
   at most 1.5 nA. The sequencer's power-down current (reported) is 8.2..12.7 uA with the routed

@@ -594,7 +594,9 @@ a3e345a run:
   repaired design (commit 960b973), and the wake benches at ff 1.62 V 85 C and at VDDA 1.62 /
   VDDD 1.98 V (trtol = 1). The output's common gate holds everywhere; the input cascode level
   vbni misses at two crossings (-10.2 mV at ff 1.98 V 85 C with high-resistance passives, 46.2
-  mV on the input bottoms at ff 1.62 V 85 C), open in signoff/pending (crossings-vbni). The
+  mV on the input bottoms at ff 1.62 V 85 C); rqm_bias now sets vbni from a triode MOS under
+  its replica cascode (doc/failures.md): headroom at least 56.9 mV at all nine corners
+  (headroom bench; the release tables above predate it). The
   third wake case wakes again at ff 1.62 V 85 C (READY 1.805 us).
 - Noise is an estimate from .noise at one DC point, at tt only (above); no periodic noise analysis exists in
   ngspice, and none was run.

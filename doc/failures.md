@@ -323,3 +323,25 @@ stock OpenROAD flow, flow/; the flow's own synthesis picks the cells now).
   (S nearer its knee) and product error at ff rose to 3.20 %FS, over the limit: the feed's
   second half at W = 19.44 sets Ib' 1.4 % low for it (0.39 / 1.66 / 1.65 %FS; the signoff run
   of 2026-12-24 gives 72.8 / 62.4 / 63.7 mV of margin).
+
+## Input: vbni at the crossed corners
+- Seen: make crossings (second run, doc/crossings.md): saturation margin -10.2 mV on an input
+  cascode (xin.xcya1c) at ff 1.98 V 85 C with high-resistance passives, vbni 1.103 V, and
+  46.2 mV on the input bottoms at ff 1.62 V 85 C, vbni 0.970 V.
+- Cause: vbni was a replica cascode over a res_high_po fed ~6 uA from a wide PMOS line (gw,
+  L = 0.5). V(li) = I R followed the sheet resistance (0.308 to 0.401 V at ff, typical to high
+  passives) and the L = 0.5 feed lost current as VDDA fell (vbni 0.995 to 0.970 V at ff). At ff
+  the input's window for vbni is 52 mV wide: 0.979..1.029 V at 1.98 V, 0.975..1.027 V at
+  1.62 V (vbni forced and swept, headroom bench's five points, scratch run; 0.997..1.154 V at
+  tt, 1.017 V up at ss).
+- Attempt 1 (the fix): no resistor. The replica cascode (XNIC, four of the input cascodes'
+  0.75 um fingers) stands on XNIB, one finger of the bottoms' width (0.504 um) with its gate on
+  vbni, in triode, fed by a feed unit on g (XPI, W = 20 L = 4, 5 uA). V(li) is the feed over
+  XNIB's channel conductance: no sheet resistance in it, and the long copy of g holds as VDDA
+  moves. L sets the level (scratch ops: two L = 3 fingers put V(li) at 0.17 V, bottoms in
+  triode; one finger at L = 2.5 put vbni 69 mV over the ff window's centre, L = 2 11 mV);
+  L = 1.9 centres it. vbni 1.031 / 1.066 / 1.001 V (tt / ss / ff), 1.001..1.002 V at the
+  crossed ff corners; headroom bench at least 56.9 mV at all nine corners (the output's MC2
+  at ff 1.62 V 85 C), the input at least 69.1 mV. gw and its start leg went (vbni's share of
+  supply 11 to 5 uA, idd at tt 366.4 to 360.0 uA). XNIB left the headroom bench's list, as
+  the resistor it replaces was never in it: it is meant to run in triode.
