@@ -38,16 +38,16 @@
 * run 0.83 uA/um at zero input and 1.29 uA/um at full scale, 31 uA on 32 fingers) over XNIB,
 * one finger of the bottoms' width (0.504 um) with its gate on vbni, in triode. vbni =
 * V(li) + VGS(cascode), V(li) = the feed (a copy of IBIAS) over XNIB's channel conductance,
-* which moves with the nfet's mobility as the bottoms' Vdsat does; no sheet resistance in it,
-* no supply. V(li) = 0.285 / 0.273 /
-* 0.301 V (tt / ss / ff); it rises at ff hot with the bottoms' Vdsat (~0.24 V at ff, 31 uA),
-* and the receiver diodes' drains sit at 0.296 / 0.287 / 0.311 V at full scale (headroom
-* bench's op), under the lowest loop node less the cascodes' Vdsat (0.481 - ~0.10 V at ff).
+* which moves with the nfet's mobility as the bottoms' Vdsat does; no sheet resistance and no
+* supply in it. V(li) = 0.285 / 0.273 / 0.301 V (tt / ss / ff): it rises at ff hot with the
+* bottoms' Vdsat (~0.24 V at ff, 31 uA), and the receiver diodes' drains sit at 0.296 / 0.287 /
+* 0.311 V at full scale (headroom bench's op), under the lowest loop node less the cascodes'
+* Vdsat (0.481 - ~0.10 V at ff).
 * The input's window for vbni (50 mV on every input device; vbni forced, 0.90..1.20 V in
 * 20 mV steps, headroom bench's five points, scratch run) is 0.997..1.154 / 1.017..(above
 * 1.20) / 0.979..1.029 V (tt / ss / ff), at ff 1.62 V 85 C 0.975..1.027 V; vbni is 1.031 /
 * 1.066 / 1.001 V, and 1.001..1.002 V at the crossed ff corners (1.62 V; high passives).
-* Before, XNIB was a res_high_po fed from a wide PMOS line gw: vbni followed the sheet
+* Before, a res_high_po stood for XNIB, fed from a wide PMOS line gw: vbni followed the sheet
 * resistance (1.103 V at ff, high passives) and the line's current fell with VDDA (0.970 V at
 * ff 1.62 V) (doc/failures.md, "Input: vbni at the crossed corners").
 * Wake. en_fast (gated with en_bias) connects start legs on vbp and g: extra diodes at

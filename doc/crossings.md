@@ -66,8 +66,11 @@ What the second run shows:
   0.979..1.029 V (0.975..1.027 V at 1.62 V), narrower than the estimate above; rqm_bias now
   sets vbni from a triode MOS under the replica cascode, fed from g (doc/failures.md, "Input:
   vbni at the crossed corners"): vbni 1.001..1.002 V at the three ff corners, headroom at
-  least 56.9 mV at all nine corners (headroom bench only; the other benches not rerun at the
-  crossings), and the pending row is closed.
+  least 56.9 mV at all nine corners, and the pending row is closed. Rerun at these two
+  crossings (signoff sim, one bench at a time): product_error 1.52 / 1.00 %FS, bandwidth
+  12.03 / 13.25 MHz (rchigh / 1.62 V; the bandwidth falls with vbni, 0.17 MHz here), bias
+  wake 1.02 / 1.28 us; ac and biaswake also at ss 1.62 V -20 C low passives (14.00 MHz,
+  1.34 us). thd, func and the wake benches were not rerun.
 - Every other binding row holds at every crossing: product_error at most 1.75 %FS, bandwidth
   at least 12.20 MHz, thd at most 0.83 %, active current at most 371.8 uA, power-down current
   at most 1.5 nA. The sequencer's power-down current (reported) is 8.2..12.7 uA with the routed
