@@ -35,10 +35,11 @@
 * Drain levels. Every bottom (diode, copy, fold copy) sits under a cascode on vbni at the
 * same density as its diode's cascode, so all bottoms of one input carry their diode's Vds at
 * every signal and corner (the design review, R17 and R18), while the loop nodes move 0.48..0.73
-* V. At (10, 10) uA the receiver diode's drain is at 0.317 / 0.321 / 0.306 V (tt / ss / ff,
-* headroom bench's op). The cascodes are 0.75 um fingers (at 0.5 um the 30 uA bottoms kept
-* 52 mV over Vdsat at ff, 64 mV now). Least margin over Vdsat in this block (the headroom
-* bench's five points): bottoms 100 / 126 / 64 mV, cascodes 133 / 188 / 80 mV, at full scale.
+* V. At (10, 10) uA the receiver diode's drain is at 0.296 / 0.287 / 0.311 V (tt / ss / ff,
+* headroom bench's op, vbni from rqm_bias's triode replica). The cascodes are 0.75 um fingers
+* (at 0.5 um the 30 uA bottoms kept 52 mV over Vdsat at ff). Least margin over Vdsat in this
+* block (the headroom bench's five points): bottoms 79 / 92 / 69 mV, cascodes 153 / 220 /
+* 73 mV, at full scale; at the crossed corners (crossings/crossings.toml) at least 69 mV.
 *
 * Input pole. The pin carries the bench's 0.5 pF; at Ix = -10 uA the x diode carries 10 uA
 * (P - 10), and IX (0.5 pF and 112 fingers of gate, 0.92 pF at ss) sets the ac bench's worst
@@ -95,8 +96,8 @@
 *   headroom bench's least margin, 72.8 / 62.4 / 63.7 mV for the macro, did not move with the
 *   fold's L); the L's are the offset-pole trades above.
 * - Cascodes: nfet_01v8 fingers of W = 0.75 um L = 0.5 um, as many as their bottom's: Vdsat
-*   ~0.10 V at 31 uA (ff), so under the lowest loop node (0.482 V at ff, full scale) they
-*   keep 80 mV over it. Short and wide for a low VGS.
+*   ~0.10 V at 31 uA (ff), so under the lowest loop node (0.481 V at ff, full scale) they
+*   keep 73 mV over it. Short and wide for a low VGS.
 * - Clamps: nfet_01v8 W = 2 um L = 0.15 um; hold IX, IY at VSSA while en_in is low
 *   (power-down and the first counts of wake), so a live +-10 uA input leaves VDDA alone and a
 *   negative one cannot pull the pin below VSSA. en_in is re-buffered on VDDA by an inverter
