@@ -14,11 +14,14 @@
 * VSSA) holds XPR's drain one VSG above its gate, xp = 1.352 / 1.412 / 1.277 V against
 * V(d) = 1.322 / 1.413 / 1.224 V at tt / ss / ff, so XPF sees XPR's Vds where the feed has
 * least room (ss: 0.21 V of Vsd, 0.02 % of Ib a mV). Its sink is a copy of the reference
-* cascode pair: ys = y. The feed is 1.972 units (XPF2 at W = 19.44): Ib' into the stack is
-* 1.4 % under IBIAS, which sets the product's scale back to 1 after rqm_output's 1.4 % loss
-* (its static sources nearer their knee since c was raised, see vbc): Ib' = 9.879 / 9.867 /
-* 9.891 uA (stages bench, tt / ss / ff, drawn squarer extracted; 10.014 / 9.997 / 10.027 uA at
-* two whole units; at XPC W = 8 it was 10.005 / 9.925 / 10.021, xp 44 mV under d at ss).
+* cascode pair: ys = y. The feed is 1.974 units (XPF2 at W = 19.48): Ib' into the stack is
+* 1.1 % under IBIAS, which sets the product's scale back to 1 after rqm_output's 1.4 % loss
+* (its static sources nearer their knee since c was raised, see vbc), centred between the
+* corners: Ib' = 9.889 / 9.877 / 9.901 uA and the chain 0.9974 / 1.0136 / 0.9865, +1.36 /
+* -1.35 % (stages bench, tt / ss / ff, drawn squarer extracted, signoff sim of 2026-12-24; at
+* W = 19.44, 9.879 / 9.867 / 9.891 uA and the chain 0.9985 / 1.0146 / 0.9876, +1.46 / -1.24 %;
+* 10.014 / 9.997 / 10.027 uA at two whole units; at XPC W = 8 it was 10.005 / 9.925 / 10.021,
+* xp 44 mV under d at ss).
 * vbp: four static units as diode on four sink units (20 uA). The sinks' drain is vbp itself,
 * 0.14 V at ss: low density keeps 75 mV over Vdsat there.
 * vbc: the gate line of rqm_output's common gates, a pfet_01v8_lvt W = 1 L = 2 diode on one
@@ -69,12 +72,12 @@
 * Power-down (ff 1.98 V 85 C): the macro 1.35 nA (pd bench; 1.5 nA with gw).
 * Operating points (an op of the joined macro, squarer extracted, zero input; the unit is
 * one of rqm_input's pedestal units on vbp; vbc from the headroom bench's op with L = 2, Ib'
-* from the stages bench with the feed at 1.972 units, vbni from the headroom bench's op and
+* from the stages bench with the feed at 1.974 units, vbni from the headroom bench's op and
 * biaswake with XNIB; the rest at two units and L = 3):
 *              pin      d       vbp     vbc     vbnc    vbni    Ib         unit (vbp)
-*   tt 1.80 V  0.814    1.322   0.371   0.729   1.191   1.031    9.879 uA  5.10 uA
-*   ss 1.62 V  0.876    1.413   0.145   0.444   1.191   1.066    9.867 uA  4.89 uA
-*   ff 1.98 V  0.745    1.224   0.612   1.022   1.198   1.001    9.891 uA  5.23 uA
+*   tt 1.80 V  0.814    1.322   0.371   0.729   1.191   1.031    9.889 uA  5.10 uA
+*   ss 1.62 V  0.876    1.413   0.145   0.444   1.191   1.066    9.877 uA  4.89 uA
+*   ff 1.98 V  0.745    1.224   0.612   1.022   1.198   1.001    9.901 uA  5.23 uA
 * (Ib includes the bench reference's 10 MOhm term, +0.16 % at ff.) Least margin over Vdsat of
 * a saturated device (headroom bench's five points, each device printed): 63 mV at ss (the
 * feed XPF1, XPF2, d at 1.413 V), 99 mV at tt and 70 mV at ff (XNR1); XPI keeps 410 mV (ss
@@ -141,7 +144,8 @@ XNSC g vcs ys VSSA sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=
 XPC g VSSA xp xp sky130_fd_pr__pfet_01v8 w=5.6 l=4 ad=1.624 as=1.624 pd=11.78 ps=11.78
 XPR xp g VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XPF1 d g VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPF2 d g VDDA VDDA sky130_fd_pr__pfet_01v8 w=19.44 l=4 ad=5.638 as=5.638 pd=39.46 ps=39.46
+* XPF2 at 0.974 of a unit: Ib' 1.1 % under IBIAS, which centres the chain gain between the corners
+XPF2 d g VDDA VDDA sky130_fd_pr__pfet_01v8 w=19.48 l=4 ad=5.649 as=5.649 pd=39.54 ps=39.54
 XKG g enb VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- vbp: four static units as diode, four sink units (20 uA) ----

@@ -305,6 +305,19 @@ stock OpenROAD flow, flow/; the flow's own synthesis picks the cells now).
   replica drains 65..72 mV apart gave k 2..5 % low: sources and common gates scaled from
   rqm_output.
 
+
+## Gain spread over the corners: the servo left out, the scale centred
+- Seen: the chain's gain (stages bench, squarer extracted, signoff sim of 2026-12-24, with the
+  input's fold bottoms at 0.605 x 3.6 um and vbni from the triode replica) 0.9985 / 1.0146 /
+  0.9876 at tt / ss / ff: +1.46 / -1.24 % from 1, its centre 0.1 % high, so ss sat at the edge of
+  the +-1.5 % beyond which the design calls for the gain servo (design review R1).
+- Cause: the squarer's own k moves +1.8 / -1.1 % over the corners (1.0545 / 1.0734 / 1.0428),
+  and the input and output hardly move (0.977 and 0.976..0.983); the scale had been set to 1 at
+  tt, not to the middle of the spread.
+- Fix (attempt 2 of the gain): the feed's second half XPF2 W 19.44 -> 19.48 um, Ib' 0.1 % up
+  (9.889 / 9.877 / 9.901 uA): chain 0.9974 / 1.0136 / 0.9865, +1.36 / -1.35 %, inside +-1.5 %,
+  so the servo is not built; its first attempt (above) showed the replica's references and
+  mismatch would widen the spread, not narrow it.
 ## Output: mirror bottoms out of saturation at ff
 - Seen: headroom at ff, the new output's mirror bottoms at -16 mV (50 mV at ss).
 - Cause: vbnc at 1.10 V held the bottoms at Vds 0.39 V, while their Vdsat reached 0.40 V at
