@@ -45,6 +45,15 @@
 // window adds at most one T, to 58T + clock-to-Q, still under 59T.
 // Minimum bias off time: after any PD pulse en_bias stays low through the two
 // synchroniser clocks and 4 counts, at least 5*T = 156 ns after PD falls.
+//
+// Clock gate. Once READY's flop is set and nothing clears (clr low), the state is
+// a fixed point: the counter holds at N_READY and every enable decodes to what it
+// is. Every flop, pdq included, is clocked through one latch-and-AND gate whose
+// enable is ~ready_q | clr, so after READY the flops stop toggling (the clock
+// tree's power, and the transistor benches' time) and nothing else changes. PD
+// reopens the gate at once: it sets pdq, which raises clr; the latch is
+// transparent while CLK is low, so it passes the enable between edges and gclk
+// is a whole CLK pulse or none (no glitch), and E1 reaches every flop as before.
 
 module rqm_seq (
   input  logic CLK,
@@ -63,29 +72,36 @@ module rqm_seq (
   localparam int unsigned N_OUT      = 24;  // output unclamped
   localparam int unsigned N_READY    = 56;  // READY; the counter holds here
 
-  // pdq: set by PD at once, cleared by the first CLK rise with PD low (E1).
-  logic pdq;
+  // The gated clock (see the header): open while READY's flop is low or clr is high.
+  logic ready_q, gate_en, gate_q, gclk;
+  logic pdq, run, clr;
 
-  always_ff @(posedge CLK or posedge PD)
+  assign gate_en = ~ready_q | clr;
+
+  always_latch
+    if (!CLK) gate_q = gate_en;
+
+  assign gclk = CLK & gate_q;
+
+  // pdq: set by PD at once, cleared by the first CLK rise with PD low (E1).
+  always_ff @(posedge gclk or posedge PD)
     if (PD) pdq <= 1'b1;
     else    pdq <= 1'b0;
 
   // The synchronous clear of every other flop: while pdq is high (a short pdq
   // pulse that missed a flop's asynchronous clear) or run is low.
-  logic run, clr;
-
   assign clr = pdq | ~run;
 
   // run: the synchroniser's second stage, high from E2. Its D is ~pdq, 0 at E1,
   // so pdq's own release after E1 cannot race it.
-  always_ff @(posedge CLK or posedge pdq)
+  always_ff @(posedge gclk or posedge pdq)
     if (pdq) run <= 1'b0;
     else     run <= ~pdq;
 
   logic [W-1:0] cnt;
 
   // Counter: 0 until E2, n after E(n+2), then holds at N_READY (or above it).
-  always_ff @(posedge CLK or posedge pdq)
+  always_ff @(posedge gclk or posedge pdq)
     if (pdq)
       cnt <= '0;
     else if (clr)
@@ -103,11 +119,9 @@ module rqm_seq (
   assign from_out        = (cnt >= W'(N_OUT - 1));
   assign from_ready      = (cnt >= W'(N_READY - 1));
 
-  logic ready_q;
-
   // Enables, each straight from its flop, chained; cleared at once by pdq and
   // synchronously with clr, like the counter.
-  always_ff @(posedge CLK or posedge pdq)
+  always_ff @(posedge gclk or posedge pdq)
     if (pdq) begin
       en_bias <= 1'b0;
       en_fast <= 1'b0;
