@@ -10,6 +10,9 @@ export PLATFORM        = sky130hd
 
 export VERILOG_FILES      = $(SEQ_ROOT)/rtl/rqm_seq.sv
 export SYNTH_HDL_FRONTEND = slang
+# The flow maps OPENROAD_CLKGATE (rtl/rqm_seq.sv's clock gate) to the kit's
+# sky130_fd_sc_hd__dlclkp_1 only with this define; without it the gate would be a wire.
+export VERILOG_DEFINES    = -D OPENROAD_CLKGATE
 export SDC_FILE           = $(SEQ_ROOT)/flow/rqm_seq.sdc
 
 # Timed, repaired and reported at two corners. Slow: ss, 1.60 V, -40 C (the macro's slow
@@ -19,14 +22,21 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(SEQ_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SEQ_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# Hold and removal repaired to 0.1 ns over zero; setup has 30 ns to spare at 32 MHz.
+# Hold and removal repaired towards 0.1 ns over zero (the run below reached 0.090 ns); setup
+# has 22 ns to spare at 32 MHz.
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.0
 
-# About 50 cells: a 50 x 50 um core leaves room for the grid's met4 and met5 straps.
-# Run of 2026-12-24, flow/rqm_seq_flow.sh on the RTL of commit 46516c7 (2 cores, 1 min 30 s):
-# 67 logic cells in 6_final.v (11 of them hold and removal repair), 742 um2, 31 % of the core;
-# setup slack 22.45 ns, hold 0.125 ns, removal 0.25 ns (fast corner), 0 route violations.
+# About 60 cells: a 50 x 50 um core leaves room for the grid's met4 and met5 straps.
+# Run of 2026-12-24, flow/rqm_seq_flow.sh on the clock-gated RTL (2 cores, 1 min 30 s):
+# 63 logic cells in 6_final.v (the clock gate, 4 clock buffers, 3 hold repair buffers), 654 um2,
+# 27 % of the core; setup slack 22.33 ns (en_out to READY), hold 0.090 ns (en_bias to en_in),
+# removal 0.25 ns, 0 route violations (scripts/seq_flow_figures.py).
 export DIE_AREA       = 0 0 60 60
 export CORE_AREA      = 5 5 55 55
 export PLACE_DENSITY  = 0.4
+
+# A 13-flop block beside the analog core: no port buffers (its pins are short on-chip nets to
+# rqm_core's enable inverters), and a clock tree of small buffers.
+export DONT_BUFFER_PORTS = 1
+export CTS_BUF_LIST      = sky130_fd_sc_hd__clkbuf_2

@@ -78,10 +78,18 @@ module rqm_seq (
 
   assign gate_en = ~ready_q | clr;
 
+`ifdef SYNTHESIS
+  // In the flow: the kit's integrated clock gate (the flow's OPENROAD_CLKGATE, mapped to
+  // sky130_fd_sc_hd__dlclkp_1 when OPENROAD_CLKGATE is defined, flow/config.mk), a latch and
+  // an AND in one cell that clock tree synthesis builds through.
+  OPENROAD_CLKGATE u_cg (.CK(CLK), .E(gate_en), .GCK(gclk));
+`else
+  // In simulation of the RTL: the same latch and AND.
   always_latch
     if (!CLK) gate_q = gate_en;
 
   assign gclk = CLK & gate_q;
+`endif
 
   // pdq: set by PD at once, cleared by the first CLK rise with PD low (E1).
   always_ff @(posedge gclk or posedge PD)

@@ -323,3 +323,26 @@ stock OpenROAD flow, flow/; the flow's own synthesis picks the cells now).
   (S nearer its knee) and product error at ff rose to 3.20 %FS, over the limit: the feed's
   second half at W = 19.44 sets Ib' 1.4 % low for it (0.39 / 1.66 / 1.65 %FS; the signoff run
   of 2026-12-24 gives 72.8 / 62.4 / 63.7 mV of margin).
+
+## CI: the transistor-level sequencer made CI take 42.5 minutes
+- Seen: CI 42.5 minutes against its 30 minute aim; the wake, wake2, wake3 and func benches at
+  trtol = 1 took 13..19 minutes a run, twelve runs in two rounds on the eight cores.
+- Cause, taken apart on the wake deck's first 2.6 to 4.95 us at ff 1.98 V 85 C (ngspice's
+  rusage): the time went to device evaluation (matrix load 70 % of the analysis), 784 of the
+  deck's 1150 transistors in the sequencer, and every clock edge cost 20 to 30 time points.
+  With the clock stopped after READY the rest of the record cost about 18 s a 2.6 us against
+  120 s with it running; ngspice's bypass option (a device whose terminals moved less than
+  the tolerances is not evaluated again) cut the analysis from 233 s to 157 s at trtol = 1
+  with READY the same to 0.01 ns; a maximum step of 2..10 ns in place of 0.5 ns saved 15 %
+  more. The kit's model expansion costs about 30 s a run whatever the deck.
+- Tried: the clock gate written as a latch and an AND in the RTL. Clock tree synthesis then
+  balanced the latch with a branch of its own (three delay buffers and three clkbuf_8 that
+  toggle every edge), and the record took more time points than without a gate (15.7 against
+  10.1 thousand for 4.95 us).
+- Fix: (1) the sequencer gates its own clock once READY's flop is set and nothing clears
+  (rtl/rqm_seq.sv), through the kit's integrated clock gate on CLK (OPENROAD_CLKGATE,
+  sky130_fd_sc_hd__dlclkp_1); (2) no port buffers and a clock tree of clkbuf_2: 63 cells, 688
+  transistors; (3) the sequencer's benches at trtol = 1 with bypass = 1 and a 2 ns maximum
+  step (pd keeps its 0.5 ns step and no bypass: its nA figure is a leakage); (4) the longest
+  benches first in signoff/romquadmult.toml. A 6.6 us wake record at ff, side by side on
+  the machine: @OLD@ s before, @NEW@ s after.
