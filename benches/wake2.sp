@@ -4,12 +4,13 @@
 * record, wake2.dat, runs 6.1 us past it. A bench of its own so that it runs beside wake and
 * wake3. measure.wake prints its settling, READY and READY-less-settling times.
 * vpin_min_v: the lowest IX or IY pin voltage over the run (IY is pulled negative here).
-* Step and tolerances: trtol = 1, bypass = 1, a 2 ns maximum step. At ngspice's default trtol
-* (7), at trtol = 3 or with method = gear the routed sequencer mis-counts in ngspice at one corner
-* or another (doc/failures.md): its flops let a count through on the clock's falling edge. bypass
-* (a device whose terminal voltages moved less than the tolerances is not evaluated again) and
-* the 2 ns step, with the sequencer's clock gated after READY, brought a 6.6 us record of case 1
-* at ff 1.98 V 85 C from 643 s to 270 s (one run each, side by side), READY the same to 0.01 ns.
+* Step and tolerances: trtol = 1 and a 2 ns maximum step. At ngspice's default trtol (7), at
+* trtol = 3 or with method = gear the routed sequencer mis-counts in ngspice at one corner or
+* another (doc/failures.md): its flops let a count through on the clock's falling edge (trtol =
+* 3 at ff 1.98 V 85 C: READY two clocks early, also with the clock-gated sequencer). bypass = 1
+* (a device whose terminals moved less than the tolerances is not evaluated again) was fast but
+* left +-2 % of numerical noise on the output. The 2 ns step in place of 0.5 ns: the first 2.6 us
+* at ff took 246 s against 277 s, the output the same to 0.3 nA and READY to 0.04 ns.
 .include ip/rqm_top.sp
 vdda VDDA 0 {vdd}
 vddd VDDD 0 {vddd}
@@ -32,7 +33,7 @@ xdut IX IY IBIAS IOUT CLK PD READY VDDA 0 VDDD 0 rqm_top
 xcl IOUT 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xrt IOUT tm 0 sky130_fd_pr__res_high_po w=1.41 l=20.45
 vterm tm vr 0
-.option trtol=1 bypass=1
+.option trtol=1
 .tran 0.5n 6.6u 0 2n
 .control
 set num_threads=1

@@ -5,9 +5,9 @@
 * pd); measure.wake prints settle_us and ready_us of this one case. The wake bench (three cases,
 * the locked rows) took longer than signoff's 30 minutes on the shared machine in a sheet run;
 * this record is its first case, the same deck and step.
-* Step and tolerances as the wake bench: trtol = 1, bypass = 1, a 2 ns maximum step (at ngspice's
-* default trtol, trtol = 3 or method = gear the routed sequencer mis-counts at one corner or
-* another; doc/failures.md).
+* Step and tolerances as the wake bench: trtol = 1 and a 2 ns maximum step (at ngspice's default
+* trtol, trtol = 3 or method = gear the routed sequencer mis-counts at one corner or another;
+* bypass = 1 left +-2 % of numerical noise on the output; doc/failures.md).
 .include ip/rqm_top.sp
 vdda VDDA 0 {vdd}
 vddd VDDD 0 {vddd}
@@ -30,7 +30,7 @@ xdut IX IY IBIAS IOUT CLK PD READY VDDA 0 VDDD 0 rqm_top
 xcl IOUT 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xrt IOUT tm 0 sky130_fd_pr__res_high_po w=1.41 l=20.45
 vterm tm vr 0
-.option trtol=1 bypass=1
+.option trtol=1
 .tran 0.5n 6.6u 0 2n
 .control
 set num_threads=1
