@@ -25,12 +25,13 @@ drawn core extracted and the other blocks as their schematics, unless a line say
      - serious
      - scale by a fixed unit ratio in the squarer, stack 14 fingers to loop 15 (K_s/K_l = 0.933),
        with the input's y copies at 31/32 (r_x r_y = 0.969); k 1.064 / 1.078 / 1.055 (tt / ss /
-       ff, squarer bench), and Ib' 1.4 % under IBIAS for the output's loss. In the macro the
-       chain gain is 0.999 / 1.015 / 0.987 (stages), a spread of +1.6 / -1.2 %, mostly the
-       squarer's own. The plan's replica gain servo was built on a
-       branch and left out: its references and the replica's mismatch moved the gain more than
-       they took out (doc/failures.md). Open for the plan's +-1 %: signoff/pending
-       (replica-gain-servo); product_error and function are met at every corner
+       ff, squarer bench), and Ib' 1.1 % under IBIAS for the output's loss, centred between
+       the corners (XPF2 W = 19.48). In the macro the chain gain is 0.9974 / 1.0136 / 0.9865
+       (stages, signoff sim of 2026-12-24), +1.36 / -1.35 %, mostly the squarer's own: inside
+       the +-1.5 % beyond which the servo was to be built, over the plan's +-1 %. The replica
+       gain servo built on a branch was left out: its references and the replica's mismatch
+       moved the gain more than they took out (doc/failures.md); product_error and function
+       are met at every corner
      - squarer bench (rows squarer_k, squarer_curvature in rqm_squarer.toml); stages (chain_gain);
        dcgrid (product_error) at every corner
    * - R2

@@ -131,20 +131,18 @@ XCXFC fx vbni sxf VSSA sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=16 ad=1.74 as=1.957
 XCXF sxf IX VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
 * ---- x fold: static P (4 units) into fx; the cascoded half-size diode (16 fingers)
 *      carries (P - x)/2; two cascoded 32-finger loop copies deliver P - x ----
-*      Fold bottoms at 0.605 x 3.6 um fingers (receivers 0.504 x 3): 1.44 times the area where
-*      the fx pole had margin (ac at ss 12.04 MHz worst, the pin's case; offset, above).
 XFX1 fx vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XFX2 fx vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XFX3 fx vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XFX4 fx vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XDFXC fx vbni rfx VSSA sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=16 ad=1.74 as=1.957 pd=16.64 ps=18.72
-XDFX rfx fx VSSA VSSA sky130_fd_pr__nfet_01v8 w=9.68 l=3.6 nf=16 ad=1.404 as=1.579 pd=14.32 ps=16.11
+XDFX rfx fx VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
 XCFXB1C b1 vbni sfxb1 VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=32 ad=3.48 as=3.697 pd=33.28 ps=35.36
-XCFXB1A sfxb1 fx VSSA VSSA sky130_fd_pr__nfet_01v8 w=9.68 l=3.6 nf=16 ad=1.404 as=1.579 pd=14.32 ps=16.11
-XCFXB1B sfxb1 fx VSSA VSSA sky130_fd_pr__nfet_01v8 w=9.68 l=3.6 nf=16 ad=1.404 as=1.579 pd=14.32 ps=16.11
+XCFXB1A sfxb1 fx VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
+XCFXB1B sfxb1 fx VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
 XCFXB2C b2 vbni sfxb2 VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=32 ad=3.48 as=3.697 pd=33.28 ps=35.36
-XCFXB2A sfxb2 fx VSSA VSSA sky130_fd_pr__nfet_01v8 w=9.68 l=3.6 nf=16 ad=1.404 as=1.579 pd=14.32 ps=16.11
-XCFXB2B sfxb2 fx VSSA VSSA sky130_fd_pr__nfet_01v8 w=9.68 l=3.6 nf=16 ad=1.404 as=1.579 pd=14.32 ps=16.11
+XCFXB2A sfxb2 fx VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
+XCFXB2B sfxb2 fx VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
 * ---- y receiver: pedestal P (4 units), cascoded diode (32 fingers), two cascoded
 *      31-finger loop copies (r_y = 31/32) and a cascoded half-size fold copy ----
 XPY1 IY vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -164,20 +162,18 @@ XCYFC fy vbni syf VSSA sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=16 ad=1.74 as=1.957
 XCYF syf IY VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
 * ---- y fold: static P (4 units) into fy; the cascoded half-size diode (16 fingers)
 *      carries (P - y)/2; two cascoded 31-finger loop copies deliver (31/32)(P - y) ----
-*      Fold bottoms at 0.605 x 3.6 um fingers (receivers 0.504 x 3): 1.44 times the area where
-*      the fy pole had margin (ac at ss 12.04 MHz worst, the pin's case; offset, above).
 XFY1 fy vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XFY2 fy vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XFY3 fy vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XFY4 fy vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XDFYC fy vbni rfy VSSA sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=16 ad=1.74 as=1.957 pd=16.64 ps=18.72
-XDFY rfy fy VSSA VSSA sky130_fd_pr__nfet_01v8 w=9.68 l=3.6 nf=16 ad=1.404 as=1.579 pd=14.32 ps=16.11
+XDFY rfy fy VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
 XCFYB1C b1 vbni sfyb1 VSSA sky130_fd_pr__nfet_01v8 w=23.25 l=0.5 nf=31 ad=3.48 as=3.48 pd=33.28 ps=33.28
-XCFYB1A sfyb1 fy VSSA VSSA sky130_fd_pr__nfet_01v8 w=9.68 l=3.6 nf=16 ad=1.404 as=1.579 pd=14.32 ps=16.11
-XCFYB1B sfyb1 fy VSSA VSSA sky130_fd_pr__nfet_01v8 w=9.075 l=3.6 nf=15 ad=1.404 as=1.404 pd=14.32 ps=14.32
+XCFYB1A sfyb1 fy VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
+XCFYB1B sfyb1 fy VSSA VSSA sky130_fd_pr__nfet_01v8 w=7.56 l=3 nf=15 ad=1.169 as=1.169 pd=12.7 ps=12.7
 XCFYA2C a2 vbni sfya2 VSSA sky130_fd_pr__nfet_01v8 w=23.25 l=0.5 nf=31 ad=3.48 as=3.48 pd=33.28 ps=33.28
-XCFYA2A sfya2 fy VSSA VSSA sky130_fd_pr__nfet_01v8 w=9.68 l=3.6 nf=16 ad=1.404 as=1.579 pd=14.32 ps=16.11
-XCFYA2B sfya2 fy VSSA VSSA sky130_fd_pr__nfet_01v8 w=9.075 l=3.6 nf=15 ad=1.404 as=1.404 pd=14.32 ps=14.32
+XCFYA2A sfya2 fy VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
+XCFYA2B sfya2 fy VSSA VSSA sky130_fd_pr__nfet_01v8 w=7.56 l=3 nf=15 ad=1.169 as=1.169 pd=12.7 ps=12.7
 * ---- loop-node returns, (63/32) P each: seven units and one 7/8 unit (L = 9.14 um) ----
 XRA1_1 a1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRA1_2 a1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58

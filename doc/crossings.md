@@ -46,7 +46,8 @@ The wake benches at trtol = 1 ran separately (`signoff sim crossings/crossings.t
 --corner C`, commit 6520f43, the same design; then one deck held cases 1 and 3): at
 ff_1v62_85c settling 1.136 us, READY 1.805 us, READY after settling 0.669 us, and the third
 case woke again (READY 1.805 us after its short power-down); at tt_a1v62_d1v98_27c 1.108 /
-1.805 / 0.697 us, the sequencer counting every clock at the split supplies. @@WAKE3 func and
+1.805 / 0.697 us, the sequencer counting every clock at the split supplies. The wake3 bench alone (commit
+720be08, trtol = 1) at ff_1v62_85c: settling 1.136 us, READY 1.805 us, 0.669 us apart. func and
 the model benches were not rerun at the crossings.
 
 What the second run shows:

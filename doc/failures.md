@@ -279,6 +279,12 @@ stock OpenROAD flow, flow/; the flow's own synthesis picks the cells now).
   fold copies by the fx pole and H2 (0.93 % at ff), the output mirror by H2 (attempt 2a), the
   returns and S (57 and 49 nA) by vbp's load and wake time (at twice their area the sum would
   fall only from 213 to 206 nA). Listed in signoff/pending, attempt 3 of 3.
+- Attempt 2 reverted: with vbni from the triode replica (rqm_bias) the fold bottoms at 0.605 x
+  3.6 um left the worst-Ix bandwidth at ss 11.89 MHz (signoff run of 2026-12-24 on 16c1bb2),
+  under the 12 MHz design target, and the 40 seeds gave sigma 0.260 uA, 38 of 40 (the vbni
+  change moved the devices' order in the netlist, so the same seeds drew other mismatch).
+  At 0.554 x 3.3 um the ss bandwidth was 12.15 MHz. The folds are back at 0.504 x 3 um, where
+  the vbni change's own runs (ac, headroom at nine corners) were made.
 
 ## Gain servo (design review R1), first attempt: the references set the gain
 - Built on a branch and measured, not in the macro: a replica loop pair drawn +-10 uA and a
@@ -416,22 +422,23 @@ stock OpenROAD flow, flow/; the flow's own synthesis picks the cells now).
 - Seen: CI 42.5 minutes against its 30 minute aim; the wake, wake2, wake3 and func benches at
   trtol = 1 took 13..19 minutes a run, twelve runs in two rounds on the eight cores.
 - Cause, taken apart on the wake deck's first 2.6 to 4.95 us at ff 1.98 V 85 C (ngspice's
-  rusage): the time went to device evaluation (matrix load 70 % of the analysis), 784 of the
-  deck's 1150 transistors in the sequencer, and every clock edge cost 20 to 30 time points.
-  With the clock stopped after READY the rest of the record cost about 18 s a 2.6 us against
-  120 s with it running; ngspice's bypass option (a device whose terminals moved less than
-  the tolerances is not evaluated again) cut the analysis from 233 s to 157 s at trtol = 1
-  with READY the same to 0.01 ns; a maximum step of 2..10 ns in place of 0.5 ns saved 15 %
-  more. The kit's model expansion costs about 30 s a run whatever the deck.
-- Tried: the clock gate written as a latch and an AND in the RTL. Clock tree synthesis then
-  balanced the latch with a branch of its own (three delay buffers and three clkbuf_8 that
-  toggle every edge), and the record took more time points than without a gate (15.7 against
-  10.1 thousand for 4.95 us).
-- Fix: (1) the sequencer gates its own clock once READY's flop is set and nothing clears
-  (rtl/rqm_seq.sv), through the kit's integrated clock gate on CLK (OPENROAD_CLKGATE,
-  sky130_fd_sc_hd__dlclkp_1); (2) no port buffers and a clock tree of clkbuf_2: 63 cells, 688
-  transistors; (3) the sequencer's benches at trtol = 1 with bypass = 1 and a 2 ns maximum
-  step (pd keeps its 0.5 ns step and no bypass: its nA figure is a leakage); (4) the longest
-  benches first in signoff/romquadmult.toml. A 6.6 us wake record at ff, side by side on
-  the machine: 643 s before, 270 s after, READY
-  at 2.2923 us in both.
+  rusage): the time goes to device evaluation (the matrix load, 70 % of the analysis), 784 of
+  the deck's 1150 transistors are the sequencer's, and every clock edge costs 20 to 30 time
+  points. With the clock stopped after READY the rest of a record cost about 18 s a 2.6 us
+  against 120 s with it running.
+- Attempt 1 (cheaper numerics, doc above): trtol = 3, method = gear and a larger hold margin
+  mis-count at ff 1.98 V 85 C; so does trtol = 3 with the clock-gated sequencer below (READY two
+  clocks early in the first 2.6 us).
+- Attempt 2 (kept): the sequencer gates its own clock once READY's flop is set and nothing
+  clears (rtl/rqm_seq.sv), through the kit's integrated clock gate on CLK (OPENROAD_CLKGATE,
+  sky130_fd_sc_hd__dlclkp_1); no port buffers and a clock tree of clkbuf_2 (63 cells, 688
+  transistors); a 2 ns maximum step in place of 0.5 ns (the first 2.6 us at ff: 246 s against
+  277 s, the output the same to 0.3 nA, READY to 0.04 ns). Written first as a latch and an AND
+  in the RTL, the gate made things worse: clock tree synthesis balanced the latch with a branch
+  of its own (three delay buffers and three clkbuf_8 that toggle every edge), 15.7 against
+  10.1 thousand time points for 4.95 us.
+- Attempt 3 (dropped): ngspice's bypass = 1 (a device whose terminals moved less than the
+  tolerances is not evaluated again) cut the analysis of the first 2.6 us at ff by a third
+  (157 against 233 s, a scratch deck run without signoff's ngspice settings), but left +-0.1 uA (+-2 %) of numerical noise on the output (bypass's tolerance is
+  reltol, 0.1 % of each device's current, on differences of 30 uA currents), so every wake
+  case's settling ran to the end of its record.
