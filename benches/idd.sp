@@ -35,8 +35,14 @@ let a2 = -i2*1e6
 let a3 = -i3*1e6
 let a4 = -i4*1e6
 let a5 = -i5*1e6
-compose all values $&a1 $&a2 $&a3 $&a4 $&a5
-let mx = maximum(all)
+* (not compose: a value list is read as an expression, and 'all' is not a plain vector name)
+let ipts = vector(5)
+let ipts[0] = a1
+let ipts[1] = a2
+let ipts[2] = a3
+let ipts[3] = a4
+let ipts[4] = a5
+let mx = vecmax(ipts)
 echo "idd_ua = $&mx"
 echo "idd_zero_ua = $&a1"
 echo "idd_pp_ua = $&a2"

@@ -49,10 +49,11 @@ wrdata wake3.dat iterm ready
 * the pedestals come up)
 meas tran vx1 min v(ix)
 meas tran vy1 min v(iy)
-set px1 = $&vx1
-set py1 = $&vy1
-compose vmins values $px1 $py1
-let vpin_min_v = minimum(vmins)
+* (not compose: its value list is read as an expression, so '2e-3 -4e-3' became their difference)
+let vmins = vector(2)
+let vmins[0] = vx1
+let vmins[1] = vy1
+let vpin_min_v = vecmin(vmins)
 echo "vpin_min_v = $&vpin_min_v"
 .endc
 .end

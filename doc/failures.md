@@ -442,3 +442,15 @@ stock OpenROAD flow, flow/; the flow's own synthesis picks the cells now).
   (157 against 233 s, a scratch deck run without signoff's ngspice settings), but left +-0.1 uA (+-2 %) of numerical noise on the output (bypass's tolerance is
   reltol, 0.1 % of each device's current, on differences of 30 uA currents), so every wake
   case's settling ran to the end of its record.
+
+## Bench: compose mis-read the figures of idd and the wake benches
+- Seen (a datasheet pass reading the printed points): idd printed idd_ua = 360.043 uA, the
+  zero-input point, where the largest of its five points was 360.162 uA; the wake benches
+  printed vpin_min_v = -0.0019 V where IY's own minimum was -0.0047 V (wake2, ff).
+- Cause: ngspice's `compose NAME values ...` reads its list as one expression, so
+  "2.8e-3 -4.7e-3" became their difference; and in idd the vector was named `all`, which
+  maximum() did not take as that vector.
+- Fix: the points go into a vector(N) element by element and vecmax / vecmin read it (a test
+  deck with known values: -0.0047 V and 360.162 uA). Both rows had passed with the wrong
+  figure and pass with the right one (active_current 360.16 of 400 uA, input pins -0.005 V
+  against -0.1 V). ac's compose holds three positive bandwidths and reads right.
