@@ -158,17 +158,19 @@ drawn core extracted and the other blocks as their schematics, unless a line say
      - serious
      - the copies' area traded against the pin pole (bottoms W x L 0.504 x 3 um, the longest
        that keeps 12 MHz at ss), the output's static sources at twice the unit's area and its
-       mirror at L = 6 um: sigma 0.253 uA at ss, 39 of 40 pass. A row of 40 other seeds would
-       pass with probability about 0.70; the design target of 0.2 uA (about 0.99) is not met,
-       since the squarer (135 nA) and the output (83 nA) leave the input ~70 nA, five times
-       its copies' area. Open: signoff/pending (offset-sigma)
+       mirror at L = 6 um: sigma 0.274 uA at ss, 38 of 40 pass (signoff run on 638fe16; 0.253
+       uA, 39 of 40, before vbni's triode replica). A row of 40 other seeds would pass with
+       probability about 0.44; the design target of 0.2 uA (about 0.98) is not met: the
+       squarer (130 nA) and the output (83 nA) leave the input and output about 117 nA in
+       squares. Three attempts recorded (doc/failures.md). Open: signoff/pending (offset-sigma)
      - mc at ss (row mismatch_yield)
    * - R20
      - cascodes and mirror bottoms 0.3..30 mV over Vdsat at ff; headroom run at ss only
      - serious
      - input cascodes 0.75 um fingers, output mirror on vbnc = 1.19 V (L = 16 diode), every
-       device measured at every corner (the squarer's on replica fingers): least margin 98.8 /
-       63.1 / 63.7 mV (tt / ss / ff)
+       device measured at every corner (the squarer's on replica fingers): least margin 72.9 /
+       62.4 / 69.1 mV (tt / ss / ff, signoff run on 638fe16); at least 56.9 mV at the six
+       crossed corners with vbni from its triode replica (doc/crossings.md)
      - headroom at ss (row saturation_margin) and at tt, ff (own row saturation_margin_tt_ff)
    * - R21
      - sequencer: a reset released by its own clock; a runt PD pulse clearing some flops

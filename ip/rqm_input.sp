@@ -15,15 +15,15 @@
 * a and b of one squarer; so the fold may be small. Against a 1:1 fold at P = 20 uA it saves
 * 2 x 20 uA of supply and 16 fingers of gate on each pin.
 *
-* Scale. The chain's gain is centred here, between ss and ff (rqm_squarer's k moves 3.2 %
-* over the corners and the input cannot follow it; a replica servo is owed). x is copied 1:1
+* Scale. rqm_squarer's k moves 3 % over the corners and the input does not follow it; the
+* chain is centred between ss and ff by rqm_bias's Ib' (+1.4 / -1.4 %). x is copied 1:1
 * (32-finger copies), y by 31 fingers against its 32-finger diode, so r_x r_y = 31/32, and
 * every loop node's pedestal is (1 + 31/32) P = 39.375 uA, which each return meets with seven
 * units and a 7/8 unit (W = 8 L = 9.14: 0.875 of a unit within 0.06 % at every corner, a
-* scratch op). stages (signoff sim of 2026-12-24 with the fold bottoms at L = 3.6, squarer
-* extracted; tt / ss / ff): gin 0.9777 / 0.9777 / 0.9769, the squarer's k 1.0539 / 1.0733 /
-* 1.0406, chain 0.9991 / 1.0152 / 0.9873 (with rqm_bias's Ib' 1.4 % low and rqm_output's 0.980
-* / 0.976 / 0.983), e0 (the loop nodes' common-mode draw at zero input) -85 / -91 / -82 nA.
+* scratch op). stages (signoff run of 2026-12-24 on 638fe16, squarer extracted; tt / ss / ff):
+* gin 0.9774 / 0.9775 / 0.9769, the squarer's k 1.0535 / 1.0730 / 1.0404, chain 0.9973 /
+* 1.0134 / 0.9862 (with rqm_bias's Ib' 1.1 % low and rqm_output's 0.980 / 0.976 / 0.983), e0
+* (the loop nodes' common-mode draw at zero input) -87 / -93 / -82 nA.
 * Unit instances. Every bottom is built of 16-finger instances (a 32-finger device is two, a
 * 31-finger one 16 + 15), so the half-size fold's copy ratios hold at the corners: this kit's
 * ss and ff models move a finger's current with the instance's total width (an op at equal
@@ -38,19 +38,20 @@
 * V. At (10, 10) uA the receiver diode's drain is at 0.296 / 0.287 / 0.311 V (tt / ss / ff,
 * headroom bench's op, vbni from rqm_bias's triode replica). The cascodes are 0.75 um fingers
 * (at 0.5 um the 30 uA bottoms kept 52 mV over Vdsat at ff). Least margin over Vdsat in this
-* block (the headroom bench's five points): bottoms 79 / 92 / 69 mV, cascodes 153 / 220 /
-* 73 mV, at full scale; at the crossed corners (crossings/crossings.toml) at least 69 mV.
+* block (the headroom bench's five points, scratch runs with vbni from the triode replica):
+* bottoms 79 / 92 / 69 mV, cascodes 153 / 220 / 73 mV, at full scale; at the crossed corners
+* (crossings/crossings.toml) at least 69 mV. The macro's least margin, signoff run on 638fe16:
+* 72.9 / 62.4 / 69.1 mV, the input's own at ff (xcya1b).
 *
 * Input pole. The pin carries the bench's 0.5 pF; at Ix = -10 uA the x diode carries 10 uA
 * (P - 10), and IX (0.5 pF and 112 fingers of gate, 0.92 pF at ss) sets the ac bench's worst
 * point, where the fold path (fx: its diode and four copy halves) carries half of the signal
-* into b2. ac (signoff sim of 2026-12-24, squarer extracted, tt / ss / ff), Ix = -10 / 0 / +10
-* uA: 12.71 / 13.66 / 13.75, 12.04 / 13.06 / 13.04, 12.90 / 14.03 / 14.47 MHz; with the fold
-* bottoms at L = 3 (as the receivers): 13.33 / 12.47 / 13.69 MHz worst (at P = 15 uA with a 1:1
-* fold: 10.81 / 9.92 / 11.15 MHz worst). The margin over 12 MHz is spent on the bottoms' area
-* (offset, below).
-* THD (thd bench, 1 MHz, 8 uA peak, signoff sim of 2026-12-24): 0.84 / 0.79 / 0.93 %, H2 0.81
-* / 0.75 / 0.90 % (fold at L = 3: 0.71 / 0.65 / 0.80 %, H2 0.68 / 0.61 / 0.78 %). H2 is the
+* into b2. ac (signoff run of 2026-12-24 on 638fe16, squarer extracted, tt / ss / ff), Ix =
+* -10 / 0 / +10 uA: 13.20 / 14.45 / 14.97, 12.35 / 13.71 / 14.19, 13.70 / 14.96 / 15.74 MHz
+* (at P = 15 uA with a 1:1 fold: 10.81 / 9.92 / 11.15 MHz worst). The margin over 12 MHz is
+* spent on the bottoms' area (offset, below); the folds at 0.605 x 3.6 um left 11.89 MHz at ss.
+* THD (thd bench, 1 MHz, 8 uA peak, signoff run on 638fe16): 0.72 / 0.66 / 0.80 %, H2 0.69
+* / 0.62 / 0.78 % (the folds at 0.605 x 3.6 um: 0.85 / 0.79 / 0.93 %). H2 is the
 * common x^2 term of Ic1 and Ic2 times the delay between the two output paths (rqm_output:
 * path 1 passes the mirror node e1, about 6 ns): 2 w tau x^2 / 16 Ib' gives 0.7 % at 1 MHz and
 * 8 uA peak; its mirror at L = 7 (W = 5.6) took it to 0.94 / 0.85 / 1.06 %. H2 scales
@@ -63,38 +64,35 @@
 * 1 mV in series with each gate (a scratch op at ss, no mismatch) times the kit's sigma(Vt)
 * for the instance (nfet_01v8 3.356, pfet_01v8 5.856, nfet_01v8_lvt 5.456 mV um), summed in
 * squares (doc/failures.md, offset sigma): the four loop copies on the pins 105 nA (a 32-finger
-* copy 52.7 nA: two 24.2 um2 halves, 0.69 mV, 54 nA/mV each), the four fold copies 87 nA (43.8
-* nA each at L = 3.6; 104 nA at L = 3), the returns 57 nA (28.3 nA a node), so the input 147
-* nA (158 nA at L = 3); rqm_output 83 nA and the squarer 130 nA in the same run; 213 nA in
-* all. mc, ss, 40 samples (signoff sim of 2026-12-24): sigma 0.244 uA, 39 of 40 pass (one at
-* 0.572 uA); gain error +1.71 % mean, sigma 1.73 % (with the fold at L = 3: 0.253 uA, 39 of 40,
-* one at 0.593 uA). The copies are held by two walls: their Vov by the loop nodes' headroom
-* at ff, their area by the poles. At a fixed W/L (fixed Vov) the offset goes as 1/L and the
-* gate area as L^2. Receivers and loop copies (on the pins): W x L = 0.42 x 2.5 um gave sigma
-* 0.282 uA (mc, 39 of 40, one at 0.658 uA) and 14.25 MHz at ss, 0.462 x 2.75 13.55 MHz, 0.504
-* x 3 (this netlist) 12.74 MHz (12.47 MHz since c was raised, rqm_output): 1.19 times the area
-* cost 0.8 MHz. Fold diodes and fold copies (on fx, fy): 0.554 x 3.3 um gave 0.248 uA and 12.29
-* MHz, 0.605 x 3.6 (this netlist) 0.244 uA and 12.04 MHz: 1.44 times the area cost 0.43 MHz,
-* the longest that keeps 12 MHz at ss. A native follower between each pin and its gate line
-* (doc/failures.md, attempt 3) freed the pin pole but moved the pin's level off fx's.
-* Systematic (dcgrid, signoff sim of 2026-12-24, tt / ss / ff): 0.35 / 1.65 / 1.60 % FS, gain
-* 0.9996 / 1.0173 / 0.9869. Fitted before the fold's L = 3.6 (not refitted): x and y
-* feedthrough +0.16 / +0.12 / +0.21 % FS (the bench's 10 MOhm pin terms feed P on the
+* copy 52.7 nA: two 24.2 um2 halves, 0.69 mV, 54 nA/mV each), the four fold copies 104 nA,
+* the returns 57 nA (28.3 nA a node), so the input 158 nA; rqm_output 83 nA and the squarer
+* 130 nA in the same run; 220 nA in all. mc, ss, 40 fixed seeds (signoff run on 638fe16):
+* sigma 0.274 uA, 38 of 40 pass (largest 0.644 uA); gain error +1.44 % mean, sigma 1.83 %
+* (0.253 uA, 39 of 40, before vbni came from the triode replica; not taken apart whether
+* vbni's lower level or the seeds' other draws after the netlist changed moved it). The
+* copies are held by two walls: their Vov by the loop nodes' headroom at ff, their area by the
+* poles. At a fixed W/L (fixed Vov) the offset goes as 1/L and the gate area as L^2:
+* receivers and copies at W x L = 0.42 x 2.5 um gave sigma 0.282 uA (mc, 39 of 40) and 14.25
+* MHz at ss, 0.462 x 2.75 13.55 MHz, 0.504 x 3 (this netlist) 12.74 MHz then, 12.35 MHz now
+* (c raised, rqm_output; vbni lower). Folds alone at 0.605 x 3.6 um: 0.244 uA and 12.04 MHz
+* with the old vbni, 11.89 MHz with the new (reverted). A native follower between each pin and
+* its gate line (doc/failures.md, attempt 3) freed the pin pole but moved the pin's level off
+* fx's.
+* Systematic (dcgrid, signoff run on 638fe16, tt / ss / ff): 0.56 / 1.48 / 1.74 % FS, gain
+* 0.9978 / 1.0155 / 0.9857, offset under 1.5 nA. Fitted on an earlier run (not refitted): x and
+* y feedthrough +0.16 / +0.12 / +0.21 % FS (the bench's 10 MOhm pin terms feed P on the
 * receiver's side only), x^2, y^2 below 0.03 % FS.
 * Supply: pedestals 2 x 20, folds 2 x 20, returns 4 x 39.4 = 237.5 uA, constant with signal;
-* idd at tt 366.4 uA (the macro, idd bench, signoff sim of 2026-12-24, 366.35 uA).
+* idd at tt 360.16 uA (the macro, largest of the idd bench's five points, signoff run on
+* 638fe16).
 *
 * Sizes:
 * - PMOS static unit, pfet_01v8 W = 8 um L = 8 um at 5 uA (Vov ~0.33 V, Vdsat 0.30..0.36 V):
 *   long L for output resistance, 64 um2 a unit. The same unit and line as every static source
 *   of the macro.
-* - Bottoms (diodes, copies): nfet_01v8 at one W/L, 0.168 (the first pass's 0.42 / 2.5), so
-*   one Vov. Receivers, their loop copies and the fold copies on the pins: fingers of W = 0.504
-*   um, L = 3 um, 16-finger instances of W = 8.064 um (the pin pole). Fold diodes and their
-*   copies: fingers of W = 0.605 um, L = 3.6 um, 16-finger instances of W = 9.68 um (the fx pole
-*   and H2). Vdsat ~0.24 V at 31 uA (ff), so their drains at ~0.31 V keep 64 mV over it (the
-*   headroom bench's least margin, 72.8 / 62.4 / 63.7 mV for the macro, did not move with the
-*   fold's L); the L's are the offset-pole trades above.
+* - Bottoms (diodes, copies): nfet_01v8 fingers of W = 0.504 um, L = 3 um (W/L as the first
+*   pass's 0.42 / 2.5), 16-finger instances of W = 8.064 um. Vdsat ~0.24 V at 31 uA (ff), so
+*   their drains at ~0.31 V keep 69 mV over it; L = 3 is the offset-pole trade above.
 * - Cascodes: nfet_01v8 fingers of W = 0.75 um L = 0.5 um, as many as their bottom's: Vdsat
 *   ~0.10 V at 31 uA (ff), so under the lowest loop node (0.481 V at ff, full scale) they
 *   keep 73 mV over it. Short and wide for a low VGS.

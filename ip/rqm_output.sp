@@ -51,7 +51,8 @@
 *   The area loads vbp: 1792 um2 of gate against 896 (and the old T, U's 384 gone), so vbp
 *   reaches 1 % in 1.20 us at ss (biaswake bench; 0.86 us with W = L = 8 units, 1.01 us with
 *   W = L = 9.8). S1 and S2 ride vbp together, so IOUT does not wait for it: the wake bench
-*   settles to 1 % in 1.108 us at ss, 1.042 tt, 1.096 ff (case 1, wake bench at trtol = 1).
+*   settles to 1 % in 1.093 us at ss, 1.037 tt, 1.084 ff (case 1, wake bench, signoff run on
+*   638fe16).
 * - Common gates MC1, MC2: pfet_01v8_lvt W = 28 um L = 1 um. Wide for a low VSG and a small
 *   VSG swing with E (c lower and steadier, see Gain); their capacitance loads both paths
 *   alike. Their mismatch moves c by a few millivolts, i.e. S by nanoamperes.
@@ -69,12 +70,12 @@
 * - Steering switches XSE1, XSD1, XSE2, XSD2: pfet_01v8_lvt W = 4 um L = 0.35 um (a 1 V-Vt
 *   PMOS would pass 0.9 V only with the common gate in triode); enable inverters nfet_01v8 /
 *   pfet_01v8 at L = 0.5 um (at L = 0.15 um a PMOS leaks ~50 nA/um at ff 85 C).
-* Figures of the macro (signoff sim, squarer extracted, with rqm_input's cascoded copies;
-*   tt / ss / ff): stages gout 0.9935 / 0.9923 / 0.9943; ac bw_mhz 13.55 / 12.74 / 13.87 (the
-*   Ix = -10 uA case; Ix = +10 uA 15.61 / 14.75 / 16.30); thd 0.72 / 0.66 / 0.81 % at 1 MHz
-*   (H2 from rqm_input's fold path, see there), 0.075 / 0.086 / 0.084 % at 100 kHz; headroom
-*   (the macro) 98.8 / 63.1 / 63.7 mV. Earlier, behind the first-pass input: ac 10.81 / 10.42
-*   / 10.83 MHz, thd 0.39 / 0.35 / 0.51 %, this block's least margin 101 / 75 / 80 mV.
+* Figures of the macro (signoff run of 2026-12-24 on 638fe16, squarer extracted; tt / ss /
+*   ff): stages gout 0.9798 / 0.9763 / 0.9834; ac bw_mhz 13.20 / 12.35 / 13.70 (the Ix = -10 uA
+*   case; Ix = +10 uA 14.97 / 14.19 / 15.74); thd 0.72 / 0.66 / 0.80 % at 1 MHz (H2 from the two
+*   paths' delay and rqm_input's fold path, see there), 0.076 / 0.085 / 0.085 % at 100 kHz;
+*   headroom (the macro) 72.9 / 62.4 / 69.1 mV. Earlier, behind the first-pass input: ac 10.81
+*   / 10.42 / 10.83 MHz, thd 0.39 / 0.35 / 0.51 %, this block's least margin 101 / 75 / 80 mV.
 * Junctions: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 um).
 
 .subckt rqm_output c1 c2 IOUT vbp vbc vbnc en_out VDDA VSSA

@@ -15,6 +15,17 @@ Yosys-only netlist of that time).
 | tt_a1v98_d1v62_27c | tt | 1.98 / 1.62 V | 27 C | typical |
 | tt_a1v62_d1v98_27c | tt | 1.62 / 1.98 V | 27 C | typical |
 
+## After the second run: the clock-gated sequencer at two crossings
+
+With the sequencer's clock gated after READY (the kit's integrated clock gate, no port buffers,
+a clkbuf_2 tree) and its benches at trtol = 1 with a 2 ns maximum step, `signoff sim
+crossings/crossings.toml` ran once on 16c1bb2 (the design of 638fe16 but for the input's fold
+bottoms, then at 0.605 x 3.6 um): wake at tt_a1v62_d1v98_27c, the split supplies where the
+sequencer first mis-counted: settling 1.113 us, READY 1.792 us, 0.679 us apart; wake3 at
+ff_1v62_85c: settling 1.162 us, READY 1.805 us after the short power-down, 0.643 us apart. The
+sequencer counted every clock in both. The other benches were not rerun at the crossings after
+vbni's change but for those named in the second run's note below.
+
 ## Second run: the design after the output's repair (commit 960b973)
 
 After the first run's misses, vbc's diode went to L = 2 (c 0.1 V higher, for the output's
