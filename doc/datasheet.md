@@ -29,16 +29,20 @@ that corner; **flow netlist** = the sequencer's routed netlist from the stock Op
 (flow/), in logic simulation.
 
 Runs:
-- **signoff run of 2026-12-24 on 16c1bb2**: `signoff run signoff/romquadmult.toml` on commit
-  16c1bb2, whole: every bench at the three corners (the three wake benches among them, at trtol
+- **signoff run of 2026-12-24 on 638fe16**: `signoff run signoff/romquadmult.toml` on commit
+  638fe16, whole: every bench at the three corners (the three wake benches among them, at trtol
   = 1 and a 2 ns maximum step), mc with its 40 fixed seeds at ss, and the command benches
   (model, lockin, seq, flow), then the planted faults; it ended SIGNOFF PASS (spec 29 of 29,
-  faults 3 of 3) in 31 min 23 s. Its figures are signoff's spec/values.csv of that run and each
-  bench's printout beside it. The design is that of 16c1bb2: vbni from the triode replica, the
-  input's fold bottoms at 0.605 x 3.6 um, the feed's XPF2 at W = 19.48, the clock-gated
-  sequencer.
-- **sheet run on 16c1bb2**: this sheet's own run of `make sheet` (mk/sheet.mk) at tt_1v80_27c
-  (and mc at ss), on branch sheet4 at commit 16c1bb2, from which every curve is drawn; it is
+  faults 3 of 3) in 23 min 19 s. Its figures are signoff's spec/values.csv of that run and each
+  bench's printout beside it, but for two rows: in that run the idd bench and the three wake
+  benches printed a wrong extreme (ngspice's compose; doc/failures.md, "Bench: compose
+  mis-read the figures of idd and the wake benches", fixed in feeab9e after the run), so for
+  active current and the lowest input pin voltage this sheet quotes the extreme of the points
+  the same run printed (see below the table). The design is that of 638fe16: vbni from the
+  triode replica, the input's fold diodes and fold copies at fingers of W 0.504 L 3 um, like
+  the receivers, the feed's XPF2 at W = 19.48, the clock-gated sequencer.
+- **sheet run on 638fe16**: this sheet's own run of `make sheet` (mk/sheet.mk) at tt_1v80_27c
+  (and mc at ss), on branch sheet5 at commit 638fe16, from which every curve is drawn; it is
   described under [How this sheet is made](#how-this-sheet-is-made).
 
 Contents: [pins](#pins) - [block diagram](#block-diagram) - [design equation](#design-equation)
@@ -94,7 +98,7 @@ cells; READY is loaded by a kit buffer.
 | block | file | function |
 |---|---|---|
 | rqm_bias | ip/rqm_bias.sp | cascoded mirrors from IBIAS; PMOS feed into the stack (d), 1.974 units, 1.1 % under IBIAS (9.889 uA at tt); bias lines; vbni from a replica of the input cascodes (XNIC, four 0.75 um fingers, L 0.5) over XNIB (nfet_01v8 W 0.504 L 1.9, in triode, gate on vbni) fed one feed unit (5 uA) from g; start legs on en_fast; power-down switches and gate-discharge clamps |
-| rqm_input | ip/rqm_input.sp | per input a 20 uA pedestal and a cascoded NMOS receiver diode; a half-size NMOS fold for the sign; cascoded NMOS copies draw +-(x + r y) and +-(x - r y) out of the four loop nodes, r = 31/32; one static return a node; receivers and pin copies nfet_01v8 0.504 x 3 um fingers, fold diodes and fold copies 0.605 x 3.6 um (offset); pin clamps until en_in |
+| rqm_input | ip/rqm_input.sp | per input a 20 uA pedestal and a cascoded NMOS receiver diode; a half-size NMOS fold for the sign; cascoded NMOS copies draw +-(x + r y) and +-(x - r y) out of the four loop nodes, r = 31/32; one static return a node; receivers, pin copies, fold diodes and fold copies all nfet_01v8 fingers of W 0.504 L 3 um (offset against the pins' and folds' poles); pin clamps until en_in |
 | rqm_squarer | ip/rqm_squarer.sp | the shared stack TN1 over TN2 (14 fingers each) and four loops TN3..TN10 (15 fingers each), nfet_01v8_lvt W 0.9 um L 4 um a finger; drawn in common centroid |
 | rqm_output | ip/rqm_output.sp | 35 uA static sources into c1, c2; pfet_01v8_lvt common gates hold c; squarer 2's excess straight to IOUT, squarer 1's through one cascoded NMOS mirror; zero output until en_out |
 | rqm_seq | rtl/rqm_seq.sv | a PD flop and a release synchroniser, a 6-bit counter that holds at 56, a flop for each enable and for READY; READY ANDed with en_bias, en_in and en_out; every flop clocked through the kit's integrated clock gate (sky130_fd_sc_hd__dlclkp_1), closed once READY's flop is set and nothing clears; 63 logic cells, 654 um2 |
@@ -162,7 +166,7 @@ pin's:
 - the input copies y at 31/32 of its receiver (x at 1:1), r_x r_y = 31/32 (ip/rqm_input.sp);
 - the stack's current is not IBIAS but rqm_bias's feed into d, 1.974 units (XPF2 at W = 19.48):
   1.1 % under IBIAS, Ib = 9.889 / 9.877 / 9.901 uA at tt / ss / ff (stages bench, signoff run
-  of 2026-12-24 on 16c1bb2; rqm_bias's header calls this current Ib'). Against the pin's
+  of 2026-12-24 on 638fe16; rqm_bias's header calls this current Ib'). Against the pin's
   IBIAS = 10 uA the product's gain is therefore IBIAS / Ib = 1.011 / 1.012 / 1.010 times its
   gain against the stack's current: the feed is set low for the output's loss, gout 0.980 /
   0.976 / 0.983 (0.993 in the earlier stages runs, with vbc's diode at L = 3 and c about 0.1 V
@@ -176,11 +180,11 @@ the product part of IOUT over its ideal 5 uA):
 
 | corner | squarer k (squarer bench) | k in the macro | input gin | output gout | IBIAS / Ib | chain | source |
 |---|---|---|---|---|---|---|---|
-| tt | 1.064 | 1.054 | 0.977 | 0.980 | 1.011 | 0.997 | signoff run of 2026-12-24 on 16c1bb2, extr. core |
-| ss | 1.078 | 1.073 | 0.978 | 0.976 | 1.012 | 1.014 | signoff run of 2026-12-24 on 16c1bb2, extr. core |
-| ff | 1.055 | 1.040 | 0.977 | 0.983 | 1.010 | 0.986 | signoff run of 2026-12-24 on 16c1bb2, extr. core |
+| tt | 1.064 | 1.054 | 0.977 | 0.980 | 1.011 | 0.997 | signoff run of 2026-12-24 on 638fe16, extr. core |
+| ss | 1.078 | 1.073 | 0.977 | 0.976 | 1.012 | 1.013 | signoff run of 2026-12-24 on 638fe16, extr. core |
+| ff | 1.055 | 1.040 | 0.977 | 0.983 | 1.010 | 0.986 | signoff run of 2026-12-24 on 638fe16, extr. core |
 
-The chain is 0.9974 / 1.0136 / 0.9865: centred on 1, +1.36 / -1.35 % at ss / ff. About tt, k
+The chain is 0.9973 / 1.0134 / 0.9862: about centred on 1, +1.34 / -1.38 % at ss / ff. About tt, k
 in the macro moves +1.8 / -1.2 % and the output's gout -0.4 / +0.4 %, the other way; gin and
 IBIAS / Ib hardly move. The spread is inside the +-1.5 % beyond which the design calls for the
 replica gain servo, which is not built (Open items).
@@ -189,7 +193,7 @@ replica gain servo, which is not built (Open items).
 
 ![k against inversion level](k_inversion.png)
 
-*k against the loop's inversion level. Sheet run on 16c1bb2, sqinv, tt 27 C (no supply: the
+*k against the loop's inversion level. Sheet run on 638fe16, sqinv, tt 27 C (no supply: the
 bench feeds the squarer from ideal sources). The squarer copies are the drawn core extracted;
 the what-if copy (bodies on sources) is a schematic copy in the bench and is no real device. IC
 is read from one finger's gm/Id (see below).*
@@ -248,47 +252,47 @@ The curvature left after the best gain, largest residual of the fit over s = +-2
 FS at the design point (sqinv, c at 1.2 V, and the squarer bench, tt) against 3.4 % FS at
 Ib = 0.25 uA, 0.9 % FS at 5 uA and 0.24..0.44 % FS at 20..160 uA (c at V(d)): the design point
 sits near the least curvature of the range. Over the corners (squarer bench, c at 1.2 V, extr. core;
-signoff run of 2026-12-24 on 16c1bb2) the curvature is 0.050 / 0.145 / 0.055 % FS and k 1.064 /
+signoff run of 2026-12-24 on 638fe16) the curvature is 0.050 / 0.145 / 0.055 % FS and k 1.064 /
 1.078 / 1.055 (tt / ss / ff), as before: the squarer has not changed.
 
 ## Electrical characteristics
 
 Limits are the specification's (signoff/romquadmult.limits.toml); "stretch" rows gate nothing.
-Every figure is from the signoff run of 2026-12-24 on 16c1bb2 (**extr. core**, the sequencer at
+Every figure is from the signoff run of 2026-12-24 on 638fe16 (**extr. core**, the sequencer at
 transistor level as the flow's routed netlist where the bench holds it; **model** rows from the
 fitted Verilog-A model) unless its row says otherwise; the bench named is the deck in benches/,
 or for a command bench its script (scripts/).
 
 | parameter | conditions | limit | tt 1.80 V 27 C | ss 1.62 V -20 C | ff 1.98 V 85 C | bench, netlist, run |
 |---|---|---|---|---|---|---|
-| DC product error (%FS) | 21 x 21 grid, Ix, Iy -10..10 uA, of 5 uA | <= 3 | 0.516 | 1.474 | 1.683 | dcgrid, extr. core, signoff run of 2026-12-24 on 16c1bb2 |
-| function (%FS) | whole macro with its sequencer: wakes, then five held products | <= 3 | 0.250 | 1.473 | 1.052 | func, extr. core, signoff run of 2026-12-24 on 16c1bb2 |
-| chain gain | product part of IOUT over Ix Iy / 2 IBIAS (stretch) | | 0.9974 | 1.0136 | 0.9865 | stages, extr. core, signoff run of 2026-12-24 on 16c1bb2 |
-| -3 dB bandwidth (MHz) | Ix to IOUT, Iy = 10 uA, worst of Ix = -10, 0, +10 uA | >= 10 (stretch 25) | 12.56 | 11.89 | 12.93 | ac, extr. core, signoff run of 2026-12-24 on 16c1bb2 |
-| THD at 1 MHz (%) | Ix 8 uA peak, Iy = 10 uA, harmonics 2..9 | <= 1.5 (stretch 0.5) | 0.846 | 0.792 | 0.927 | thd, extr. core, signoff run of 2026-12-24 on 16c1bb2 |
-| THD at 100 kHz (%) | as above at 100 kHz (stretch) | | 0.0892 | 0.0964 | 0.0980 | thd100k, extr. core, signoff run of 2026-12-24 on 16c1bb2 |
-| offset sigma (uA) | untrimmed, zero input, 40 fixed seeds: sample standard deviation | | | 0.263 | | mc, extr. core, signoff run of 2026-12-24 on 16c1bb2 |
-| mismatch yield (share) | 40 seeds with offset within 0.5 uA and gain within 8 % | >= 0.95 | | 0.95 | | mc, extr. core, signoff run of 2026-12-24 on 16c1bb2 |
-| saturation margin (mV) | least Vds - Vdsat of every saturated device, zero and four full-scale inputs | >= 50 | 72.9 | 62.5 | 69.1 | headroom, extr. core, signoff run of 2026-12-24 on 16c1bb2 |
-| wake-up (us) | PD falls to IOUT within 1 % of settled, worst of three cases | <= 2 | 1.107 | 1.160 | 1.155 | wake, wake2, wake3, extr. core, signoff run of 2026-12-24 on 16c1bb2 |
-| READY (us) | PD falls to READY's rise, worst of three cases | <= 2 | 1.805 | 1.805 | 1.805 | wake, wake2, wake3, extr. core, signoff run of 2026-12-24 on 16c1bb2 |
-| READY after settling (us) | READY less wake-up, least of three cases | >= 0 | 0.698 | 0.645 | 0.649 | wake, wake2, wake3, extr. core, signoff run of 2026-12-24 on 16c1bb2 |
-| input pin in rails (V) | lowest IX or IY voltage over the wake records, inputs live at +-10 uA | >= -0.1 | -0.001 | -0.001 | -0.002 | wake2 (wake and wake3: +0.003 V at least), extr. core, signoff run of 2026-12-24 on 16c1bb2 |
-| active current (uA) | VDDA, largest of zero and four full-scale inputs | <= 400 | 360.04 | | | idd, extr. core, signoff run of 2026-12-24 on 16c1bb2 |
-| power-down current (uA) | VDDA, PD high, clock running, inputs live at +-10 uA | <= 1 | | | 0.00134 | pd, extr. core, signoff run of 2026-12-24 on 16c1bb2 |
-| sequencer current (uA) | VDDD in power-down, clock running (reported) | | | | 9.42 | pd, extr. core (sequencer: routed netlist), signoff run of 2026-12-24 on 16c1bb2 |
-| squarer curvature (%FS) | squarer alone, after the best gain, s = -20..20 uA (limit of signoff/rqm_squarer.toml) | <= 1 | 0.050 | 0.145 | 0.055 | squarer, extr. core, signoff run of 2026-12-24 on 16c1bb2 |
-| squarer k | as above (stretch) | | 1.0635 | 1.0782 | 1.0546 | squarer, extr. core, signoff run of 2026-12-24 on 16c1bb2 |
-| output noise at 1 kHz (pA/rtHz) | .noise estimate, zero input / Iy = 10 uA | | 44.5 / 51.3 | not run | not run | noise, extr. core, sheet run on 16c1bb2 |
-| output noise, 1 Hz..1 MHz (nA rms) | .noise estimate, zero input / Iy = 10 uA | | 8.2 / 9.1 | not run | not run | noise, extr. core, sheet run on 16c1bb2 |
-| model agreement (%FS) | Verilog-A model against the transistors on the 21 x 21 DC grid, worst point, of 5 uA | <= 0.5 | 0.0802 | 0.0792 | 0.0900 | model (scripts/model_bench.py), model against extr. core, signoff run of 2026-12-24 on 16c1bb2 |
-| model full-scale gain | the fitted model's g + 2 ecu: the product part of the output at the four full-scale corners, over 5 uA | 0.97..1.03 | 0.9992 | 1.0153 | 0.9884 | model, fitted to extr. core, signoff run of 2026-12-24 on 16c1bb2 |
-| lock-in amplitude error (%) | 0.1 uA tone at 10 kHz under interference, 1000 reference periods, on the model (reported) | | -0.746 | +0.262 | -1.746 | lockin, model fitted to extr. core, signoff run of 2026-12-24 on 16c1bb2 |
-| sequencer bench failures (count) | self-checking bench in Icarus, on the RTL and on the routed netlist at unit delay (logic: no corner) | 0 | 0 | | | seq (scripts/seq_bench.sh), RTL and flow netlist, signoff run of 2026-12-24 on 16c1bb2 |
-| sequencer unknown outputs (count) | outputs X or Z at a check after PD first rose, RTL and routed netlist (logic) | 0 | 0 | | | seq, RTL and flow netlist, signoff run of 2026-12-24 on 16c1bb2 |
-| sequencer setup slack (ns) | routed, at 32 MHz; Liberty slow ss 1.60 V -40 C and fast ff 1.95 V -40 C, 5 % derate, recovery included | >= 0 | 22.33 | | | flow (scripts/seq_flow_figures.py), flow netlist, signoff run of 2026-12-24 on 16c1bb2 |
-| sequencer hold slack (ns) | as above, removal included | >= 0 | 0.090 | | | flow, flow netlist, signoff run of 2026-12-24 on 16c1bb2 |
-| sequencer route violations (count) | left by the detailed router | 0 | 0 | | | flow, flow netlist, signoff run of 2026-12-24 on 16c1bb2 |
+| DC product error (%FS) | 21 x 21 grid, Ix, Iy -10..10 uA, of 5 uA | <= 3 | 0.557 | 1.484 | 1.740 | dcgrid, extr. core, signoff run of 2026-12-24 on 638fe16 |
+| function (%FS) | whole macro with its sequencer: wakes, then five held products | <= 3 | 0.270 | 1.483 | 1.048 | func, extr. core, signoff run of 2026-12-24 on 638fe16 |
+| chain gain | product part of IOUT over Ix Iy / 2 IBIAS (stretch) | | 0.9973 | 1.0134 | 0.9862 | stages, extr. core, signoff run of 2026-12-24 on 638fe16 |
+| -3 dB bandwidth (MHz) | Ix to IOUT, Iy = 10 uA, worst of Ix = -10, 0, +10 uA | >= 10 (stretch 25) | 13.20 | 12.35 | 13.70 | ac, extr. core, signoff run of 2026-12-24 on 638fe16 |
+| THD at 1 MHz (%) | Ix 8 uA peak, Iy = 10 uA, harmonics 2..9 | <= 1.5 (stretch 0.5) | 0.716 | 0.656 | 0.799 | thd, extr. core, signoff run of 2026-12-24 on 638fe16 |
+| THD at 100 kHz (%) | as above at 100 kHz (stretch) | | 0.0759 | 0.0845 | 0.0846 | thd100k, extr. core, signoff run of 2026-12-24 on 638fe16 |
+| offset sigma (uA) | untrimmed, zero input, 40 fixed seeds: sample standard deviation | | | 0.274 | | mc, extr. core, signoff run of 2026-12-24 on 638fe16 |
+| mismatch yield (share) | 40 seeds with offset within 0.5 uA and gain within 8 % | >= 0.95 | | 0.95 | | mc, extr. core, signoff run of 2026-12-24 on 638fe16 |
+| saturation margin (mV) | least Vds - Vdsat of every saturated device, zero and four full-scale inputs | >= 50 | 72.9 | 62.4 | 69.1 | headroom, extr. core, signoff run of 2026-12-24 on 638fe16 |
+| wake-up (us) | PD falls to IOUT within 1 % of settled, worst of three cases | <= 2 | 1.065 | 1.117 | 1.116 | wake, wake2, wake3, extr. core, signoff run of 2026-12-24 on 638fe16 |
+| READY (us) | PD falls to READY's rise, worst of three cases | <= 2 | 1.805 | 1.805 | 1.805 | wake, wake2, wake3, extr. core, signoff run of 2026-12-24 on 638fe16 |
+| READY after settling (us) | READY less wake-up, least of three cases | >= 0 | 0.740 | 0.688 | 0.689 | wake, wake2, wake3, extr. core, signoff run of 2026-12-24 on 638fe16 |
+| input pin in rails (V) | lowest IX or IY voltage over the wake records, inputs live at +-10 uA | >= -0.1 | -0.0045 | -0.0047 | -0.0047 | wake2 (IY at -10 uA; wake and wake3: 0.0032 / 0.0036 / 0.0028 V), extr. core, signoff run of 2026-12-24 on 638fe16: min(vx1, vy1) of each run's printout, not the printed row (below) |
+| active current (uA) | VDDA, largest of zero and four full-scale inputs | <= 400 | 360.16 | | | idd, extr. core, signoff run of 2026-12-24 on 638fe16: the largest of the five printed points, not the printed row (below) |
+| power-down current (uA) | VDDA, PD high, clock running, inputs live at +-10 uA | <= 1 | | | 0.00134 | pd, extr. core, signoff run of 2026-12-24 on 638fe16 |
+| sequencer current (uA) | VDDD in power-down, clock running (reported) | | | | 9.40 | pd, extr. core (sequencer: routed netlist), signoff run of 2026-12-24 on 638fe16 |
+| squarer curvature (%FS) | squarer alone, after the best gain, s = -20..20 uA (limit of signoff/rqm_squarer.toml) | <= 1 | 0.050 | 0.145 | 0.055 | squarer, extr. core, signoff run of 2026-12-24 on 638fe16 |
+| squarer k | as above (stretch) | | 1.0635 | 1.0782 | 1.0546 | squarer, extr. core, signoff run of 2026-12-24 on 638fe16 |
+| output noise at 1 kHz (pA/rtHz) | .noise estimate, zero input / Iy = 10 uA | | 47.3 / 53.2 | not run | not run | noise, extr. core, sheet run on 638fe16 |
+| output noise, 1 Hz..1 MHz (nA rms) | .noise estimate, zero input / Iy = 10 uA | | 8.5 / 9.3 | not run | not run | noise, extr. core, sheet run on 638fe16 |
+| model agreement (%FS) | Verilog-A model against the transistors on the 21 x 21 DC grid, worst point, of 5 uA | <= 0.5 | 0.0802 | 0.0791 | 0.0901 | model (scripts/model_bench.py), model against extr. core, signoff run of 2026-12-24 on 638fe16 |
+| model full-scale gain | the fitted model's g + 2 ecu: the product part of the output at the four full-scale corners, over 5 uA | 0.97..1.03 | 0.9990 | 1.0152 | 0.9881 | model, fitted to extr. core, signoff run of 2026-12-24 on 638fe16 |
+| lock-in amplitude error (%) | 0.1 uA tone at 10 kHz under interference, 1000 reference periods, on the model (reported) | | -0.751 | +0.255 | -1.761 | lockin, model fitted to extr. core, signoff run of 2026-12-24 on 638fe16 |
+| sequencer bench failures (count) | self-checking bench in Icarus, on the RTL and on the routed netlist at unit delay (logic: no corner) | 0 | 0 | | | seq (scripts/seq_bench.sh), RTL and flow netlist, signoff run of 2026-12-24 on 638fe16 |
+| sequencer unknown outputs (count) | outputs X or Z at a check after PD first rose, RTL and routed netlist (logic) | 0 | 0 | | | seq, RTL and flow netlist, signoff run of 2026-12-24 on 638fe16 |
+| sequencer setup slack (ns) | routed, at 32 MHz; Liberty slow ss 1.60 V -40 C and fast ff 1.95 V -40 C, 5 % derate, recovery included | >= 0 | 22.33 | | | flow (scripts/seq_flow_figures.py), flow netlist, signoff run of 2026-12-24 on 638fe16 |
+| sequencer hold slack (ns) | as above, removal included | >= 0 | 0.090 | | | flow, flow netlist, signoff run of 2026-12-24 on 638fe16 |
+| sequencer route violations (count) | left by the detailed router | 0 | 0 | | | flow, flow netlist, signoff run of 2026-12-24 on 638fe16 |
 
 The sequencer's rows are logic figures with no corner: the flow times its own two Liberty
 corners (flow/config.mk: the kit has no Liberty at the macro's 1.62 V -20 C or 1.98 V 85 C; the
@@ -297,36 +301,52 @@ The flow's own run (flow/config.mk's note, 2026-12-24, the clock-gated RTL) left
 (the clock gate, 4 clock buffers and 3 hold repair buffers among them), 654 um2, and removal
 slack 0.25 ns.
 
-Against the signoff run of a3e345a, whose figures this table held before: the DC product error
-went from 0.394 / 1.660 / 1.654 to 0.516 / 1.474 / 1.683 % FS (the chain centred between ss
-and ff); the bandwidth fell from 13.33 / 12.47 / 13.69 MHz and THD at 1 MHz rose from 0.710 /
-0.648 / 0.800 %, mostly from the fold bottoms' larger gates (rqm_input's header); offset sigma
-rose from 0.253 to 0.263 uA and the mismatch row now stands at its limit, 38 of 40 (Open
-items); the active current fell from 366.35 to 360.04 uA (vbni's replica on one 5 uA feed unit
-in place of the wide line gw, rqm_bias's header) and the sequencer's power-down current from
-12.07 to 9.42 uA (63 cells in place of 67, no port buffers, a clkbuf_2 clock tree).
+Against the signoff run of 2026-12-24 on 16c1bb2, whose figures this table held before (the
+same design but for the fold diodes and fold copies, then at fingers of W 0.605 L 3.6 um): the
+bandwidth rose from 12.56 / 11.89 / 12.93 to 13.20 / 12.35 / 13.70 MHz and THD at 1 MHz fell
+from 0.846 / 0.792 / 0.927 to 0.716 / 0.656 / 0.799 %, about where the signoff run of a3e345a
+left them with the folds at this size and vbni from the wide line (13.33 / 12.47 / 13.69 MHz,
+0.710 / 0.648 / 0.800 %; rqm_input's header); the DC product error went from 0.516 / 1.474 /
+1.683 to 0.557 / 1.484 / 1.740 % FS; the worst wake-up from 1.107 / 1.160 / 1.155 to 1.065 /
+1.117 / 1.116 us, READY unchanged; offset sigma from 0.263 to 0.274 uA, the mismatch row still
+at its limit, 38 of 40 (Open items). The active current, 360.16 uA, and the sequencer's
+power-down current, 9.40 uA (9.42 uA on 16c1bb2), hardly moved; against the signoff run of
+a3e345a (366.35 and 12.07 uA) they fell with vbni's replica on one 5 uA feed unit in place of
+the wide line gw (rqm_bias's header) and with the sequencer's 63 cells in place of 67, no port
+buffers and a clkbuf_2 clock tree.
 
-The active-current row reads the idd bench's idd_ua, which came out as its zero-input point
-(360.04 uA), not the largest of its five: that is 360.16 uA, at (+10, +10) uA (idd_pp_ua, the
-same run's printout).
+Two rows are not the figures that run printed as its rows: the idd bench and the wake benches
+of 638fe16 composed their extreme with ngspice's compose, which read a list of values as one
+expression (doc/failures.md, "Bench: compose mis-read the figures of idd and the wake
+benches"; the benches were fixed in feeab9e, after the run, and were not rerun here). Their
+rows here are derived from the points the same run printed:
+- active current: idd printed idd_ua = 360.043 uA, its zero-input point; the largest of its
+  five points is 360.162 uA at (+10, +10) uA (zero 360.043, (+10, -10) 360.150, (-10, +10)
+  360.149, (-10, -10) 360.148 uA).
+- input pin in rails: the lowest pin voltage is min(vx1, vy1) as each run.log prints them:
+  wake2 (IY at -10 uA) -0.0045 / -0.0047 / -0.0047 V (tt / ss / ff; the row printed -0.0013 /
+  -0.0010 / -0.0019 V), wake (case 1) and wake3 0.0032 / 0.0036 / 0.0028 V, as printed.
 
-Not in the table: the bias lines' wake (biaswake bench, a design record: 1.101 / 1.352 / 1.012
-us, signoff run of 2026-12-24 on 16c1bb2, extr. core) and the six crossed corners of
-doc/crossings.md (not run on 16c1bb2: Open items).
+Both rows pass with the derived figures as they did with the printed ones.
+
+Not in the table: the bias lines' wake (biaswake bench, a design record: 1.101 / 1.351 / 1.012
+us, signoff run of 2026-12-24 on 638fe16, extr. core) and the six crossed corners of
+doc/crossings.md (not run on 638fe16; their record stays in doc/crossings.md with its own
+runs: Open items).
 
 ## Curves
 
 All curves are drawn by scripts/plots.py from the records of `make sheet` (the sheet run on
-16c1bb2), which also generated the PNGs; each PNG names its bench, corner and netlist in its
+638fe16), which also generated the PNGs; each PNG names its bench, corner and netlist in its
 footer.
 
 ### DC transfer and error over the grid
 
 ![DC transfer family and error over the grid](dc_transfer.png)
 
-*Sheet run on 16c1bb2, dcgrid, tt 1.80 V 27 C, extr. core: Iout against Ix at Iy = -10, -5, 0,
+*Sheet run on 638fe16, dcgrid, tt 1.80 V 27 C, extr. core: Iout against Ix at Iy = -10, -5, 0,
 +5, +10 uA (dotted: the ideal Ix Iy / 2 Ib), and the error at every one of the 441 points in %
-of 5 uA (largest 0.52 % FS, at Ix = Iy = -10 uA; 0.516 % FS in the signoff run's dcgrid at tt
+of 5 uA (largest 0.56 % FS, at Ix = Iy = -10 uA; 0.557 % FS in the signoff run's dcgrid at tt
 as here).*
 
 ![DC product error against Ix and Iy over the grid](grid_error.png)
@@ -335,57 +355,58 @@ as here).*
 points, against Ix with a line for each Iy (left) and against Iy with a line for each Ix
 (right); circled, the largest.*
 
-The error is signed and smooth over the grid: -0.52 % FS at (-10, -10) uA, -0.04 % FS at (+10,
-+10) and +0.24 % FS at the two other full-scale corners, under 0.2 % FS at all but 56 of the 441
-points, 0.14 % FS rms (read from the sheet run's record). Most of it is linear in each input: a
+The error is signed and smooth over the grid: -0.56 % FS at (-10, -10) uA, -0.03 % FS at (+10,
++10) and +0.25 % FS at the two other full-scale corners, under 0.2 % FS at all but 62 of the 441
+points, 0.15 % FS rms (read from the sheet run's record). Most of it is linear in each input: a
 least-squares fit of gain, offset and an x and a y feedthrough term to this grid gives a gain of
-0.9979 and feedthrough of +0.14 % FS at full scale on each input (rqm_input's header: the
+0.9978 and feedthrough of +0.15 % FS at full scale on each input (rqm_input's header: the
 bench's 10 MOhm pin terms feed the pedestal on the receiver's side only), which add at (-10,
 -10) and cancel at (+10, -10) and (-10, +10); what these four terms leave is at most 0.12 % FS.
-The gain, 0.9979 against 0.9994 in the signoff run of a3e345a (the chain is now centred between
-ss and ff, a little under 1 at tt), adds to the feedthrough at (-10, -10): 0.52 % FS there
-against 0.39 % FS in that run. The two panels are nearly alike: the error is close to symmetric
-in x and y. At ss and ff the gain moves (1.016 and 0.986, dcgrid, signoff run of 2026-12-24 on
-16c1bb2) and the largest error with it: 1.47 % FS at (+10, +10) at ss, 1.68 % FS at (-10, -10)
-at ff.
+The gain, 0.9978 against 0.9994 in the signoff run of a3e345a (the chain is now centred between
+ss and ff, a little under 1 at tt), adds to the feedthrough at (-10, -10): 0.56 % FS there
+against 0.39 % FS in that run (0.52 % FS on 16c1bb2, where the same fit to the sheet run's
+record gave a gain of 0.9979 and feedthrough of +0.14 % FS). The two panels are nearly alike:
+the error is close to symmetric in x and y. At ss and ff the gain moves (1.016 and 0.986,
+dcgrid, signoff run of 2026-12-24 on 638fe16) and the largest error with it: 1.48 % FS at (+10,
++10) at ss, 1.74 % FS at (-10, -10) at ff.
 
 ### Bandwidth against Ix
 
 ![bandwidth against Ix](bandwidth.png)
 
-*Sheet run on 16c1bb2, acsweep, tt, extr. core: the product's response from Ix to the
-termination current at Iy = 10 uA, and its -3 dB point at nine Ix operating points: 12.56 MHz at
-Ix = -10 uA rising to 13.61 at 0 and 13.76 at +10 uA (the signoff run's ac bench: 12.56 / 13.61
-/ 13.76 at tt, 11.89 / 12.98 / 13.02 at ss, 12.93 / 14.08 / 14.58 at ff; 0.6..0.8 MHz under the
-signoff run of a3e345a at the worst point, mostly the fold bottoms' larger gates at 0.605 x 3.6
-um, rqm_input's header). The worst point is Ix = -10 uA, where all of the product goes through
-squarer 2 and the x receiver carries its least current (10 uA), so the pin's pole (0.5 pF of
-bench capacitance and the copies' gates) is lowest; the termination's own pole is about 32 MHz
-at tt.*
+*Sheet run on 638fe16, acsweep, tt, extr. core: the product's response from Ix to the
+termination current at Iy = 10 uA, and its -3 dB point at nine Ix operating points: 13.20 MHz at
+Ix = -10 uA rising to 14.45 at 0 and 14.97 at +10 uA (the signoff run's ac bench: 13.20 / 14.45
+/ 14.97 at tt, 12.35 / 13.71 / 14.19 at ss, 13.70 / 14.96 / 15.74 at ff; at the worst point
+0.5..0.8 MHz over the signoff run of 16c1bb2, whose fold diodes and fold copies at 0.605 x 3.6
+um left 11.89 MHz at ss, under the 12 MHz design target, rqm_input's header). The worst point is
+Ix = -10 uA, where all of the product goes through squarer 2 and the x receiver carries its
+least current (10 uA), so the pin's pole (0.5 pF of bench capacitance and the copies' gates) is
+lowest; the termination's own pole is about 32 MHz at tt.*
 
 ### THD against amplitude
 
 ![THD against amplitude at 100 kHz and 1 MHz](thd.png)
 
-*Sheet run on 16c1bb2, thdamp and thdamp100k, tt, extr. core: Ix = A sin(2 pi f t) for A =
+*Sheet run on 638fe16, thdamp and thdamp100k, tt, extr. core: Ix = A sin(2 pi f t) for A =
 2..10 uA peak, Iy = 10 uA; harmonics 2..9 of the termination current over whole periods
-(measure/thd.py). At 8 uA: 0.85 % at 1 MHz and 0.089 % at 100 kHz, as in the signoff run's thd
-and thd100k at tt (0.846 and 0.0892 %); at 10 uA 1.09 % and 0.12 %. H2 dominates and grows
-with amplitude and about in proportion to frequency (H2 0.82 % at 1 MHz, 0.086 % at 100 kHz,
+(measure/thd.py). At 8 uA: 0.72 % at 1 MHz and 0.076 % at 100 kHz, as in the signoff run's thd
+and thd100k at tt (0.716 and 0.0759 %); at 10 uA 0.92 % and 0.10 %. H2 dominates and grows
+with amplitude and about in proportion to frequency (H2 0.69 % at 1 MHz, 0.073 % at 100 kHz,
 8 uA): it is the unequal delay of two signal paths (rqm_input's header: the fold path against
-the pin's; the fold bottoms at 0.605 x 3.6 um slow the fold path, 0.71 % at 1 MHz in the
-signoff run of a3e345a with them at L = 3), while the squarers' curvature, which does not grow
-with frequency, is what is left at 100 kHz.*
+the pin's, and the output's two paths; the fold diodes and fold copies at 0.605 x 3.6 um slowed
+the fold path, 0.85 % at 1 MHz and 8 uA in the sheet run on 16c1bb2), while the squarers'
+curvature, which does not grow with frequency, is what is left at 100 kHz.*
 
 ### Wake-up with READY
 
 ![wake-up waveform with READY](wake.png)
 
-*Sheet run on 16c1bb2, wakerec, tt, extr. core, sequencer at transistor level as the flow's
+*Sheet run on 638fe16, wakerec, tt, extr. core, sequencer at transistor level as the flow's
 routed netlist: PD falls at t = 0 with the inputs live at (+10, +10) uA (the wake bench's first
 case alone, benches/wakerec.sp, trtol = 1 and a 2 ns maximum step); Iout, PD and READY. Within 1
-% of its settled 5.00 uA at 1.08 us; READY at 1.79 us (the signoff run's wake bench at tt, the
-same deck: 1.080 and 1.793 us; the worst of the three cases, 1.107 / 1.160 / 1.155 us and READY
+% of its settled 5.00 uA at 1.04 us; READY at 1.79 us (the signoff run's wake bench at tt, the
+same deck: 1.037 and 1.792 us; the worst of the three cases, 1.065 / 1.117 / 1.116 us and READY
 1.805 / 1.805 / 1.805 us at tt / ss / ff, all from the third case, are the table's). Before
 en_out the output stays near zero but dips to -1.14 uA at 0.25 us, as the bias starts (en_bias,
 en_fast); at en_out (0.79 us) it rises to 9.6 uA at 0.81 us and stays above 6 uA for about 30 ns
@@ -395,22 +416,23 @@ before settling. Both lie before READY, which is why the output is valid only wi
 
 ![Monte Carlo offset histogram](mc_offset.png)
 
-*Sheet run on 16c1bb2, mc, ss 1.62 V -20 C, 40 fixed seeds (signoff's), extr. core: the
-untrimmed zero-input offset of each sample; dashed, the +-0.5 uA pass window. Mean +0.051 uA,
-sigma 0.263 uA (sample standard deviation); gain error sigma 1.83 %; 38 of 40 pass (out:
-+0.587 and -0.616 uA), as in the signoff run's mc sample for sample.*
+*Sheet run on 638fe16, mc, ss 1.62 V -20 C, 40 fixed seeds (signoff's), extr. core: the
+untrimmed zero-input offset of each sample; dashed, the +-0.5 uA pass window. Mean +0.050 uA,
+sigma 0.274 uA (sample standard deviation); gain error mean +1.44 %, sigma 1.83 %; 38 of 40
+pass (out: +0.575 and -0.644 uA, the largest |offset|), as in the signoff run's mc sample for
+sample.*
 
 ### Lock-in record (from the model)
 
 ![lock-in record on the model](lockin.png)
 
-*From the **model**, not from transistors: sheet run on 16c1bb2 of the lockin bench, tt 1.80 V
+*From the **model**, not from transistors: sheet run on 638fe16 of the lockin bench, tt 1.80 V
 27 C (`signoff sim signoff/romquadmult.toml lockin --corner tt_1v80_27c`, make sheet), which
 first fitted model/rqm.va to the transistors at tt (extr. core) and then ran the record on the
 fitted model; drawn from the run's lockin.csv and lockin_wave.csv. Left: the termination current
 over three reference periods from 0.2 ms. Right: the tone's amplitude recovered from the first N
 periods. The sheet run's record is the signoff run's lockin record at tt figure for figure
-(-0.7460 % in both, and the same fitted card).*
+(-0.7508 % in both, and the same fitted card).*
 
 The record (benches/lockin.sp, measured by measure/lockin.py): IX carries the sensor tone,
 0.1 uA peak (1 % of the full-scale input) at 10 kHz, under interference: 3 uA at 50 Hz (30
@@ -424,18 +446,19 @@ mean of (Iref / 2 Ib)(2 / pi) A, so A = pi Ib mean / Iref.
 
 The output (left) swings 2.5 uA peak to peak, nearly all of it the interference chopped by the
 reference; the tone's own share is 0.05 uA peak. The recovered amplitude (right) is 49 % low
-after 10 periods and 3.6 % high after 100, and after 1000 periods it is 0.09925 uA:
-**lockin.amp_err_pct = -0.75 %** at tt (row lockin_error, reported, no limit; -0.746 % in the
-signoff run of 2026-12-24 on 16c1bb2, -0.530 % in the signoff run of a3e345a). The signoff run
-on 16c1bb2 gives +0.26 % at ss and -1.75 % at ff (the table above).
+after 10 periods and 3.9 % high after 100, and after 1000 periods it is 0.09925 uA:
+**lockin.amp_err_pct = -0.75 %** at tt (row lockin_error, reported, no limit; -0.751 % in the
+signoff run of 2026-12-24 on 638fe16, -0.746 % in the signoff run on 16c1bb2, -0.530 % in the
+signoff run of a3e345a). The signoff run on 638fe16 gives +0.25 % at ss and -1.76 % at ff (the
+table above).
 
 What this figure is and is not:
 - It is the model's, with the parameters fitted to the transistors at that corner (at tt: gain
-  0.9992 at full scale, g 0.9985, offset 1.15 nA; the [Verilog-A model](#verilog-a-model)
+  0.9990 at full scale, g 0.9984, offset 1.15 nA; the [Verilog-A model](#verilog-a-model)
   below). It tells how the macro's fitted DC law and its fitted linear dynamics carry the
   record; a transistor-level run of 100 ms was not made.
-- The model has no noise and no mismatch: the macro's own output noise (9.1 nA rms over
-  1 Hz..1 MHz, [noise](#noise-an-estimate)) and a part's untrimmed offset (sigma 0.263 uA at ss)
+- The model has no noise and no mismatch: the macro's own output noise (9.3 nA rms over
+  1 Hz..1 MHz, [noise](#noise-an-estimate)) and a part's untrimmed offset (sigma 0.274 uA at ss)
   are not in it. An output offset does not average out: 1 nA of it is +3.1 % of this tone, and
   an offset of 0.25 uA would be about 8 times the tone's own mean output (0.032 uA). A lock-in
   use needs the offset trimmed or chopped away outside the macro.
@@ -450,8 +473,8 @@ What this figure is and is not:
   1.19 nA at Iy = +-10 uA); -0.26 % the interference through exx: the 50 Hz and 23.3 kHz
   currents' mean square on IX (6.5 uA^2) puts a constant -0.08 nA on the output, which the
   record's mean reads as tone. The other error terms gave under 0.01 % each, and the rest,
-  about -0.2 %, was the noise draw and the model's dynamics. The card of 16c1bb2 has g 0.14 %
-  lower (0.9985) and exx the same (-0.025 %); the record's -0.75 % was not taken apart. At ss
+  about -0.2 %, was the noise draw and the model's dynamics. The card of 638fe16 has g 0.15 %
+  lower (0.9984) and exx the same (-0.025 %); the record's -0.75 % was not taken apart. At ss
   and ff the fitted full-scale gain is 1.015 and 0.988 (+1.5 % and -1.2 %), of the same sign as
   those corners' figures; their other terms were not taken apart either.
 
@@ -488,29 +511,30 @@ A PD pulse of any length while awake starts the whole sequence again; en_bias th
 at least 5 T = 156 ns after PD falls, long enough for the clamps to discharge every line (the
 wake bench's third case: PD high for 50 ns after a settled wake). Settling (1 % of the final
 output, worst of the three wake cases, each time the third, which wakes again after its 50 ns
-power-down): 1.107 / 1.160 / 1.155 us at tt / ss / ff, with READY at 1.805 / 1.805 / 1.805 us,
-at least 0.698 / 0.645 / 0.649 us later (signoff run of 2026-12-24 on 16c1bb2: wake, wake2 and
+power-down): 1.065 / 1.117 / 1.116 us at tt / ss / ff, with READY at 1.805 / 1.805 / 1.805 us,
+at least 0.740 / 0.688 / 0.689 us later (signoff run of 2026-12-24 on 638fe16: wake, wake2 and
 wake3 at trtol = 1 and a 2 ns maximum step, extr. core, the sequencer as the flow's routed
-netlist at transistor level; the first case settles at 1.080 / 1.137 / 1.124 us, the second, IY
-at -10 uA, at 0.852 / 0.899 / 0.851 us). The sheet's own record (sheet run on 16c1bb2, wakerec,
-tt, the first case, same deck): settled at 1.080 us, READY at 1.793 us, 0.713 us later. Every
+netlist at transistor level; the first case settles at 1.037 / 1.093 / 1.084 us, the second, IY
+at -10 uA, at 0.853 / 0.902 / 0.851 us). The sheet's own record (sheet run on 638fe16, wakerec,
+tt, the first case, same deck): settled at 1.037 us, READY at 1.792 us, 0.756 us later. Every
 READY figure here, 1.792..1.805 us, lies between the sequencer's own 57 T = 1.781 us and 58 T =
 1.813 us. In logic simulation of the flow's routed netlist (seq bench, Icarus at unit delay,
-signoff run of 2026-12-24 on 16c1bb2) READY rose 1.7825..1.8132 us after PD fell, over 37 wakes
+signoff run of 2026-12-24 on 638fe16) READY rose 1.7825..1.8132 us after PD fell, over 37 wakes
 at different clock phases (the RTL: 1.7815..1.8122 us over 39).
 
-Supply currents (signoff run of 2026-12-24 on 16c1bb2, extr. core, the sequencer as the flow's
-routed netlist at transistor level): VDDA 360.04 uA awake at tt (idd's row figure, its
-zero-input point; 360.16 uA at (+10, +10) uA); 1.34 nA in power-down at ff 1.98 V 85 C with the
-clock running and the inputs live (pd), and the sequencer 9.42 uA from VDDD there, its clock
-gate open (12.07 uA in the signoff run of a3e345a, before the clock gate, the clkbuf_2 clock
-tree and the removal of the port buffers). The sequencer's VDDD current awake after READY, with
-its clock gated, was not measured by any bench.
+Supply currents (signoff run of 2026-12-24 on 638fe16, extr. core, the sequencer as the flow's
+routed netlist at transistor level): VDDA 360.16 uA awake at tt, the largest of idd's five
+points, at (+10, +10) uA (360.04 uA at zero input, the figure idd's row printed; see under the
+table); 1.34 nA in power-down at ff 1.98 V 85 C with the clock running and the inputs live (pd),
+and the sequencer 9.40 uA from VDDD there, its clock gate open (12.07 uA in the signoff run of
+a3e345a, before the clock gate, the clkbuf_2 clock tree and the removal of the port buffers).
+The sequencer's VDDD current awake after READY, with its clock gated, was not measured by any
+bench.
 
 ## Noise (an estimate)
 
 An estimate from ngspice's .noise at a DC operating point (benches/noise.sp, sheet run on
-16c1bb2, tt 1.80 V 27 C, extr. core); no other corner was run. The analog path has no clocked
+638fe16, tt 1.80 V 27 C, extr. core); no other corner was run. The analog path has no clocked
 element (once READY is high the sequencer's clock gate is closed and its flops stop switching;
 only the gate cell still sees CLK), so the DC estimate stands for the awake analog path; ngspice
 has no periodic noise analysis, and the sequencer and any clock coupling are not in it. The
@@ -519,8 +543,8 @@ the ammeter's branch.
 
 | operating point | at 1 kHz | at 100 kHz | 1 Hz..1 MHz | full scale 3.54 uA rms over it |
 |---|---|---|---|---|
-| zero input | 44.5 pA/rtHz | 8.5 pA/rtHz | 8.2 nA rms | 52.7 dB |
-| Ix = 0, Iy = 10 uA | 51.3 pA/rtHz | 9.5 pA/rtHz | 9.1 nA rms | 51.8 dB |
+| zero input | 47.3 pA/rtHz | 8.8 pA/rtHz | 8.5 nA rms | 52.4 dB |
+| Ix = 0, Iy = 10 uA | 53.2 pA/rtHz | 9.7 pA/rtHz | 9.3 nA rms | 51.6 dB |
 
 The 1 kHz figure is mostly flicker noise (the density falls about fivefold by 100 kHz). It is
 the multiplier's own output noise, so in a lock-in use it lands in the demodulated band
@@ -563,35 +587,35 @@ least-squares fit of the product terms to the termination current at the pins' o
 runs, each pin's capacitance from its admittance beyond the bench's source up to 10 MHz, then
 fo, qo and ta by a least-squares fit of the macro's output current, normalised to its 10 kHz
 value, up to 30 MHz. The run leaves the .model card (rqm_fit.sp) and fit.txt in its folder.
-At tt (signoff run of 2026-12-24 on 16c1bb2, model bench, fitted to the extr. core):
+At tt (signoff run of 2026-12-24 on 638fe16, model bench, fitted to the extr. core):
 
 | parameter | tt | parameter | tt |
 |---|---|---|---|
-| g (g + 2 ecu) | 0.9985 (0.9992) | vx0, vy0 | 0.740 V |
+| g (g + 2 ecu) | 0.9984 (0.9990) | vx0, vy0 | 0.740 V |
 | ioff | 1.15 nA | rx1, ry1 | 5.11 kOhm |
-| fx, fy | -4.6e-5, -4.6e-5 | cx, cy | 0.88, 0.87 pF |
-| exx, eyy | -0.025 %, -0.024 % | fo | 29.5 MHz |
-| exxy, exyy | -0.039 %, -0.038 % | qo | 0.554 |
-| ecu | 0.033 % | ta | 3.17 ns |
+| fx, fy | 6.1e-9, -1.1e-8 | cx, cy | 0.89, 0.87 pF |
+| exx, eyy | -0.025 %, -0.024 % | fo | 29.4 MHz |
+| exxy, exyy | -0.035 %, -0.035 % | qo | 0.600 |
+| ecu | 0.032 % | ta | 2.67 ns |
 
 The fit's own worst residual on the grid is 0.079 % FS (at Ix = +10, Iy = -10 uA); the model
 run on the same grid agrees with the transistors within 0.0802 % FS (row model_agreement; 0.0802 /
-0.0792 / 0.0900 % FS at tt / ss / ff, the table above).
+0.0791 / 0.0901 % FS at tt / ss / ff, the table above).
 
 **Where it departs from the transistors** (the design failures notes, "Design failures met,
 with cause and fix", section "Model: one output pole could not follow the chain's phase"):
-- The ac shape. The macro's own output current lags its input by 19.8 ns at low frequency at
-  Ix = -10 uA (26.6 ns at +10 uA) while its magnitude is down only 1.4 dB at 10 MHz (read from
+- The ac shape. The macro's own output current lags its input by 18.7 ns at low frequency at
+  Ix = -10 uA (24.3 ns at +10 uA) while its magnitude is down only 1.3 dB at 10 MHz (read from
   the model bench's transistor ac record at tt, tr_ac.dat, of the signoff run of 2026-12-24 on
-  16c1bb2): four or more poles near 35 MHz. The pole pair and all-pass follow it within
-  1.34..1.48 dB and 28..31 degrees up to 30 MHz (1.34 / 1.34 / 1.48 dB and 29.2 / 28.3 / 31.3
+  638fe16): four or more poles near 35 MHz. The pole pair and all-pass follow it within
+  1.36..1.48 dB and 30..32 degrees up to 30 MHz (1.38 / 1.36 / 1.48 dB and 30.7 / 29.9 / 32.5
   degrees at tt / ss / ff, same run), not closer.
-- Bandwidth several % low: 11.73 / 11.15 / 12.09 MHz against the transistors' 12.56 / 11.87 /
-  12.91 MHz at tt / ss / ff (signoff run of 2026-12-24 on 16c1bb2, model bench, worst of the
-  three Ix-driven runs; -6.6 % at tt).
+- Bandwidth several % low: 12.34 / 11.68 / 12.73 MHz against the transistors' 13.18 / 12.34 /
+  13.68 MHz at tt / ss / ff (signoff run of 2026-12-24 on 638fe16, model bench, worst of the
+  three Ix-driven runs; -6.3 % at tt).
 - Unequal delays between signal paths are not in it: the output's two paths (squarer 1's
   excess through the mirror, as that section says) and the input's fold path against the pin's
-  (rqm_input's header; the H2 that dominates THD at 1 MHz, 0.82 % at tt). The model forms its
+  (rqm_input's header; the H2 that dominates THD at 1 MHz, 0.69 % at tt). The model forms its
   product before one linear output filter, so by its structure it has no distortion that grows
   with frequency; it was not run for THD.
 - No noise, no mismatch (the nominal part at each corner), no supply or temperature inside (one
@@ -629,37 +653,47 @@ figure here is from its extracted layout.
 ## Open items
 
 From signoff/pending and the design review (doc/design_review.rst), with the figures of the
-signoff run of 2026-12-24 on 16c1bb2:
+signoff run of 2026-12-24 on 638fe16:
 
-- Offset sigma 0.263 uA at ss against a 0.2 uA design target; the mismatch row passes at its
-  limit, 38 of 40 (out: +0.587 and -0.616 uA). signoff/pending (offset-sigma) holds it at
-  attempt 3 of 3, out of reach, with 0.244 uA and 39 of 40 from the signoff sim of the fold
-  change on the same 40 seeds, before vbni's replica and the feed's change; what moved it to
-  0.263 uA in this run was not taken apart. The fold bottoms at 0.605 x 3.6 um are kept, the
-  output mirror at L = 7 and the native followers on the pins were dropped (doc/failures.md,
-  "Input: offset sigma over the target", which gives the budget by device).
-- Gain spread: the chain's gain 0.9974 / 1.0136 / 0.9865 (tt / ss / ff), +1.36 / -1.35 % about
+- Offset sigma 0.274 uA at ss against a 0.2 uA design target; the mismatch row passes at its
+  limit, 38 of 40 (out: +0.575 and -0.644 uA; mean +0.050 uA). signoff/pending (offset-sigma)
+  holds it at attempt 3 of 3, out of reach, with its three attempts recorded: a row of 40 other
+  seeds would pass with probability about 0.44 (0.98 at 0.2 uA). It was 0.253 uA, 39 of 40,
+  with the fold diodes and fold copies at the same 0.504 x 3 um before vbni came from the
+  triode replica (signoff run of a3e345a); whether the rise comes from vbni's lower level at
+  ss or from the seeds drawing other mismatch after the netlist's device order changed was not
+  taken apart. The folds at 0.605 x 3.6 um (attempt 2; 0.244 uA with the old vbni) are
+  reverted: with the new vbni they left the worst-Ix bandwidth at ss at 11.89 MHz, under the
+  12 MHz design target; the output mirror at L = 7 and the native followers on the pins were
+  dropped (doc/failures.md, "Input: offset sigma over the target", which gives the budget by
+  device).
+- Gain spread: the chain's gain 0.9973 / 1.0134 / 0.9862 (tt / ss / ff), +1.34 / -1.38 % about
   1, inside the +-1.5 % beyond which the design calls for the replica gain servo, but over the
   plan's +-1 %. The servo is not built: its first attempt widened the spread (doc/failures.md,
   "Gain servo (design review R1), first attempt" and "Gain spread over the corners"); the feed
-  was set to centre the spread instead. Product error at most 1.68 % FS (ff; 1.47 % FS at ss),
+  was set to centre the spread instead. Product error at most 1.74 % FS (ff; 1.48 % FS at ss),
   under the 2 % FS design target (limit 3 %, met).
-- CI's time (signoff/pending, ci-time): the sequencer at transistor level needs trtol = 1 in
-  ngspice (at its default trtol, at trtol = 3 or with gear it mis-counts at one corner or
-  another, doc/failures.md). The clock gate after READY and a 2 ns maximum step in place of 0.5
-  ns shorten the wake, wake2, wake3 and func records; bypass = 1 was tried and dropped, as it
-  left +-2 % of numerical noise on the output; pd keeps its 0.5 ns step. The signoff run of
-  2026-12-24 on 16c1bb2 (whole, with the faults; not CI's own run) took 31 min 23 s on a machine
-  shared with the sheet run and other ngspice runs: spec 1594 s, faults 288 s. CI's own time on
-  16c1bb2 was not measured here.
-- Crossings (doc/crossings.md): the input cascode level vbni, which missed at two crossings in
-  the second crossings run, now comes from the triode replica; the headroom bench gives at
-  least 56.9 mV at all nine corners (signoff sim runs of 2026-12-24; doc/crossings.md, "Second
-  run", its note on vbni), and signoff/pending's crossings-vbni is closed. With the triode
-  replica the headroom bench ran at all nine corners and dcgrid, ac and biaswake at the two
-  crossings that had missed; thd, func and the wake benches last ran at the crossings on the
-  design of 960b973 (wake on 6520f43), and no crossing was run on 16c1bb2 itself (the feed's
-  W = 19.48 and the clock-gated sequencer are not in any crossing figure).
+- CI's time (signoff/pending's ci-time until CI has run on this design): the sequencer at
+  transistor level needs trtol = 1 in ngspice (at its default trtol, at trtol = 3 or with gear
+  it mis-counts at one corner or another, doc/failures.md). The clock gate after READY and a 2
+  ns maximum step in place of 0.5 ns shorten the wake, wake2, wake3 and func records; bypass =
+  1 was tried and dropped, as it left +-2 % of numerical noise on the output; pd keeps its 0.5
+  ns step. The signoff run of 2026-12-24 on 638fe16 (whole, with the faults; not CI's own run)
+  took 23 min 19 s, spec 1120 s and faults 279 s, on a machine it shared for its first 8
+  minutes with the sheet run on 638fe16 (31 min 23 s for the signoff run on 16c1bb2, on a
+  machine shared with that sheet run and other ngspice runs). CI's own time on 638fe16 was not
+  measured here.
+- Crossings (doc/crossings.md): none of the crossed corners was run on 638fe16; their record
+  stays in doc/crossings.md with its own runs. The input cascode level vbni, which missed at
+  two crossings in the second crossings run, now comes from the triode replica; the headroom
+  bench gives at least 56.9 mV at all nine corners (signoff sim runs of 2026-12-24, with the
+  fold diodes and fold copies at 0.504 x 3 um as now; doc/crossings.md, "Second run", its note
+  on vbni), and signoff/pending's crossings-vbni is closed. With the triode replica the
+  headroom bench ran at all nine corners and dcgrid, ac and biaswake at the two crossings that
+  had missed; on 16c1bb2 (the folds then at 0.605 x 3.6 um) wake ran once more at
+  tt_a1v62_d1v98_27c and wake3 at ff_1v62_85c, with the clock-gated sequencer, which counted
+  every clock (doc/crossings.md); thd and func last ran at the crossings on the design of
+  960b973.
 - Noise is an estimate from .noise at one DC point, at tt only (above); no periodic noise
   analysis exists in ngspice, and none was run.
 - Of the analog blocks only the squarer is drawn (the sequencer has the OpenROAD flow's placed
@@ -687,17 +721,19 @@ target as their generator. The design benches sqinv, acsweep, thdamp, thdamp100k
 wakerec are plain decks in benches/ with entries in signoff/romquadmult.toml and no rows: they
 gate nothing, and CI does not run them.
 
-The sheet run of this text: one whole `make sheet` of 2026-12-24 on branch sheet4 at commit
-16c1bb2 (the sequencer's routed netlist, built from 16c1bb2's RTL and flow/config.mk, the same
+The sheet run of this text: one whole `make sheet` of 2026-12-24 on branch sheet5 at commit
+638fe16 (the sequencer's routed netlist, built from 638fe16's RTL and flow/config.mk, the same
 as main's; the drawn core and the compiled model as built in that checkout), on 2 cores of a
-machine shared with the signoff run of 16c1bb2. It exited 0, every run passed and every curve
-was drawn, in 16 min 33 s: on one core wakerec took 10 min 54 s (trtol = 1, 2 ns step, the clock
-gated after READY) and lockin 5 min 34 s after it; on the other the tt group, the thd group (ten
-runs) and mc (40 samples at ss) were done 10 min 23 s after the start. Its figures agree with
-the signoff run of 2026-12-24 on 16c1bb2 wherever both exist: dcgrid 0.516 % FS, squarer k
-1.0635 and curvature 0.050 % FS, THD 0.846 % at 8 uA and 1 MHz, mc sigma 0.263 uA and 0.95 (the
-same 40 offsets), lock-in -0.746 %, and wakerec's case settles at 1.080 us with READY at 1.793
-us as the wake bench's first case at tt; acsweep's Ix = -10 uA point gives 12.56 MHz and
-thdamp100k 0.0892 % at 8 uA as the ac and thd100k benches. Every PNG of doc/ but the layout's
-was drawn in that run (k_inversion.png came out byte for byte as before: the squarer and its
-bench have not changed).
+machine shared, from its second minute, with the signoff run of 638fe16. It exited 0, every run
+passed and every curve was drawn, in about 10 min (22:56 to 23:06 UTC by its folders' times,
+the sequencer's flow first; no timer was kept): on one core wakerec took 5 min 55 s (trtol = 1,
+2 ns step, the clock gated after READY) and lockin 3 min 12 s after it; on the other the tt
+group, the thd group (ten runs) and mc (40 samples at ss) were done 6 min 24 s after the
+simulations started. Its figures agree with the signoff run of 2026-12-24 on 638fe16 wherever
+both exist: dcgrid 0.557 % FS, squarer k 1.0635 and curvature 0.050 % FS, THD 0.716 % at 8 uA
+and 1 MHz, mc sigma 0.274 uA and 0.95 (the same 40 offsets), lock-in -0.751 % (the same fitted
+card), and wakerec's case settles at 1.037 us with READY at 1.792 us as the wake bench's first
+case at tt; acsweep's Ix = -10 uA point gives 13.20 MHz and thdamp100k 0.0759 % at 8 uA as the
+ac and thd100k benches. Every PNG of doc/ but the layout's was drawn in that run
+(k_inversion.png came out byte for byte as before: the squarer and its bench have not
+changed).
