@@ -94,7 +94,7 @@ would pass another 40 seeds with probability about 0.44; three attempts are reco
 doc/failures.md. Closed since the last release run: the gain spread (the scale centred, chain
 +1.4 / -1.4 %), vbni at the crossed corners (a triode replica; headroom at least 56.9 mV at
 nine corners, doc/crossings.md), and CI's time (the sequencer's clock gated after READY and a
-2 ns step; the closing note of the issue gives CI's time).
+2 ns step: `.ci/run` on a clean clone of a789ce6 took 25 min 24 s, against 42.5 minutes).
 
 Release bars: `signoff run signoff/romquadmult.toml --release` ran once, on 2026-12-24 on a
 clean clone of commit 46124fb after its CI run: its last line was SIGNOFF PASS (spec 29 of 29,

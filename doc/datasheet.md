@@ -673,16 +673,14 @@ signoff run of 2026-12-24 on 638fe16:
   "Gain servo (design review R1), first attempt" and "Gain spread over the corners"); the feed
   was set to centre the spread instead. Product error at most 1.74 % FS (ff; 1.48 % FS at ss),
   under the 2 % FS design target (limit 3 %, met).
-- CI's time (signoff/pending's ci-time until CI has run on this design): the sequencer at
-  transistor level needs trtol = 1 in ngspice (at its default trtol, at trtol = 3 or with gear
-  it mis-counts at one corner or another, doc/failures.md). The clock gate after READY and a 2
-  ns maximum step in place of 0.5 ns shorten the wake, wake2, wake3 and func records; bypass =
-  1 was tried and dropped, as it left +-2 % of numerical noise on the output; pd keeps its 0.5
-  ns step. The signoff run of 2026-12-24 on 638fe16 (whole, with the faults; not CI's own run)
-  took 23 min 19 s, spec 1120 s and faults 279 s, on a machine it shared for its first 8
-  minutes with the sheet run on 638fe16 (31 min 23 s for the signoff run on 16c1bb2, on a
-  machine shared with that sheet run and other ngspice runs). CI's own time on 638fe16 was not
-  measured here.
+- CI's time: the sequencer at transistor level needs trtol = 1 in ngspice (at its default
+  trtol, at trtol = 3 or with gear it mis-counts at one corner or another, doc/failures.md).
+  The clock gate after READY and a 2 ns maximum step in place of 0.5 ns shorten the wake,
+  wake2, wake3 and func records; bypass = 1 was tried and dropped, as it left +-2 % of
+  numerical noise on the output; pd keeps its 0.5 ns step. `.ci/run` on a clean clone of
+  a789ce6 (the design of 638fe16 with the idd and wake benches' fix; empty HOME, nothing else
+  running) took 25 min 24 s, spec 1118 s and faults 319 s, under the 30 minute aim (42.5
+  minutes before the clock gate); signoff/pending's ci-time is closed.
 - Crossings (doc/crossings.md): none of the crossed corners was run on 638fe16; their record
   stays in doc/crossings.md with its own runs. The input cascode level vbni, which missed at
   two crossings in the second crossings run, now comes from the triode replica; the headroom
