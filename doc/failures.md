@@ -439,11 +439,13 @@ stock OpenROAD flow, flow/; the flow's own synthesis picks the cells now).
   10.1 thousand time points for 4.95 us.
 - Attempt 3 (dropped): ngspice's bypass = 1 (a device whose terminals moved less than the
   tolerances is not evaluated again) cut the analysis of the first 2.6 us at ff by a third
-  (157 against 233 s, a scratch deck run without signoff's ngspice settings), but left +-0.1 uA (+-2 %) of numerical noise on the output (bypass's tolerance is
-  reltol, 0.1 % of each device's current, on differences of 30 uA currents), so every wake
-  case's settling ran to the end of its record.
+  (157 against 233 s, a scratch deck run without signoff's ngspice settings), but left
+  +-0.1 uA (+-2 %) of numerical noise on the output (bypass's tolerance is reltol, 0.1 % of
+  each device's current, on differences of 30 uA currents), so every wake case's settling ran
+  to the end of its record.
 - Result: `.ci/run` on a clean clone of a789ce6 (empty HOME, nothing else running) took 25 min
   24 s, the macro's spec checks 1118 s and its faults 319 s, against 42.5 minutes before.
+
 ## Bench: compose mis-read the figures of idd and the wake benches
 - Seen (a datasheet pass reading the printed points): idd printed idd_ua = 360.043 uA, the
   zero-input point, where the largest of its five points was 360.162 uA; the wake benches
