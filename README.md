@@ -94,13 +94,14 @@ would pass another 40 seeds with probability about 0.44; three attempts are reco
 doc/failures.md. Closed since the last release run: the gain spread (the scale centred, chain
 +1.4 / -1.4 %), vbni at the crossed corners (a triode replica; headroom at least 56.9 mV at
 nine corners, doc/crossings.md), and CI's time (the sequencer's clock gated after READY and a
-2 ns step: `.ci/run` on a clean clone of a789ce6 took 25 min 24 s, against 42.5 minutes).
+2 ns step: `.ci/run` on clean clones took 25 min 24 s on a789ce6 and 28 min 4 s on 5626c7e,
+against 42.5 minutes).
 
-Release bars: `signoff run signoff/romquadmult.toml --release` ran once, on 2026-12-24 on a
-clean clone of commit 46124fb after its CI run: its last line was SIGNOFF PASS (spec 29 of 29,
-faults 3 of 3; 45 minutes). `signoff run signoff/rqm_squarer.toml --release` (commit 67bc747)
-also ended SIGNOFF PASS. The design changed after that run (vbni, the feed's scale, the
-sequencer's clock gate); it was not run again with --release on 638fe16.
+Release bars: `signoff run signoff/romquadmult.toml --release` ran once on this design, on
+2026-12-24 on the clean clone of commit 5626c7e after its CI run: its last line was SIGNOFF
+PASS (spec 29 of 29, faults 3 of 3; 22 minutes with rqm_squarer's). `signoff run
+signoff/rqm_squarer.toml --release` in the same clone also ended SIGNOFF PASS. The item above
+stays open in signoff/pending: a design target, not a locked row.
 
 ## Commands
 
