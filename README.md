@@ -91,7 +91,7 @@ saturation_margin), the stack drawn with 15 fingers (row model_gain), READY one 
 Open (signoff/pending, printed by CI): the offset sigma, 0.274 uA at ss against a 0.2 uA
 design target; the Monte Carlo row passes its 40 fixed seeds at its limit (38 of 40) and
 would pass another 40 seeds with probability about 0.44; three attempts are recorded in
-doc/failures.md. Closed since the last release run: the gain spread (the scale centred, chain
+doc/failures.md. Closed since the previous release run (46124fb): the gain spread (the scale centred, chain
 +1.4 / -1.4 %), vbni at the crossed corners (a triode replica; headroom at least 56.9 mV at
 nine corners, doc/crossings.md), and CI's time (the sequencer's clock gated after READY and a
 2 ns step: `.ci/run` on clean clones took 25 min 24 s on a789ce6 and 28 min 4 s on 5626c7e,
