@@ -19,6 +19,4 @@ Cw_vbc vbc VSSA 15f
 Cw_vbnc vbnc VSSA 15f
 Cw_vbni vbni VSSA 15f
 Cw_iout IOUT VSSA 20f
-Cw_ix IX VSSA 10f
-Cw_iy IY VSSA 10f
 .ends rqm_core

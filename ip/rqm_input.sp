@@ -205,5 +205,16 @@ XRB2_5 b2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58
 XRB2_6 b2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRB2_7 b2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRB2_8 b2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=9.14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
+* ---- estimated wire loads (not devices), to go when rqm_input is drawn: about 150 fF a
+*      net, the drawn squarer's extracted nets (125..240 fF a net) standing in for the runs
+*      that drawing this block adds (the design review, R36): the pins with their diodes'
+*      arrays, the fold nodes, each loop node's run from the copies to the squarer ----
+Cw_ix IX VSSA 150f
+Cw_iy IY VSSA 150f
+Cw_fx fx VSSA 150f
+Cw_fy fy VSSA 150f
+Cw_a1 a1 VSSA 150f
+Cw_b1 b1 VSSA 150f
+Cw_a2 a2 VSSA 150f
+Cw_b2 b2 VSSA 150f
 .ends rqm_input

@@ -113,4 +113,7 @@ XME1C e1 vbnc s1 VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58
 XME1 s1 e1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=4.8 l=6 ad=1.392 as=1.392 pd=10.18 ps=10.18
 XMO1C IOUT vbnc so1 VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMO1 so1 e1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=4.8 l=6 ad=1.392 as=1.392 pd=10.18 ps=10.18
+* ---- estimated wire load (not a device), to go when rqm_output is drawn: the mirror node e1
+*      with its run to the copy, about 150 fF as the drawn squarer's extracted nets (R36) ----
+Cw_e1 e1 VSSA 150f
 .ends rqm_output
