@@ -10,7 +10,8 @@
 #   make seq      the sequencer through the OpenROAD flow and its transistor view (mk/seq.mk)
 #   make model    the Verilog-A model, compiled by OpenVAF (mk/model.mk)
 #   make sheet    the datasheet's design benches and its plots (mk/sheet.mk)
-#   make crossings  the benches at the six crossed corners, once (mk/crossings.mk)
+#   make crossings  the benches at the crossed corners, once (mk/crossings.mk)
+#   make offset-budget, make mc-yield  the offset's records, by hand (mk/offset.mk)
 #
 # Tools on PATH: ngspice, yosys, openroad (the flow scripts in $FLOW_HOME), openvaf,
 # iverilog/vvp, klayout, magic, netgen, signoff; the kit under $PDK_ROOT.
@@ -33,6 +34,7 @@ include mk/layout.mk
 include mk/crossings.mk
 include mk/model.mk
 include mk/sheet.mk
+include mk/offset.mk
 
 $(PY): requirements.txt
 	python3 -m venv $(VENV)

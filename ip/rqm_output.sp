@@ -104,9 +104,9 @@ XS2_7 c2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=11.3 l=11.3 ad=3.277 as=3.277 p
 XMC1 g1 vbc c1 VDDA sky130_fd_pr__pfet_01v8_lvt w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
 XMC2 g2 vbc c2 VDDA sky130_fd_pr__pfet_01v8_lvt w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
 * ---- steering switches: g1 -> e1, g2 -> IOUT while on; both -> VSSA while off ----
-XSE1 e1 ob g1 VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSE1 e1 ob g1 VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XSD1 VSSA on g1 VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSE2 IOUT ob g2 VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSE2 IOUT ob g2 VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XSD2 VSSA on g2 VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ---- E1 diode (low-voltage cascode) and its copy, sinking E1 from IOUT ----
 XME1C e1 vbnc s1 VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
