@@ -8,26 +8,35 @@ W = 0.9 um, L = 4 um, each finger on its own diffusion (at L = 4 um a finger of 
 only 0.6 um of pitch, and lets any finger of any device sit anywhere in the pattern).
 
 Pattern: 10 rows of 15 active fingers (148 = 2 x 14 stack + 8 x 15 loop, and 2 dummies in the
-middle), a dummy finger at each row end. Every pair of positions mirrored through the array's
-centre holds one device, so all ten devices have one centroid for 14 of their fingers (linear
-gradients in x and y cancel for all at once; the flipped rows' 1.05 um shift moves every
-device's centroid alike). The eight loop devices' fifteenth fingers sit round the centre, each
-mirrored on its twin in the other squarer (TN3 on TN7, TN4 on TN8, TN5 on TN9, TN6 on TN10),
-so the squarers match each other there too. Fill order: the ten devices in turn along the
-rows; 15 columns shift the order by five a row, so every device is spread over all rows.
+middle), a dummy finger at each row end. Two symmetries hold every position:
+- through the array's centre, the same device: every device has its centroid at the centre
+  for all its paired fingers, so linear gradients in x and y cancel for all ten at once. A loop
+  device's fifteenth finger pairs instead with its loop partner's (TN3-TN4, TN5-TN6, TN7-TN8,
+  TN9-TN10), round the centre (rows 3 to 6, the columns beside the middle one): each loop and
+  each squarer's four loop devices centre exactly, a lone device within 0.6 um (its odd
+  finger's offset / 15).
+- left to right, the twin in the other squarer (TN3 for TN7, ..., the stack for itself), so
+  a1 and a2 (b, c) reach their fingers over mirrored risers and tracks.
+The middle column holds the stack and the two spares. The rest fills the upper left quarter
+row by row, each position fixing four: one stack finger a row, the loop devices in turn, each
+loop's squarers alternating sides. tests/test_placement.py reads the drawn GDS and holds every
+centroid and the row-end dummies to this.
 
 Wiring: rows come in pairs, an upright row under a flipped one, round one channel of nine
 metal-2 tracks (one per net). Each finger's source, drain and gate run on metal 1 into the
 channel and drop a via on their own net's track; the flipped row sits 1.05 um to the right,
-so the two rows' risers interleave. Odd channels swap the squarers' tracks (a1/a2, b1/b2,
-c1/c2), so twin nets see the same neighbours. The tracks run left to a metal-1 strap per net;
-VSSA's land on the guard ring. A p+ tap ring (the substrate tap) on VSSA runs round the core,
-with two p+ strips across it (every n-diffusion within 15 um of a tap). Ports are labelled on
-metal 1 in this cell.
+so the two rows' risers interleave. The twin tracks change places at the middle (a1 with a2,
+b1 with b2, c1 with c2), so the right half is the left's mirror with the squarers exchanged and
+every twin sees its twin's neighbours: one net of a pair jumps on metal 1 in a gap between
+risers, the other crosses over it on metal 3 (CROSS). Squarer 1's metal-1 straps stand left of
+the array, squarer 2's right, m and d both sides; VSSA's tracks land on the guard ring. A p+
+tap ring (the substrate tap) on VSSA runs round the core, with two p+ strips across it (every
+n-diffusion within 15 um of a tap). Ports are labelled on metal 1 in this cell.
 
 Figures (signoff run signoff/rqm_squarer.toml, Magic extraction, capacitance only):
-92.5 x 52.9 um = 4889 um2; wiring 803 fF, twin nets within 3 % of each other (a1 152, a2 154,
-b1 152, b2 156, c1 138, c2 139, d 240 fF).
+93.9 x 52.9 um = 4963 um2; wiring 827 fF; the twins' totals within 0.3 % (a1 155.7, a2 155.2,
+b1 159.7, b2 159.3, c1 140.3, c2 140.2 fF; d 251 fF) and each coupling within 0.7 % of the
+pair's total of its twin's (twincap bench; before the swap a1-m 34.6 against a2-m 22.1 fF).
 """
 import sys
 
@@ -40,7 +49,8 @@ except ImportError:
 L = {
     "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "li": (67, 20), "mcon": (67, 44),
-    "m1": (68, 20), "via": (68, 44), "m2": (69, 20), "m1lbl": (68, 5), "m1pin": (68, 16),
+    "m1": (68, 20), "via": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
+    "m1lbl": (68, 5), "m1pin": (68, 16),
 }
 
 # ---- the unit finger (um); x along the channel, y across it ----------------------------------
@@ -50,14 +60,22 @@ FX = SD + LG + SD         # 4.58, diffusion length of one finger
 PITCH = FX + 0.32         # diff spacing 0.32 (rule 0.27)
 CT = 0.17                 # licon, mcon
 TRK0, TRKP = 1.85, 0.5    # first channel track above the diffusion, track pitch
-NETS = ["m", "a1", "b1", "c1", "d", "c2", "b2", "a2", "VSSA"]   # track order, even channels
-SWAP = {"a1": "a2", "b1": "b2", "c1": "c2", "a2": "a1", "b2": "b1", "c2": "c1"}
-ODD = [SWAP.get(n, n) for n in NETS]   # odd channels: the squarers' tracks change places, so
-                                       # each net of one squarer has its twin's neighbours
-YT = 2 * TRK0 + (len(NETS) - 1) * TRKP + W   # 7.6: a row pair, upright row to flipped row top
-PAIRH = YT + 0.7                 # 8.3 um a pair (0.7 between the pairs' diffusions)
+NETS = ["m", "a1", "b1", "c1", "d", "c2", "b2", "a2", "VSSA"]   # track order, left half
+TWIN = {"a1": "a2", "b1": "b2", "c1": "c2", "a2": "a1", "b2": "b1", "c2": "c1"}
+YT = 2 * TRK0 + (len(NETS) - 1) * TRKP + W   # 8.6: a row pair, upright row to flipped row top
+PAIRH = YT + 0.7                 # 9.3 um a pair (0.7 between the pairs' diffusions)
 SHIFT = 1.05                     # flipped rows sit 1.05 um right: their risers fall between
 ROWS, COLS = 10, 15
+NCOL = COLS + 2                  # a dummy finger at each row end
+XR = (NCOL - 1) * PITCH + FX + SHIFT   # 84.03, right end of the array's diffusion
+XC = XR / 2                            # the array's centre line
+# The twin pairs cross in gaps between risers (none within 0.52 um): a at the centre line, b
+# and c 3.825 um either side (the next gaps, 1.075 um off, leave no room for the three metal-3
+# hops 0.3 um apart); with b and c placed alike about a, the mixed order between the crossings
+# gives each twin the same neighbours for the same length.
+CROSS = {"a": XC, "b": XC - 3.825, "c": XC + 3.825}
+STRAPL = ["m", "a1", "b1", "c1", "d"]   # metal-1 straps left of the array, from the array out
+STRAPR = ["m", "a2", "b2", "c2", "d"]   # and their mirror on the right
 STRIPS, STRIPGAP = (1, 2), 1.6   # p+ tap strips after these pairs; the room they take
 
 # ---- the pattern -----------------------------------------------------------------------------
@@ -70,25 +88,54 @@ DEV = {
     "TN9": ("c2", "d", "b2"), "TN10": ("b2", "b2", "VSSA"),
     "DUM": ("VSSA", "VSSA", "VSSA"),
 }
-ORDER = ["TN3", "TN4", "TN1", "TN7", "TN8", "TN5", "TN6", "TN2", "TN9", "TN10"]
+PARTNER = {"TN3": "TN4", "TN5": "TN6", "DUM": "DUM"}   # a fifteenth finger's mate through the centre
+TWINDEV = {"TN3": "TN7", "TN4": "TN8", "TN5": "TN9", "TN6": "TN10"}
+TWINDEV.update({v: k for k, v in TWINDEV.items()})
+
+
+def twin(dev):                    # squarer 1's device for squarer 2's, the stack for itself
+    return TWINDEV.get(dev, dev)
 
 
 def pattern():
-    """grid[r][c] = device, point-symmetric through the array's centre."""
+    """grid[r][c] = device. Two symmetries: through the array's centre a position holds the
+    same device (its loop partner for a fifteenth finger), so every device's centroid is the
+    centre; mirrored left to right it holds the twin in the other squarer, under the twin
+    tracks, so a1 and a2 (b, c) reach their fingers alike."""
     g = [[None] * COLS for _ in range(ROWS)]
     mid = COLS // 2
-    centre = {(4, mid - 2): "TN3", (4, mid - 1): "TN4", (4, mid): "DUM",
-              (4, mid + 1): "TN6", (4, mid + 2): "TN5"}
-    for (r, c), dev in centre.items():
-        twin = {"TN3": "TN7", "TN4": "TN8", "TN5": "TN9", "TN6": "TN10", "DUM": "DUM"}[dev]
-        g[r][c] = dev
-        g[ROWS - 1 - r][COLS - 1 - c] = twin
+
+    def put(r, c, dev, through):   # (r, c), its mirror through the centre, and their twins
+        for rr, cc, d in ((r, c, dev), (ROWS - 1 - r, COLS - 1 - c, through)):
+            for c2, d2 in ((cc, d), (COLS - 1 - cc, twin(d))):
+                assert g[rr][c2] in (None, d2), (rr, c2)
+                g[rr][c2] = d2
+    # the loops' fifteenth fingers round the centre, each paired through it with its loop
+    # partner (TN3-TN4, TN5-TN6, and their twins TN7-TN8, TN9-TN10); two spares in the middle
+    odd = {(4, mid - 1): "TN3", (3, mid - 1): "TN5", (4, mid): "DUM"}
+    for (r, c), dev in odd.items():
+        put(r, c, dev, PARTNER[dev])
+    # the middle column holds the stack (its own twin): TN1 three pairs, TN2 one
+    for r, dev in zip(range(4), ("TN1", "TN2", "TN1", "TN1")):
+        put(r, mid, dev, dev)
+    # the rest in quads: the upper left quarter in rows, one stack quad a row (TN1 rows 0 and
+    # 2, TN2 rows 1, 3, 4) and the loops in turn, each loop's squarers alternating sides
+    stack = {0: (3, "TN1"), 1: (5, "TN2"), 2: (0, "TN1"), 3: (2, "TN2"), 4: (4, "TN2")}
+    loops, seen = ["TN3", "TN4", "TN5", "TN6"], {}
     i = 0
     for r in range(ROWS // 2):
-        for c in range(COLS):
-            if g[r][c] is None:
-                g[r][c] = g[ROWS - 1 - r][COLS - 1 - c] = ORDER[i % len(ORDER)]
+        for c in range(mid):
+            if g[r][c] is not None:
+                continue
+            if stack[r][0] == c:
+                dev = stack[r][1]
+            else:
+                dev = loops[i % 4]
                 i += 1
+                seen[dev] = seen.get(dev, 0) + 1
+                if seen[dev] % 2 == 0:
+                    dev = twin(dev)
+            put(r, c, dev, dev)
     return g
 
 
@@ -106,9 +153,11 @@ def draw(layout):
     def pair_y(p):            # tap strips after pairs 1 and 2 (symmetric about the centre)
         return p * PAIRH + sum(STRIPGAP for k in STRIPS if k < p)
 
-    def track_y(row, net):    # rows 2p (upright) and 2p+1 (flipped) share channel p
-        p = row // 2
-        return pair_y(p) + TRK0 + (ODD if p % 2 else NETS).index(net) * TRKP
+    def track_y(row, net, x):  # rows 2p (upright) and 2p+1 (flipped) share channel p; right
+        p = row // 2           # of its pair's crossing a twin net runs on its twin's track
+        if net in TWIN and x > CROSS[net[0]]:
+            net = TWIN[net]
+        return pair_y(p) + TRK0 + NETS.index(net) * TRKP
 
     def finger(x0, y0, row, dev):
         """One finger; y0 is its diffusion's edge away from the channel, s = +1 upright
@@ -118,7 +167,8 @@ def draw(layout):
         def bx(name, x1, dy1, x2, dy2):
             box(name, x1, y0 + s * dy1, x2, y0 + s * dy2)
         def riser(x, dy_from, net):   # met1 from a contact to its net's track, and the via
-            yt = track_y(row, net)
+            assert all(abs(x - xc) > 0.52 for xc in CROSS.values()), "riser at a crossing"
+            yt = track_y(row, net, x)
             box("m1", x - 0.13, y0 + s * dy_from, x + 0.13, yt + s * 0.16)
             via(x, yt)
         bx("diff", x0, 0, x0 + FX, W)
@@ -138,13 +188,12 @@ def draw(layout):
         riser(xg, 1.09, gn)
 
     g = pattern()
-    ncol = COLS + 2                                   # a dummy finger at each row end
     for r in range(ROWS):
         y0 = pair_y(r // 2) + (YT if r % 2 else 0)
-        for c in range(ncol):
-            dev = "DUM" if c in (0, ncol - 1) else g[r][c - 1]
+        for c in range(NCOL):
+            dev = "DUM" if c in (0, NCOL - 1) else g[r][c - 1]
             finger(c * PITCH + (SHIFT if r % 2 else 0), y0, r, dev)
-    xr = (ncol - 1) * PITCH + FX + SHIFT              # right end of the array
+    xr = XR
     ytop = pair_y(ROWS // 2 - 1) + YT
 
     # implants row by row (the tap strips' p+ lies between): nsdm encloses the diffusion by
@@ -153,22 +202,52 @@ def draw(layout):
         for name in ("nsdm", "lvtn"):
             box(name, -0.4, pair_y(p) - 0.4, xr + 0.4, pair_y(p) + YT + 0.4)
 
-    # straps: one met1 column per net, left of the array; VSSA's is the guard ring itself
-    xs = {net: -1.0 - k * 0.6 for k, net in enumerate(n for n in NETS if n != "VSSA")}
-    xring = min(xs.values()) - 1.2                   # centre line of the ring's left side
-    xs["VSSA"] = xring
-    for net, x in xs.items():
-        if net != "VSSA":
-            ys = [track_y(r, net) for r in range(0, ROWS, 2)]
-            box("m1", x - 0.13, min(ys) - 0.16, x + 0.13, max(ys) + 0.16)
-        for r in range(0, ROWS, 2):                  # met2 0.32 wide: 0.085 round every via
-            yt = track_y(r, net)
-            box("m2", x - 0.2, yt - 0.16, xr + 0.1, yt + 0.16)
-            via(x, yt)
+    # straps: one met1 column per net at each side, squarer 1's left and squarer 2's right
+    # (their mirror), m and d both sides; VSSA's is the guard ring itself
+    xl = {net: -1.0 - k * 0.6 for k, net in enumerate(STRAPL)}
+    xrt = {net: xr + 1.0 + k * 0.6 for k, net in enumerate(STRAPR)}
+    xring = min(xl.values()) - 1.2                   # centre line of the ring's left side
+    xl["VSSA"], xrt["VSSA"] = xring, xr - xring
+    for side, x0 in ((xl, -0.1), (xrt, xr + 0.1)):   # each side's straps, on their tracks
+        for net, x in side.items():
+            ys = [track_y(r, net, x) for r in range(0, ROWS, 2)]
+            if net != "VSSA":
+                box("m1", x - 0.13, min(ys) - 0.16, x + 0.13, max(ys) + 0.16)
+            for yt in ys:
+                via(x, yt)
+
+    # tracks: met2 0.32 wide (0.085 round every via), from strap to strap or the array's end;
+    # each twin pair changes tracks at its crossing, one net on a met1 jump (A, squarer 1's in
+    # even channels), the other over it on met3 (B)
+    for r in range(0, ROWS, 2):
+        p = r // 2
+        for net in NETS:
+            left = xl[net] - 0.2 if net in xl else -0.1
+            right = xrt[net] + 0.2 if net in xrt else xr + 0.1
+            if net not in TWIN:
+                yt = track_y(r, net, 0)
+                box("m2", left, yt - 0.16, right, yt + 0.16)
+                continue
+            x1 = CROSS[net[0]]
+            ya, yb = track_y(r, net, x1 - 1), track_y(r, net, x1 + 1)
+            if (net[1] == "1") == (p % 2 == 0):      # A: met1 jump at x1
+                box("m2", left, ya - 0.16, x1 + 0.16, ya + 0.16)
+                box("m2", x1 - 0.16, yb - 0.16, right, yb + 0.16)
+                box("m1", x1 - 0.13, min(ya, yb) - 0.16, x1 + 0.13, max(ya, yb) + 0.16)
+                via(x1, ya)
+                via(x1, yb)
+            else:                                     # B: met3 from x1 - 0.95 to x1 + 0.95
+                xa, xb = x1 - 0.95, x1 + 0.95
+                box("m2", left, ya - 0.16, x1 - 0.39, ya + 0.16)
+                box("m2", x1 + 0.39, yb - 0.16, right, yb + 0.16)
+                for x, y in ((xa, ya), (xb, yb)):     # via2 0.2, met3 0.065 round it
+                    box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+                box("m3", xa - 0.17, min(ya, yb) - 0.17, xa + 0.17, max(ya, yb) + 0.17)
+                box("m3", xa - 0.17, yb - 0.17, xb + 0.17, yb + 0.17)
 
     # p+ guard ring (substrate tap) on VSSA: tap 0.41 wide, licons on li, mcons on met1; and
     # two p+ strips across the array (n-diffusion within 15 um of a tap), on li to the ring
-    x1, y1, x2, y2 = xring, -1.6, xr + 1.4, ytop + 1.6
+    x1, y1, x2, y2 = xring, -1.6, xrt["VSSA"], ytop + 1.6
     hw = 0.205
     sides = [(x1 - hw, y1 - hw, x2 + hw, y1 + hw), (x1 - hw, y2 - hw, x2 + hw, y2 + hw),
              (x1 - hw, y1 - hw, x1 + hw, y2 + hw), (x2 - hw, y1 - hw, x2 + hw, y2 + hw)]
@@ -196,9 +275,9 @@ def draw(layout):
             box("mcon", cx - CT / 2, cy - CT / 2, cx + CT / 2, cy + CT / 2)
 
     # port labels on metal 1, in this cell
-    ymid = track_y(ROWS // 2 - 1, "VSSA")
+    ymid = track_y(ROWS // 2 - 1, "VSSA", 0)
     for net in ["d", "a1", "b1", "a2", "b2", "c1", "c2", "VSSA"]:
-        x = xs[net]
+        x = xl.get(net, xrt.get(net))
         top.shapes(lay["m1lbl"]).insert(db.DText(net, db.DTrans(db.DVector(x, ymid))))
         box("m1pin", x - 0.1, ymid - 0.1, x + 0.1, ymid + 0.1)
     return top
