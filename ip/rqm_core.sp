@@ -5,7 +5,7 @@
 * The wire loads below are estimates for the nets that run between the other blocks (about
 * 100 um of metal 2 at ~0.15 fF/um plus vias), marked as such. The squarer's nets (d, a1 b1
 * a2 b2, c1 c2) carry none here: the configuration simulates the drawn core extracted, whose
-* own wiring is 125..240 fF a net (signoff, rqm_squarer.wiring_fF 803 fF in all); the short
+* own wiring is 133..251 fF a net (signoff, rqm_squarer.wiring_fF 827 fF in all); the short
 * runs from its ports to the neighbouring blocks are not drawn.
 
 .subckt rqm_core IX IY IBIAS IOUT en_bias en_fast en_in en_out VDDA VSSA

@@ -45,8 +45,9 @@
 * drain each 0.29 um x 0.9 um (0.261 um2, 2.38 um of perimeter), so ad = as = nf x 0.261 and
 * pd = ps = nf x 2.38. The configuration simulates the extracted core (one device a finger);
 * this schematic is what LVS matches it to, and what `signoff sim --schematic` runs.
-* Layout: the drawn core (92.5 x 52.9 um) places the fingers of all ten devices in common
-* centroid in ten rows, with a dummy finger at each row end and two spare ones at the centre
+* Layout: the drawn core (93.9 x 52.9 um) places the fingers of all ten devices in common
+* centroid in ten rows (a loop device's fifteenth finger paired through the centre with its
+* loop partner's), with a dummy finger at each row end and two spare ones at the centre
 * (22 in all); LVS drops shorted dummies on both sides, so the four below stand for them.
 
 .subckt rqm_squarer d a1 b1 a2 b2 c1 c2 VSSA

@@ -32,7 +32,7 @@ lock-in record on it; the datasheet, doc/datasheet.md.
 |---|---|---|
 | rqm_bias | ip/rqm_bias.sp | cascoded reference on IBIAS (biased in power-down too); 10 uA PMOS feed into the stack with its diode's drain held at V(d); bias lines, vbni from a replica cascode over a MOS in triode; start legs on en_fast; clamps |
 | rqm_input | ip/rqm_input.sp | receivers: a 20 uA static pedestal into each pin and a cascoded NMOS diode; half-size NMOS folds for the sign; cascoded copies (x 1:1, y 31/32) into the four loop nodes, every bottom at its diode's Vds; one static return a node; pin clamps until en_in |
-| rqm_squarer | ip/rqm_squarer.sp, layout/rqm_squarer.py | shared stack (14 fingers) and four loops (15 fingers each) of nfet_01v8_lvt W = 0.9 um L = 4 um, drawn in common centroid with dummies and a p+ guard ring (92.5 x 52.9 um) |
+| rqm_squarer | ip/rqm_squarer.sp, layout/rqm_squarer.py | shared stack (14 fingers) and four loops (15 fingers each) of nfet_01v8_lvt W = 0.9 um L = 4 um, drawn in common centroid (every device's fingers paired through the centre, the loops' fifteenth fingers with their loop partners'; the twin tracks swapped at the middle; a dummy at every row end) with a p+ guard ring: 93.9 x 52.9 um, 827 fF of wiring, twin nets' couplings alike within 0.66 % (`signoff run signoff/rqm_squarer.toml` on 0f51147, extracted core, SIGNOFF PASS) |
 | rqm_output | ip/rqm_output.sp | 35 uA static sources into c1, c2; pfet_01v8_lvt common gates hold c; squarer 2's excess goes straight to IOUT, squarer 1's through one cascoded NMOS mirror that sinks it; like steering switches give zero output until en_out |
 | rqm_seq | rtl/rqm_seq.sv, flow/ | SystemVerilog; its clock gated after READY by the kit's integrated clock gate; the stock OpenROAD flow on sky130_fd_sc_hd at 32 MHz, slow and fast corners (`make seq`); its routed netlist simulated at transistor level |
 | model | model/rqm.va | Verilog-A model of the signal path (OpenVAF, `make model`): gain, offset, feedthrough and quadratic error terms behind the input and output poles, fitted at each corner from the transistors (measure/fit.py) |

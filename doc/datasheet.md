@@ -12,7 +12,7 @@ Iout = Ix * Iy / (2 Ib)      Ix, Iy in -10..+10 uA, Ib = 10 uA, full scale +-5 u
 - Power-down leaves only leakage (1.34 nA of VDDA at ff 1.98 V 85 C); a sequencer on a 32 MHz
   clock (synthesised, placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd) wakes the
   macro, raises READY after a fixed count (57..58 clocks) and then gates its own clock off.
-- The squarer core is drawn (layout/rqm_squarer.py, 92.5 x 52.9 um) and simulated as its
+- The squarer core is drawn (layout/rqm_squarer.py, 93.9 x 52.9 um) and simulated as its
   extracted netlist in every bench that holds it.
 - A Verilog-A model of the signal path (model/rqm.va, OpenVAF), fitted to the transistors at
   each corner, for system simulation.
@@ -642,13 +642,62 @@ n1 IX IY IOUT 0 rqm_fit
 
 The squarer core, drawn by layout/rqm_squarer.py (klayout.db; `make layout` draws the GDS,
 never committed, and this picture): the stack and four loops, 148 fingers of nfet_01v8_lvt W 0.9
-L 4 um in ten rows in common centroid, 22 dummy fingers, a p+ guard ring on VSSA; 92.5 x 52.9 um
-(4889 um2, the budget 10000 um2). It passes Magic and KLayout DRC and netgen LVS against
-ip/rqm_squarer.sp in `signoff run signoff/rqm_squarer.toml` (CI), and its capacitance extraction
-(803 fF of wiring in all) stands for the schematic squarer in every extr. core figure. The other
-analog blocks are not drawn yet: their figures carry estimated wire loads (ip/rqm_core.sp). The
-sequencer is placed and routed by the OpenROAD flow on a 60 x 60 um die (flow/config.mk); no
-figure here is from its extracted layout.
+L 4 um in ten rows in common centroid, 22 dummy fingers (one at each row end, two spares in the
+middle), a p+ guard ring on VSSA; 93.9 x 52.9 um (4963 um2, the budget 10000 um2). The analog
+blocks other than the squarer are not drawn yet: their figures carry estimated wire loads
+(ip/rqm_core.sp). The sequencer is placed and routed by the OpenROAD flow on a 60 x 60 um die
+(flow/config.mk); no figure here is from its extracted layout.
+
+Matching. Every position mirrored through the array's centre holds the same device, so each
+device's paired fingers centre on it and linear gradients cancel for all ten at once. A loop
+device's fifteenth finger pairs through the centre with its loop partner's (TN3 with TN4, TN5
+with TN6, TN7 with TN8, TN9 with TN10), so each loop and each squarer's four loop devices
+centre exactly; a lone loop device sits 0.39..0.59 um off (its odd finger's offset / 15). Left
+to right, every position holds the twin of its mirror (TN3 for TN7, the stack for itself), and
+the twin tracks (a1 and a2, b1 and b2, c1 and c2) change places at the middle, one on a
+metal-1 jump, the other over it on metal 3, so each twin sees its twin's neighbours.
+tests/test_placement.py (in `make test`) reads the fingers from the drawn GDS, names each by
+the nets its terminals reach, and holds every device's centroid within 0.6 um of the array's
+centre, every group's (the stack pair, each loop, each squarer's loops, all ten) within
+0.01 um, and a dummy at both ends of every row; a planted case with one finger moved
+(tests/cases/placement_moved_finger.patch) must fail it.
+
+| placement, drawn GDS (tests/test_placement.py) | before (3f12d59) | this layout |
+|---|---|---|
+| a lone device, largest centroid offset | 0.735 um (TN3, TN7) | 0.593 um (TN9, TN10) |
+| each loop (TN3 + TN4, ...) | 0.52..0.58 um | 0.000 |
+| squarer 1's loops against squarer 2's | 0.51 um apart in y | 0.000 |
+| stack pair, all ten | 0.000 | 0.000 |
+
+Twin nets, extracted wiring (fF; bench twincap of signoff/rqm_squarer.toml, from Magic's
+extraction, capacitance only; "before" is the same bench's reading of commit 3f12d59's
+extraction):
+
+| net | total before | total now | largest coupling now | to VSSA now | coupling to m before / now |
+|---|---|---|---|---|---|
+| a1 | 151.9 | 155.7 | 50.5 (b1) | 53.4 | 34.6 / 30.9 |
+| a2 | 154.4 | 155.2 | 50.4 (b2) | 53.2 | 22.1 / 30.2 |
+| b1 | 151.7 | 159.7 | 50.5 (a1) | 33.0 | 3.5 / 4.2 |
+| b2 | 155.9 | 159.3 | 50.4 (a2) | 32.9 | 4.9 / 5.1 |
+| c1 | 137.8 | 140.3 | 55.6 (d) | 21.9 | 2.0 / 2.9 |
+| c2 | 139.2 | 140.2 | 55.5 (d) | 21.8 | 4.1 / 2.9 |
+
+The twins' totals now differ by at most 0.29 % (2.7 % before), and every coupling of a twin
+differs from its twin's counterpart by at most 0.66 % of the pair's total (8.1 % before,
+a1-m against a2-m): row twin_coupling, at most 3 % (its reason in the configuration). The
+crossings cost b and c a little coupling to the other squarer's nets (b1-c2 7.1 fF, a1-b2
+6.1 fF, against 1.8 and 3.2 fF) and the core 827 fF of wiring in all (803 fF before).
+
+Run behind these figures: **signoff run of signoff/rqm_squarer.toml on 0f51147** (branch
+helper/layout): SIGNOFF PASS, Magic and KLayout DRC clean, netgen LVS against
+ip/rqm_squarer.sp (14 devices, 8 ports), extraction 827.1 fF, squarer_curvature 0.050 / 0.145 /
+0.055 % FS and squarer_k 1.064 / 1.078 / 1.055 (tt / ss / ff, extracted core; the same as the
+previous layout to the third digit), twin_coupling 0.66 %, and its planted fault (a loop
+finger wired to the other squarer) caught by LVS. Its extraction stands for the schematic
+squarer in every extr. core figure of this sheet from now on; the figures above the Layout
+section are from the runs listed at the top, on the previous layout (the same at 638fe16 and
+3f12d59, 803 fF), except where a line names this one. On this layout, at tt only (signoff sim,
+extr. core): the squarer bench of signoff/romquadmult.toml and dcgrid, below.
 
 ## Open items
 
