@@ -457,3 +457,33 @@ stock OpenROAD flow, flow/; the flow's own synthesis picks the cells now).
   deck with known values: -0.0047 V and 360.162 uA). Both rows had passed with the wrong
   figure and pass with the right one (active_current 360.16 of 400 uA, input pins -0.005 V
   against -0.1 V). ac's compose holds three positive bandwidths and reads right.
+
+## Layout: the squarers' odd fingers and twin tracks off the common centroid
+- Seen (design review, then tests/test_placement.py on the old GDS): every loop device's
+  fifteenth finger sat in the middle rows, squarer 1's four in row 4 and squarer 2's in row 5,
+  so each squarer's loops centred 0.26 um off the array's centre in y (0.51 um apart) and each
+  loop (upper and lower device) 0.52..0.58 um off; and the twin nets met unequal neighbours
+  (extracted: a1-m 34.6 against a2-m 22.1 fF, a1-VSSA 49.1 against a2-VSSA 60.6 fF).
+- Cause: the odd fingers were mirrored on their twins (TN3 on TN7), not on their loop
+  partners; and the track swap on odd channels cannot balance five channels (three one way,
+  two the other), so a1 ran beside m three channels and a2 two.
+- Fix: a pattern with two symmetries (through the centre the same device, a fifteenth finger
+  its loop partner's; left to right the twin) and the twin tracks exchanged at the middle of
+  every channel. Each loop and each squarer's loops now centre exactly; twin couplings agree
+  within 0.66 % of the pair's total (row twin_coupling). tests/test_placement.py holds it.
+
+## Layout: three twin crossings in neighbouring gaps
+- Seen (while drawing): the three pairs' crossings in the three gaps between risers at the
+  centre (1.075 um apart) need metal-3 hops that come 0.17 um from each other, under metal 3's
+  0.3 um spacing: the tracks are nested (a outside b outside c) and 0.5 um apart, so one pair's
+  hop always runs beside the next pair's via.
+- Fix: pair a crosses at the centre line, b and c in the gaps 3.825 um either side, alike
+  about a, so that between the crossings each twin meets the other squarer's nets for the same
+  length (b1-c2 7.1 fF against b2-c1 6.2 fF; 1.8 fF before); one net of a pair jumps on metal
+  1 inside its gap, the other hops over it on metal 3, the roles alternating by channel.
+
+## Bench: the twin-capacitance command rejected at three corners
+- Seen: signoff refused twincap's rows ("the command never read $SIGNOFF_HEADER and printed
+  the same at every corner").
+- Cause: the bench reads only the extracted netlist's capacitors, which no corner moves.
+- Fix: the bench says so in no_corners; its rows are read once.
