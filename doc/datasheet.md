@@ -696,8 +696,11 @@ previous layout to the third digit), twin_coupling 0.66 %, and its planted fault
 finger wired to the other squarer) caught by LVS. Its extraction stands for the schematic
 squarer in every extr. core figure of this sheet from now on; the figures above the Layout
 section are from the runs listed at the top, on the previous layout (the same at 638fe16 and
-3f12d59, 803 fF), except where a line names this one. On this layout, at tt only (signoff sim,
-extr. core): the squarer bench of signoff/romquadmult.toml and dcgrid, below.
+3f12d59, 803 fF), except where a line names this one. On this layout, at tt only (`signoff sim
+signoff/romquadmult.toml BENCH --corner tt_1v80_27c --samples 0` on 0f51147, extr. core, the
+other blocks on 3f12d59's schematics): squarer k 1.0635, curvature 0.050 % FS, V(d) 1.321 V;
+dcgrid product error 0.557 % FS (worst at Ix = Iy = -10 uA), gain 0.9978, offset 1.3 nA, pins
+0.681..0.785 V. The other benches were not run on it.
 
 ## Open items
 
