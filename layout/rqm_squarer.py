@@ -115,7 +115,8 @@ def pattern():
     odd = {(4, mid - 1): "TN3", (3, mid - 1): "TN5", (4, mid): "DUM"}
     for (r, c), dev in odd.items():
         put(r, c, dev, PARTNER[dev])
-    # the middle column holds the stack (its own twin): TN1 three pairs, TN2 one
+    # the middle column holds the stack (its own twin): TN1 three pairs, TN2 one, since off
+    # that column a device comes in fours (14 = 2 x 3 + 4 x 2 = 2 x 1 + 4 x 3)
     for r, dev in zip(range(4), ("TN1", "TN2", "TN1", "TN1")):
         put(r, mid, dev, dev)
     # the rest in quads: the upper left quarter in rows, one stack quad a row (TN1 rows 0 and
