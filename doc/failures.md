@@ -487,3 +487,60 @@ stock OpenROAD flow, flow/; the flow's own synthesis picks the cells now).
   the same at every corner").
 - Cause: the bench reads only the extracted netlist's capacitors, which no corner moves.
 - Fix: the bench says so in no_corners; its rows are read once.
+
+## Wire loads: bandwidth and THD fell with the estimated loads
+- Seen: with about 150 fF put on IX, IY, fx, fy, the loop nodes' input runs (rqm_input) and
+  e1 (rqm_output), standing in for the runs that drawing those blocks adds (IX and IY had
+  10 fF), the ac bench's worst case fell from 13.20 / 12.35 / 13.70 MHz (tt / ss / ff) to
+  12.19 / 11.62 / 12.42 MHz, and at slow-hot (ss 1.62 V 85 C, passives high) from 11.16 to
+  10.34 MHz; THD at 1 MHz rose from 0.72 / 0.66 / 0.80 % to 1.07 / 0.99 / 1.19 %, and to
+  1.25 % at slow-hot (signoff sim on 3f12d59).
+- Cause: the pin pole at Ix = -10 uA (the receiver at 10 uA: 12.6 MHz at slow-hot) and the
+  fold node at Ix = +10 uA (the fold diode at 5 uA: 11.9 MHz) take the extra charge; e1 (the
+  output mirror's node, 13.4 MHz at Ix = +10 uA) slows path 1 against path 2, and H2 is the
+  squarers' common x^2 term times that delay (node poles from a scratch ac at slow-hot, the
+  transfer of each node's voltage from the node that drives it).
+- Not mended: the loads are the stand-in that the drawn input and output will replace. The
+  bandwidth at slow-hot keeps 0.3 MHz over the 10 MHz limit and misses the 11 MHz design
+  target (signoff/pending); THD keeps 0.2 % under its 1.5 % limit and misses the 1 % target.
+
+## Output: the on-switch's drop took node c's window at slow-hot
+- Seen: headroom at slow-hot, 49.5 mV on the common gate MC1 at zero input (MC2 58.7 mV, the
+  static sources S 72.5 mV), under the 50 mV bar.
+- Cause, taken apart at six corners (a scratch op at the headroom bench's five points printing
+  c, g, e1, IOUT and each device's Vds - Vdsat): the window for c at 1.62 V is S's Vdsat
+  under VDDA above and the common gate's Vdsat over its drain below, 122 mV wide in all at
+  slow-hot; the steering switch between each common gate and its load (XSE1, XSE2, pfet_01v8_lvt
+  W = 4 L = 0.35, on with its gate at VSSA) dropped 44..56 mV of it at 13 uA (g1 - e1 49 mV,
+  g2 - IOUT 54 mV at slow-hot). vbc's diode holds S's side at 63..86 mV at every corner; the
+  common gate's side takes what the window leaves, 49.5 mV at slow-hot, 173 mV at ss cold.
+- Fix: the on-switches at W = 8 (the dump switches XSD1, XSD2, which carry E only while
+  en_out is low, stay at W = 4): MC1 73.7 mV at slow-hot, S 74.0 mV; at the other corners at
+  least 75 mV on the common gates and 62.4 mV on S (ss cold). W = 12 gave 81.5 mV but THD at
+  slow-hot 1.33 % against 1.29 % (the switch's capacitance at e1 slows path 1); W = 12 on both
+  switch pairs 1.34 %.
+- Not built: vbc from a replica of the output branch. It would hold the common gate's side
+  and leave S the rest; with the switch mended both sides keep over 60 mV at slow-hot and ss
+  cold, S's side is the tighter one at ss cold, and a replica costs a fourth bias line (about
+  10 uA and its wake).
+
+## Offset: the static sources at four times their area (attempt 4)
+- Seen: the offset budget bench (scripts/offset_budget.py, ss 1.62 V -20 C) gives the input
+  returns 56.7 nA and the output's static sources S 48.8 nA of 217.8 nA; their gates are the
+  bias line vbp, so their area costs vbp's wake time and no signal pole.
+- Attempt: each return unit and each S unit as two pairs of itself in series (a 2 x 2 stack of
+  the unit: the same current at four times the area, half the sigma). Budget: returns 31.0 nA,
+  S 26.3 nA, all 211.4 nA (-2.9 %). The stacks' drain halves sit above their source halves
+  (body effect), so the returns came 2.7 % short and the loop nodes' common draw moved from
+  -0.09 to +1.06 uA (stages).
+- Failed: vbp carries three times its gate area; biaswake at ss: vbp still 0.213 V at 2.7 us
+  after release and 0.192 V at 5.9 us against a settled 0.145 V, and the power-down clamp left
+  it 0.41 V under VDDA after 100 ns. The four vbp diodes (20 uA, about 100 uS) would need three
+  times their current for the same tail (+40 uA of supply). Reverted. At twice the area (W =
+  L = 11.3 units) the budget would fall only to about 214 nA (by the shares above).
+
+## Bench: the offset budget's figures interleaved with ngspice's notes
+- Seen: the first offset budget run failed with "no sensitivity for rqm_squarer X52".
+- Cause: ngspice wrote "Note: Starting dynamic gmin stepping" on standard error into the same
+  log, in the middle of an echo line.
+- Fix: the bench logs standard output and standard error apart and reads errors in both.
