@@ -19,7 +19,7 @@ SHELL    := /bin/bash
 CONFIG   := signoff/romquadmult.toml
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES  := squarer biaswake stages dcgrid mc ac thd thd100k idd headroom wake wake2 wake3 pd func
+BENCHES  := squarer biaswake stages dcgrid mc ac thd thd100k idd headroom loops wake wake2 wake3 pd func
 TT       := tt_1v80_27c
 VENV     := build/venv
 PY       := $(VENV)/bin/python
@@ -42,14 +42,20 @@ $(PY): requirements.txt
 
 venv: $(PY)
 
-# The typical table: every bench once at tt, one after another (one ngspice thread each).
+# The typical table: every bench once at tt, one after another (one ngspice thread each), on
+# the sign-off netlist (signoff sim without --schematic): the squarer as its drawn core
+# extracted (capacitance only), the other analog blocks as schematics, the sequencer as the
+# flow's routed netlist at transistor level (its cells, no wiring); seq and flow (mk/seq.mk)
+# are the sequencer's Icarus bench and the flow's figures.
+TYPICAL_NETLIST := extracted core: rqm_squarer drawn and extracted (capacitance only); rqm_bias, \
+  rqm_input, rqm_output schematics; rqm_seq the routed netlist's cells at transistor level
 typical: venv seq $(LAYOUT_GDS)
 	@mkdir -p build/typical
-	@rm -f build/typical/table.txt
+	@echo "typical table, $(TT), $(TYPICAL_NETLIST)" > build/typical/table.txt
 	@for b in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$b --corner $(TT) --samples 0 2>&1 | tee -a build/typical/table.txt; \
 	done
-	@echo "typical table: build/typical/table.txt (schematic, $(TT))"
+	@echo "typical table: build/typical/table.txt ($(TT), $(TYPICAL_NETLIST))"
 
 pytest: venv
 	$(PY) -m pytest -q tests

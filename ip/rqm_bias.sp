@@ -121,6 +121,9 @@ XEF2P ef efn VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 XEF2N ef efn VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---- reference: lift, cascode diode (two units, 10 uA) ----
+*      Local loop: IBIAS (0.23 pF) through XRL into t (20 pF of mirror gates, tf's joined):
+*      Q 0.2 (tt, hand estimate), under 0.45 for any pin capacitance. Peaking 0 dB at tt, ss,
+*      ff and ss 85 C, inputs at -10 and +10 uA (loops bench)
 XRL IBIAS t VSSA sky130_fd_pr__res_high_po w=0.35 l=21.3
 XNRC1 t IBIAS y VSSA sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XNRC2 t IBIAS y VSSA sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -141,6 +144,8 @@ XTFP t ef tf VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 * ---- feed: sink (unit + cascode, 5 uA), cascoded diode XPR, feed XPF1..2 (9.86 uA) ----
 XNS ys t VSSA VSSA sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XNSC g vcs ys VSSA sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+*      Local loop: g (1.8 pF of feed gates) and xp (92 fF), XPR's gate atop XPC: Q 0.3 (tt,
+*      hand estimate). Peaking 0 dB at tt, ss, ff and ss 85 C (loops bench)
 XPC g VSSA xp xp sky130_fd_pr__pfet_01v8 w=5.6 l=4 ad=1.624 as=1.624 pd=11.78 ps=11.78
 XPR xp g VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XPF1 d g VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -174,6 +179,9 @@ XKN vbnc enbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 *      XNIB, the bottoms' finger width, gate on vbni, in triode: L sets V(li), and 1.9 centres
 *      vbni in ff's window (headroom, ff 1.98 V: cascodes 73 mV, bottoms 69 mV; L = 2 put vbni
 *      11 mV higher, cascodes 64 mV; L = 2.5 69 mV higher, cascodes 16 mV) ----
+*      Local loop: vbni (0.70 pF of the input cascodes' gates) and li (8 fF): Q 0.05 (tt, hand
+*      estimate), under 0.25 for any load. Peaking 0 dB at tt, ss, ff and ss 85 C, inputs at
+*      -10 and +10 uA (loops bench)
 XPI vbni g VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XNIC vbni vbni li VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=4 ad=0.435 as=0.6525 pd=4.16 ps=6.24
 XNIB li vbni VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.504 l=1.9 ad=0.146 as=0.146 pd=1.59 ps=1.59

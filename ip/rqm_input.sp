@@ -116,6 +116,9 @@ XPX1 IX vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 p
 XPX2 IX vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPX3 IX vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPX4 IX vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+*      Local loop: IX (1.6 pF) and rx (49..69 fF), the diode's gate atop its cascode: poles
+*      gm_b/C_IX and gm_c/C_rx apart, Q 0.13 / 0.13 at Ix -10 / +10 uA (tt, hand estimate).
+*      Peaking 0 / 0.006, 0 / 0.009, 0 / 0.004, 0 / 0.004 dB (tt, ss, ff, ss 85 C; loops bench)
 XRXC IX vbni rx VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=32 ad=3.48 as=3.697 pd=33.28 ps=35.36
 XRXA rx IX VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
 XRXB rx IX VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
@@ -133,6 +136,9 @@ XFX1 fx vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 p
 XFX2 fx vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XFX3 fx vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XFX4 fx vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+*      Local loop: fx (0.8..0.9 pF) and rfx (25..35 fF): Q 0.12 / 0.13 at Ix -10 / +10 uA (tt,
+*      hand estimate). Peaking 0.017 / 0, 0.024 / 0, 0.011 / 0, 0.012 / 0 dB (tt, ss, ff, ss
+*      85 C; loops bench): vbp's doublet near 1 MHz, not the loop's
 XDFXC fx vbni rfx VSSA sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=16 ad=1.74 as=1.957 pd=16.64 ps=18.72
 XDFX rfx fx VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
 XCFXB1C b1 vbni sfxb1 VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=32 ad=3.48 as=3.697 pd=33.28 ps=35.36
@@ -147,6 +153,8 @@ XPY1 IY vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 p
 XPY2 IY vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPY3 IY vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPY4 IY vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+*      Local loop as x's. Peaking 0 / 0.006, 0 / 0.008, 0 / 0.003, 0 / 0.004 dB (tt, ss, ff,
+*      ss 85 C; loops bench)
 XRYC IY vbni ry VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=32 ad=3.48 as=3.697 pd=33.28 ps=35.36
 XRYA ry IY VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
 XRYB ry IY VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
@@ -164,6 +172,8 @@ XFY1 fy vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 p
 XFY2 fy vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XFY3 fy vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XFY4 fy vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+*      Local loop as x's. Peaking 0.016 / 0, 0.022 / 0, 0.010 / 0, 0.011 / 0 dB (tt, ss, ff,
+*      ss 85 C; loops bench)
 XDFYC fy vbni rfy VSSA sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=16 ad=1.74 as=1.957 pd=16.64 ps=18.72
 XDFY rfy fy VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
 XCFYB1C b1 vbni sfyb1 VSSA sky130_fd_pr__nfet_01v8 w=23.25 l=0.5 nf=31 ad=3.48 as=3.48 pd=33.28 ps=33.28

@@ -109,6 +109,8 @@ XSD1 VSSA on g1 VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8
 XSE2 IOUT ob g2 VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSD2 VSSA on g2 VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ---- E1 diode (low-voltage cascode) and its copy, sinking E1 from IOUT ----
+*      Local loop: e1 (0.51 pF) and s1 (21 fF), XME1's gate atop XME1C: Q 0.1 (tt, hand
+*      estimate). Peaking 0 dB at tt, ss, ff and ss 85 C, inputs at -10 and +10 uA (loops bench)
 XME1C e1 vbnc s1 VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XME1 s1 e1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=4.8 l=6 ad=1.392 as=1.392 pd=10.18 ps=10.18
 XMO1C IOUT vbnc so1 VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -151,6 +151,11 @@ extraction); flock; python3 with venv; the SKY130 kit under $PDK_ROOT (sky130A).
   over IOUT below, a window about 0.1 V wide at 1.62 V; vbc's diode sets it (rqm_bias). The
   tightest devices: the static sources at ss 1.62 V -20 C (62.4 mV), an input bottom at ff
   (69.1 mV).
+- Local loops. Each diode whose gate is the top of its cascode (receivers, folds, the feed,
+  the output mirror), the lifted reference diode and the vbni replica is a local loop; all are
+  overdamped (Q 0.05..0.30 by hand at tt), and the loops bench reads each one's peaking with
+  both inputs at -10 and +10 uA: at most 0.024 dB at ss, the vbp line's doublet near 1 MHz
+  (own rows loop_peaking_*, 0.5 dB; the datasheet's "Local loops").
 - Sequencer. Once READY's flop is set its clock is gated (the kit's integrated clock gate on
   CLK): the state is a fixed point there, so only the gate's latch sees the clock; PD reopens
   it at once. Beside the clock power this cuts the transistor-level benches' time, which the

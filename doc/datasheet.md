@@ -8,7 +8,8 @@ Iout = Ix * Iy / (2 Ib)      Ix, Iy in -10..+10 uA, Ib = 10 uA, full scale +-5 u
 ```
 
 - Two current inputs, one current output into a 1 pF, 5 kOhm termination returned to 0.9 V.
-- Every analog device is a kit transistor, resistor or capacitor; no amplifier, no feedback loop.
+- Every analog device is a kit transistor, resistor or capacitor; no amplifier and no feedback
+  but the local loops of its diodes, each overdamped ([local loops](#local-loops)).
 - Power-down leaves only leakage (1.34 nA of VDDA at ff 1.98 V 85 C); a sequencer on a 32 MHz
   clock (synthesised, placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd) wakes the
   macro, raises READY after a fixed count (57..58 clocks) and then gates its own clock off.
@@ -41,13 +42,18 @@ Runs:
   the same run printed (see below the table). The design is that of 638fe16: vbni from the
   triode replica, the input's fold diodes and fold copies at fingers of W 0.504 L 3 um, like
   the receivers, the feed's XPF2 at W = 19.48, the clock-gated sequencer.
+- **loops runs of 2026-12-25**: `signoff sim signoff/romquadmult.toml loops` at tt_1v80_27c,
+  ss_1v62_m20c, ff_1v98_85c and ss_1v62_m20c with `--at temp=85` (slow-hot), one run each, on
+  the design of 3f12d59 (the input's estimated wire loads in, as main), extr. core; the hand
+  estimates beside them use the operating point of a scratch run of the same circuit at tt.
 - **sheet run on 638fe16**: this sheet's own run of `make sheet` (mk/sheet.mk) at tt_1v80_27c
   (and mc at ss), on branch sheet5 at commit 638fe16, from which every curve is drawn; it is
   described under [How this sheet is made](#how-this-sheet-is-made).
 
 Contents: [pins](#pins) - [block diagram](#block-diagram) - [design equation](#design-equation)
 - [electrical characteristics](#electrical-characteristics) - [curves](#curves) -
-[power-down and wake-up](#power-down-and-wake-up) - [noise](#noise-an-estimate) -
+[power-down and wake-up](#power-down-and-wake-up) - [local loops](#local-loops) -
+[noise](#noise-an-estimate) -
 [Verilog-A model](#verilog-a-model) - [layout](#layout) - [open items](#open-items) -
 [how this sheet is made](#how-this-sheet-is-made)
 
@@ -281,6 +287,7 @@ or for a command bench its script (scripts/).
 | active current (uA) | VDDA, largest of zero and four full-scale inputs | <= 400 | 360.16 | | | idd, extr. core, signoff run of 2026-12-24 on 638fe16: the largest of the five printed points, not the printed row (below) |
 | power-down current (uA) | VDDA, PD high, clock running, inputs live at +-10 uA | <= 1 | | | 0.00134 | pd, extr. core, signoff run of 2026-12-24 on 638fe16 |
 | sequencer current (uA) | VDDD in power-down, clock running (reported) | | | | 9.40 | pd, extr. core (sequencer: routed netlist), signoff run of 2026-12-24 on 638fe16 |
+| local loops' peaking (dB) | each loop's own transfer, worst of both inputs at -10 and +10 uA; receivers and folds / reference / vbni / feed / e1 | <= 0.5 (own rows) | 0.017 / 0 / 0 / 0 / 0 | 0.024 / 0 / 0 / 0 / 0 | 0.011 / 0 / 0 / 0 / 0 | loops, extr. core, loops runs of 2026-12-25 (ss 85 C: 0.012 / 0 / 0 / 0 / 0) |
 | squarer curvature (%FS) | squarer alone, after the best gain, s = -20..20 uA (limit of signoff/rqm_squarer.toml) | <= 1 | 0.050 | 0.145 | 0.055 | squarer, extr. core, signoff run of 2026-12-24 on 638fe16 |
 | squarer k | as above (stretch) | | 1.0635 | 1.0782 | 1.0546 | squarer, extr. core, signoff run of 2026-12-24 on 638fe16 |
 | output noise at 1 kHz (pA/rtHz) | .noise estimate, zero input / Iy = 10 uA | | 47.3 / 53.2 | not run | not run | noise, extr. core, sheet run on 638fe16 |
@@ -530,6 +537,69 @@ and the sequencer 9.40 uA from VDDD there, its clock gate open (12.07 uA in the 
 a3e345a, before the clock gate, the clkbuf_2 clock tree and the removal of the port buffers).
 The sequencer's VDDD current awake after READY, with its clock gated, was not measured by any
 bench.
+
+## Local loops
+
+The macro has no amplifier, but five kinds of local loop: a diode whose gate is the top of its
+own cascode (the input's receivers IX, IY and folds fx, fy, the feed's PMOS diode on g, the
+output mirror's diode on e1), the lifted reference diode on t and the vbni replica. Each is
+read by the loops bench (benches/loops.sp) as the peaking of its own small-signal transfer,
+with both inputs at -10 uA and at +10 uA (the receivers at 10 and at 30 uA), from 1 kHz to
+1 GHz; the copies' drain currents are their channels' currents from the operating point's gm,
+gmbs and gds and the ac run's terminal voltages. A two-pole loop at Q <= 0.71 has no peaking;
+each of the rows loop_peaking_* holds the worst of its two ends to 0.5 dB (Q 0.86, a step's
+overshoot 11 %, phase margin 59 degrees).
+
+Cascoded diode. The gate node G (capacitance C_G: the pin or fold node with every copy's gate)
+and the cascode's source node S (C_S); with g_b the diode's gm and g_c = gm + gmbs of its
+cascode, an input current i gives
+
+```
+i = v_G ( s C_G + g_b / (1 + s C_S / g_c) )   ->   poles near g_b/C_G and g_c/C_S,
+Q = sqrt( g_b C_S / (g_c C_G) )
+```
+
+and a copy's drain current sees the same two poles (its own cascode's source pole cancels the
+zero of v_G: copy and diode run at one density). C_S is a few tens of fF against C_G's pF, so
+the poles lie a decade and more apart. Lifted reference: the pin node P (C_P: XNRC's gates and
+vcs) feeds t (C_t) through R = XRL,
+
+```
+i = v_t ( s^2 C_t C_P R + s (C_t + C_P (1 + g_b R)) + g_b ),
+Q = sqrt(g_b R C_t C_P) / (C_t + C_P (1 + g_b R))  <=  sqrt(g_b R / (1 + g_b R)) / 2  < 0.5
+```
+
+for any C_P: it cannot peak. vbni replica: vbni (C_V, the input cascodes' gates) over li (C_L);
+XNIC's a = gm + gds and b = gm + gmbs + gds over XNIB's g_ds and gm_nib (in triode),
+
+```
+v_vbni / i = (b + g_ds + s C_L) / ( s^2 C_V C_L + s (C_V (b + g_ds) + a C_L) + a g_ds + b gm_nib ),
+Q  <=  sqrt( (a g_ds + b gm_nib) / (a (b + g_ds)) ) / 2  = 0.25 at tt, for any C_V / C_L.
+```
+
+| loop | nodes (C) | g_b, g_c at -10 / +10 uA (uS) | Q, tt (hand) | peaking (dB), tt / ss / ff / ss 85 C |
+|---|---|---|---|---|
+| receivers (x) | IX 1.6 pF, rx 49..69 fF | 138, 257 / 245, 642 | 0.13 / 0.13 | 0.006 / 0.009 / 0.004 / 0.004 (+10 uA; 0 at -10) |
+| receivers (y) | as x | as x | as x | 0.006 / 0.008 / 0.003 / 0.004 (+10 uA; 0 at -10) |
+| folds (x; y alike) | fx 0.8..0.9 pF, rfx 25..35 fF | 122, 321 / 69, 128 | 0.12 / 0.13 | 0.017 / 0.024 / 0.011 / 0.012 (-10 uA; 0 at +10) |
+| reference | IBIAS 0.23 pF, t 20 pF, R 20 kOhm | 194 (g_b R = 3.9) | 0.19 (poles 1.5, 36 MHz) | 0 at every corner |
+| vbni | vbni 0.70 pF, li 8 fF | a 85, b 101, XNIB 8.7 + 15.4 | 0.05 (line pole 4.8 MHz) | 0 at every corner |
+| feed | g 1.8 pF, xp 92 fF | 52.5, 29.8 (XPC's body at its source) | 0.30 | 0 at every corner |
+| e1 | e1 0.51 pF, s1 21 fF | 55, 197 | 0.11 | 0 at every corner |
+
+Peaking: loops runs of 2026-12-25, extr. core. Q: hand estimates from the operating point at tt
+(gm, gmbs, gds, cgg, css, cdd and the junctions of each device on the node, the bench's 0.5 pF
+and the wire loads), inputs at -10 / +10 uA; the fold's diode carries 15 uA at Ix = -10 uA and
+5 uA at +10. The receivers' Q hardly moves with their current: g_b and g_c grow together and C_S
+with them. The small figures above zero are not the loops' own: they peak at 0.7..1 MHz, where
+the vbp line (22 pF, 100 uS) has its pole and the signal, coupled into vbp through the static
+sources' gate-drain capacitance, moves them (200 pF more on vbp took them to 0.2 MHz and 0.003 dB, a
+scratch run at tt). The bench sees a loop that loses its damping: in scratch runs at tt, 2 pF
+more on rx read 1.57 dB (Ix = -10 uA), on rfx 3.9 / 5.5 dB, on s1 6.1 dB; 5 pF on li read 0 dB,
+as the bound says. One reading the bench needs: the input cascodes' gate line vbni follows the
+signal above its 4.8 MHz pole (at 20..50 MHz by 39..54 % of a copy cascode's source swing), so
+a copy's current read from its cascode's source voltage alone misreads it
+(doc/failures.md, "Bench: a copy's current read from its cascode's source").
 
 ## Noise (an estimate)
 

@@ -457,3 +457,16 @@ stock OpenROAD flow, flow/; the flow's own synthesis picks the cells now).
   deck with known values: -0.0047 V and 360.162 uA). Both rows had passed with the wrong
   figure and pass with the right one (active_current 360.16 of 400 uA, input pins -0.005 V
   against -0.1 V). ac's compose holds three positive bandwidths and reads right.
+
+## Bench: a copy's current read from its cascode's source
+- Seen (the loops bench's first draft, tt): the transfer from IX's current to the x loop
+  copy's cascode source voltage sxa1 fell 2.5 dB less at 20 MHz than the pin's own voltage,
+  where the copy's current can only follow the pin.
+- Cause: the cascodes' gate line vbni is not quiet at the signal's frequencies: the input
+  cascodes' gate-source capacitance drives it past its own pole (about 4.8 MHz, 21 uS into
+  0.70 pF), and sxa1 follows vbni as a source follower (39..54 % of sxa1's swing at 20..50
+  MHz). The source voltage alone reads vbni's motion as current.
+- Fix: the bench takes each copy's drain current as its channel's small-signal current,
+  gm (v_g - v_s) - gmbs v_s + gds (v_d - v_s), with gm, gmbs and gds from the operating point
+  and the terminal voltages from the ac run (ngspice's device currents in an ac run are the
+  operating point's, not the small-signal ones).
