@@ -51,9 +51,26 @@
 // is. Every flop, pdq included, is clocked through one latch-and-AND gate whose
 // enable is ~ready_q | clr, so after READY the flops stop toggling (the clock
 // tree's power, and the transistor benches' time) and nothing else changes. PD
-// reopens the gate at once: it sets pdq, which raises clr; the latch is
-// transparent while CLK is low, so it passes the enable between edges and gclk
-// is a whole CLK pulse or none (no glitch), and E1 reaches every flop as before.
+// reopens the gate at once: it sets pdq, which raises clr and so the enable, at
+// any phase of CLK. The latch is transparent while CLK is low, so an enable that
+// rises while CLK is low or high gives whole pulses from the next rise; one that
+// meets CLK's rise inside the latch's setup and hold window can give gclk a runt
+// (a late or narrow pulse, which the clock tree may pass to some flops and not
+// to others). The runt is harmless, because the enable rises only after pdq is
+// 1 (with the clock stopped ready_q falls only through pdq's clear), so:
+//  - every other flop's D at the runt is its own value or 0 (clr acts on D), and
+//    its asynchronous clear follows pdq (in the routed netlist through a hold
+//    buffer, an inverter and a buffer, net1, a few hundred ps behind) and stays
+//    on until pdq falls, which is after the runt; whatever the runt clocks in,
+//    the clear leaves 0, as it would with no runt;
+//  - pdq has D = 0 and PD as its set: while PD is high the runt does nothing to
+//    it; after a PD pulse shorter than the gate's opening, the runt is E1, or E1
+//    is the next edge, and a metastable pdq is the synchroniser's first stage,
+//    which run samples one T later: the case of PD falling at a CLK edge.
+// Transistor-level runs of the routed netlist at tt (30 scratch runs, not a
+// bench): PD pulses of 0.18 and 0.63 ns, stepped across CLK's rise down to 1 ps,
+// gave gclk a whole pulse, one up to 0.19 ns late, or none; net1's pulse was
+// 0.7 ns at the shortest; every run restarted (en_bias again at E6, READY low).
 
 module rqm_seq (
   input  logic CLK,

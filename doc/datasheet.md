@@ -500,7 +500,9 @@ READY's flop is set and nothing clears, the state is a fixed point and the gate 
 READY the flops and the clock tree (clkbuf_2, all of it behind the gate in the routed netlist)
 stop switching, and only the gate cell sees CLK. PD reopens it at once (it sets the PD flop,
 which raises the synchronous clear); in power-down the gate is open and the clock runs into the
-flops. The gate changes no timing below: READY still rises 57..58 clocks after PD falls.
+flops. A PD edge that brings the enable to the gate at CLK's rise can give the gated clock a
+late or runt pulse; it is harmless, since the PD flop is already set and holds every other flop
+cleared past it (rtl/rqm_seq.sv's header says why, with the transistor-level runs behind it). The gate changes no timing below: READY still rises 57..58 clocks after PD falls.
 
 Timeline (rtl/rqm_seq.sv's header; CLK = 32 MHz, T = 31.25 ns, phi = time from PD's fall to the
 first clock rise that meets the PD flop's recovery time, 0 < phi <= T). An output set at count N
