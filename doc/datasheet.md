@@ -542,8 +542,8 @@ bench.
 
 ## Local loops
 
-The macro has no amplifier, but five kinds of local loop: a diode whose gate is the top of its
-own cascode (the input's receivers IX, IY and folds fx, fy, the feed's PMOS diode on g, the
+The macro has no amplifier, but three kinds of local loop: a diode whose gate is the top of
+its own cascode (the input's receivers IX, IY and folds fx, fy, the feed's PMOS diode on g, the
 output mirror's diode on e1), the lifted reference diode on t and the vbni replica. Each is
 read by the loops bench (benches/loops.sp) as the peaking of its own small-signal transfer,
 with both inputs at -10 uA and at +10 uA (the receivers at 10 and at 30 uA), from 1 kHz to
@@ -595,8 +595,8 @@ and the wire loads), inputs at -10 / +10 uA; the fold's diode carries 15 uA at I
 5 uA at +10. The receivers' Q hardly moves with their current: g_b and g_c grow together and C_S
 with them. The small figures above zero are not the loops' own: they peak at 0.7..1 MHz, where
 the vbp line (22 pF, 100 uS) has its pole and the signal, coupled into vbp through the static
-sources' gate-drain capacitance, moves them (200 pF more on vbp took them to 0.2 MHz and 0.003 dB, a
-scratch run at tt). The bench sees a loop that loses its damping: in scratch runs at tt, 2 pF
+sources' gate-drain capacitance, moves them (200 pF more on vbp took them to 0.2 MHz and
+0.003 dB, a scratch run at tt). The bench sees a loop that loses its damping: in scratch runs at tt, 2 pF
 more on rx read 1.57 dB (Ix = -10 uA), on rfx 3.9 / 5.5 dB, on s1 6.1 dB; 5 pF on li read 0 dB,
 as the bound says. One reading the bench needs: the input cascodes' gate line vbni follows the
 signal above its 4.8 MHz pole (at 20..50 MHz by 39..54 % of a copy cascode's source swing), so
