@@ -5,7 +5,9 @@
 * 10 MOhm || 0.5 pF, returned to 0.9 V); IBIAS 10 uA || 10 MOhm; IOUT into a kit MIM of 1 pF
 * and a kit res_high_po of 5 kOhm to 0.9 V, ammeter vterm in the resistor's branch. One more
 * 0 V ammeter, vpin, sits at the macro's IOUT pin: the ac fit reads the macro's own current.
-* 1. DC: the 21 x 21 grid of Ix, Iy in -10..10 uA -> tr_grid.dat (ix iy iterm vix viy)
+* 1. DC: the fit grid, Ix and Iy each at -9.5, -5.7, -1.9, 1.9, 5.7, 9.5 uA (6 x 6, none of them
+*    a point of the 21 x 21 grid the model is judged on, measure.fit's FIT_UA) -> tr_fit.dat
+*    (ix iy iterm vix viy)
 * 2. ac: Ix driven (Iy = 10 uA) at Ix = -10, 0, +10 uA, then Iy driven (Ix = 10 uA) at
 *    Iy = -10, 0, +10 uA, 10 kHz..1 GHz -> tr_ac.dat, one block a run
 *    (f, hr hi = i(vpin) per A of drive, tr ti = i(vterm) per A, ixdc, iydc, drive 1 = x 2 = y,
@@ -33,13 +35,13 @@ vterm tm vr 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc iix -10u 10u 1u iiy -10u 10u 1u
+dc iix -9.5u 9.55u 3.8u iiy -9.5u 9.55u 3.8u
 let vix = v(ix)
 let viy = v(iy)
 let ix = i(vsx)
 let iy = i(vsy)
 let iterm = i(vterm)
-wrdata tr_grid.dat ix iy iterm vix viy
+wrdata tr_fit.dat ix iy iterm vix viy
 * ac: x driven at three Ix, then y driven at three Iy; every run appended as a block
 set appendwrite
 set pts = ( -10u 0 10u )

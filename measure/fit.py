@@ -1,15 +1,17 @@
 """Fit of the Verilog-A model's parameters (model/rqm.va) from transistor runs.
 
-The DC grid (21 x 21, Ix and Iy each -10..10 uA, every pair once) gives the product's
-parameters and the pins' laws; the ac runs give the pins' capacitances and the output pole.
+The fit never sees the 21 x 21 grid (Ix and Iy each -10..10 uA in 1 uA steps) that the model is
+judged on (row model_agreement): its DC points are a coarse product grid off those points
+(FIT_UA: +-1.9, +-5.7, +-9.5 uA), which gives the product's parameters and the pins' laws; the
+ac runs give the pins' capacitances, the shared output pole pair and each squarer's path.
 
     python -m measure.fit GRID [AC] [--card FILE]
 
 GRID: a wrdata file with ix, iy (A, the ideal sources' currents), iterm (A, out of the
-macro into its termination), vix, viy (V, the pins). AC: a wrdata file of ac runs, one block
-a run, with hr, hi (the macro's output current per A of drive), ixdc, iydc (A) and drive
-(1 = Ix driven, 2 = Iy driven). Prints the parameters as figures; --card writes them as an
-ngspice .model card for the OSDI device. The ac file also holds zr, zi: the driven pin's
+macro into its termination), vix, viy (V, the pins), on the fit grid. AC: a wrdata file of ac
+runs, one block a run, with hr, hi (the macro's output current per A of drive), ixdc, iydc (A)
+and drive (1 = Ix driven, 2 = Iy driven). Prints the parameters as figures; --card writes them
+as an ngspice .model card for the OSDI device. The ac file also holds zr, zi: the driven pin's
 voltage per A of drive.
 
 The bench's Norton sources (ideal || R_SRC to V_RET) send the pin (V_RET - v)/R_SRC besides
@@ -26,7 +28,10 @@ from measure import MeasureError, column, print_figures, read_blocks, run
 IB = 10e-6            # A, the scale current of the design equation
 IFS = 10e-6           # A, full-scale input
 FULL_SCALE = 5e-6     # A, the output at full-scale inputs
-GRID_UA = np.arange(-10, 11)
+GRID_UA = np.arange(-10, 11)          # the comparison grid (row model_agreement)
+FIT_UA = np.array([-9.5, -5.7, -1.9, 1.9, 5.7, 9.5])   # the fit grid (benches/model_tr.sp)
+FIT_MIN_LEVELS = 4    # least levels of each input on a fit grid (up to cubic in each)
+PIN_UMIN = 0.1        # the pin law's tangent below 1 + I/p = PIN_UMIN (model/rqm.va's UMIN)
 QUANTUM = 1e-10       # A, grid inputs are identified to 0.1 nA
 R_SRC = 10e6          # Ohm, the bench's source resistance at each input pin
 V_RET = 0.9           # V, its return level
@@ -51,23 +56,52 @@ def _keys(i):
     return np.round(np.asarray(i) / QUANTUM).astype(np.int64)
 
 
-def check_grid(ix, iy, *others):
-    """The full 21 x 21 grid of -10..10 uA, each pair once, all values finite."""
-    arrays = [np.asarray(a, dtype=float) for a in (ix, iy, *others)]
+def _columns(*arrays):
+    """Equal-length, one-dimensional, finite float arrays."""
+    arrays = [np.asarray(a, dtype=float) for a in arrays]
     shape = arrays[0].shape
     if arrays[0].ndim != 1 or any(a.shape != shape for a in arrays):
         raise MeasureError("grid columns differ in length or are not one-dimensional")
-    if shape[0] != len(GRID_UA) ** 2:
-        raise MeasureError(f"{shape[0]} grid points, expected {len(GRID_UA) ** 2}")
     for a in arrays:
         if not np.all(np.isfinite(a)):
             raise MeasureError("non-finite value in the grid")
+    return arrays
+
+
+def check_grid(ix, iy, *others):
+    """The full 21 x 21 grid of -10..10 uA, each pair once, all values finite."""
+    arrays = _columns(ix, iy, *others)
+    if arrays[0].shape[0] != len(GRID_UA) ** 2:
+        raise MeasureError(f"{arrays[0].shape[0]} grid points, expected {len(GRID_UA) ** 2}")
     kx, ky = _keys(arrays[0]), _keys(arrays[1])
-    if len(set(zip(kx.tolist(), ky.tolist()))) != shape[0]:
+    if len(set(zip(kx.tolist(), ky.tolist()))) != len(kx):
         raise MeasureError("repeated (ix, iy) points in the grid")
     want = set(_keys(GRID_UA * 1e-6).tolist())
     if set(kx.tolist()) != want or set(ky.tolist()) != want:
         raise MeasureError("the inputs are not the grid -10..10 uA in 1 uA steps")
+    return arrays
+
+
+def check_fit_grid(ix, iy, *others):
+    """A fit grid: every pair of FIT_MIN_LEVELS or more levels of each input once, both signs
+    of each, all values finite, and no point on the comparison grid (GRID_UA x GRID_UA)."""
+    arrays = _columns(ix, iy, *others)
+    kx, ky = _keys(arrays[0]), _keys(arrays[1])
+    pairs = set(zip(kx.tolist(), ky.tolist()))
+    if len(pairs) != len(kx):
+        raise MeasureError("repeated (ix, iy) points in the fit grid")
+    lx, ly = sorted(set(kx.tolist())), sorted(set(ky.tolist()))
+    if min(len(lx), len(ly)) < FIT_MIN_LEVELS:
+        raise MeasureError(f"a fit grid needs at least {FIT_MIN_LEVELS} levels of each input, "
+                           f"not {len(lx)} x {len(ly)}")
+    if len(pairs) != len(lx) * len(ly):
+        raise MeasureError(f"{len(pairs)} points, not the {len(lx)} x {len(ly)} product grid")
+    if min(lx[0], ly[0]) >= 0 or max(lx[-1], ly[-1]) <= 0:
+        raise MeasureError("a fit grid needs both signs of each input")
+    on = set(_keys(GRID_UA * 1e-6).tolist())
+    if any(x in on and y in on for x, y in pairs):
+        raise MeasureError("a fit point lies on the 21 x 21 comparison grid: the agreement "
+                           "would not be out of sample")
     return arrays
 
 
@@ -84,13 +118,60 @@ def product(params, ix, iy):
     return out + params[CURVATURE] * ix * iy * (ix ** 2 + iy ** 2) / (2 * IB * IFS ** 2)
 
 
+def pin_law(v0, r, p, i):
+    """A pin's voltage (V) at current i (A): v0 + 2 r p (sqrt(1 + i/p) - 1), the receiver
+    diode's square law with slope r at i = 0, on its tangent where 1 + i/p < PIN_UMIN."""
+    i = np.asarray(i, dtype=float)
+    u = 1 + i / p
+    root = 2 * r * p * (np.sqrt(np.maximum(u, PIN_UMIN)) - 1)
+    tangent = 2 * r * p * (np.sqrt(PIN_UMIN) - 1) + r / np.sqrt(PIN_UMIN) * (i - p * (PIN_UMIN - 1))
+    return v0 + np.where(u >= PIN_UMIN, root, tangent)
+
+
+def pin_voltage(params, tag, i):
+    """The pin `tag` ('x' or 'y') of fitted params, at current i (A)."""
+    return pin_law(params[f"v{tag}0"], params[f"r{tag}"], params[f"p{tag}"], i)
+
+
+def pin_resistance(params, tag, i):
+    """Small-signal resistance of a pin (Ohm) at pin current i (A)."""
+    r, p = params[f"r{tag}"], params[f"p{tag}"]
+    return r / np.sqrt(np.maximum(1 + np.asarray(i, dtype=float) / p, PIN_UMIN))
+
+
+def fit_pin(i, v, tag="x"):
+    """(v0, r, p) of the pin law fitted to currents i (A) and voltages v (V), and the worst
+    error (V). The receiver's current p must stay above (1 - PIN_UMIN) of |i| on the data, so
+    the fitted points lie on the square law, not on its tangent."""
+    from scipy.optimize import least_squares
+
+    i, v = np.asarray(i, dtype=float), np.asarray(v, dtype=float)
+    if np.ptp(i) == 0:
+        raise MeasureError(f"pin {tag}: no spread of current")
+    c2, c1, c0 = np.polyfit(i, v, 2)
+    if not c1 > 0:
+        raise MeasureError(f"pin {tag}: slope {c1:.4g} Ohm, not a receiver")
+    lo = max(1e-6, float(-i.min()) / (1 - PIN_UMIN) * 1.0001)
+    # a square law's p from the quadratic's bend, v'' = -r/(2p), where it bends that way
+    p0 = min(max(-c1 / (4 * c2) if c2 < 0 else 1e-3, lo * 1.5), 1e-3)
+    scale = np.array([1.0, 1e3, 1e-5])
+    sol = least_squares(lambda q: pin_law(q[0], q[1], q[2], i) - v,
+                        x0=[c0, c1, p0], x_scale=scale,
+                        bounds=([-np.inf, 1.0, lo], [np.inf, 1e9, 1.0]))
+    v0, r, p = (float(x) for x in sol.x)
+    if not sol.success or not r > 0 or not p > lo * 0.9999:
+        raise MeasureError(f"pin {tag}: the square law does not fit ({sol.message})")
+    return v0, r, p, float(np.abs(pin_law(v0, r, p, i) - v).max())
+
+
 def fit_grid(ix, iy, iterm, vix, viy):
-    """The product's and the pins' parameters (SI units) and the fit's worst residual.
+    """The product's and the pins' parameters (SI units) from a fit grid (check_fit_grid),
+    and the fit's worst in-sample residual.
 
     Returns (params, figures): params as model/rqm.va names them; figures with the
-    residual's worst point as a share of full scale (%FS).
+    residual's worst point on the fit grid as a share of full scale (%FS).
     """
-    ix, iy, iterm, vix, viy = check_grid(ix, iy, iterm, vix, viy)
+    ix, iy, iterm, vix, viy = check_fit_grid(ix, iy, iterm, vix, viy)
     px, py = pin_currents(ix, iy, vix, viy)
     cols = [px ** a * py ** b / s for a, b, s in TERMS.values()]
     cols.append(px * py * (px ** 2 + py ** 2) / (2 * IB * IFS ** 2))
@@ -104,39 +185,60 @@ def fit_grid(ix, iy, iterm, vix, viy):
         raise MeasureError(f"fitted gain {params['g']:.4g}: the grid holds no product")
     resid = iterm - product(params, px, py)
     for tag, v, i in (("x", vix, px), ("y", viy, py)):
-        if np.ptp(i) == 0:
-            raise MeasureError(f"pin {tag}: no spread of current")
-        c2, c1, c0 = np.polyfit(i, v, 2)
-        params[f"v{tag}0"], params[f"r{tag}1"], params[f"r{tag}2"] = c0, c1, c2
-        if not c1 > 0:
-            raise MeasureError(f"pin {tag}: slope {c1:.4g} Ohm, not a receiver")
-        pin_err = np.abs(np.polyval((c2, c1, c0), i) - v).max()
-        params[f"_pin_{tag}_err_mv"] = float(pin_err * 1e3)
+        v0, r, p, err = fit_pin(i, v, tag)
+        params[f"v{tag}0"], params[f"r{tag}"], params[f"p{tag}"] = v0, r, p
+        params[f"_pin_{tag}_err_mv"] = err * 1e3
     worst = int(np.argmax(np.abs(resid)))
     figures = {
         "fit_resid_pct_fs": float(np.abs(resid[worst]) / FULL_SCALE * 100),
         "fit_resid_ix_ua": float(ix[worst] * 1e6),
         "fit_resid_iy_ua": float(iy[worst] * 1e6),
+        "fit_points": float(len(ix)),
+        "pin_fit_err_mv": max(params["_pin_x_err_mv"], params["_pin_y_err_mv"]),
     }
     return params, figures
 
 
-def pin_resistance(params, tag, i):
-    """Small-signal resistance of a pin (Ohm) at pin current i (A)."""
-    return params[f"r{tag}1"] + 2 * params[f"r{tag}2"] * i
+def path_weights(params, drive, ix, iy):
+    """The small-signal shares of squarer 1's path, squarer 2's and the rest in the output's
+    response to the driven input (1 = x, 2 = y) at the operating point ix, iy (A); they sum
+    to 1. Squarer i's excess is g s^2/(8 Ib) + ecu s^4/(16 Ib Ifs^2), s = Ix +- Iy."""
+    if drive not in (1, 2):
+        raise MeasureError(f"drive {drive}: 1 (x) or 2 (y)")
+    g, ecu = params["g"], params[CURVATURE]
+
+    def ds(s):
+        return g * s / (4 * IB) + ecu * s ** 3 / (4 * IB * IFS ** 2)
+    d1 = ds(ix + iy)
+    d2 = ds(ix - iy) * (1 if drive == 1 else -1)
+    h = 1e-9
+    if drive == 1:
+        total = (product(params, ix + h, iy) - product(params, ix - h, iy)) / (2 * h)
+    else:
+        total = (product(params, ix, iy + h) - product(params, ix, iy - h)) / (2 * h)
+    if abs(total) < 1e-3:
+        raise MeasureError(f"no small-signal product at Ix = {ix * 1e6:g}, Iy = {iy * 1e6:g} uA "
+                           f"for drive {drive}: the paths' shares are undefined")
+    return d1 / total, -d2 / total, (total - d1 + d2) / total
 
 
 def ac_model(params, f, drive, ix, iy, c_src=C_SRC):
     """The model's output current per A of drive (complex, shape of f; 1 at DC): the driven
-    pin's pole, the output's pole pair and its all-pass, as model/rqm.va has them."""
+    pin's pole, then the two squarers' paths and the rest in their small-signal shares at the
+    operating point, then the shared pole pair, as model/rqm.va has them."""
     tag, i = ("x", ix) if drive == 1 else ("y", iy)
     r = pin_resistance(params, tag, i)
     s = 2j * np.pi * np.asarray(f, dtype=float)
     wo = 2 * np.pi * params["fo"]
     pin = 1 / (1 + s * r * (c_src + params[f"c{tag}"]))
     pair = 1 / (1 + s / (wo * params["qo"]) + (s / wo) ** 2)
-    allpass = (1 - s * params["ta"]) / (1 + s * params["ta"])
-    return pin * pair * allpass
+
+    def allpass(ta):
+        return (1 - s * ta) / (1 + s * ta)
+    w1, w2, w0 = path_weights(params, drive, ix, iy)
+    paths = (w1 * allpass(params["ta1"]) + w2 * allpass(params["ta2"])
+             + w0 * allpass((params["ta1"] + params["ta2"]) / 2))
+    return pin * pair * paths
 
 
 def read_ac(path):
@@ -157,13 +259,15 @@ def read_ac(path):
 
 
 def fit_ac(params, runs, f_max=30e6, f_pin=10e6):
-    """The pins' capacitances cx, cy (F) and the output's fo (Hz), qo, ta (s) from ac runs.
+    """The pins' capacitances cx, cy (F), the shared pole pair fo (Hz), qo and the two
+    squarers' paths ta1, ta2 (s) from ac runs.
 
     A pin's capacitance is what its admittance shows beyond the bench's source (R_SRC ||
     C_SRC), imaginary part over omega, up to f_pin. The output's parameters fit every run's
     response, taken against its value at the lowest frequency (the model's likewise), up to
-    f_max. Both drives must be there. Returns the updated params and figures: the fit's
-    worst magnitude error (dB) and phase error (degrees) up to f_max.
+    f_max; the runs must hold operating points where each squarer's path dominates. Both
+    drives must be there. Returns the updated params and figures: the fit's worst magnitude
+    error (dB) and phase error (degrees) up to f_max.
     """
     from scipy.optimize import least_squares
 
@@ -198,9 +302,13 @@ def fit_ac(params, runs, f_max=30e6, f_pin=10e6):
         if not c >= 0:
             raise MeasureError(f"pin {tag}: capacitance {c:.3g} F, not a pin")
         params[f"c{tag}"] = c
+    shares = np.array([path_weights(params, d, x, y)[:2] for _, _, x, y, d in data])
+    if shares[:, 0].max() < 0.75 or shares[:, 1].max() < 0.75:
+        raise MeasureError("the ac runs hold no operating point where one squarer's path "
+                           "carries most of the signal: ta1 and ta2 cannot be told apart")
 
     def resid(p):
-        trial = dict(params, fo=p[0] * 1e6, qo=p[1], ta=p[2] * 1e-9)
+        trial = dict(params, fo=p[0] * 1e6, qo=p[1], ta1=p[2] * 1e-9, ta2=p[3] * 1e-9)
         out = []
         for f, hn, ixdc, iydc, drive in data:
             m = ac_model(trial, f, drive, ixdc, iydc)
@@ -208,10 +316,11 @@ def fit_ac(params, runs, f_max=30e6, f_pin=10e6):
             out.extend([e.real, e.imag])
         return np.concatenate(out)
 
-    sol = least_squares(resid, x0=[30.0, 0.6, 2.0], bounds=([0.1, 0.1, 0], [1e4, 10, 1e3]))
+    sol = least_squares(resid, x0=[30.0, 0.6, 3.0, 2.0],
+                        bounds=([0.1, 0.1, 0, 0], [1e4, 10, 1e3, 1e3]))
     if not sol.success:
         raise MeasureError(f"ac fit did not converge: {sol.message}")
-    params.update(fo=sol.x[0] * 1e6, qo=sol.x[1], ta=sol.x[2] * 1e-9)
+    params.update(fo=sol.x[0] * 1e6, qo=sol.x[1], ta1=sol.x[2] * 1e-9, ta2=sol.x[3] * 1e-9)
     worst_db = worst_deg = 0.0
     for f, hn, ixdc, iydc, drive in data:
         m = ac_model(params, f, drive, ixdc, iydc)
@@ -235,7 +344,7 @@ def bandwidth(f, h):
 
 
 PARAM_ORDER = ["g", "ioff", "fx", "fy", "exx", "eyy", "exxy", "exyy", "ecu",
-               "vx0", "rx1", "rx2", "vy0", "ry1", "ry2", "cx", "cy", "fo", "qo", "ta"]
+               "vx0", "rx", "px", "vy0", "ry", "py", "cx", "cy", "fo", "qo", "ta1", "ta2"]
 
 
 def model_card(params, name="rqm_fit"):
@@ -267,11 +376,12 @@ def figures_of(params):
         "exxy_pct": params["exxy"] * 100,
         "exyy_pct": params["exyy"] * 100,
         "ecu_pct": params["ecu"] * 100,
-        "vx0_v": params["vx0"], "rx1_kohm": params["rx1"] / 1e3,
-        "vy0_v": params["vy0"], "ry1_kohm": params["ry1"] / 1e3,
+        "vx0_v": params["vx0"], "rx_kohm": params["rx"] / 1e3, "px_ua": params["px"] * 1e6,
+        "vy0_v": params["vy0"], "ry_kohm": params["ry"] / 1e3, "py_ua": params["py"] * 1e6,
         **({"cx_pf": params["cx"] * 1e12, "cy_pf": params["cy"] * 1e12,
             "fo_mhz": params["fo"] / 1e6, "qo": params["qo"],
-            "ta_ns": params["ta"] * 1e9} if "fo" in params else {}),
+            "ta1_ns": params["ta1"] * 1e9, "ta2_ns": params["ta2"] * 1e9}
+           if "fo" in params else {}),
     }
 
 

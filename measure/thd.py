@@ -2,7 +2,10 @@
 
 Exactly `periods` whole periods of the fundamental from t = start are resampled
 uniformly (linear interpolation), the mean removed, and the DFT taken: harmonic h
-of the fundamental sits at bin h*periods of the window.
+of the fundamental sits at bin h*periods of the window. The second harmonic's phase is
+read against the fundamental's, phi2 - 2 phi1 of the cosine series (0..360 degrees): it does
+not move with the window's start or the record's delay, and turns by 180 degrees when the
+second harmonic changes sign (a sine 1 with a sine 2 in phase gives 90 degrees).
 
     python -m measure.thd FILE [--f0 1e6] [--start 3e-6] [--periods 4]
 
@@ -21,7 +24,8 @@ FUND_FLOOR = 0.1e-6    # A, below this fundamental the output is dead
 
 
 def thd(t, i, f0=1e6, start=3e-6, periods=4):
-    """THD (%), 2nd and 3rd harmonics (% of fundamental), fundamental amplitude (uA)."""
+    """THD (%), 2nd and 3rd harmonics (% of fundamental), the 2nd's phase against the
+    fundamental (degrees, 0..360), fundamental amplitude (uA)."""
     t, i = check_time(t, i)
     if f0 <= 0 or periods < 1 or int(periods) != periods:
         raise MeasureError("f0 must be positive and periods a whole number")
@@ -42,9 +46,11 @@ def thd(t, i, f0=1e6, start=3e-6, periods=4):
         raise MeasureError(f"fundamental {amp[1] * 1e6:.3g} uA below "
                            f"{FUND_FLOOR * 1e6:g} uA: dead output")
     harm = np.array([amp[h] for h in range(2, HARMONICS + 1)])
+    phase2 = np.angle(spectrum[2 * periods]) - 2 * np.angle(spectrum[periods])
     return {
         "thd_pct": float(100 * np.sqrt(np.sum(harm ** 2)) / amp[1]),
         "h2_pct": float(100 * amp[2] / amp[1]),
+        "h2_phase_deg": float(np.degrees(phase2) % 360),
         "h3_pct": float(100 * amp[3] / amp[1]),
         "fund_ua": float(amp[1] * 1e6),
     }

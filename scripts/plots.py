@@ -436,7 +436,8 @@ def read_csv(path, names):
 
 
 # The lock-in record of benches/lockin.sp (measure.lockin.RECORD): a 0.1 uA tone at 10 kHz,
-# a +-10 uA square reference, 1000 whole periods measured.
+# a +-10 uA square reference, 1000 whole periods measured; the curve is the first noise seed's
+# record (lockin.csv), the bench prints the error's mean and spread over all its seeds.
 LOCKIN_AMP_UA = 0.1
 LOCKIN_F0 = 10e3
 LOCKIN_PERIODS = 1000
@@ -446,7 +447,8 @@ LOCKIN_IREF = 10e-6
 def lockin(sheet, out, figs):
     d = run_dir(sheet, "lockin", "lockin", TT)
     f = figures_of(os.path.join(d, "command.log"))
-    for name in ("amp_ua", "amp_err_pct", "periods", "record_ms", "model_gain",
+    for name in ("amp_seed1_ua", "amp_err_pct", "amp_err_sd_pct", "ideal_err_pct",
+                 "macro_err_pct", "seeds", "periods", "record_ms", "model_gain",
                  "model_offset_ua"):
         figs[f"lockin_{name}"] = need(f, name, d)
     k, _t_end, mean, running = read_csv(os.path.join(d, "lockin.csv"),
@@ -454,9 +456,9 @@ def lockin(sheet, out, figs):
     if figs["lockin_periods"] != LOCKIN_PERIODS or len(k) != LOCKIN_PERIODS \
             or np.any(k != np.arange(1, LOCKIN_PERIODS + 1)):
         raise PlotError(f"{d}/lockin.csv: periods are not 1..{LOCKIN_PERIODS}")
-    if not math.isclose(running[-1], figs["lockin_amp_ua"], rel_tol=1e-5):
+    if not math.isclose(running[-1], figs["lockin_amp_seed1_ua"], rel_tol=1e-5):
         raise PlotError(f"{d}: lockin.csv ends at {running[-1]:.6g} uA, the bench printed "
-                        f"amp_ua = {figs['lockin_amp_ua']:.6g}")
+                        f"amp_seed1_ua = {figs['lockin_amp_seed1_ua']:.6g}")
     tw, iw = read_csv(os.path.join(d, "lockin_wave.csv"), ("t_us", "iterm_ua"))
     if len(tw) < 500 or np.any(np.diff(tw) <= 0):
         raise PlotError(f"{d}/lockin_wave.csv: not three periods of a rising time scale")
@@ -481,15 +483,17 @@ def lockin(sheet, out, figs):
     a.set_ylabel("Iout, termination current (uA)")
     a.set_title("output, three reference periods (tone's share: 0.05 uA peak)", fontsize=9)
     a.grid(alpha=0.3)
-    b.semilogx(k, running, "-", color="C0", lw=1.4, label="mean over the first N periods")
+    b.semilogx(k, running, "-", color="C0", lw=1.4, label="seed 1: mean over the first N periods")
     b.axhline(LOCKIN_AMP_UA, color="C3", lw=0.8, ls="--", label="true amplitude 0.1 uA")
     span = max(0.1, 1.1 * float(np.max(np.abs(running - LOCKIN_AMP_UA))))
     b.set_ylim(LOCKIN_AMP_UA - span, LOCKIN_AMP_UA + span)
     b.set_xlim(1, LOCKIN_PERIODS)
     b.set_xlabel("reference periods averaged, N (100 us each)")
     b.set_ylabel("recovered amplitude (uA)")
-    b.set_title(f"recovered tone: {figs['lockin_amp_ua']:.4f} uA over {LOCKIN_PERIODS} "
-                f"periods ({figs['lockin_amp_err_pct']:+.2f} %)", fontsize=9)
+    b.set_title(f"seed 1: {figs['lockin_amp_seed1_ua']:.4f} uA over {LOCKIN_PERIODS} periods "
+                f"({(figs['lockin_amp_seed1_ua'] / LOCKIN_AMP_UA - 1) * 100:+.2f} %); "
+                f"{figs['lockin_seeds']:.0f} seeds: {figs['lockin_amp_err_pct']:+.2f} "
+                f"+- {figs['lockin_amp_err_sd_pct']:.2f} %", fontsize=9)
     b.grid(alpha=0.3, which="both")
     b.legend(fontsize=7, loc="upper right")
     fig.tight_layout()

@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.lockin import IB, measure_file, recover
+from measure.lockin import (IB, measure_file, noise_points, recover, spread,
+                            write_points)
 
 ROOT = Path(__file__).resolve().parents[1]
 U = 1e-6
@@ -92,7 +93,7 @@ def test_file_and_command_line(tmp_path):
     t, it = record()
     path = tmp_path / "lockin.dat"
     rows = "\n".join(f"{a: .12e} {b: .12e} {0: .3e}" for a, b in zip(t, it))
-    path.write_text("time iterm iy\n" + rows + "\n")
+    path.write_text("time iterm v(out)\n" + rows + "\n")
     out = measure_file(path, F0, A, IREF, 0.2e-3, 200, csv=tmp_path / "l.csv")
     assert out["amp_err_pct"] == pytest.approx(0, abs=0.2)
     assert len((tmp_path / "l.csv").read_text().splitlines()) == 201
@@ -106,3 +107,74 @@ def test_file_and_command_line(tmp_path):
     r = subprocess.run([sys.executable, "-m", "measure.lockin", str(path)], cwd=ROOT,
                        capture_output=True, text=True)
     assert r.returncode != 0
+
+
+def pins_record(gain=1.0, offset=0.0, t_end=20.2e-3, dt=0.25e-6):
+    """Pin currents (tone + an off-bin interferer near the reference, times the reference)
+    and a macro output of the given gain and offset on them."""
+    t = np.arange(0, t_end + dt / 2, dt)
+    ix = A * np.sin(2 * np.pi * F0 * t) + 0.3 * U * np.sin(2 * np.pi * 10.2537e3 * t)
+    iy = IREF * np.where((t * F0) % 1 < 0.5, 1.0, -1.0)
+    return t, gain * ix * iy / (2 * IB) + offset, ix, iy
+
+
+def write_pins(path, t, it, ix, iy, names=("time", "iterm", "ix", "iy")):
+    rows = "\n".join(" ".join(f"{v: .12e}" for v in r) for r in zip(t, it, ix, iy))
+    path.write_text(" ".join(names) + "\n" + rows + "\n")
+    return path
+
+
+def test_macro_share_is_the_reading_less_the_ideal(tmp_path):
+    # an ideal macro reads what the ideal multiplier reads: no share, whatever the leak
+    p = write_pins(tmp_path / "a.dat", *pins_record())
+    out = measure_file(p, F0, A, IREF, 0.2e-3, 200)
+    assert abs(out["ideal_err_pct"]) > 0.5           # the interferer leaks, off the bins
+    assert out["macro_err_pct"] == pytest.approx(0, abs=1e-9)
+    # a macro 2 % low reads 2 % low against the ideal, to the leak's share of it
+    p = write_pins(tmp_path / "b.dat", *pins_record(gain=0.98))
+    out = measure_file(p, F0, A, IREF, 0.2e-3, 200)
+    assert out["macro_err_pct"] == pytest.approx(-2 * (1 + out["ideal_err_pct"] / 100), rel=1e-6)
+    # an output offset of +1 nA reads pi Ib 1 nA / Iref / A = +3.14 %
+    p = write_pins(tmp_path / "c.dat", *pins_record(offset=1e-9))
+    out = measure_file(p, F0, A, IREF, 0.2e-3, 200)
+    assert out["macro_err_pct"] == pytest.approx(np.pi * IB * 1e-9 / IREF / A * 100, rel=1e-3)
+
+
+def test_one_pin_current_alone_fails(tmp_path):
+    t, it, ix, iy = pins_record()
+    p = tmp_path / "d.dat"
+    rows = "\n".join(f"{a: .12e} {b: .12e} {c: .12e}" for a, b, c in zip(t, it, ix))
+    p.write_text("time iterm ix\n" + rows + "\n")
+    with pytest.raises(MeasureError, match="without the other"):
+        measure_file(p, F0, A, IREF, 0.2e-3, 200)
+
+
+def test_noise_points_repeat_by_seed_and_have_their_sigma(tmp_path):
+    t, v = noise_points(3, 0.1 * U, 5e-6, 100.2e-3)
+    t2, v2 = noise_points(3, 0.1 * U, 5e-6, 100.2e-3)
+    _, v3 = noise_points(4, 0.1 * U, 5e-6, 100.2e-3)
+    assert np.array_equal(v, v2) and not np.array_equal(v, v3)
+    assert len(t) == 20041 and t[0] == 0 and t[-1] >= 100.2e-3
+    assert np.allclose(np.diff(t), 5e-6)
+    assert np.std(v) == pytest.approx(0.1 * U, rel=0.03)
+    assert abs(np.mean(v)) < 0.01 * U
+    path = tmp_path / "n.txt"
+    write_points(path, t, v)
+    back = np.loadtxt(path)
+    assert back.shape == (len(t), 2)
+    assert np.allclose(back[:, 1], v, rtol=1e-5)
+
+
+@pytest.mark.parametrize("bad", [(-1, 0.1 * U, 5e-6, 1e-3), (1.5, 0.1 * U, 5e-6, 1e-3),
+                                 (1, 0.0, 5e-6, 1e-3), (1, 0.1 * U, 5e-6, 1e-6)])
+def test_noise_points_refuse_bad_settings(bad):
+    with pytest.raises(MeasureError):
+        noise_points(*bad)
+
+
+def test_spread_of_known_values_and_of_too_few():
+    assert spread([1.0, 3.0]) == pytest.approx((2.0, np.sqrt(2)))
+    assert spread([-0.5, -1.5, -1.0]) == pytest.approx((-1.0, 0.5))
+    for bad in ([], [1.0], [1.0, np.nan]):
+        with pytest.raises(MeasureError):
+            spread(bad)

@@ -41,6 +41,21 @@ def test_known_second_and_third():
     assert f["fund_ua"] == pytest.approx(8.0, rel=1e-4)
 
 
+def test_second_harmonic_phase_against_the_fundamental():
+    # sin 1 with sin 2 in phase: phi2 - 2 phi1 of the cosine series is 90 degrees
+    t, i = record({1: (8 * U, 0.0), 2: (0.08 * U, 0.0)})
+    assert thd(t, i)["h2_phase_deg"] == pytest.approx(90, abs=0.05)
+    # the whole record later by 0.3 rad of the fundamental: unchanged
+    t, i = record({1: (8 * U, 0.3), 2: (0.08 * U, 0.6)})
+    assert thd(t, i)["h2_phase_deg"] == pytest.approx(90, abs=0.05)
+    # the second harmonic's sign swapped: 180 degrees away
+    t, i = record({1: (8 * U, 0.3), 2: (-0.08 * U, 0.6)})
+    assert thd(t, i)["h2_phase_deg"] == pytest.approx(270, abs=0.05)
+    # the second 45 degrees late against twice the fundamental
+    t, i = record({1: (8 * U, 0.0), 2: (0.08 * U, -np.pi / 4)})
+    assert thd(t, i)["h2_phase_deg"] == pytest.approx(45, abs=0.05)
+
+
 def test_ninth_counts_and_tenth_does_not():
     t, i = record({1: (8 * U, 0), 9: (0.16 * U, 0), 10: (0.8 * U, 0)})
     f = thd(t, i)
@@ -114,7 +129,7 @@ def test_cli(tmp_path):
     r = cli(p, "--f0", "1e6", "--start", "3e-6", "--periods", "4")
     assert r.returncode == 0, r.stderr
     fig = dict(line.split(" = ") for line in r.stdout.splitlines())
-    assert set(fig) == {"thd_pct", "h2_pct", "h3_pct", "fund_ua"}
+    assert set(fig) == {"thd_pct", "h2_pct", "h2_phase_deg", "h3_pct", "fund_ua"}
     assert float(fig["thd_pct"]) == pytest.approx(1.0, rel=1e-3)
     assert float(fig["fund_ua"]) == pytest.approx(8.0, rel=1e-4)
     r = cli(p, "--start", "4e-6")          # the window ends exactly at the record end

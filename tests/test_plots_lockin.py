@@ -27,8 +27,9 @@ def make_run(sheet, amp_ua=0.1, periods=1000, printed=None, wave_rows=600):
             f.write(f"{t:.3f},{np.sin(2 * np.pi * t / 43):.6f}\n")
     amp = running[-1] if printed is None else printed
     (d / "command.log").write_text(
-        f"amp_ua = {amp:.8g}\namp_err_pct = {(amp / 0.1 - 1) * 100:.6g}\n"
-        f"mean_ua = {mean.mean():.6g}\nperiods = {periods}\nrecord_ms = 100.2\n"
+        f"amp_err_pct = -0.9\namp_err_sd_pct = 0.7\nideal_err_pct = -0.2\n"
+        f"macro_err_pct = -0.7\namp_ua = 0.0991\namp_seed1_ua = {amp:.8g}\nseeds = 8\n"
+        f"periods = {periods}\nrecord_ms = 100.2\n"
         "model_gain = 1.0028\nmodel_offset_ua = 0.00073\n")
     return d
 
@@ -44,6 +45,8 @@ def test_lockin_draws_a_small_png_without_text(tmp_path):
     assert not {"tEXt", "zTXt", "iTXt"} & set(png_chunks(png))
     assert figs["lockin_periods"] == 1000
     assert figs["lockin_model_gain"] == pytest.approx(1.0028)
+    assert figs["lockin_seeds"] == 8
+    assert figs["lockin_amp_err_sd_pct"] == pytest.approx(0.7)
 
 
 def test_lockin_refuses_a_record_that_disagrees_with_the_bench(tmp_path):
@@ -69,4 +72,4 @@ def test_only_draws_the_named_curve(tmp_path):
     out.mkdir()
     assert plots.main([str(tmp_path), str(out), "--only", "lockin"]) == 0
     assert [p.name for p in out.iterdir()] == ["lockin.png"]
-    assert "lockin_amp_ua" in (tmp_path / "figures.txt").read_text()
+    assert "lockin_amp_seed1_ua" in (tmp_path / "figures.txt").read_text()
