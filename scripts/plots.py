@@ -490,7 +490,7 @@ def lockin(sheet, out, figs):
     b.set_xlim(1, LOCKIN_PERIODS)
     b.set_xlabel("reference periods averaged, N (100 us each)")
     b.set_ylabel("recovered amplitude (uA)")
-    b.set_title(f"seed 1: {figs['lockin_amp_seed1_ua']:.4f} uA over {LOCKIN_PERIODS} periods "
+    b.set_title(f"seed 1: {figs['lockin_amp_seed1_ua']:.4f} uA "
                 f"({(figs['lockin_amp_seed1_ua'] / LOCKIN_AMP_UA - 1) * 100:+.2f} %); "
                 f"{figs['lockin_seeds']:.0f} seeds: {figs['lockin_amp_err_pct']:+.2f} "
                 f"+- {figs['lockin_amp_err_sd_pct']:.2f} %", fontsize=9)

@@ -426,57 +426,77 @@ sample.*
 
 ![lock-in record on the model](lockin.png)
 
-*From the **model**, not from transistors: sheet run on 638fe16 of the lockin bench, tt 1.80 V
-27 C (`signoff sim signoff/romquadmult.toml lockin --corner tt_1v80_27c`, make sheet), which
-first fitted model/rqm.va to the transistors at tt (extr. core) and then ran the record on the
-fitted model; drawn from the run's lockin.csv and lockin_wave.csv. Left: the termination current
-over three reference periods from 0.2 ms. Right: the tone's amplitude recovered from the first N
-periods. The sheet run's record is the signoff run's lockin record at tt figure for figure
-(-0.7508 % in both, and the same fitted card).*
+*From the **model**, not from transistors: the lockin bench at tt 1.80 V 27 C (`signoff sim
+signoff/romquadmult.toml lockin --corner tt_1v80_27c --samples 0 -j 1`, on commit 547dfd9 with
+the netlists of 3f12d59; 2026-12-25), which first fitted model/rqm.va to the transistors at tt
+(extr. core; the fit of the [Verilog-A model](#verilog-a-model) section) and then ran the record
+on the fitted model once for each of eight noise seeds; drawn by `scripts/plots.py ... --only
+lockin` from the run's lockin.csv and lockin_wave.csv, which are the first seed's. Left: the
+termination current over three reference periods from 0.2 ms. Right: the tone's amplitude
+recovered from the first N periods of that seed's record.*
 
 The record (benches/lockin.sp, measured by measure/lockin.py): IX carries the sensor tone,
-0.1 uA peak (1 % of the full-scale input) at 10 kHz, under interference: 3 uA at 50 Hz (30
-times the tone), 2 uA at 23.3 kHz (20 times) and gaussian noise of 0.1 uA rms with a new value
-every 5 us (trrandom, one fixed seed: every corner sees the same draw). IY is the reference, a
-+-10 uA square at 10 kHz with 100 ns edges, in phase with the tone. Both come through the
-bench's Norton sources, and IOUT drives the kit termination, as in every other bench. 100.2 ms
+0.1 uA peak (1 % of the full-scale input) at 10 kHz, under interference:
+- 3 uA at 50 Hz (mains, 30 times the tone) and 2 uA at 23.3 kHz (20 times): whole cycles in
+  the 100 ms window against every harmonic of the reference, so an ideal multiplier rejects
+  them exactly;
+- 0.3 uA at 10.2537 kHz (3 times the tone, 2.5 % above the reference): 25.37 beats in the
+  window, off its bins;
+- 4 uA at 25.0373 kHz (40 times the tone; with the others IX reaches 9.4 uA, 94 % of full
+  scale, before the noise): 496.27 beats against the reference's third harmonic and 1503.73
+  against its fundamental, off the bins;
+- gaussian noise: values of 0.1 uA rms every 5 us, joined linearly (0.082 uA rms between them),
+  drawn by numpy from each of the seeds 1..8 (measure.lockin.noise_points) and played by an
+  XSPICE filesource, so every corner sees the same eight draws.
+
+IY is the reference, a +-10 uA square at 10 kHz with 100 ns edges, in phase with the tone. Both
+come through the bench's Norton sources and a 0 V ammeter into each pin (the pins' own
+currents are recorded), and IOUT drives the kit termination, as in every other bench. 100.2 ms
 are simulated: two periods to settle, then 1000 whole reference periods are measured. The
 demodulated output is the mean of the termination current over whole periods; a tone A gives a
-mean of (Iref / 2 Ib)(2 / pi) A, so A = pi Ib mean / Iref.
+mean of (Iref / 2 Ib)(2 / pi) A, so A = pi Ib mean / Iref. Beside the model's reading the bench
+takes an ideal multiplier's, Ix Iy / (2 Ib) of the same recorded pin currents over the same
+periods: the difference is the macro's own share, which the window's leak and the noise draw
+leave out.
 
-The output (left) swings 2.5 uA peak to peak, nearly all of it the interference chopped by the
-reference; the tone's own share is 0.05 uA peak. The recovered amplitude (right) is 49 % low
-after 10 periods and 3.9 % high after 100, and after 1000 periods it is 0.09925 uA:
-**lockin.amp_err_pct = -0.75 %** at tt (row lockin_error, reported, no limit; -0.751 % in the
-signoff run of 2026-12-24 on 638fe16, -0.746 % in the signoff run on 16c1bb2, -0.530 % in the
-signoff run of a3e345a). The signoff run on 638fe16 gives +0.25 % at ss and -1.76 % at ff (the
-table above).
+Figures, the lockin bench once at each corner on 547dfd9 (the model fitted to the extr. core at
+that corner; mean and sample standard deviation over the eight seeds):
 
-What this figure is and is not:
-- It is the model's, with the parameters fitted to the transistors at that corner (at tt: gain
-  0.9990 at full scale, g 0.9984, offset 1.15 nA; the [Verilog-A model](#verilog-a-model)
-  below). It tells how the macro's fitted DC law and its fitted linear dynamics carry the
-  record; a transistor-level run of 100 ms was not made.
+| figure | tt 1.80 V 27 C | ss 1.62 V -20 C | ff 1.98 V 85 C |
+|---|---|---|---|
+| amplitude error, mean (%; lockin.amp_err_pct, row lockin_error, reported) | -0.449 | +0.461 | -1.335 |
+| its spread over the seeds (%; row lockin_error_spread) | 0.703 | 0.719 | 0.711 |
+| ideal multiplier on the same pin currents: mean, spread (%) | +0.298, 0.704 | +0.321, 0.707 | +0.352, 0.721 |
+| the macro's share, model less ideal: mean, spread (%; row lockin_macro_share) | -0.747, 0.001 | +0.139, 0.012 | -1.687, 0.010 |
+| the model's full-scale gain g + 2 ecu at that corner | 0.9988 | 1.0150 | 0.9879 |
+
+The first seed's record at tt (the curve): the output swings 5.41 uA peak to peak over the
+three periods drawn, nearly all of it the interference chopped by the reference; the tone's own
+share is 0.05 uA peak. The recovered amplitude is 74 % high after 10 periods and 6.2 % low
+after 100, and after 1000 periods it is 0.09881 uA (-1.19 %); over the eight seeds the error
+runs from -1.40 to +0.68 % (the run's lockin_seeds.csv).
+
+What these figures are and are not:
+- They are the model's, with the parameters fitted to the transistors at that corner. They tell
+  how the macro's fitted DC law and its fitted dynamics carry the record; a transistor-level run
+  of 100 ms was not made.
+- The spread, 0.70..0.72 % at every corner, is the noise draw's, and the ideal multiplier shows
+  the same spread: the macro's share moves by 0.001..0.012 % from seed to seed. The ideal
+  reading's mean, +0.30..+0.35 %, is the window's leak of the two off-bin interferers (+0.29 %
+  from 10.2537 kHz, +0.42 % from 25.0373 kHz for an ideal multiplier on the noiseless sources:
+  a calculation on a 20 ns grid, not a simulation) plus the eight draws' mean (about -0.4 %).
+- The macro's share at tt, -0.747 %, taken apart by calculation from the fitted card (not a
+  simulation): -0.12 % the gain at small Ix (g + ecu, Iy at full scale), -0.56 % the squarers'
+  mismatch exx turning the interference's mean square on IX (14.5 uA^2) into a constant
+  -0.18 nA that the record's mean reads as tone, and -0.06 % the constant terms (ioff 1.13 nA
+  less eyy's 1.15 nA at Iy = +-10 uA). At ff the gain term grows to -1.4 % (g + ecu 0.986), and
+  at ss it is +1.7 % (1.017) against -0.7 % of exx and -0.8 % of the constant terms.
 - The model has no noise and no mismatch: the macro's own output noise (9.3 nA rms over
   1 Hz..1 MHz, [noise](#noise-an-estimate)) and a part's untrimmed offset (sigma 0.274 uA at ss)
   are not in it. An output offset does not average out: 1 nA of it is +3.1 % of this tone, and
   an offset of 0.25 uA would be about 8 times the tone's own mean output (0.032 uA). A lock-in
-  use needs the offset trimmed or chopped away outside the macro.
-- The figure is one noise draw. By estimate (not run over seeds), the bench's noise alone leaves
-  about +-1.1 % (one sigma) on the amplitude after 1000 periods: 20 independent values a period,
-  0.1 uA rms each. The error was taken apart once, for the signoff run of a3e345a's record
-  (-0.53 %) and fitted card at tt, and not again for this one: there the fitted model's DC law
-  evaluated on the same record without its noise (a calculation with measure.fit's product, at
-  the pins' own currents on a 25 ns grid, not a simulation) gave -0.31 %: -0.06 % the bench's
-  10 MOhm share of each pin current, which the ideal law shows as well; +0.04 % the gain (g
-  0.9999 and ecu); -0.02 % the constant terms (the offset's 1.18 nA less the Iy^2 term's
-  1.19 nA at Iy = +-10 uA); -0.26 % the interference through exx: the 50 Hz and 23.3 kHz
-  currents' mean square on IX (6.5 uA^2) puts a constant -0.08 nA on the output, which the
-  record's mean reads as tone. The other error terms gave under 0.01 % each, and the rest,
-  about -0.2 %, was the noise draw and the model's dynamics. The card of 638fe16 has g 0.15 %
-  lower (0.9984) and exx the same (-0.025 %); the record's -0.75 % was not taken apart. At ss
-  and ff the fitted full-scale gain is 1.015 and 0.988 (+1.5 % and -1.2 %), of the same sign as
-  those corners' figures; their other terms were not taken apart either.
+  use needs the offset trimmed or chopped away outside the macro, and a large interferer costs
+  exx times its mean square, as above.
 
 ## Power-down and wake-up
 
@@ -555,72 +575,118 @@ the termination resistor.
 ## Verilog-A model
 
 model/rqm.va is a behavioural model of the macro's awake signal path, for system simulation: it
-is continuous-time, has no PD, CLK or READY, and is valid over the fitted range, Ix and Iy in
--10..+10 uA. Ports IX, IY, IOUT, VSSA; Ib is its parameter ib (10 uA), not a pin. As the file
-writes it, with Ix and Iy the currents into the pins:
+is continuous-time, has no PD, CLK or READY, and is fitted over Ix and Iy in -10..+10 uA. Ports
+IX, IY, IOUT, VSSA; Ib is its parameter ib (10 uA), not a pin. As the file writes it, with Ix
+and Iy the currents into the pins:
 
 ```
-pins     V(IX) = vx0 + rx1 Ix + rx2 Ix^2,   V(IY) = vy0 + ry1 Iy + ry2 Iy^2,   cx, cy to VSSA
-product  Ip = g Ix Iy / (2 ib)                                 gain
-            + ioff                                             offset
-            + fx Ix + fy Iy                                    feedthrough
-            + (exx Ix^2 + eyy Iy^2) / (2 ib)                   quadratic error (squarers' mismatch)
-            + (exxy Ix^2 Iy + exyy Ix Iy^2) / (2 ib ifs)       cubic error
-            + ecu Ix Iy (Ix^2 + Iy^2) / (2 ib ifs^2)           curvature (the loops' bend)
-output   Iout = Ip / (1 + s/(wo qo) + s^2/wo^2) * (1 - s ta) / (1 + s ta),   wo = 2 pi fo
+pins     V(IX) = vx0 + 2 rx px (sqrt(1 + Ix/px) - 1)         the receiver diode's square law:
+         V(IY) = vy0 + 2 ry py (sqrt(1 + Iy/py) - 1)         rx its slope at Ix = 0, px its
+                                                             current there; on the tangent
+                                                             below 1 + I/p = 0.1; cx, cy to VSSA
+product  Ip = S1 - S2 + R
+         S1 = g (Ix+Iy)^2 / (8 ib) + ecu (Ix+Iy)^4 / (16 ib ifs^2)     squarer 1's excess
+         S2 = g (Ix-Iy)^2 / (8 ib) + ecu (Ix-Iy)^4 / (16 ib ifs^2)     squarer 2's excess
+              (S1 - S2 = g Ix Iy / (2 ib) + ecu Ix Iy (Ix^2 + Iy^2) / (2 ib ifs^2))
+         R  = ioff + fx Ix + fy Iy + (exx Ix^2 + eyy Iy^2) / (2 ib)
+              + (exxy Ix^2 Iy + exyy Ix Iy^2) / (2 ib ifs)             offset, feedthrough,
+                                                                       squarers' mismatch
+output   Iout = P(s) [A1(s) S1 - A2(s) S2 + A0(s) R]
+         P  = 1 / (1 + s/(wo qo) + s^2/wo^2), wo = 2 pi fo             the shared pole pair
+         Ai = (1 - s tai) / (1 + s tai), ta0 = (ta1 + ta2) / 2         each squarer's path
 ```
 
-Ix and Iy are read after each pin's own pole (its small-signal resistance rx1 + 2 rx2 I against
-cx and whatever the driver adds), so the product sees both input poles and then the output's:
-a pole pair (fo, qo) and a first-order all-pass (ta) that stand for the chain between (folds,
-loops, the output's two paths), with a low-frequency delay of 2 ta + 1 / (2 pi fo qo). The
-full-scale gain, the product part of the output at the four full-scale corners over 5 uA, is
-g + 2 ecu (row model_gain).
+Ix and Iy are read after each pin's own pole (its small-signal resistance rx / sqrt(1 + I/px)
+against cx and whatever the driver adds). The product is split into the two squarers' excess
+currents, each through its own path to IOUT (A1: squarer 1's, through the output's NMOS mirror;
+A2: squarer 2's, straight out), and then the pole pair both share. So the small signal takes
+the path of the squarer that carries it: at Iy = 10 uA, all of it through squarer 1 at
+Ix = +10 uA, all through squarer 2 at Ix = -10 uA, half through each at Ix = 0, and the model's
+delay moves with Ix as the transistors' does. With ta1 > ta2 the squarers' Ix^2 terms, equal and
+opposite at DC, stop cancelling as the frequency rises: that is the macro's second harmonic at
+1 MHz, and the model has it (below). The low-frequency delay of path i is 2 tai + 1/(2 pi fo qo),
+plus the pin's. The full-scale gain, the product part of the output at the four full-scale
+corners over 5 uA, is g + 2 ecu (row model_gain). The pin law rises with its current at any
+current (slope rx/sqrt(1 + I/p), and rx/sqrt(0.1) on the tangent), so a resistive driver or an
+input beyond full scale has one DC solution.
 
-**Fit.** measure/fit.py fits every parameter at each corner, in the same command bench that
-uses it (scripts/model_bench.py, benches model and lockin): the transistors (rqm_core awake, the
-squarer extracted, the other blocks as schematics, the enables from tie cells) run the 21 x 21
-DC grid of Ix, Iy in -10..10 uA and six ac runs from 10 kHz to 1 GHz (Ix driven at Ix = -10, 0,
-+10 uA with Iy = 10 uA, then Iy driven likewise; benches/model_tr.sp). From the grid, a linear
-least-squares fit of the product terms to the termination current at the pins' own currents
-(the bench's 10 MOhm share included), and a quadratic fit of each pin's voltage; from the ac
-runs, each pin's capacitance from its admittance beyond the bench's source up to 10 MHz, then
-fo, qo and ta by a least-squares fit of the macro's output current, normalised to its 10 kHz
-value, up to 30 MHz. The run leaves the .model card (rqm_fit.sp) and fit.txt in its folder.
-At tt (signoff run of 2026-12-24 on 638fe16, model bench, fitted to the extr. core):
+**Fit, and what it is judged on.** measure/fit.py fits every parameter at each corner, in the
+same command bench that uses it (scripts/model_bench.py, benches model and lockin), from runs of
+the transistors (rqm_core awake, the squarer extracted, the other blocks as schematics, the
+enables from tie cells; benches/model_tr.sp) that hold none of the points the model is judged
+on: a 6 x 6 DC grid with Ix and Iy each at -9.5, -5.7, -1.9, 1.9, 5.7, 9.5 uA (measure.fit
+refuses a fit grid with a point on the 21 x 21 grid), and six ac runs from 10 kHz to 1 GHz (Ix
+driven at Ix = -10, 0, +10 uA with Iy = 10 uA, the ac bench's three points, then Iy driven
+likewise). From the grid, a linear least-squares fit of the product terms to the termination
+current at the pins' own currents (the bench's 10 MOhm share included), and a least-squares fit
+of each pin's square law; from the ac runs, each pin's capacitance from its admittance beyond
+the bench's source up to 10 MHz, then fo, qo, ta1 and ta2 by a least-squares fit of the macro's
+output current, normalised to its 10 kHz value, up to 30 MHz, each run's paths weighed at its
+operating point. The model bench then runs the transistors on the 21 x 21 grid
+(benches/model_trgrid.sp) and the fitted model on the same grid (benches/model_va.sp): row
+model_agreement is the worst point, out of sample; the fit's own residual on its 36 points is
+printed apart (fit_resid_pct_fs, row model_fit_residual, reported). The run leaves the .model
+card (rqm_fit.sp), fit.txt and grid.csv in its folder.
 
-| parameter | tt | parameter | tt |
+Runs behind every figure of this section: the model bench, `signoff sim
+signoff/romquadmult.toml model --corner CORNER --samples 0 -j 1`, once at each corner on commit
+547dfd9 (the netlists of 3f12d59, with the estimated wire loads; 2026-12-25): the **model**
+fitted to and run against the **extr. core**; the transistor columns are the extr. core in the
+same runs. The row figures in [electrical characteristics](#electrical-characteristics) are
+still those of the signoff run of 2026-12-24 on 638fe16, with the first release's model (fitted
+and judged on the same 441 points): this section supersedes them for the model.
+
+| figure | tt 1.80 V 27 C | ss 1.62 V -20 C | ff 1.98 V 85 C |
 |---|---|---|---|
-| g (g + 2 ecu) | 0.9984 (0.9990) | vx0, vy0 | 0.740 V |
-| ioff | 1.15 nA | rx1, ry1 | 5.11 kOhm |
-| fx, fy | 6.1e-9, -1.1e-8 | cx, cy | 0.89, 0.87 pF |
-| exx, eyy | -0.025 %, -0.024 % | fo | 29.4 MHz |
-| exxy, exyy | -0.035 %, -0.035 % | qo | 0.600 |
-| ecu | 0.032 % | ta | 2.67 ns |
+| agreement on the 21 x 21 grid, out of sample (%FS; row <= 0.5) | 0.0588 | 0.0578 | 0.0664 |
+| fit's own residual on its 6 x 6 grid (%FS) | 0.0224 | 0.0215 | 0.0266 |
+| the ideal equation against the transistors, same grid (%FS, from grid.csv) | 0.557 | 1.484 | 1.740 |
+| full-scale gain g + 2 ecu (row 0.97..1.03) | 0.9988 | 1.0150 | 0.9879 |
+| g; ecu | 0.9987; 0.006 % | 1.0195; -0.229 % | 0.9846; 0.164 % |
+| ioff (nA) | 1.13 | 1.25 | 1.00 |
+| fx = fy | 1.2e-7 | -3.7e-5 | 3.3e-5 |
+| exx, eyy | -0.025 %, -0.023 % | -0.032 %, -0.030 % | -0.021 %, -0.019 % |
+| exxy, exyy | -0.036 %, -0.035 % | -0.035 %, -0.034 % | -0.039 %, -0.039 % |
+| vx0 = vy0 (V); rx = ry (kOhm); px = py (uA) | 0.740; 5.00; 19.50 | 0.778; 4.88; 18.56 | 0.698; 5.20; 19.78 |
+| pins' law, worst error on the fit grid (mV) | 0.106 | 0.082 | 0.128 |
+| cx, cy (pF) | 1.03, 1.01 | 1.04, 1.02 | 1.01, 0.99 |
+| fo (MHz); qo | 29.41; 0.620 | 31.13; 0.618 | 27.70; 0.631 |
+| ta1, ta2 (ns) | 6.74, 1.60 | 6.73, 1.63 | 7.16, 1.68 |
+| ac fit, worst up to 30 MHz (dB; degrees) | 0.97; 7.95 | 0.84; 8.35 | 1.09; 8.02 |
+| bandwidth, worst of Ix = -10, 0, +10 uA: transistors / model (MHz) | 12.17 / 11.29 | 11.61 / 10.76 | 12.41 / 11.53 |
+| delay at 1 MHz, transistors, Ix = -10 / 0 / +10 uA (ns) | 20.8 / 22.4 / 29.3 | 20.9 / 21.8 / 28.7 | 21.2 / 23.3 / 30.7 |
+| delay at 1 MHz, model, Ix = -10 / 0 / +10 uA (ns) | 22.8 / 24.7 / 28.4 | 22.6 / 24.1 / 27.8 | 23.6 / 25.8 / 29.8 |
+| thd case (Ix 1 MHz 8 uA peak, Iy 10 uA): THD, transistors / model (%) | 1.073 / 0.776 | 0.986 / 0.741 | 1.192 / 0.856 |
+| thd case: H2, transistors / model (%) | 1.047 / 0.772 | 0.950 / 0.734 | 1.170 / 0.852 |
+| thd case: H2's phase against the fundamental, transistors / model (degrees) | 267.0 / 272.1 | 267.4 / 272.1 | 266.8 / 272.1 |
+| thd case: H3, transistors / model (%) | 0.234 / 0.080 | 0.264 / 0.096 | 0.233 / 0.085 |
+| pins' least slope, +-40 uA and the 1 kOhm driver (kOhm; row model_pin_beyond_fs >= 1) | 2.74 | 2.79 | 2.68 |
+| IX from 0.9 V through 1 kOhm: pin current (uA), pin (V) | 33.54, 0.866 | 25.07, 0.875 | 42.56, 0.857 |
 
-The fit's own worst residual on the grid is 0.079 % FS (at Ix = +10, Iy = -10 uA); the model
-run on the same grid agrees with the transistors within 0.0802 % FS (row model_agreement; 0.0802 /
-0.0791 / 0.0901 % FS at tt / ss / ff, the table above).
+Delays are read from the phase of the macro's own output current (the 0 V ammeter at IOUT) per
+A of drive, against the drive, in the Ix-driven ac runs; THD and the H2 phase (phi2 - 2 phi1 of
+the cosine series, measure.thd) from 4 periods after 3 us of the termination current, as the thd
+bench measures them. The transistors' thd case in the model bench is the thd bench's deck with
+its 0 V ammeters: its THD at tt, 1.073 %, is the thd bench's own (`signoff sim ... thd --corner
+tt_1v80_27c` on 547dfd9's netlists: 1.0731 %, H2 1.047 % at 267.0 degrees).
 
-**Where it departs from the transistors** (the design failures notes, "Design failures met,
-with cause and fix", section "Model: one output pole could not follow the chain's phase"):
-- The ac shape. The macro's own output current lags its input by 18.7 ns at low frequency at
-  Ix = -10 uA (24.3 ns at +10 uA) while its magnitude is down only 1.3 dB at 10 MHz (read from
-  the model bench's transistor ac record at tt, tr_ac.dat, of the signoff run of 2026-12-24 on
-  638fe16): four or more poles near 35 MHz. The pole pair and all-pass follow it within
-  1.36..1.48 dB and 30..32 degrees up to 30 MHz (1.38 / 1.36 / 1.48 dB and 30.7 / 29.9 / 32.5
-  degrees at tt / ss / ff, same run), not closer.
-- Bandwidth several % low: 12.34 / 11.68 / 12.73 MHz against the transistors' 13.18 / 12.34 /
-  13.68 MHz at tt / ss / ff (signoff run of 2026-12-24 on 638fe16, model bench, worst of the
-  three Ix-driven runs; -6.3 % at tt).
-- Unequal delays between signal paths are not in it: the output's two paths (squarer 1's
-  excess through the mirror, as that section says) and the input's fold path against the pin's
-  (rqm_input's header; the H2 that dominates THD at 1 MHz, 0.69 % at tt). The model forms its
-  product before one linear output filter, so by its structure it has no distortion that grows
-  with frequency; it was not run for THD.
+**Where it departs from the transistors:**
+- Delay and the second harmonic. The model's delay at 1 MHz rises with Ix as the transistors'
+  does, but by less: +5.6 ns from Ix = -10 to +10 uA at tt against +8.5 ns, and 2.0 / 2.3 /
+  -0.9 ns off at Ix = -10 / 0 / +10 uA. At Ix = 0 the model's chain is the mean of its two
+  paths, while the transistors' chain (their delay less the driven pin's, read by a script
+  from the pin's voltage in the bench's ac record, tr_ac.dat: 9.9 / 14.8 / 22.9 ns) is 1.6 ns
+  faster there than the mean of its ends: each squarer at s = 10 uA, against one at 20 uA at
+  the ends. So its H2 in the thd case is about 74 % of the transistors' (0.772 against
+  1.047 % at tt) at nearly the same phase (272 against 267 degrees), and its H3 about a third; a delay that moves with each squarer's current was tried
+  in a script on the tt ac record and took the Ix = 0 error to 1.0 ns, but left Ix = -10 uA
+  1.7 ns off; it is not in the model.
+- Bandwidth 7 % low (11.29 against 12.17 MHz at tt; the table), from the fit's balance between
+  the three operating points' shapes up to 30 MHz (worst 0.84..1.09 dB, 8 degrees).
 - No noise, no mismatch (the nominal part at each corner), no supply or temperature inside (one
-  card a corner), no power-down or wake-up, and outside -10..+10 uA the polynomial is
-  extrapolated.
+  card a corner), no power-down or wake-up. Outside -10..+10 uA the product's polynomial is
+  extrapolated: the model converges there (the pins rise, +-40 uA and the 1 kOhm driver above)
+  but its output there is not the macro's.
 
 **Use.** `make model` compiles it with OpenVAF to build/model/rqm.osdi. In ngspice, load it
 before the netlist is parsed, and give each instance (an N device) a .model card of type rqm:

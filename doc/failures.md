@@ -457,3 +457,71 @@ stock OpenROAD flow, flow/; the flow's own synthesis picks the cells now).
   deck with known values: -0.0047 V and 360.162 uA). Both rows had passed with the wrong
   figure and pass with the right one (active_current 360.16 of 400 uA, input pins -0.005 V
   against -0.1 V). ac's compose holds three positive bandwidths and reads right.
+
+## Model: agreement judged on the points it was fitted on (design review R26)
+- Seen: the model bench fitted the model to the transistors' 21 x 21 grid and judged it on the
+  same 441 points: the agreement (0.0802 %FS at tt) was the fit's own residual (0.0785 %FS),
+  so the row could not move with the circuit; the ideal equation alone scores 0.557 %FS.
+- Cause: one DC run served both the fit and the row.
+- Fix: the fit's DC points are a 6 x 6 grid at +-1.9, +-5.7, +-9.5 uA (benches/model_tr.sp;
+  measure.fit refuses a fit point on the 21 x 21 grid), the transistors run the 21 x 21 grid
+  apart (benches/model_trgrid.sp), and the row reads that. Model bench on 547dfd9: 0.0588 /
+  0.0578 / 0.0664 %FS out of sample (tt / ss / ff), the fit's in-sample residual 0.0224 /
+  0.0215 / 0.0266 %FS printed apart; model_gain 0.9988 / 1.0150 / 0.9879; the planted stack
+  fault still takes it to 1.078 at tt.
+
+## Model: the pin law turned over beyond full scale (design review R28)
+- Seen: review run, IX fed from 0.9 V through 1 kOhm: no DC solution.
+- Cause: each pin was a fitted quadratic, V = vx0 + rx1 I + rx2 I^2 with rx2 < 0: its slope
+  falls to zero at about 37 uA. Its derivative was also off inside the range (6.48 against
+  the transistors' 7.29 kOhm at Ix = -10 uA, tt), as the receiver is a square-law diode.
+- Fix: the receiver's square law, V = v0 + 2 r p (sqrt(1 + I/p) - 1), continued on its tangent
+  below 1 + I/p = 0.1 (model/rqm.va, measure.fit): slope 7.16 / 4.99 / 4.06 kOhm at Ix = -10 /
+  0 / +10 uA at tt against 7.29 / 4.97 / 4.13 from the transistors' pin impedance, 0.11 mV
+  worst error on the fit grid. The model bench runs +-40 uA on both pins and the 1 kOhm driver
+  (row model_pin_beyond_fs: least slope 2.74 / 2.79 / 2.68 kOhm; the driver's pin at 33.5 uA,
+  0.866 V at tt).
+
+## Model: the delay moved with Ix the wrong way (design review R27)
+- Seen: review runs, delay at 1 MHz: transistors 18.5 / 19.0 / 24.0 ns at Ix = -10 / 0 /
+  +10 uA, the model 23.1 / 21.2 / 19.3; with the wire loads of 3f12d59 20.8 / 22.4 / 29.3
+  against 27.2 / 25.1 / 23.0 ns. Its H2 in the thd case was at 87 degrees against the
+  transistors' 267, and the datasheet said it had no distortion that grows with frequency.
+- Cause: the model formed the product and then one output filter, so only the pin's pole,
+  faster at higher receiver current, moved with Ix. In the macro the small signal takes the
+  path of the squarer that carries it, and squarer 1's (through the output's NMOS mirror) is
+  slower than squarer 2's; the two squarers' Ix^2 terms then stop cancelling as the frequency
+  rises.
+- Fix: the product split into the two squarers' excess currents, each through its own
+  all-pass (ta1, ta2) before the shared pole pair, fitted on the six ac runs with each run's
+  paths weighed at its operating point. Model bench on 547dfd9 at tt: 22.8 / 24.7 / 28.4 ns
+  (transistors 20.8 / 22.4 / 29.3); the ac fit's worst error up to 30 MHz from 1.88 dB and
+  37 degrees to 0.97 dB and 8 degrees; the thd case THD 0.776 % with H2 0.772 % at 272.1
+  degrees against the transistors' 1.073 %, 1.047 % at 267.0 degrees.
+- Left: the model's delay rises by 5.6 ns from Ix = -10 to +10 uA against the transistors'
+  8.5 ns, so its H2 is about three quarters of theirs (datasheet, Verilog-A model).
+
+## Lock-in record: its interferers cancelled exactly and its error was one noise draw (design review R29)
+- Seen: review of the lockin bench: the 50 Hz and 23.3 kHz interferers complete whole cycles in
+  the 100 ms window against every harmonic of the reference, so an ideal multiplier rejects
+  them exactly; the figure was one draw of the noise (about +-1 % one sigma).
+- Fix: two more interferers off the window's bins, 0.3 uA at 10.2537 kHz (near the reference)
+  and 4 uA at 25.0373 kHz (IX to 9.4 uA, 94 % of full scale), and the record run for eight
+  fixed noise seeds; the bench prints the error's mean (row lockin_error) and spread, an ideal
+  multiplier's reading of the same pin currents and the macro's share (the difference). At tt
+  on 547dfd9: -0.449 +- 0.703 %, the ideal +0.298 %, the macro's share -0.747 +- 0.001 %,
+  most of it exx turning the large interferer's mean square into a constant.
+- Met on the way: ngspice's trrandom cannot take a new seed within one run (setseed and
+  `option seed` before a reset only shift its one stream; a second `.option seed` after the
+  header's is not taken), and a pwl of the 20 thousand noise values ran the record in 17 s
+  against trrandom's 6 s; the values are drawn by numpy (measure.lockin.noise_points)
+  and played by an XSPICE filesource, 7 s a record.
+
+## Bench: the nested DC sweeps take fifteen times longer under the sign-off tool's settings
+- Seen: the 21 x 21 DC grid of the model bench took 148 s in its command bench against 11 s in
+  a scratch ngspice run of the same deck.
+- Cause: the sign-off tool's .spiceinit sets ngbehavior=hsa; under it every point of the DC
+  sweep falls back to dynamic gmin stepping (441 of 441 points, 474 iterations a point). Not
+  set by the project, and the same for dcgrid.
+- Fix: none in the project. The lockin bench no longer runs the 21 x 21 grid (it needs only
+  the fit's 36 points), which takes it from 202 to 124..157 s a corner.
