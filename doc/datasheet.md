@@ -491,6 +491,11 @@ What these figures are and are not:
   -0.18 nA that the record's mean reads as tone, and -0.06 % the constant terms (ioff 1.13 nA
   less eyy's 1.15 nA at Iy = +-10 uA). At ff the gain term grows to -1.4 % (g + ecu 0.986), and
   at ss it is +1.7 % (1.017) against -0.7 % of exx and -0.8 % of the constant terms.
+- At slow-hot (ss, 1.62 V, 85 C, passives high; one lockin bench run on 547dfd9 with
+  `--at temp=85`, not a corner of CI) the record reads +9.85 +- 0.69 %, the macro's share
+  +9.53 %: by the same calculation, the fitted offset 9.12 nA less eyy's 4.67 nA leaves
+  +4.45 nA (+14.0 %), exx (-0.100 %) gives -2.3 % and the gain (g + ecu 0.976) -2.4 %. The
+  offset's and the squarers' mismatch terms at slow-hot, not the record, set it.
 - The model has no noise and no mismatch: the macro's own output noise (9.3 nA rms over
   1 Hz..1 MHz, [noise](#noise-an-estimate)) and a part's untrimmed offset (sigma 0.274 uA at ss)
   are not in it. An output offset does not average out: 1 nA of it is +3.1 % of this tone, and
@@ -662,6 +667,12 @@ and judged on the same 441 points): this section supersedes them for the model.
 | thd case: H3, transistors / model (%) | 0.234 / 0.080 | 0.264 / 0.096 | 0.233 / 0.085 |
 | pins' least slope, +-40 uA and the 1 kOhm driver (kOhm; row model_pin_beyond_fs >= 1) | 2.74 | 2.79 | 2.68 |
 | IX from 0.9 V through 1 kOhm: pin current (uA), pin (V) | 33.54, 0.866 | 25.07, 0.875 | 42.56, 0.857 |
+
+At slow-hot (ss, 1.62 V, 85 C, passives high: `--corner ss_1v62_m20c --at temp=85`, one model
+bench run on 547dfd9, not a corner of CI) the model agrees within 0.0968 %FS (fit residual
+0.0370 %FS), full-scale gain 0.9818 (g 0.9694, ecu 0.62 %), ioff 9.12 nA, exx -0.100 %;
+bandwidth 10.33 / 9.45 MHz (transistors / model), delay at 1 MHz 24.1 / 25.9 / 33.9 ns against
+the model's 26.7 / 28.7 / 32.9 ns, THD 1.251 / 0.896 % with H2 at 265.9 / 271.0 degrees.
 
 Delays are read from the phase of the macro's own output current (the 0 V ammeter at IOUT) per
 A of drive, against the drive, in the Ix-driven ac runs; THD and the H2 phase (phi2 - 2 phi1 of
