@@ -2,8 +2,9 @@ Design review table
 ===================
 
 One line for each finding of the design reviews of romquadmult: the plan's review (R1..R15),
-the second review of the plan (cases S1..S3, below the table), and the review of the first cut
-(R16..R23). Each line gives the failing case, its severity, the fix or the reason for none, and
+the second review of the plan (cases S1..S3, below the table), the review of the first cut
+(R16..R23), and the review of the release with the plan for release 2 (R24..R36, the second
+table, with the offset budget per node below it). Each line gives the failing case, its severity, the fix or the reason for none, and
 the bench, row or run that shows it closed, or says plainly why it is open.
 
 Severity: *serious* (a locked row fails, or would fail at some corner or sample), *lesser* (a
@@ -218,3 +219,231 @@ overshoot. The sequencer holds en_bias low for the two synchroniser clocks and f
 after any PD pulse (at least 156 ns); rqm_bias's clamps bring every line to its off level within
 100 ns; the start legs are extra diodes at the main legs' current density. The wake3 bench's
 case is awake and settled, then PD high for 50 ns.
+
+Review of the release and of the plan for release 2 (R24..R36)
+--------------------------------------------------------------
+
+Figures: `signoff sim` runs of 2026-12-25 on 9b477cb (the squarer as its drawn core extracted,
+the other analog blocks as schematics with their estimated wire loads), the crossings run at
+slow-hot (ss_1v62_85c, doc/crossings.md) and `make offset-budget`, `make mc-yield` on the same
+commit; the model's figures from the model bench on 547dfd9 (the same analog netlist but the
+wire loads' successors, the output switch and the new layout; CI reruns them). CI's own run is
+in README.md ("Results").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - shown by
+   * - R24
+     - slow-hot (ss 1.62 V 85 C, passives high) never simulated: MC1 49.5 mV over Vdsat,
+       bandwidth 11.16 MHz, dcgrid 2.24 %FS
+     - serious
+     - slow-hot rows with the locked limits on dcgrid, ac, thd and headroom. Taken apart first
+       (c, g, e1, IOUT and each device's margin at six corners): node c's window at 1.62 V was
+       122 mV at slow-hot, and the on-switch between each common gate and its load dropped
+       44..56 mV of it. The on-switches at W = 8 um: MC1 73.7 mV, S 74.0 mV at slow-hot; the
+       common gates keep at least 73.7 mV and S 63.3 mV at every corner. vbc from a replica of
+       the output branch was not built: with the switch mended both sides of c keep over 60 mV
+       at ss cold and slow-hot, vbc's diode holds S's side (the tighter one at ss cold), and a
+       replica costs a bias line (about 10 uA and its wake). Slow-hot: product error 2.14 %FS,
+       bandwidth 10.32 MHz, THD 1.29 %, least margin 63.5 mV (an input cascode)
+     - rows product_error_slowhot, bandwidth_slowhot, thd_slowhot, saturation_margin_slowhot;
+       doc/crossings.md (every block's benches at ss_1v62_85c: every row met)
+   * - R25
+     - offset sigma 0.274 uA on the CI seeds; the row passes a fresh set with probability
+       0.5..0.8
+     - serious
+     - the budget per node below (R32), the static sources first (attempt 4: returns and S at
+       four times their area, 217.8 -> 211.4 nA, but vbp's wake failed; doc/failures.md). 200
+       fixed seeds (make mc-yield): sigma 0.233 uA at ss cold, 96.5 % pass, so a fresh set of
+       40 passes with probability 0.84; slow-hot 0.194 uA, 99 %, 0.99. The 0.2 uA target is met
+       at slow-hot and missed at ss cold: out of reach within the bandwidth (signoff/pending,
+       offset-sigma). The regulated receiver was not built (R33)
+     - mc (row mismatch_yield, 38 of 40 on the CI seeds); make mc-yield; make offset-budget
+   * - R26
+     - model_agreement compared the model with the points it was fitted on
+     - serious
+     - the fit takes a 6 x 6 grid at +-1.9, +-5.7, +-9.5 uA and the ac runs (measure.fit refuses a
+       point of the 21 x 21 grid); agreement on the whole 21 x 21 grid 0.059 / 0.058 / 0.066 %FS
+       (tt / ss / ff), 0.097 at slow-hot; the fit's own residual printed apart, 0.022 / 0.022 /
+       0.027 %FS
+     - model bench (rows model_agreement, model_gain, model_fit_residual)
+   * - R27
+     - the model's delay moved with Ix the wrong way; the datasheet said it had no distortion
+       that grows with frequency
+     - serious
+     - the two squarers' currents through delays of their own before a shared output filter;
+       delay at 1 MHz, Ix = -10 / 0 / +10 uA, tt: transistors 20.8 / 22.4 / 29.3 ns, model 22.8
+       / 24.7 / 28.4 ns; the thd case on the model: THD 0.78 against 1.07 %, H2 at 272 against
+       267 degrees. Open: the model's delay moves 5.6 ns over the range against 8.5, so its H2
+       is about three quarters of the transistors'. The datasheet's claim is corrected
+     - model bench (rows model_thd, model_thd_transistors, model_h2_phase,
+       model_h2_phase_transistors)
+   * - R28
+     - the model's pin law turned over at about 37 uA: no DC solution with a resistive driver
+     - serious
+     - each pin follows the receiver diode's square law, continued on its tangent: the runs at
+       +-4 x full scale and with IX fed from 0.9 V through 1 kOhm converge; least slope 2.74 /
+       2.79 / 2.68 kOhm
+     - model bench (row model_pin_beyond_fs)
+   * - R29
+     - the lock-in interferers fitted whole cycles and sat far from the reference; the error
+       was one noise draw
+     - lesser
+     - interferers of 0.3 uA at 10.2537 kHz (near the reference) and 4 uA at 25.0373 kHz (94 %
+       of full scale), both off the window's bins; eight fixed noise seeds: error -0.45 +- 0.70
+       / +0.46 +- 0.72 / -1.34 +- 0.71 % (mean +- spread); an ideal multiplier reads +0.30 %.
+       At slow-hot +9.85 %: the output's systematic offset there (8 nA in dcgrid) against a
+       small tone
+     - lockin bench (rows lockin_error, lockin_error_spread, lockin_macro_share)
+   * - R30
+     - the squarer's odd fingers off the common centroid; twin nets with unequal neighbours
+     - lesser
+     - odd fingers paired through the centre with their loop partners, twin tracks exchanged
+       at the middle of every channel: each loop and each squarer's loops on the array's centre;
+       twin couplings within 0.66 % (8.1 % before)
+     - tests/test_placement.py (in make test, with a planted moved finger); rqm_squarer.toml
+       (row twin_coupling, SIGNOFF PASS)
+   * - R31
+     - local loops without a damping bench; the clock gate's runt; the typical table's label
+     - lesser
+     - benches/loops.sp reads the peaking of the receiver and fold diodes, the lifted reference,
+       the vbni replica, the feed's diode and the output mirror's diode with both inputs at -10
+       and +10 uA: at most 0.024 dB at tt, ss, ff and slow-hot (hand Q 0.05..0.30); the RTL
+       says why PD's runt clock is harmless (30 scratch transistor runs at tt); the typical
+       table names its netlists
+     - rows loop_peaking_receivers, _reference, _vbni, _feed, _e1 (0.5 dB); rtl/rqm_seq.sv
+   * - R32
+     - R25's area on the copies and loop devices would take the bandwidth under 10 MHz
+     - serious
+     - the budget per node below: the signal nodes hold 88 % of the offset's variance and
+       every signal pole already sets a corner of the ac bench at slow-hot; the static
+       sources' 12 % cannot reach 0.2 uA alone (all of it gone: 204.5 nA, about 0.22 uA). Out
+       of reach with its best figure (signoff/pending, offset-sigma)
+     - make offset-budget; ac at slow-hot (row bandwidth_slowhot)
+   * - R33
+     - a follower-driven gate line is a local loop whose Q grows with the receiver's current
+     - serious
+     - not built. At today's copy area (gate about 0.83 pF against the pin's 0.65 pF, from the
+       pin pole 12.6 MHz at 117 uS, slow-hot) and gm_d 253 uS at Ix = +10 uA (ss), Q <= 0.7
+       needs gm_f >= 660 uS a pin, about 19 uA a pin in weak inversion (idd about 398 uA)
+       before any copy area is added; so the line buys bandwidth, not offset, inside 400 uA
+     - this line (scratch op and ac at ss and slow-hot); nothing to hold
+   * - R34
+     - high-gain range: the x receiver at 2.5 uA
+     - serious
+     - the modes' release (signoff/pending, modes)
+     - open
+   * - R35
+     - trim DAC's code and sign
+     - serious
+     - the modes' release (signoff/pending, modes)
+     - open
+   * - R36
+     - bandwidth resting on wire-load guesses
+     - serious
+     - about 150 fF on IX, IY, fx, fy, each loop node's input run and e1, in the block files as
+       estimates with their source (the drawn squarer's nets, 125..240 fF): ac 13.20 / 12.35 /
+       13.70 -> 12.15 / 11.59 / 12.38 MHz (tt / ss / ff), slow-hot 11.16 -> 10.32 MHz; THD 0.72
+       / 0.66 / 0.80 -> 1.11 / 1.01 / 1.23 %, slow-hot 1.29 %. The 11 MHz design target at
+       slow-hot is missed (signoff/pending, bandwidth-slowhot-target). Open: the loads go when
+       rqm_input and rqm_output are drawn, and ac and thd at slow-hot then run on the extracted
+       core
+     - ac and thd at every corner and at slow-hot (rows bandwidth, thd and their slow-hot rows)
+
+Offset budget per node
+----------------------
+
+`make offset-budget` (the offset bench, scripts/offset_budget.py): each device's sensitivity
+of the zero-input output to 1 mV in series with its gate, times the kit's sigma(Vt) for its
+area, summed in squares by the node on its gate (2026-12-25, 9b477cb). The pole is the -3 dB
+point at slow-hot, with the wire loads, of the node's voltage over the voltage of the node
+that drives it (a scratch ac; the pin's over its input current), at the ac bench's worst Ix.
+Static: the gate is a bias line and no signal charges the node.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 10 10 25 25
+
+   * - node (devices)
+     - share ss cold, nA
+     - share slow-hot, nA
+     - signal
+     - pole at slow-hot
+     - area it can take
+   * - pin IX (receiver, two loop copies, fold copy)
+     - 72.9
+     - 61.3
+     - yes
+     - 12.6 MHz at Ix = -10 uA (18.2 at 0, 21.4 at +10)
+     - none: it sets the ac bench's worst case (10.32 MHz, row 10)
+   * - pin IY
+     - 71.7
+     - 60.3
+     - yes
+     - as IX at Iy = -10 uA
+     - none, as IX
+   * - fold node fx (fold diode, two fold copies)
+     - 72.8
+     - 61.2
+     - yes
+     - 11.9 MHz at Ix = +10 uA (the fold diode at 5 uA), 19.3 at -10
+     - none: it sets the Ix = +10 uA case (11.19 MHz)
+   * - fold node fy
+     - 71.6
+     - 60.2
+     - yes
+     - as fx
+     - none, as fx
+   * - loop nodes a1, b1, a2, b2 (a lower diode and its upper device each, drawn core)
+     - 64.3..64.4 each
+     - 51.8..52.0 each
+     - yes
+     - 54..70 MHz
+     - in the drawn core; twice the area halves the node's pole and moves the layout
+   * - mirror node e1 (XME1, XMO1)
+     - 64.6
+     - 49.8
+     - yes
+     - 13.4 MHz at Ix = +10 uA
+     - none: with the path-2 delay it sets H2 (THD 1.29 % at slow-hot; L = 7 added 0.3 %)
+   * - static: input returns (32 units)
+     - 56.7
+     - 47.7
+     - no (vbp)
+     - —
+     - vbp's wake: at 4x (with S) vbp did not settle (attempt 4); at 2x about -1.7 % in all
+   * - static: output sources S (14 units)
+     - 48.8
+     - 41.4
+     - no (vbp)
+     - —
+     - as the returns
+   * - common gates MC1, MC2 (gate vbc)
+     - 14.3
+     - 10.2
+     - source at c
+     - —
+     - not needed
+   * - cascodes, bias, pedestals, fold sources, stack, switches
+     - under 4.0 each
+     - under 3.2 each
+     - —
+     - —
+     - not needed (their errors cancel across a and b)
+   * - all (sum in squares)
+     - 217.8
+     - 179.3
+     -
+     -
+     -
+
+The mc bench runs 1.07 times this sum at ss cold (0.233 uA on 200 seeds) and 1.08 at slow-hot
+(0.194 uA), so 0.2 uA at ss cold needs about 187 nA: 26 % less variance. With every static
+share gone the sum is still 204.5 nA; the rest must come from nodes whose poles hold the
+bandwidth rows at slow-hot with 0.3 MHz to spare.

@@ -43,48 +43,34 @@
 * (crossings/crossings.toml) at least 69 mV. The macro's least margin, signoff run on 638fe16:
 * 72.9 / 62.4 / 69.1 mV, the input's own at ff (xcya1b).
 *
-* Input pole. The pin carries the bench's 0.5 pF; at Ix = -10 uA the x diode carries 10 uA
-* (P - 10), and IX (0.5 pF and 112 fingers of gate, 0.92 pF at ss) sets the ac bench's worst
-* point, where the fold path (fx: its diode and four copy halves) carries half of the signal
-* into b2. ac (signoff run of 2026-12-24 on 638fe16, squarer extracted, tt / ss / ff), Ix =
-* -10 / 0 / +10 uA: 13.20 / 14.45 / 14.97, 12.35 / 13.71 / 14.19, 13.70 / 14.96 / 15.74 MHz
-* (at P = 15 uA with a 1:1 fold: 10.81 / 9.92 / 11.15 MHz worst). The margin over 12 MHz is
-* spent on the bottoms' area (offset, below); the folds at 0.605 x 3.6 um left 11.89 MHz at ss.
-* THD (thd bench, 1 MHz, 8 uA peak, signoff run on 638fe16): 0.72 / 0.66 / 0.80 %, H2 0.69
-* / 0.62 / 0.78 % (the folds at 0.605 x 3.6 um: 0.85 / 0.79 / 0.93 %). H2 is the
-* common x^2 term of Ic1 and Ic2 times the delay between the two output paths (rqm_output:
-* path 1 passes the mirror node e1, about 6 ns): 2 w tau x^2 / 16 Ib' gives 0.7 % at 1 MHz and
-* 8 uA peak; its mirror at L = 7 (W = 5.6) took it to 0.94 / 0.85 / 1.06 %. H2 scales
-* with frequency (0.17 % at 250 kHz, tt, L = 2.5). The fold path's extra pole (fx, a 16-finger
-* diode driving 80 fingers) moves its delay with x against the pin's (at L = 2.5, tt: 0.68 % H2;
-* 0.2 pF more on fx 0.78 %, 0.2 pF more on IX 0.61 %, a 1:1 fold at P = 20 uA 0.57 %; the
-* first pass, P = 15 uA with a 1:1 fold: 0.29 %).
-* Offset (mc at ss counts it): the receivers' and the folds' errors cancel (above); what is
-* left is each of the eight loop copies' own Vt and each return's. Sensitivity of IOUT to
-* 1 mV in series with each gate (a scratch op at ss, no mismatch) times the kit's sigma(Vt)
-* for the instance (nfet_01v8 3.356, pfet_01v8 5.856, nfet_01v8_lvt 5.456 mV um), summed in
-* squares (doc/failures.md, offset sigma): the four loop copies on the pins 105 nA (a 32-finger
-* copy 52.7 nA: two 24.2 um2 halves, 0.69 mV, 54 nA/mV each), the four fold copies 104 nA,
-* the returns 57 nA (28.3 nA a node), so the input 158 nA; rqm_output 83 nA and the squarer
-* 130 nA in the same run; 220 nA in all. mc, ss, 40 fixed seeds (signoff run on 638fe16):
-* sigma 0.274 uA, 38 of 40 pass (largest 0.644 uA); gain error +1.44 % mean, sigma 1.83 %
-* (0.253 uA, 39 of 40, before vbni came from the triode replica; not taken apart whether
-* vbni's lower level or the seeds' other draws after the netlist changed moved it). The
-* copies are held by two walls: their Vov by the loop nodes' headroom at ff, their area by the
-* poles. At a fixed W/L (fixed Vov) the offset goes as 1/L and the gate area as L^2:
-* receivers and copies at W x L = 0.42 x 2.5 um gave sigma 0.282 uA (mc, 39 of 40) and 14.25
-* MHz at ss, 0.462 x 2.75 13.55 MHz, 0.504 x 3 (this netlist) 12.74 MHz then, 12.35 MHz now
-* (c raised, rqm_output; vbni lower). Folds alone at 0.605 x 3.6 um: 0.244 uA and 12.04 MHz
-* with the old vbni, 11.89 MHz with the new (reverted). A native follower between each pin and
-* its gate line (doc/failures.md, attempt 3) freed the pin pole but moved the pin's level off
-* fx's.
-* Systematic (dcgrid, signoff run on 638fe16, tt / ss / ff): 0.56 / 1.48 / 1.74 % FS, gain
-* 0.9978 / 1.0155 / 0.9857, offset under 1.5 nA. Fitted on an earlier run (not refitted): x and
-* y feedthrough +0.16 / +0.12 / +0.21 % FS (the bench's 10 MOhm pin terms feed P on the
-* receiver's side only), x^2, y^2 below 0.03 % FS.
+* Input pole. The pin carries the bench's 0.5 pF, about 150 fF of estimated wire (below) and
+* 112 fingers of gate; at Ix = -10 uA the x diode carries 10 uA (P - 10) and IX's pole (12.6 MHz
+* at slow-hot, ss 1.62 V 85 C) sets the ac bench's worst case; at +10 uA the fold diode carries
+* 5 uA and fx's pole (11.9 MHz at slow-hot) sets that case (a scratch ac, each node's voltage
+* over its driver's). ac, worst of Ix = -10 / 0 / +10 uA (signoff sim of 2026-12-25 on
+* 9b477cb, squarer extracted; tt / ss / ff, slow-hot): 12.15 / 11.59 / 12.38, 10.32 MHz (13.20
+* / 12.35 / 13.70, 11.16 MHz before the wire loads). Bottoms longer than 0.504 x 3 um would
+* trade these poles for offset: 0.42 x 2.5 um gave 14.25 MHz at ss and sigma 0.282 uA, the
+* folds at 0.605 x 3.6 um 11.89 MHz at ss (doc/failures.md, offset sigma).
+* THD (thd bench, 1 MHz, 8 uA peak, the same runs): 1.11 / 1.01 / 1.23 %, 1.29 % at slow-hot
+* (0.72 / 0.66 / 0.80 % before the wire loads), nearly all H2: the squarers' common x^2 term
+* times the delay between the two output paths (rqm_output: path 1 passes the mirror node e1)
+* and the fold path's delay moving with x against the pin's; 2 w tau x^2 / 16 Ib' gives 0.7 %
+* at 1 MHz, 8 uA peak and 6 ns. H2 scales with frequency (the thd100k bench).
+* Offset (mc at ss counts it; make offset-budget, the budget per node in doc/design_review.rst):
+* the receivers' and the folds' own errors cancel across a and b; what is left is the eight
+* loop copies' and the returns' Vt. Shares at ss cold (nA): pin IX 72.9 and IY 71.7 (each
+* pin's two 32-finger loop copies), fold nodes fx 72.8 and fy 71.6, the returns 56.7; with
+* the squarer's loop nodes (64.4 each) and rqm_output (e1 64.6, S 48.8) 217.8 nA in all. mc:
+* sigma 0.233 uA on 200 seeds (make mc-yield, 96.5 % pass), 0.274 uA and 38 of 40 on CI's
+* seeds; 0.194 uA at slow-hot. The copies are held by two walls: their Vov by the loop nodes'
+* headroom at ff, their area by the poles above (at a fixed W/L the offset goes as 1/L and
+* the gate area as L^2).
+* Systematic (dcgrid, the same runs): 0.54 / 1.52 / 1.73 % FS, 2.14 % FS at slow-hot; gain
+* 0.9980 / 1.0159 / 0.9858, 0.9777; offset under 1.5 nA (8 nA at slow-hot).
 * Supply: pedestals 2 x 20, folds 2 x 20, returns 4 x 39.4 = 237.5 uA, constant with signal;
-* idd at tt 360.16 uA (the macro, largest of the idd bench's five points, signoff run on
-* 638fe16).
+* idd at tt 360.16 uA (the macro, largest of the idd bench's five points, signoff sim of
+* 2026-12-25 on 9b477cb).
 *
 * Sizes:
 * - PMOS static unit, pfet_01v8 W = 8 um L = 8 um at 5 uA (Vov ~0.33 V, Vdsat 0.30..0.36 V):

@@ -56,9 +56,11 @@
 * - Common gates MC1, MC2: pfet_01v8_lvt W = 28 um L = 1 um. Wide for a low VSG and a small
 *   VSG swing with E (c lower and steadier, see Gain); their capacitance loads both paths
 *   alike. Their mismatch moves c by a few millivolts, i.e. S by nanoamperes.
-*   Least margin 299 / 173 / 408 mV (tt / ss / ff), 57.7 mV at ff 1.62 V 85 C, its worst
-*   (headroom bench's five points, per device; make crossings' corner). S's least: 74 / 63.6 /
-*   90 mV, 62.8 mV at ss 1.62 V with low-resistance passives.
+*   Least margin 320 / 198 / 428 mV (tt / ss / ff), 73.7 mV at slow-hot (ss 1.62 V 85 C),
+*   75.2 mV at ff 1.62 V 85 C (a scratch op at the headroom bench's five points, per device,
+*   2026-12-25). S's least: 73.6 / 63.3 / 89.4 mV, 74.0 mV at slow-hot. c's window at
+*   1.62 V is S's Vdsat under VDDA and MC's over its drain: 122 mV wide at slow-hot with the
+*   switches at W = 4, of which they dropped 44..56 mV (doc/failures.md).
 * - Mirror bottoms XME1, XMO1: nfet_01v8 W = 4.8 um L = 6 um (29 um2). Offset against the
 *   pole at e1: at a fixed W/L (0.8) the copy's error goes as 1/L and the pole as 1/L^2.
 *   40 seeds at ss: sigma(mirror) 0.071 and 0.072 uA in two sets (L = 5: 0.086 uA); with S,
@@ -67,15 +69,19 @@
 *   (Vds 0.473 / 0.429 V at zero input, the largest E).
 * - Mirror cascodes XME1C, XMO1C: nfet_01v8 W = 8 um L = 0.5 um on vbnc (1.19 V at tt, ss
 *   and ff): bottoms' Vds 0.39..0.49 V; wide and short for a low VGS.
-* - Steering switches XSE1, XSD1, XSE2, XSD2: pfet_01v8_lvt W = 4 um L = 0.35 um (a 1 V-Vt
-*   PMOS would pass 0.9 V only with the common gate in triode); enable inverters nfet_01v8 /
-*   pfet_01v8 at L = 0.5 um (at L = 0.15 um a PMOS leaks ~50 nA/um at ff 85 C).
-* Figures of the macro (signoff run of 2026-12-24 on 638fe16, squarer extracted; tt / ss /
-*   ff): stages gout 0.9798 / 0.9763 / 0.9834; ac bw_mhz 13.20 / 12.35 / 13.70 (the Ix = -10 uA
-*   case; Ix = +10 uA 14.97 / 14.19 / 15.74); thd 0.72 / 0.66 / 0.80 % at 1 MHz (H2 from the two
-*   paths' delay and rqm_input's fold path, see there), 0.076 / 0.085 / 0.085 % at 100 kHz;
-*   headroom (the macro) 72.9 / 62.4 / 69.1 mV. Earlier, behind the first-pass input: ac 10.81
-*   / 10.42 / 10.83 MHz, thd 0.39 / 0.35 / 0.51 %, this block's least margin 101 / 75 / 80 mV.
+* - Steering switches, pfet_01v8_lvt L = 0.35 um (a 1 V-Vt PMOS would pass 0.9 V only with
+*   the common gate in triode): the on-switches XSE1, XSE2 at W = 8 um carry E (their drop,
+*   18..41 mV at 13 uA over the corners, 24..27 mV at slow-hot, comes out of the common
+*   gates' margin; at W = 4 it was 44..56 mV and left MC1 49.5 mV at slow-hot; W = 12
+*   bought 8 mV more but loaded e1, THD at slow-hot 1.33 against 1.29 %); the dump
+*   switches XSD1, XSD2 at W = 4 um carry E only while en_out is low. Enable inverters nfet_01v8 / pfet_01v8 at L = 0.5 um (at L = 0.15 um a PMOS leaks
+*   ~50 nA/um at ff 85 C).
+* Figures of the macro (signoff sim of 2026-12-25 on 9b477cb, squarer extracted, wire loads
+*   estimated; tt / ss / ff, then slow-hot): stages gout 0.9799 / 0.9766 / 0.9835, 0.9792;
+*   ac bw_mhz 12.15 / 11.59 / 12.38, 10.32 (the Ix = -10 uA case; Ix = +10 uA 13.26 / 12.96 /
+*   13.61, 11.19); thd 1.11 / 1.01 / 1.23 %, 1.29 % at 1 MHz (H2 1.08 / 0.98 / 1.21 %, 1.26 %:
+*   the two paths' delay, e1's 150 fF of estimated wire among it; 0.72 / 0.66 / 0.80 % before
+*   the wire loads); headroom (the macro) 73.2 / 63.0 / 69.1 mV, 63.5 mV.
 * Junctions: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 um).
 
 .subckt rqm_output c1 c2 IOUT vbp vbc vbnc en_out VDDA VSSA
@@ -103,7 +109,8 @@ XS2_7 c2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=11.3 l=11.3 ad=3.277 as=3.277 p
 * ---- common gates: c -> g ----
 XMC1 g1 vbc c1 VDDA sky130_fd_pr__pfet_01v8_lvt w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
 XMC2 g2 vbc c2 VDDA sky130_fd_pr__pfet_01v8_lvt w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
-* ---- steering switches: g1 -> e1, g2 -> IOUT while on; both -> VSSA while off ----
+* ---- steering switches: g1 -> e1, g2 -> IOUT while on; both -> VSSA while off. The on-switches
+*      at W = 8: their drop is taken from the common gates' margin (24..27 mV at slow-hot) ----
 XSE1 e1 ob g1 VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XSD1 VSSA on g1 VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSE2 IOUT ob g2 VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -1,6 +1,6 @@
 # Crossings
 
-The six crossed corners of crossings/crossings.toml (the macro's configuration and six more
+The seven crossed corners of crossings/crossings.toml (the macro's configuration and seven more
 corners where process, temperature, supplies and passives are crossed). Every bench that holds
 the squarer simulates its drawn core extracted; the other analog blocks are their schematics,
 the sequencer the OpenROAD flow's routed netlist at transistor level (the first run: the
@@ -14,6 +14,61 @@ Yosys-only netlist of that time).
 | ff_1v98_85c_rchigh | ff | 1.98 / 1.98 V | 85 C | high |
 | tt_a1v98_d1v62_27c | tt | 1.98 / 1.62 V | 27 C | typical |
 | tt_a1v62_d1v98_27c | tt | 1.62 / 1.98 V | 27 C | typical |
+| ss_1v62_85c (slow-hot) | ss | 1.62 / 1.62 V | 85 C | high |
+
+## Slow-hot: every block's benches at ss 1.62 V 85 C (2026-12-25)
+
+Slow-hot joined the crossings with the project's slow-hot rows (signoff/romquadmult.toml:
+dcgrid, ac, thd and headroom at the ss corner at 85 C, which CI runs). `make crossings
+CROSS_CORNERS=ss_1v62_85c` ran once on df402a2 (its analog netlist is that of 9b477cb: the
+estimated wire loads, the output's on-switches at W = 8, the new squarer layout); every block's
+short benches and the wake, pd and func benches, the squarer extracted. Every row met. signoff
+sim ended non-zero on one line: the power-down current (0.00085 uA) read as a figure missing
+its prefix; the pd bench now says that iddq_ua is printed in uA (as_printed).
+scripts/crossings_table.py made the table from build/crossings/sim.txt by hand after that
+stop.
+
+| row | limit | ss_1v62_85c |
+|---|---|---|
+| product_error | <= 3 %FS | 2.141 |
+| bandwidth | >= 10 MHz | 10.32 |
+| thd | <= 1.5 % | 1.292 |
+| wakeup | <= 2 us | 1.209 |
+| ready_time | <= 2 us | 1.793 |
+| ready_not_early | >= 0 us | 0.5836 |
+| powerdown_current | <= 1 uA | 0.0008477 |
+| active_current | <= 400 uA | 354.1 |
+| saturation_margin | >= 50 mV | 63.46 |
+| bandwidth_stretch (stretch) | >= 25 MHz | 10.32 |
+| thd_stretch (stretch) | <= 0.5 % | 1.292 |
+| sequencer_current (stretch) | reported uA | 7.184 |
+| function_typical | <= 3 %FS | 1.652 |
+| function | <= 3 %FS | 1.652 |
+| wakeup_case2 | <= 2 us | 0.9652 |
+| ready_time_case2 | <= 2 us | 1.793 |
+| ready_not_early_case2 | >= 0 us | 0.8276 |
+| wakeup_case3 | <= 2 us | 1.24 |
+| ready_time_case3 | <= 2 us | 1.805 |
+| ready_not_early_case3 | >= 0 us | 0.5658 |
+| squarer_k (stretch) | reported 1 | 1.035 |
+| chain_gain (stretch) | reported 1 | 0.9809 |
+| bias_wake (stretch) | reported us | 1.321 |
+| saturation_margin_tt_ff | >= 50 mV | 63.46 |
+| product_error_slowhot | <= 3 %FS | 2.141 |
+| bandwidth_slowhot | >= 10 MHz | 10.32 |
+| thd_slowhot | <= 1.5 % | 1.292 |
+| saturation_margin_slowhot | >= 50 mV | 63.46 |
+| input_pin_in_rails | >= -0.1 V | -0.006676 |
+| input_pin_in_rails_case1 | >= -0.1 V | 0.004775 |
+| input_pin_in_rails_case3 | >= -0.1 V | 0.004775 |
+
+0 binding misses or missing figures.
+
+Against the design targets: the bandwidth keeps 0.32 MHz over the 10 MHz row and misses the
+11 MHz target (signoff/pending), THD keeps 0.21 % under its row and misses the 1 % target;
+the least margin, 63.5 mV, is an input cascode's; the output's common gate MC1 keeps 73.7 mV
+and its static sources 74.0 mV (a scratch op, rqm_output). The wake at slow-hot settles in
+1.21 / 0.97 / 1.24 us (cases 1..3), READY 0.58 us after.
 
 ## After the second run: the clock-gated sequencer at two crossings
 

@@ -516,7 +516,7 @@ stock OpenROAD flow, flow/; the flow's own synthesis picks the cells now).
   common gate's side takes what the window leaves, 49.5 mV at slow-hot, 173 mV at ss cold.
 - Fix: the on-switches at W = 8 (the dump switches XSD1, XSD2, which carry E only while
   en_out is low, stay at W = 4): MC1 73.7 mV at slow-hot, S 74.0 mV; at the other corners at
-  least 75 mV on the common gates and 62.4 mV on S (ss cold). W = 12 gave 81.5 mV but THD at
+  least 75.2 mV on the common gates and 63.3 mV on S (ss cold). W = 12 gave 81.5 mV but THD at
   slow-hot 1.33 % against 1.29 % (the switch's capacitance at e1 slows path 1); W = 12 on both
   switch pairs 1.34 %.
 - Not built: vbc from a replica of the output branch. It would hold the common gate's side
