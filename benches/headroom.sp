@@ -62,10 +62,16 @@ set devs = ( xdut.xbias.xnrc1.msky130_fd_pr__nfet_01v8
 + xdut.xbias.xpb2.msky130_fd_pr__pfet_01v8
 + xdut.xbias.xpb3.msky130_fd_pr__pfet_01v8
 + xdut.xbias.xpb4.msky130_fd_pr__pfet_01v8
++ xdut.xbias.xpb5.msky130_fd_pr__pfet_01v8
++ xdut.xbias.xpb6.msky130_fd_pr__pfet_01v8
++ xdut.xbias.xpb7.msky130_fd_pr__pfet_01v8
 + xdut.xbias.xnb1.msky130_fd_pr__nfet_01v8
 + xdut.xbias.xnb2.msky130_fd_pr__nfet_01v8
 + xdut.xbias.xnb3.msky130_fd_pr__nfet_01v8
 + xdut.xbias.xnb4.msky130_fd_pr__nfet_01v8
++ xdut.xbias.xnb5.msky130_fd_pr__nfet_01v8
++ xdut.xbias.xnb6.msky130_fd_pr__nfet_01v8
++ xdut.xbias.xnb7.msky130_fd_pr__nfet_01v8
 + xdut.xbias.xpbc.msky130_fd_pr__pfet_01v8_lvt
 + xdut.xbias.xnc.msky130_fd_pr__nfet_01v8
 + xdut.xbias.xpn.msky130_fd_pr__pfet_01v8

@@ -158,11 +158,17 @@ XPB1 vbp vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 
 XPB2 vbp vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPB3 vbp vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPB4 vbp vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPB5 vbp vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPB6 vbp vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPB7 vbp vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNB1 vbp vns VSSA VSSA sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XNB2 vbp vns VSSA VSSA sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XNB3 vbp vns VSSA VSSA sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XNB4 vbp vns VSSA VSSA sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XKB vbp enb VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XNB5 vbp vns VSSA VSSA sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XNB6 vbp vns VSSA VSSA sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XNB7 vbp vns VSSA VSSA sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XKB vbp enb VDDA VDDA sky130_fd_pr__pfet_01v8 w=33 l=0.5 ad=9.57 as=9.57 pd=66.58 ps=66.58
 
 * ---- vbc: lvt diode on one sink unit ----
 XPBC vbc vbc VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -191,7 +197,7 @@ XKI vbni enbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 XPSC vsc efn VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNSD vsc vsc VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKSC vsc efn VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNDM dm tf dm VSSA sky130_fd_pr__nfet_01v8 w=176 l=4 nf=11 ad=51.04 as=51.04 pd=352.6 ps=352.6
+XNDM dm tf dm VSSA sky130_fd_pr__nfet_01v8 w=286 l=4 nf=11 ad=82.94 as=82.94 pd=572.6 ps=572.6
 XDMP dm ef VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDMN dm ef VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * g start: 6 diodes at the feed unit's density, 6 sinks (30 uA)
@@ -202,10 +208,10 @@ XTGN gs ef g VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8
 XTGP gs efn g VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKGS gs ef VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * vbp start: 20 diodes at the static unit's density, 20 sink units (100 uA)
-XPBS vs vs VDDA VDDA sky130_fd_pr__pfet_01v8 w=34 l=2 nf=20 ad=9.86 as=9.86 pd=68.58 ps=68.58
-XNBS ks tf VSSA VSSA sky130_fd_pr__nfet_01v8 w=640 l=4 nf=20 ad=185.6 as=185.6 pd=1281 ps=1281
-XSBS vs vsc ks VSSA sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XTBN vs ef vbp VSSA sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XTBP vs efn vbp VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPBS vs vs VDDA VDDA sky130_fd_pr__pfet_01v8 w=56.1 l=2 nf=33 ad=16.27 as=16.27 pd=112.8 ps=112.8
+XNBS ks tf VSSA VSSA sky130_fd_pr__nfet_01v8 w=1056 l=4 nf=33 ad=306.2 as=306.2 pd=2113 ps=2113
+XSBS vs vsc ks VSSA sky130_fd_pr__nfet_01v8 w=66 l=0.15 ad=19.14 as=19.14 pd=132.6 ps=132.6
+XTBN vs ef vbp VSSA sky130_fd_pr__nfet_01v8 w=16.5 l=0.5 ad=4.785 as=4.785 pd=33.58 ps=33.58
+XTBP vs efn vbp VDDA sky130_fd_pr__pfet_01v8 w=33 l=0.5 ad=9.57 as=9.57 pd=66.58 ps=66.58
 XKBS vs ef VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends rqm_bias

@@ -169,38 +169,38 @@ XCFYA2C a2 vbni sfya2 VSSA sky130_fd_pr__nfet_01v8 w=23.25 l=0.5 nf=31 ad=3.48 a
 XCFYA2A sfya2 fy VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
 XCFYA2B sfya2 fy VSSA VSSA sky130_fd_pr__nfet_01v8 w=7.56 l=3 nf=15 ad=1.169 as=1.169 pd=12.7 ps=12.7
 * ---- loop-node returns, (63/32) P each: seven units and one 7/8 unit (L = 9.14 um) ----
-XRA1_1 a1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRA1_2 a1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRA1_3 a1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRA1_4 a1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRA1_5 a1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRA1_6 a1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRA1_7 a1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRA1_8 a1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=9.14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRB1_1 b1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRB1_2 b1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRB1_3 b1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRB1_4 b1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRB1_5 b1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRB1_6 b1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRB1_7 b1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRB1_8 b1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=9.14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRA2_1 a2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRA2_2 a2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRA2_3 a2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRA2_4 a2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRA2_5 a2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRA2_6 a2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRA2_7 a2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRA2_8 a2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=9.14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRB2_1 b2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRB2_2 b2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRB2_3 b2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRB2_4 b2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRB2_5 b2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRB2_6 b2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRB2_7 b2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRB2_8 b2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=9.14 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRA1_1 a1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=13.86 l=13.86 ad=4.019 as=4.019 pd=28.3 ps=28.3
+XRA1_2 a1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=13.86 l=13.86 ad=4.019 as=4.019 pd=28.3 ps=28.3
+XRA1_3 a1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=13.86 l=13.86 ad=4.019 as=4.019 pd=28.3 ps=28.3
+XRA1_4 a1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=13.86 l=13.86 ad=4.019 as=4.019 pd=28.3 ps=28.3
+XRA1_5 a1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=13.86 l=13.86 ad=4.019 as=4.019 pd=28.3 ps=28.3
+XRA1_6 a1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=13.86 l=13.86 ad=4.019 as=4.019 pd=28.3 ps=28.3
+XRA1_7 a1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=13.86 l=13.86 ad=4.019 as=4.019 pd=28.3 ps=28.3
+XRA1_8 a1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=13.86 l=14.03 ad=4.019 as=4.019 pd=28.3 ps=28.3
+XRB1_1 b1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=13.86 l=13.86 ad=4.019 as=4.019 pd=28.3 ps=28.3
+XRB1_2 b1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=13.86 l=13.86 ad=4.019 as=4.019 pd=28.3 ps=28.3
+XRB1_3 b1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=13.86 l=13.86 ad=4.019 as=4.019 pd=28.3 ps=28.3
+XRB1_4 b1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=13.86 l=13.86 ad=4.019 as=4.019 pd=28.3 ps=28.3
+XRB1_5 b1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=13.86 l=13.86 ad=4.019 as=4.019 pd=28.3 ps=28.3
+XRB1_6 b1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=13.86 l=13.86 ad=4.019 as=4.019 pd=28.3 ps=28.3
+XRB1_7 b1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=13.86 l=13.86 ad=4.019 as=4.019 pd=28.3 ps=28.3
+XRB1_8 b1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=13.86 l=14.03 ad=4.019 as=4.019 pd=28.3 ps=28.3
+XRA2_1 a2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=13.86 l=13.86 ad=4.019 as=4.019 pd=28.3 ps=28.3
+XRA2_2 a2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=13.86 l=13.86 ad=4.019 as=4.019 pd=28.3 ps=28.3
+XRA2_3 a2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=13.86 l=13.86 ad=4.019 as=4.019 pd=28.3 ps=28.3
+XRA2_4 a2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=13.86 l=13.86 ad=4.019 as=4.019 pd=28.3 ps=28.3
+XRA2_5 a2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=13.86 l=13.86 ad=4.019 as=4.019 pd=28.3 ps=28.3
+XRA2_6 a2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=13.86 l=13.86 ad=4.019 as=4.019 pd=28.3 ps=28.3
+XRA2_7 a2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=13.86 l=13.86 ad=4.019 as=4.019 pd=28.3 ps=28.3
+XRA2_8 a2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=13.86 l=14.03 ad=4.019 as=4.019 pd=28.3 ps=28.3
+XRB2_1 b2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=13.86 l=13.86 ad=4.019 as=4.019 pd=28.3 ps=28.3
+XRB2_2 b2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=13.86 l=13.86 ad=4.019 as=4.019 pd=28.3 ps=28.3
+XRB2_3 b2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=13.86 l=13.86 ad=4.019 as=4.019 pd=28.3 ps=28.3
+XRB2_4 b2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=13.86 l=13.86 ad=4.019 as=4.019 pd=28.3 ps=28.3
+XRB2_5 b2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=13.86 l=13.86 ad=4.019 as=4.019 pd=28.3 ps=28.3
+XRB2_6 b2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=13.86 l=13.86 ad=4.019 as=4.019 pd=28.3 ps=28.3
+XRB2_7 b2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=13.86 l=13.86 ad=4.019 as=4.019 pd=28.3 ps=28.3
+XRB2_8 b2 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=13.86 l=14.03 ad=4.019 as=4.019 pd=28.3 ps=28.3
 * ---- estimated wire loads (not devices), to go when rqm_input is drawn: about 150 fF a
 *      net, the drawn squarer's extracted nets (125..240 fF a net) standing in for the runs
 *      that drawing this block adds (the design review, R36): the pins with their diodes'
