@@ -223,10 +223,10 @@ case is awake and settled, then PD high for 50 ns.
 Review of the release and of the plan for release 2 (R24..R36)
 --------------------------------------------------------------
 
-Figures: `signoff sim` runs of 2026-12-25 on 9b477cb (the squarer as its drawn core extracted,
-the other analog blocks as schematics with their estimated wire loads), the crossings run at
-slow-hot (ss_1v62_85c, doc/crossings.md) and `make offset-budget`, `make mc-yield` on the same
-commit; the model's figures from the model bench on 547dfd9 (the same analog netlist but the
+Figures: `signoff sim` runs of 2026-12-25 on 9b477cb and, for what the returns' area moved,
+on 9190767 (the squarer as its drawn core extracted, the other analog blocks as schematics with
+their estimated wire loads), the crossings run at slow-hot (ss_1v62_85c, doc/crossings.md) and
+`make offset-budget`, `make mc-yield` on 9190767; the model's figures from the model bench on 547dfd9 (the same analog netlist but the
 wire loads' successors, the output switch and the new layout; CI reruns them). CI's own run is
 in README.md ("Results").
 
@@ -258,13 +258,17 @@ in README.md ("Results").
      - offset sigma 0.274 uA on the CI seeds; the row passes a fresh set with probability
        0.5..0.8
      - serious
-     - the budget per node below (R32), the static sources first (attempt 4: returns and S at
-       four times their area, 217.8 -> 211.4 nA, but vbp's wake failed; doc/failures.md). 200
-       fixed seeds (make mc-yield): sigma 0.233 uA at ss cold, 96.5 % pass, so a fresh set of
-       40 passes with probability 0.84; slow-hot 0.194 uA, 99 %, 0.99. The 0.2 uA target is met
-       at slow-hot and missed at ss cold: out of reach within the bandwidth (signoff/pending,
-       offset-sigma). The regulated receiver was not built (R33)
-     - mc (row mismatch_yield, 38 of 40 on the CI seeds); make mc-yield; make offset-budget
+     - the budget per node below (R32), the static sources first: at four times their area
+       (returns and S) vbp's wake failed (attempt 4); kept (attempt 5): the returns at three
+       times their area with vbp's diode at seven units (35 uA) and its start legs scaled, S as
+       it was (its drains on node c cost the slow-hot bandwidth): 217.8 -> 212.7 nA; vbp within
+       1 % in 1.55 us at ss, the wake benches 1.35 / 1.10 / 1.38 us there; idd 375.5 uA. 200
+       fixed seeds (make mc-yield): sigma 0.228 uA at ss cold (0.233 before), 97 % pass, so a
+       fresh set of 40 passes with probability 0.88 (0.84 before); slow-hot 0.188 uA, 99 %,
+       0.99. The 0.2 uA target is met at slow-hot and missed at ss cold: out of reach within
+       the bandwidth (signoff/pending, offset-sigma). The regulated receiver was not built
+       (R33)
+     - mc (row mismatch_yield, 39 of 40 on the CI seeds); make mc-yield; make offset-budget
    * - R26
      - model_agreement compared the model with the points it was fitted on
      - serious
@@ -321,10 +325,11 @@ in README.md ("Results").
    * - R32
      - R25's area on the copies and loop devices would take the bandwidth under 10 MHz
      - serious
-     - the budget per node below: the signal nodes hold 88 % of the offset's variance and
-       every signal pole already sets a corner of the ac bench at slow-hot; the static
-       sources' 12 % cannot reach 0.2 uA alone (all of it gone: 204.5 nA, about 0.22 uA). Out
-       of reach with its best figure (signoff/pending, offset-sigma)
+     - the budget per node below: the signal nodes hold 92 % of the offset's variance and
+       every signal pole already sets a corner of the ac bench at slow-hot (the squarer's
+       devices at 1.56 times their area took it under 10 MHz, attempt 5); the static sources'
+       8 % cannot reach 0.2 uA alone (all of it gone: 204.3 nA, about 0.22 uA). Out of reach
+       with its best figure (signoff/pending, offset-sigma)
      - make offset-budget; ac at slow-hot (row bandwidth_slowhot)
    * - R33
      - a follower-driven gate line is a local loop whose Q grows with the receiver's current
@@ -361,7 +366,7 @@ Offset budget per node
 
 `make offset-budget` (the offset bench, scripts/offset_budget.py): each device's sensitivity
 of the zero-input output to 1 mV in series with its gate, times the kit's sigma(Vt) for its
-area, summed in squares by the node on its gate (2026-12-25, 9b477cb). The pole is the -3 dB
+area, summed in squares by the node on its gate (2026-12-25, 9190767). The pole is the -3 dB
 point at slow-hot, with the wire loads, of the node's voltage over the voltage of the node
 that drives it (a scratch ac; the pin's over its input current), at the ac bench's worst Ix.
 Static: the gate is a bias line and no signal charges the node.
@@ -377,26 +382,26 @@ Static: the gate is a bias line and no signal charges the node.
      - pole at slow-hot
      - area it can take
    * - pin IX (receiver, two loop copies, fold copy)
-     - 72.9
-     - 61.3
+     - 72.7
+     - 61.0
      - yes
      - 12.6 MHz at Ix = -10 uA (18.2 at 0, 21.4 at +10)
-     - none: it sets the ac bench's worst case (10.32 MHz, row 10)
+     - none: it sets the ac bench's worst case (10.31 MHz, row 10)
    * - pin IY
-     - 71.7
-     - 60.3
+     - 71.5
+     - 60.0
      - yes
      - as IX at Iy = -10 uA
      - none, as IX
    * - fold node fx (fold diode, two fold copies)
-     - 72.8
-     - 61.2
+     - 72.6
+     - 60.9
      - yes
      - 11.9 MHz at Ix = +10 uA (the fold diode at 5 uA), 19.3 at -10
      - none: it sets the Ix = +10 uA case (11.19 MHz)
    * - fold node fy
-     - 71.6
-     - 60.2
+     - 71.5
+     - 59.9
      - yes
      - as fx
      - none, as fx
@@ -405,45 +410,46 @@ Static: the gate is a bias line and no signal charges the node.
      - 51.8..52.0 each
      - yes
      - 54..70 MHz
-     - in the drawn core; twice the area halves the node's pole and moves the layout
+     - none: the ten devices at 1.56 times their area took the slow-hot ac from 10.67 to
+       10.10 MHz (schematic squarer; attempt 5)
    * - mirror node e1 (XME1, XMO1)
-     - 64.6
-     - 49.8
+     - 64.8
+     - 50.1
      - yes
      - 13.4 MHz at Ix = +10 uA
      - none: with the path-2 delay it sets H2 (THD 1.29 % at slow-hot; L = 7 added 0.3 %)
    * - static: input returns (32 units)
-     - 56.7
-     - 47.7
-     - no (vbp)
+     - 33.2 (56.7 at the unit's area)
+     - 27.9
+     - no (vbp; drains on the loop nodes)
      - —
-     - vbp's wake: at 4x (with S) vbp did not settle (attempt 4); at 2x about -1.7 % in all
+     - taken: three times the unit's area, paid by vbp's diode current (+15 uA) for its wake
    * - static: output sources S (14 units)
      - 48.8
      - 41.4
-     - no (vbp)
+     - no (vbp; drains on node c)
      - —
-     - as the returns
+     - none: twice the area took the slow-hot ac from 10.31 to 10.12 MHz (node c)
    * - common gates MC1, MC2 (gate vbc)
-     - 14.3
-     - 10.2
+     - 14.4
+     - 10.3
      - source at c
      - —
      - not needed
    * - cascodes, bias, pedestals, fold sources, stack, switches
      - under 4.0 each
-     - under 3.2 each
+     - under 3.1 each
      - —
      - —
      - not needed (their errors cancel across a and b)
    * - all (sum in squares)
-     - 217.8
-     - 179.3
+     - 212.7
+     - 174.7
      -
      -
      -
 
-The mc bench runs 1.07 times this sum at ss cold (0.233 uA on 200 seeds) and 1.08 at slow-hot
-(0.194 uA), so 0.2 uA at ss cold needs about 187 nA: 26 % less variance. With every static
-share gone the sum is still 204.5 nA; the rest must come from nodes whose poles hold the
+The mc bench runs 1.07 times this sum at ss cold (0.228 uA on 200 seeds) and 1.08 at slow-hot
+(0.188 uA), so 0.2 uA at ss cold needs about 187 nA: 23 % less variance. With every static
+share gone the sum is still 204.3 nA; the rest must come from nodes whose poles hold the
 bandwidth rows at slow-hot with 0.3 MHz to spare.

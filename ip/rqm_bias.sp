@@ -22,8 +22,9 @@
 * W = 19.44, 9.879 / 9.867 / 9.891 uA and the chain 0.9985 / 1.0146 / 0.9876, +1.46 / -1.24 %;
 * 10.014 / 9.997 / 10.027 uA at two whole units; at XPC W = 8 it was 10.005 / 9.925 / 10.021,
 * xp 44 mV under d at ss).
-* vbp: four static units as diode on four sink units (20 uA). The sinks' drain is vbp itself,
-* 0.14 V at ss: low density keeps 75 mV over Vdsat there.
+* vbp: seven static units as diode on seven sink units (35 uA; four at 20 uA before the input's
+* returns took three times their area, see Sizes). The sinks' drain is vbp itself, 0.14 V at
+* ss: low density keeps 75 mV over Vdsat there.
 * vbc: the gate line of rqm_output's common gates, a pfet_01v8_lvt W = 1 L = 2 diode on one
 * sink unit (5.1 uA): the common gates' sources, c1 and c2, sit one VSG(W = 28 L = 1 at
 * 7..14 uA) above it, so c = VDDA less the two lvt devices' overdrive difference: 1.40 / 1.26 /
@@ -67,8 +68,8 @@
 * vsc (a diode at about 0.65 V) drives the start switches, so the sinks' drains swing by
 * 0.1..0.4 V only. Power-down clamps: vbp, vbc, g to VDDA; vbnc, vbni, vns, vcs to VSSA;
 * each line is at its off level 100 ns after en_bias falls.
-* Supply (tt): feed 9.9 + XPR 5 + vbp 20 + vbc 5.1 + vbnc 2.5 + vbni 5.0 = 47.5 uA (macro
-* 360.0 uA, idd bench); during en_fast the start legs' 130 uA more (by their sizes).
+* Supply (tt): feed 9.9 + XPR 5 + vbp 35 + vbc 5.1 + vbnc 2.5 + vbni 5.0 = 62.5 uA (macro
+* 375.5 uA, idd bench); during en_fast the start legs' 195 uA more (by their sizes).
 * Power-down (ff 1.98 V 85 C): the macro 1.35 nA (pd bench; 1.5 nA with gw).
 * Operating points (an op of the joined macro, squarer extracted, zero input; the unit is
 * one of rqm_input's pedestal units on vbp; vbc from the headroom bench's op with L = 2, Ib'
@@ -84,7 +85,9 @@
 * 1.62 V), XNIC a diode. XNIB runs in triode by design and is not in the bench's list.
 * Wake (biaswake bench, tt / ss / ff, enables in the sequencer's order): d within 0.1 % 0.64 /
 * 0.69 / 0.63 us after en_bias rises, vbni 0.54 / 0.68 / 0.60 us (0.57 us at tt from gw);
-* vbp, the last line, within 1 % by 1.10 / 1.35 / 1.01 us
+* vbp, the last line, within 1 % by 1.28 / 1.55 / 1.21 us (signoff sim of 2026-12-25 on
+* 9190767; 1.10 / 1.35 / 1.01 us with the returns at one unit's area, 2.26 / 2.53 / 2.11 us with
+* their area and S's doubled on four diodes and the old start legs; doc/failures.md)
 * (rqm_output switches no gate line, so en_out at 0.625 us puts no charge on vbp).
 *
 * Sizes:
@@ -96,10 +99,13 @@
 *   temperature coefficient in ngspice and can give false operating points).
 * - Feed unit, pfet_01v8 W = 20 L = 4 at 5 uA (the feed is two: W = 40 L = 4 at 10 uA): Vdsat
 *   0.14 V, 63 mV over it at ss with d at 1.413 V. XPC W = 5.6 L = 4 sets XPR's drain.
-* - Static unit, pfet_01v8 W = 8 L = 8 at 5 uA (rqm_input's unit). vbp's load is 60 units,
-*   3840 um2 of gate: Cox*W*L = 32 pF, 21 pF biased (0.35 pF a unit); 22.6 pF with the diodes.
-*   Four diode units at 20 uA give 100 uS: 0.22 us of tail when the start legs let go.
-* - Start: vbp 20 diodes pfet_01v8 W = 1.7 L = 2 (one finger a 5 uA unit), 20 sinks; g 6
+* - Static unit, pfet_01v8 W = 8 L = 8 at 5 uA (rqm_input's unit). vbp's load is about 9400
+*   um2 of gate (pedestals and folds 1024, the input's returns at W = L = 13.86 6150, rqm_output's
+*   S 1790, the diodes 450; it was 5630 with the returns at W = L = 8): about 1.7 times the
+*   22.6 pF of before. Seven diode units at 35 uA give 1.75 times the old diodes' gm, so the
+*   tail when the start legs let go stays about 0.22 us.
+* - Start: vbp 33 diodes pfet_01v8 W = 1.7 L = 2 (one finger a 5 uA unit), 33 sinks (20 for
+*   the line before the returns grew: the legs scale with its gate area); g 6
 *   diodes W = 3.6 L = 1. vbp's start sinks are the NMOS unit;
 *   those of g are W = 17.6 L = 1 (5 uA, +-7 % over corners: the line's tail is
 *   short). Start switches at L = 0.15; clamps and gates on the lines at L = 0.5 (a PMOS at
@@ -153,7 +159,8 @@ XPF1 d g VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40
 XPF2 d g VDDA VDDA sky130_fd_pr__pfet_01v8 w=19.48 l=4 ad=5.649 as=5.649 pd=39.54 ps=39.54
 XKG g enb VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- vbp: four static units as diode, four sink units (20 uA) ----
+* ---- vbp: seven static units as diode, seven sink units (35 uA): the line's 9400 um2 of gate
+*      wakes as its 5630 did on four; XKB at W = 33 clamps it to VDDA within 100 ns ----
 XPB1 vbp vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPB2 vbp vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPB3 vbp vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -207,7 +214,8 @@ XSGS gs vsc kg VSSA sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 p
 XTGN gs ef g VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTGP gs efn g VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKGS gs ef VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* vbp start: 20 diodes at the static unit's density, 20 sink units (100 uA)
+* vbp start: 33 diodes at the static unit's density, 33 sink units (165 uA), switches and the
+*   tf dummy XNDM scaled with them from 20 (the line's gate area grew 1.7 times)
 XPBS vs vs VDDA VDDA sky130_fd_pr__pfet_01v8 w=56.1 l=2 nf=33 ad=16.27 as=16.27 pd=112.8 ps=112.8
 XNBS ks tf VSSA VSSA sky130_fd_pr__nfet_01v8 w=1056 l=4 nf=33 ad=306.2 as=306.2 pd=2113 ps=2113
 XSBS vs vsc ks VSSA sky130_fd_pr__nfet_01v8 w=66 l=0.15 ad=19.14 as=19.14 pd=132.6 ps=132.6

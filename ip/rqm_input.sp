@@ -16,14 +16,13 @@
 * 2 x 20 uA of supply and 16 fingers of gate on each pin.
 *
 * Scale. rqm_squarer's k moves 3 % over the corners and the input does not follow it; the
-* chain is centred between ss and ff by rqm_bias's Ib' (+1.4 / -1.4 %). x is copied 1:1
+* chain is centred between ss and ff by rqm_bias's Ib' (+1.5 / -1.5 % about 1). x is copied 1:1
 * (32-finger copies), y by 31 fingers against its 32-finger diode, so r_x r_y = 31/32, and
 * every loop node's pedestal is (1 + 31/32) P = 39.375 uA, which each return meets with seven
-* units and a 7/8 unit (W = 8 L = 9.14: 0.875 of a unit within 0.06 % at every corner, a
-* scratch op). stages (signoff run of 2026-12-24 on 638fe16, squarer extracted; tt / ss / ff):
-* gin 0.9774 / 0.9775 / 0.9769, the squarer's k 1.0535 / 1.0730 / 1.0404, chain 0.9973 /
-* 1.0134 / 0.9862 (with rqm_bias's Ib' 1.1 % low and rqm_output's 0.980 / 0.976 / 0.983), e0
-* (the loop nodes' common-mode draw at zero input) -87 / -93 / -82 nA.
+* units and a smaller eighth, at three times the static unit's area (below). stages (signoff
+* sim of 2026-12-25 on 9190767, squarer extracted; tt / ss / ff): chain 0.9974 / 1.0149 /
+* 0.9851 (with rqm_bias's Ib' 1.1 % low and rqm_output's gout 0.980 / 0.977 / 0.984), e0 (the
+* loop nodes' common-mode draw at zero input) -89 / -188 / +16 nA.
 * Unit instances. Every bottom is built of 16-finger instances (a 32-finger device is two, a
 * 31-finger one 16 + 15), so the half-size fold's copy ratios hold at the corners: this kit's
 * ss and ff models move a finger's current with the instance's total width (an op at equal
@@ -48,7 +47,7 @@
 * at slow-hot, ss 1.62 V 85 C) sets the ac bench's worst case; at +10 uA the fold diode carries
 * 5 uA and fx's pole (11.9 MHz at slow-hot) sets that case (a scratch ac, each node's voltage
 * over its driver's). ac, worst of Ix = -10 / 0 / +10 uA (signoff sim of 2026-12-25 on
-* 9b477cb, squarer extracted; tt / ss / ff, slow-hot): 12.15 / 11.59 / 12.38, 10.32 MHz (13.20
+* 9190767, squarer extracted; tt / ss / ff, slow-hot): 12.16 / 11.60 / 12.39, 10.31 MHz (13.20
 * / 12.35 / 13.70, 11.16 MHz before the wire loads). Bottoms longer than 0.504 x 3 um would
 * trade these poles for offset: 0.42 x 2.5 um gave 14.25 MHz at ss and sigma 0.282 uA, the
 * folds at 0.605 x 3.6 um 11.89 MHz at ss (doc/failures.md, offset sigma).
@@ -59,23 +58,27 @@
 * at 1 MHz, 8 uA peak and 6 ns. H2 scales with frequency (the thd100k bench).
 * Offset (mc at ss counts it; make offset-budget, the budget per node in doc/design_review.rst):
 * the receivers' and the folds' own errors cancel across a and b; what is left is the eight
-* loop copies' and the returns' Vt. Shares at ss cold (nA): pin IX 72.9 and IY 71.7 (each
-* pin's two 32-finger loop copies), fold nodes fx 72.8 and fy 71.6, the returns 56.7; with
-* the squarer's loop nodes (64.4 each) and rqm_output (e1 64.6, S 48.8) 217.8 nA in all. mc:
-* sigma 0.233 uA on 200 seeds (make mc-yield, 96.5 % pass), 0.274 uA and 38 of 40 on CI's
-* seeds; 0.194 uA at slow-hot. The copies are held by two walls: their Vov by the loop nodes'
+* loop copies' and the returns' Vt. Shares at ss cold (nA; offset bench of 2026-12-25 on
+* 9190767): pin IX 72.7 and IY 71.5 (each pin's two 32-finger loop copies), fold nodes fx 72.6
+* and fy 71.5, the returns 33.2 (56.7 at the unit's area); with the squarer's loop nodes (64.4
+* each) and rqm_output (e1 64.8, S 48.8) 212.7 nA in all. mc: sigma 0.228 uA on 200 seeds
+* (make mc-yield, 97 % pass), 39 of 40 on CI's seeds; 0.188 uA at slow-hot. The copies are held by two walls: their Vov by the loop nodes'
 * headroom at ff, their area by the poles above (at a fixed W/L the offset goes as 1/L and
 * the gate area as L^2).
-* Systematic (dcgrid, the same runs): 0.54 / 1.52 / 1.73 % FS, 2.14 % FS at slow-hot; gain
-* 0.9980 / 1.0159 / 0.9858, 0.9777; offset under 1.5 nA (8 nA at slow-hot).
+* Systematic (dcgrid, signoff sim on 9190767): 0.54 / 1.63 / 1.85 % FS, 1.92 % FS at slow-hot;
+* offset under 1.5 nA at the three corners (8 nA at slow-hot).
 * Supply: pedestals 2 x 20, folds 2 x 20, returns 4 x 39.4 = 237.5 uA, constant with signal;
-* idd at tt 360.16 uA (the macro, largest of the idd bench's five points, signoff sim of
-* 2026-12-25 on 9b477cb).
+* idd at tt 375.53 uA (the macro, largest of the idd bench's five points, signoff sim of
+* 2026-12-25 on 9190767; vbp's diode at 35 uA).
 *
 * Sizes:
 * - PMOS static unit, pfet_01v8 W = 8 um L = 8 um at 5 uA (Vov ~0.33 V, Vdsat 0.30..0.36 V):
 *   long L for output resistance, 64 um2 a unit. The same unit and line as every static source
-*   of the macro.
+*   of the macro. The returns' units are its W/L at three times its area, W = L = 13.86 um (the
+*   offset budget's static share: the returns 56.7 -> 32.7 nA at ss; their drains sit on the
+*   loop nodes, whose poles did not move: ac at slow-hot 10.31 MHz either way); the eighth at
+*   L = 14.03 um meets the pedestal's 7/8 (it sets e0 at tt back to -89 nA; the larger unit
+*   carries about 2 % less than the W = L = 8 um diode at the same vbp).
 * - Bottoms (diodes, copies): nfet_01v8 fingers of W = 0.504 um, L = 3 um (W/L as the first
 *   pass's 0.42 / 2.5), 16-finger instances of W = 8.064 um. Vdsat ~0.24 V at 31 uA (ff), so
 *   their drains at ~0.31 V keep 69 mV over it; L = 3 is the offset-pole trade above.
@@ -168,7 +171,8 @@ XCFYB1B sfyb1 fy VSSA VSSA sky130_fd_pr__nfet_01v8 w=7.56 l=3 nf=15 ad=1.169 as=
 XCFYA2C a2 vbni sfya2 VSSA sky130_fd_pr__nfet_01v8 w=23.25 l=0.5 nf=31 ad=3.48 as=3.48 pd=33.28 ps=33.28
 XCFYA2A sfya2 fy VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.064 l=3 nf=16 ad=1.169 as=1.315 pd=12.7 ps=14.29
 XCFYA2B sfya2 fy VSSA VSSA sky130_fd_pr__nfet_01v8 w=7.56 l=3 nf=15 ad=1.169 as=1.169 pd=12.7 ps=12.7
-* ---- loop-node returns, (63/32) P each: seven units and one 7/8 unit (L = 9.14 um) ----
+* ---- loop-node returns, (63/32) P each: seven units and a smaller eighth (L = 14.03 um), at
+*      three times the static unit's area (W = L = 13.86 um) for offset ----
 XRA1_1 a1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=13.86 l=13.86 ad=4.019 as=4.019 pd=28.3 ps=28.3
 XRA1_2 a1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=13.86 l=13.86 ad=4.019 as=4.019 pd=28.3 ps=28.3
 XRA1_3 a1 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=13.86 l=13.86 ad=4.019 as=4.019 pd=28.3 ps=28.3

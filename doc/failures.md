@@ -625,3 +625,25 @@ stock OpenROAD flow, flow/; the flow's own synthesis picks the cells now).
   set by the project, and the same for dcgrid.
 - Fix: none in the project. The lockin bench no longer runs the 21 x 21 grid (it needs only
   the fit's 36 points), which takes it from 202 to 124..157 s a corner.
+
+## Offset: the static sources at twice their area, and vbp's wake (attempt 5)
+- Seen: after the squarer was redrawn (its extracted fingers renumbered, so CI's 40 seeds drew
+  other mismatch), mc at ss passed 37 of 40 (0.925, under the row's 0.95; sigma 0.271 uA on
+  those seeds); 200 seeds gave sigma 0.233 uA and 96.5 % passing, so a set of 40 fails about
+  one time in six.
+- Attempt: the returns at W = L = 11.3 um and S at W = L = 16 um (twice their area) on vbp as
+  it was: 38 of 40, but vbp settled to 1 % in 2.53 us at ss and the wake bench's output in
+  2.28 us, after READY. The start legs at 1.65 times (33 diodes and sinks, the tf dummy with
+  them) brought vbp to 2.14 us. Then the doubled S alone took the ac bench at slow-hot from
+  10.31 to 10.12 MHz (its drains sit on node c), while the returns, whose drains sit on the
+  loop nodes, moved it by nothing.
+- Fix (kept): the returns at three times the unit's area (W = L = 13.86 um, the eighth at
+  L = 14.03 um for the loop nodes' common draw), S as it was; vbp's diode at seven units (35
+  uA against 20: idd at tt 360.2 -> 375.5 uA, under the 380 uA target) with the start legs and
+  the clamp XKB scaled: vbp within 1 % in 1.28 / 1.55 / 1.21 us (tt / ss / ff), the wake
+  benches at ss 1.35 / 1.10 / 1.38 us with READY 0.43 us after. The added diode units moved
+  every later device's draw, so CI's seeds now draw afresh: 39 of 40 (sigma 0.228 uA).
+- Also tried, for the loop nodes (the budget's 4 x 64.4 nA): the squarer's ten devices at
+  L = 5 um with W scaled (1.56 times the area) in the schematic squarer: the ac bench at
+  slow-hot fell from 10.67 to 10.10 MHz, about 9.8 MHz with the drawn core's wiring, under the
+  row. Not drawn.
