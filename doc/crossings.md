@@ -20,55 +20,60 @@ Yosys-only netlist of that time).
 
 Slow-hot joined the crossings with the project's slow-hot rows (signoff/romquadmult.toml:
 dcgrid, ac, thd and headroom at the ss corner at 85 C, which CI runs). `make crossings
-CROSS_CORNERS=ss_1v62_85c` ran once on df402a2 (its analog netlist is that of 9b477cb: the
-estimated wire loads, the output's on-switches at W = 8, the new squarer layout); every block's
-short benches and the wake, pd and func benches, the squarer extracted. Every row met. signoff
-sim ended non-zero on one line: the power-down current (0.00085 uA) read as a figure missing
-its prefix; the pd bench now says that iddq_ua is printed in uA (as_printed).
-scripts/crossings_table.py made the table from build/crossings/sim.txt by hand after that
-stop.
+CROSS_CORNERS=ss_1v62_85c` ran on 6e18aab (the estimated wire loads, the output's on-switches
+at W = 8, the redrawn squarer, the input's returns at three times their area with vbp's diode
+at seven units): every block's short benches, loops, and the wake, pd and func benches, the
+squarer extracted. Every row met. A first run on df402a2 (before the returns and vbp changed)
+met every row too (wake 1.21 / 0.97 / 1.24 us, bandwidth 10.32 MHz, product error 2.14 %FS); it
+stopped on one line, the power-down current (0.00085 uA) read as a figure missing its prefix,
+and the pd bench now says that iddq_ua is printed in uA (as_printed).
 
 | row | limit | ss_1v62_85c |
 |---|---|---|
-| product_error | <= 3 %FS | 2.141 |
-| bandwidth | >= 10 MHz | 10.32 |
-| thd | <= 1.5 % | 1.292 |
-| wakeup | <= 2 us | 1.209 |
+| product_error | <= 3 %FS | 1.917 |
+| bandwidth | >= 10 MHz | 10.31 |
+| thd | <= 1.5 % | 1.287 |
+| wakeup | <= 2 us | 1.393 |
 | ready_time | <= 2 us | 1.793 |
-| ready_not_early | >= 0 us | 0.5836 |
-| powerdown_current | <= 1 uA | 0.0008477 |
-| active_current | <= 400 uA | 354.1 |
-| saturation_margin | >= 50 mV | 63.46 |
-| bandwidth_stretch (stretch) | >= 25 MHz | 10.32 |
-| thd_stretch (stretch) | <= 0.5 % | 1.292 |
+| ready_not_early | >= 0 us | 0.3994 |
+| powerdown_current | <= 1 uA | 0.001229 |
+| active_current | <= 400 uA | 369.9 |
+| saturation_margin | >= 50 mV | 64.3 |
+| bandwidth_stretch (stretch) | >= 25 MHz | 10.31 |
+| thd_stretch (stretch) | <= 0.5 % | 1.287 |
 | sequencer_current (stretch) | reported uA | 7.184 |
-| function_typical | <= 3 %FS | 1.652 |
-| function | <= 3 %FS | 1.652 |
-| wakeup_case2 | <= 2 us | 0.9652 |
+| function_typical | <= 3 %FS | 1.427 |
+| function | <= 3 %FS | 1.427 |
+| wakeup_case2 | <= 2 us | 1.143 |
 | ready_time_case2 | <= 2 us | 1.793 |
-| ready_not_early_case2 | >= 0 us | 0.8276 |
-| wakeup_case3 | <= 2 us | 1.24 |
+| ready_not_early_case2 | >= 0 us | 0.6503 |
+| wakeup_case3 | <= 2 us | 1.432 |
 | ready_time_case3 | <= 2 us | 1.805 |
-| ready_not_early_case3 | >= 0 us | 0.5658 |
+| ready_not_early_case3 | >= 0 us | 0.3736 |
 | squarer_k (stretch) | reported 1 | 1.035 |
-| chain_gain (stretch) | reported 1 | 0.9809 |
-| bias_wake (stretch) | reported us | 1.321 |
-| saturation_margin_tt_ff | >= 50 mV | 63.46 |
-| product_error_slowhot | <= 3 %FS | 2.141 |
-| bandwidth_slowhot | >= 10 MHz | 10.32 |
-| thd_slowhot | <= 1.5 % | 1.292 |
-| saturation_margin_slowhot | >= 50 mV | 63.46 |
-| input_pin_in_rails | >= -0.1 V | -0.006676 |
-| input_pin_in_rails_case1 | >= -0.1 V | 0.004775 |
-| input_pin_in_rails_case3 | >= -0.1 V | 0.004775 |
+| chain_gain (stretch) | reported 1 | 0.9831 |
+| bias_wake (stretch) | reported us | 1.528 |
+| saturation_margin_tt_ff | >= 50 mV | 64.3 |
+| product_error_slowhot | <= 3 %FS | 1.917 |
+| bandwidth_slowhot | >= 10 MHz | 10.31 |
+| thd_slowhot | <= 1.5 % | 1.287 |
+| saturation_margin_slowhot | >= 50 mV | 64.3 |
+| input_pin_in_rails | >= -0.1 V | -0.007202 |
+| input_pin_in_rails_case1 | >= -0.1 V | 0.004207 |
+| input_pin_in_rails_case3 | >= -0.1 V | 0.004207 |
+| loop_peaking_receivers | <= 0.5 dB | 0.004493 |
+| loop_peaking_reference | <= 0.5 dB | 0 |
+| loop_peaking_vbni | <= 0.5 dB | 0 |
+| loop_peaking_feed | <= 0.5 dB | 0 |
+| loop_peaking_e1 | <= 0.5 dB | 0 |
 
 0 binding misses or missing figures.
 
-Against the design targets: the bandwidth keeps 0.32 MHz over the 10 MHz row and misses the
-11 MHz target (signoff/pending), THD keeps 0.21 % under its row and misses the 1 % target;
-the least margin, 63.5 mV, is an input cascode's; the output's common gate MC1 keeps 73.7 mV
-and its static sources 74.0 mV (a scratch op, rqm_output). The wake at slow-hot settles in
-1.21 / 0.97 / 1.24 us (cases 1..3), READY 0.58 us after.
+Against the design targets: the bandwidth keeps 0.31 MHz over the 10 MHz row and misses the 11
+MHz target (signoff/pending), THD keeps 0.21 % under its row and misses the 1 % target; the
+least margin, 64.3 mV, is an input cascode's; the output's common gate MC1 keeps 73.7 mV and
+its static sources 74.0 mV (a scratch op on 9b477cb, rqm_output). The wake at slow-hot settles
+in 1.39 / 1.14 / 1.43 us (cases 1..3), READY 0.37 us after the slowest.
 
 ## After the second run: the clock-gated sequencer at two crossings
 
