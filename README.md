@@ -12,8 +12,12 @@ a 32 MHz clock and raises READY after a fixed count.
 This release: every analog block as hand-written transistors, the squarer core drawn
 (layout/rqm_squarer.py) and simulated extracted in every bench that holds it, the sequencer's
 routed netlist at transistor level, a bench for every row of the specification, signed off in
-CI; a Verilog-A model fitted to the transistors at each corner (model/rqm.va) with a long
-lock-in record on it; the datasheet, doc/datasheet.md.
+CI at its three corners and, for the short benches, at slow-hot (ss, 1.62 V, 85 C); the
+wire loads that drawing the input and output will add, as estimates in their block files; an
+offset budget per node and a 200-seed Monte Carlo record (`make offset-budget`, `make
+mc-yield`); a Verilog-A model fitted to block runs at each corner (model/rqm.va) and judged on
+the DC grid it was not fitted to, with a long lock-in record on it; the datasheet,
+doc/datasheet.md.
 
 ## Block diagram
 
@@ -30,78 +34,95 @@ lock-in record on it; the datasheet, doc/datasheet.md.
 
 | block | file | what it does |
 |---|---|---|
-| rqm_bias | ip/rqm_bias.sp | cascoded reference on IBIAS (biased in power-down too); 10 uA PMOS feed into the stack with its diode's drain held at V(d); bias lines, vbni from a replica cascode over a MOS in triode; start legs on en_fast; clamps |
-| rqm_input | ip/rqm_input.sp | receivers: a 20 uA static pedestal into each pin and a cascoded NMOS diode; half-size NMOS folds for the sign; cascoded copies (x 1:1, y 31/32) into the four loop nodes, every bottom at its diode's Vds; one static return a node; pin clamps until en_in |
+| rqm_bias | ip/rqm_bias.sp | cascoded reference on IBIAS (biased in power-down too); 10 uA PMOS feed into the stack with its diode's drain held at V(d); bias lines, vbni from a replica cascode over a MOS in triode; vbp's diode at seven units (35 uA) for the line's gate area; start legs on en_fast; clamps |
+| rqm_input | ip/rqm_input.sp | receivers: a 20 uA static pedestal into each pin and a cascoded NMOS diode; half-size NMOS folds for the sign; cascoded copies (x 1:1, y 31/32) into the four loop nodes, every bottom at its diode's Vds; one static return a node (units at three times the static unit's area, for offset); pin clamps until en_in; estimated wire loads (about 150 fF) on the pins, fold nodes and loop-node runs until the block is drawn |
 | rqm_squarer | ip/rqm_squarer.sp, layout/rqm_squarer.py | shared stack (14 fingers) and four loops (15 fingers each) of nfet_01v8_lvt W = 0.9 um L = 4 um, drawn in common centroid (every device's fingers paired through the centre, the loops' fifteenth fingers with their loop partners'; the twin tracks swapped at the middle; a dummy at every row end) with a p+ guard ring: 93.9 x 52.9 um, 827 fF of wiring, twin nets' couplings alike within 0.66 % (`signoff run signoff/rqm_squarer.toml` on 0f51147, extracted core, SIGNOFF PASS) |
-| rqm_output | ip/rqm_output.sp | 35 uA static sources into c1, c2; pfet_01v8_lvt common gates hold c; squarer 2's excess goes straight to IOUT, squarer 1's through one cascoded NMOS mirror that sinks it; like steering switches give zero output until en_out |
+| rqm_output | ip/rqm_output.sp | 35 uA static sources into c1, c2; pfet_01v8_lvt common gates hold c; squarer 2's excess goes straight to IOUT, squarer 1's through one cascoded NMOS mirror that sinks it; like steering switches give zero output until en_out (the on-switches at W = 8 um, for node c's margin at slow-hot); an estimated 150 fF on e1 |
 | rqm_seq | rtl/rqm_seq.sv, flow/ | SystemVerilog; its clock gated after READY by the kit's integrated clock gate; the stock OpenROAD flow on sky130_fd_sc_hd at 32 MHz, slow and fast corners (`make seq`); its routed netlist simulated at transistor level |
-| model | model/rqm.va | Verilog-A model of the signal path (OpenVAF, `make model`): gain, offset, feedthrough and quadratic error terms behind the input and output poles, fitted at each corner from the transistors (measure/fit.py) |
+| model | model/rqm.va | Verilog-A model of the signal path (OpenVAF, `make model`): the receivers' square law at the pins (monotonic beyond full scale), gain, offset, feedthrough and quadratic error terms, each squarer's current through a delay of its own before the output filter; fitted at each corner from the transistors' 6 x 6 grid off the 21 x 21 points and their ac runs (measure/fit.py), judged on the whole 21 x 21 grid |
 
 ![the drawn squarer core](doc/rqm_squarer_layout.png)
 
 ## Results
 
-Figures of this release's design from one whole `signoff run signoff/romquadmult.toml` of
-2026-12-24 on commit 638fe16 (SIGNOFF PASS: spec 29 of 29, faults 3 of 3; 23 min 19 s beside a
-two-core sheet run; the MC with 40 fixed seeds). Two rows are corrected from that run's printed
-points: its idd and wake benches printed the wrong extreme (ngspice's compose; doc/failures.md),
-fixed in feeab9e, so active_current is the largest of idd's five printed points and the pin
-voltages are the least of the printed vx1, vy1. Netlist: every bench that holds the squarer
+Figures of this release's design from CI's whole run, `.ci/run` on a clean clone of commit
+0482e8f on 2026-12-25 (empty HOME, 23 min 3 s): `signoff run signoff/romquadmult.toml` ended
+SIGNOFF PASS (spec 39 of 39 in 960 s, faults 3 of 3 in 322 s; the MC with its 40 fixed seeds)
+and `signoff run signoff/rqm_squarer.toml` SIGNOFF PASS (DRC, LVS, extraction, its rows and
+its planted fault); 157 measurement tests passed. Netlist: every bench that holds the squarer
 simulates its **drawn core extracted** (capacitance only) with the other analog blocks as their
-**schematics** and the sequencer as the OpenROAD flow's routed netlist at transistor level
-("extr. core"); "model" is the Verilog-A model fitted at that corner; the squarer's rows come
-from `signoff run signoff/rqm_squarer.toml` (SIGNOFF PASS: DRC, LVS, extraction, its row and its
-planted fault). CI's `signoff run` runs all of them again; its verdict is its last line.
+**schematics** with estimated wire loads, and the sequencer as the OpenROAD flow's routed
+netlist at transistor level ("extr. core"); "model" is the Verilog-A model fitted at that
+corner. Slow-hot is the ss corner at 85 C (ss, 1.62 V, passives high), inside the
+specification's range; its rows are the project's, with the locked rows' limits.
 
-| row | limit | tt 1.80 V 27 C | ss 1.62 V -20 C | ff 1.98 V 85 C | netlist, bench |
-|---|---|---|---|---|---|
-| product_error (%FS) | <= 3 | 0.56 | 1.48 | 1.74 | extr. core, dcgrid |
-| function (%FS) | <= 3 | 0.27 | 1.48 | 1.05 | extr. core, func (READY, five products) |
-| bandwidth (MHz, worst of Ix = -10, 0, +10 uA) | >= 10 | 13.20 | 12.35 | 13.70 | extr. core, ac |
-| thd at 1 MHz (%) | <= 1.5 | 0.72 | 0.66 | 0.80 | extr. core, thd |
-| mismatch_yield (share of 40 seeds) | >= 0.95 | | 0.95 (sigma 0.274 uA) | | extr. core, mc |
-| saturation_margin (mV) | >= 50 | 72.9 | 62.4 | 69.1 | extr. core, headroom (locked at ss; own row tt, ff) |
-| wakeup (us, worst of three cases) | <= 2 | 1.065 | 1.117 | 1.116 | extr. core, wake (case 1: 1.037 / 1.093 / 1.084), wake2, wake3 |
-| ready_time (us) | <= 2 | 1.805 | 1.805 | 1.805 | extr. core, wake (1.792..1.793), wake2, wake3 |
-| ready_not_early (us) | >= 0 | 0.740 | 0.688 | 0.689 | extr. core, wake, wake2, wake3 |
-| input_pin_in_rails (V, own) | >= -0.1 | -0.0045 | -0.0047 | -0.0047 | extr. core, wake2 (IY at -10 uA), least of printed vx1, vy1 |
-| active_current (uA) | <= 400 | 360.16 | | | extr. core, idd (largest of five printed points) |
-| powerdown_current (uA) | <= 1 | | | 0.0013 | extr. core, pd |
-| sequencer_current (uA, reported) | | | | 9.40 | pd (VDDD, power-down, clock running) |
-| model_agreement (%FS) | <= 0.5 | 0.080 | 0.079 | 0.090 | model against extr. core, model |
-| model_gain (own) | 0.97..1.03 | 0.999 | 1.015 | 0.988 | model fitted to extr. core, model |
-| lockin_error (%, reported) | | -0.75 | +0.25 | -1.76 | model, lockin |
-| sequencer_bench (failures) | 0 | 0 | | | RTL and routed netlist, Icarus, seq |
-| sequencer_reset (unknown outputs) | 0 | 0 | | | RTL and routed netlist, Icarus, seq |
-| sequencer_setup_slack (ns) | >= 0 | 22.33 | | | OpenROAD flow, slow and fast corners, 5 % derate, flow |
-| sequencer_hold_slack (ns) | >= 0 | 0.090 | | | the same, flow |
-| sequencer_route (violations) | 0 | 0 | | | the same, flow |
-| squarer_curvature (%FS, rqm_squarer) | <= 1 | 0.050 | 0.145 | 0.055 | extracted core, squarer |
-| squarer_k (stretch) | | 1.064 | 1.078 | 1.055 | extracted core, squarer |
-| chain_gain (stretch) | | 0.997 | 1.013 | 0.986 | extr. core, stages |
-| thd_100k (%, stretch) | | 0.076 | 0.085 | 0.085 | extr. core, thd100k |
-| bias_wake (us, stretch) | | 1.10 | 1.35 | 1.01 | extr. core, biaswake |
-| bandwidth_stretch (MHz) | >= 25 | 13.20 | 12.35 | 13.70 | missed, stretch |
-| thd_stretch (%) | <= 0.5 | 0.72 | 0.66 | 0.80 | missed, stretch |
+| row | limit | tt 1.80 V 27 C | ss 1.62 V -20 C | ff 1.98 V 85 C | slow-hot | netlist, bench |
+|---|---|---|---|---|---|---|
+| product_error (%FS) | <= 3 | 0.54 | 1.63 | 1.85 | 1.92 | extr. core, dcgrid |
+| function (%FS) | <= 3 | 0.26 | 1.63 | 1.16 | | extr. core, func (READY, five products) |
+| bandwidth (MHz, worst of Ix = -10, 0, +10 uA) | >= 10 | 12.16 | 11.60 | 12.39 | 10.31 | extr. core, ac |
+| thd at 1 MHz (%) | <= 1.5 | 1.11 | 1.01 | 1.24 | 1.29 | extr. core, thd |
+| mismatch_yield (share of 40 seeds) | >= 0.95 | | 0.975 (sigma 0.228 uA) | | | extr. core, mc |
+| saturation_margin (mV) | >= 50 | 73.2 | 62.5 | 69.1 | 64.3 | extr. core, headroom (locked at ss; own rows tt, ff, slow-hot) |
+| wakeup (us, worst of three cases) | <= 2 | 1.339 | 1.378 | 1.419 | | extr. core, wake (case 1: 1.304 / 1.349 / 1.380), wake2, wake3 |
+| ready_time (us) | <= 2 | 1.805 | 1.805 | 1.805 | | extr. core, wake (1.792..1.793), wake2, wake3 |
+| ready_not_early (us) | >= 0 | 0.466 | 0.427 | 0.386 | | extr. core, wake, wake2, wake3 |
+| input_pin_in_rails (V, own) | >= -0.1 | -0.0046 | -0.0047 | -0.0051 | | extr. core, wake2 (IY at -10 uA) |
+| active_current (uA) | <= 400 | 375.53 | | | | extr. core, idd |
+| powerdown_current (uA) | <= 1 | | | 0.0018 | | extr. core, pd |
+| sequencer_current (uA, reported) | | | | 9.42 | | pd (VDDD, power-down, clock running) |
+| loop peaking (dB, own; receivers / reference / vbni / feed / e1) | <= 0.5 | 0.007 / 0 / 0 / 0 / 0 | 0.010 / 0 / 0 / 0 / 0 | 0.004 / 0 / 0 / 0 / 0 | | extr. core, loops (inputs at -10 and +10 uA) |
+| model_agreement (%FS, on the full 21 x 21 grid, not fitted there) | <= 0.5 | 0.059 | 0.058 | 0.066 | | model against extr. core, model |
+| model_fit_residual (%FS, reported) | | 0.022 | 0.021 | 0.026 | | model on its 6 x 6 fit grid, model |
+| model_gain (own) | 0.97..1.03 | 0.999 | 1.016 | 0.987 | | model fitted to extr. core, model |
+| model_pin_beyond_fs (kOhm, own: least pin slope, +-4 x full scale and a 1 kOhm driver) | >= 1 | 2.74 | 2.79 | 2.68 | | model, model |
+| model_thd / transistors (%, reported) | | 0.81 / 1.11 | 0.77 / 1.01 | 0.90 / 1.24 | | model and extr. core, model (the thd case) |
+| model_h2_phase / transistors (deg, reported) | | 272.0 / 267.1 | 272.0 / 267.6 | 271.9 / 266.9 | | the same |
+| lockin_error (%, mean of eight noise seeds, reported) | | -0.44 | +0.98 | -1.80 | | model, lockin |
+| lockin_error_spread (%, reported) | | 0.71 | 0.73 | 0.71 | | model, lockin |
+| sequencer_bench (failures) | 0 | 0 | | | | RTL and routed netlist, Icarus, seq |
+| sequencer_reset (unknown outputs) | 0 | 0 | | | | RTL and routed netlist, Icarus, seq |
+| sequencer_setup_slack (ns) | >= 0 | 22.33 | | | | OpenROAD flow, slow and fast corners, 5 % derate, flow |
+| sequencer_hold_slack (ns) | >= 0 | 0.090 | | | | the same, flow |
+| sequencer_route (violations) | 0 | 0 | | | | the same, flow |
+| squarer_curvature (%FS, rqm_squarer) | <= 1 | 0.050 | 0.145 | 0.055 | | extracted core, squarer |
+| twin_coupling (%, rqm_squarer, own) | <= 3 | 0.66 | | | | extracted core, twincap (no corner) |
+| squarer_k (stretch) | | 1.064 | 1.078 | 1.055 | | extracted core, squarer |
+| chain_gain (stretch) | | 0.997 | 1.015 | 0.985 | | extr. core, stages |
+| thd_100k (%, stretch) | | 0.115 | 0.116 | 0.128 | | extr. core, thd100k |
+| bias_wake (us, stretch) | | 1.27 | 1.55 | 1.21 | | extr. core, biaswake |
+| bandwidth_stretch (MHz) | >= 25 | 12.16 | 11.60 | 12.39 | | missed, stretch |
+| thd_stretch (%) | <= 0.5 | 1.11 | 1.01 | 1.24 | | missed, stretch |
+
+Beside CI: `make mc-yield` (200 fixed seeds, on 9190767, the same analog netlist) gives an
+offset sigma of 0.228 uA at ss cold with 97 % of samples passing, so a fresh set of 40 seeds
+meets mismatch_yield with probability 0.88, and 0.188 uA (99 %) at slow-hot; `make crossings`
+ran every block's benches once at slow-hot (doc/crossings.md: every row met, wake 1.39 / 1.14
+/ 1.43 us).
 
 Planted faults, caught in that run: the output copy's cascode gate on the wrong line (row
 saturation_margin), the stack drawn with 15 fingers (row model_gain), READY one count early
 (row sequencer_bench); in rqm_squarer.toml, a loop finger wired to the other squarer (LVS).
+tests/test_placement.py (in `make test`) reads the drawn core's placement and rejects its
+planted case, a finger moved.
 
-Open (signoff/pending, printed by CI): the offset sigma, 0.274 uA at ss against a 0.2 uA
-design target; the Monte Carlo row passes its 40 fixed seeds at its limit (38 of 40) and
-would pass another 40 seeds with probability about 0.44; three attempts are recorded in
-doc/failures.md. Closed since the previous release run (46124fb): the gain spread (the scale centred, chain
-+1.4 / -1.4 %), vbni at the crossed corners (a triode replica; headroom at least 56.9 mV at
-nine corners, doc/crossings.md), and CI's time (the sequencer's clock gated after READY and a
-2 ns step: `.ci/run` on clean clones took 25 min 24 s on a789ce6 and 28 min 4 s on 5626c7e,
-against 42.5 minutes).
+What changed against the release of 638fe16 (doc/design_review.rst, R24..R36): estimated
+wire loads of about 150 fF on IX, IY, fx, fy, the loop nodes' input runs and e1 (bandwidth
+13.20 / 12.35 / 13.70 -> 12.16 / 11.60 / 12.39 MHz, THD 0.72 / 0.66 / 0.80 -> 1.11 / 1.01 /
+1.24 %); the output's on-switches at W = 8 um (node c's window at slow-hot: the common gate
+49.5 -> 73.7 mV over Vdsat); the input's returns at three times their area with vbp's diode at
+seven units (offset budget 217.8 -> 212.7 nA, active current 360.2 -> 375.5 uA, wake 1.12 ->
+1.42 us at worst); the squarer redrawn with every loop on the array's centre and twin tracks
+swapped at the middle; the model fitted off the 21 x 21 grid with a monotonic pin law and a
+delay per squarer; the lock-in record with off-bin interferers over eight noise seeds; the
+local loops' peaking rows; the slow-hot rows.
 
-Release bars: `signoff run signoff/romquadmult.toml --release` ran once on this design, on
-2026-12-24 on the clean clone of commit 5626c7e after its CI run: its last line was SIGNOFF
-PASS (spec 29 of 29, faults 3 of 3; 22 minutes with rqm_squarer's). `signoff run
-signoff/rqm_squarer.toml --release` in the same clone also ended SIGNOFF PASS. The item above
-stays open in signoff/pending: a design target, not a locked row.
+Open (signoff/pending, printed by CI): the offset sigma, 0.228 uA at ss cold against the
+0.2 uA design target, out of reach within the bandwidth after five recorded attempts (the
+budget per node in doc/design_review.rst); the 11 MHz bandwidth target at slow-hot (10.31 MHz
+with the estimated wire loads; the row's 10 MHz is met); the modes (trimmed offset, high-gain
+range), not built yet. The release bars (`signoff run ... --release`) were not run on this
+design.
 
 ## Commands
 
@@ -123,7 +144,11 @@ and calls `make test`. Other targets, run by hand:
 - `make layout`: the squarer core, build/layout/rqm_squarer.gds (never committed), and its
   picture doc/rqm_squarer_layout.png.
 - `make sheet`: the datasheet's design benches at tt (and mc at ss) and its plots, doc/*.png.
-- `make crossings`: the block benches at six crossed corners, once, outside CI
+- `make offset-budget`: the offset bench at ss cold and slow-hot, each device group's share
+  of the offset sigma (build/offset/budget); `make mc-yield`: the mc bench on 200 fixed seeds
+  at both, with the offset sigma, the share passing and the odds of the 40-seed row
+  (build/offset/mc_yield.txt).
+- `make crossings`: the block benches at seven crossed corners (slow-hot among them), once, outside CI
   (crossings/crossings.toml; results in doc/crossings.md).
 
 Tools the project needs, on PATH: **`signoff`**, the project's sign-off command (`signoff help`):
@@ -139,28 +164,36 @@ extraction); flock; python3 with venv; the SKY130 kit under $PDK_ROOT (sky130A).
   stack-to-loop finger ratio, y copies at 31/32 and Ib' 1.1 % under IBIAS (for the output's
   loss, centred between the corners) bring the chain to 0.997 at tt. The squarer's own k moves
   +1.8 / -1.1 % over the corners in the macro; the input (0.977) hardly moves and the output
-  (0.976..0.983) a little: chain 0.997 / 1.013 / 0.986 (tt / ss / ff), +1.4 / -1.4 %.
+  (0.977..0.984) a little: chain 0.997 / 1.015 / 0.985 (tt / ss / ff), +1.5 / -1.5 % about 1.
 - Drain levels. Every copy sits at its diode's Vds at every signal and corner: the input's
   bottoms under cascodes on vbni (a replica of the cascodes over a MOS in triode that stands
   for the bottoms' level, fed from the feed's line, so the level follows neither the
   resistors' sheet value nor VDDA), the output mirror's two bottoms under one cascode line vbnc.
 - Bandwidth. The worst point is Ix = -10 uA, where the x receiver carries 10 uA and the pin
-  (0.5 pF of bench capacitance and the copies' gates) sets the pole; the copies' area is the
-  trade between that pole and the offset (rqm_input's header).
+  (0.5 pF of bench capacitance, about 150 fF of estimated wire and the copies' gates) sets the
+  pole, 12.6 MHz at slow-hot; at +10 uA the fold node (its diode at 5 uA) does. The copies'
+  area is the trade between those poles and the offset (rqm_input's header).
+- Offset. The budget per node (doc/design_review.rst): at ss cold 212.7 nA, 92 % of its
+  variance on nodes that the signal charges (the pins, the fold nodes, the loop nodes, the
+  output mirror's e1), whose poles hold the slow-hot bandwidth row; the static sources took
+  what vbp's wake and node c allow (the returns at three times the unit's area, vbp's diode at
+  35 uA to wake as before).
 - Headroom. The output's node c sits between its static sources above and the common gate
-  over IOUT below, a window about 0.1 V wide at 1.62 V; vbc's diode sets it (rqm_bias). The
-  tightest devices: the static sources at ss 1.62 V -20 C (62.4 mV), an input bottom at ff
-  (69.1 mV).
+  over IOUT below, a window about 0.12 V wide at slow-hot; vbc's diode holds the sources' side
+  (rqm_bias), and the on-switches between the common gates and their loads, at W = 8 um, drop
+  24..27 mV of it there (44..56 mV at W = 4: the common gate had 49.5 mV at slow-hot; now
+  73.7). The tightest devices: the static sources at ss 1.62 V -20 C (62.5 mV), an input
+  bottom at ff (69.1 mV), an input cascode at slow-hot (64.3 mV).
 - Local loops. Each diode whose gate is the top of its cascode (receivers, folds, the feed,
   the output mirror), the lifted reference diode and the vbni replica is a local loop; all are
   overdamped (Q 0.05..0.30 by hand at tt), and the loops bench reads each one's peaking with
-  both inputs at -10 and +10 uA: at most 0.024 dB at ss, the vbp line's doublet near 1 MHz
+  both inputs at -10 and +10 uA: at most 0.010 dB (CI, ss), the vbp line's doublet near 1 MHz
   (own rows loop_peaking_*, 0.5 dB; the datasheet's "Local loops").
 - Sequencer. Once READY's flop is set its clock is gated (the kit's integrated clock gate on
   CLK): the state is a fixed point there, so only the gate's latch sees the clock; PD reopens
   it at once. Beside the clock power this cuts the transistor-level benches' time, which the
   sequencer's edges set (doc/failures.md, CI's time).
-- Crossings (doc/crossings.md, `make crossings`, once, outside CI): the six crossed corners
+- Crossings (doc/crossings.md, `make crossings`, once, outside CI): the seven crossed corners
   and what they showed.
 
 Design failures met on the way are in doc/failures.md; every review finding, with where it
@@ -171,7 +204,7 @@ stands, is in doc/design_review.rst; the crossings are in doc/crossings.md.
 `ip/` one subcircuit a file (rqm_core and rqm_top are the levels above); `layout/` the
 klayout.db script of the squarer core; `rtl/` the sequencer, `flow/` its OpenROAD flow script
 and configuration; `model/` the Verilog-A model; `scripts/` the sequencer's SPICE writer and
-bench scripts, the model's command bench, the headroom device list, the crossings' table, the
+bench scripts, the model's and the offset budget's command benches, the placement reader and the twin-capacitance bench of the drawn core, the headroom device list, the crossings' table, the
 datasheet's plots; `benches/` plain ngspice decks; `measure/` measurement code (numpy) with its
 tests in `tests/`; `tests/seq/` the sequencer's self-checking bench; `tests/faults/`
 the planted faults (patches); `signoff/` the configurations, the locked limits' copy and the
