@@ -204,8 +204,9 @@ stands, is in doc/design_review.rst; the crossings are in doc/crossings.md.
 `ip/` one subcircuit a file (rqm_core and rqm_top are the levels above); `layout/` the
 klayout.db script of the squarer core; `rtl/` the sequencer, `flow/` its OpenROAD flow script
 and configuration; `model/` the Verilog-A model; `scripts/` the sequencer's SPICE writer and
-bench scripts, the model's and the offset budget's command benches, the placement reader and the twin-capacitance bench of the drawn core, the headroom device list, the crossings' table, the
-datasheet's plots; `benches/` plain ngspice decks; `measure/` measurement code (numpy) with its
-tests in `tests/`; `tests/seq/` the sequencer's self-checking bench; `tests/faults/`
-the planted faults (patches); `signoff/` the configurations, the locked limits' copy and the
+bench scripts, the model's and the offset budget's command benches, the placement reader and
+the twin-capacitance bench of the drawn core, the headroom device list, the crossings' table,
+the datasheet's plots; `benches/` plain ngspice decks; `measure/` measurement code (numpy) with
+its tests in `tests/`; `tests/seq/` the sequencer's self-checking bench; `tests/faults/` the
+planted faults (patches); `signoff/` the configurations, the locked limits' copy and the
 pending list; `crossings/` the crossings' configuration; `mk/` the Makefile's parts; `doc/`.
