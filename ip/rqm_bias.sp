@@ -83,12 +83,13 @@
 * a saturated device (headroom bench's five points, each device printed): 63 mV at ss (the
 * feed XPF1, XPF2, d at 1.413 V), 99 mV at tt and 70 mV at ff (XNR1); XPI keeps 410 mV (ss
 * 1.62 V), XNIC a diode. XNIB runs in triode by design and is not in the bench's list.
-* Wake (biaswake bench, tt / ss / ff, enables in the sequencer's order): d within 0.1 % 0.64 /
-* 0.69 / 0.63 us after en_bias rises, vbni 0.54 / 0.68 / 0.60 us (0.57 us at tt from gw);
-* vbp, the last line, within 1 % by 1.28 / 1.55 / 1.21 us (signoff sim of 2026-12-25 on
-* 9190767; 1.10 / 1.35 / 1.01 us with the returns at one unit's area, 2.26 / 2.53 / 2.11 us with
-* their area and S's doubled on four diodes and the old start legs; doc/failures.md)
-* (rqm_output switches no gate line, so en_out at 0.625 us puts no charge on vbp).
+* Wake (biaswake bench, tt / ss / ff, enables in the sequencer's order; CI's run of 2026-12-25
+* on 0482e8f): d within 0.1 % 0.69 / 0.80 / 0.64 us after en_bias rises, vbni 0.54 / 0.77 /
+* 0.88 us, vbc 0.64 / 0.76 / 0.88 us, vbnc 0.68 / 0.83 / 0.85 us (d 0.64 / 0.69 / 0.63 and vbni
+* 0.54 / 0.68 / 0.60 us before vbp's load grew); vbp, the last line, within 1 % by 1.27 / 1.55 /
+* 1.21 us (1.10 / 1.35 / 1.01 us with the returns at one unit's area, 2.26 / 2.53 / 2.11 us
+* with their area and S's doubled on four diodes and the old start legs; doc/failures.md).
+* rqm_output switches no gate line, so en_out at 0.625 us puts no charge on vbp.
 *
 * Sizes:
 * - NMOS unit, nfet_01v8 W = 32 L = 4 at 5 uA (W/L = 8): Vdsat 0.07 V at ss for the vbp sinks;
