@@ -63,8 +63,8 @@
 * and fy 71.5, the returns 33.2 (56.7 at the unit's area); with the squarer's loop nodes (64.4
 * each) and rqm_output (e1 64.8, S 48.8) 212.7 nA in all. mc: sigma 0.228 uA on 200 seeds
 * (make mc-yield, 97 % pass), 39 of 40 on CI's seeds; 0.188 uA at slow-hot. The copies are
-* held by two walls: their Vov by the loop nodes' headroom at ff, their area by the poles above (at a fixed W/L the offset goes as 1/L and
-* the gate area as L^2).
+* held by two walls: their Vov by the loop nodes' headroom at ff, their area by the poles
+* above (at a fixed W/L the offset goes as 1/L and the gate area as L^2).
 * Systematic (dcgrid, signoff sim on 9190767): 0.54 / 1.63 / 1.85 % FS, 1.92 % FS at slow-hot;
 * offset under 1.5 nA at the three corners (8 nA at slow-hot).
 * Supply: pedestals 2 x 20, folds 2 x 20, returns 4 x 39.4 = 237.5 uA, constant with signal;
