@@ -70,22 +70,26 @@ def write_deck(path, source, includes, osdi=False):
     Path(path).write_text("\n".join(head + lines[1:]) + "\n")
 
 
-def ngspice(workdir, deck, outputs):
-    """Run one deck in batch mode; it fails on a non-zero exit, an error line in its log or
-    a missing output file."""
+def ngspice(workdir, deck, outputs=()):
+    """Run one deck in batch mode and return what it printed; it fails on a non-zero exit, an
+    error line in either log or a missing output file. Standard output and standard error go
+    to DECK.log and DECK.err apart, so ngspice's notes never split a printed line."""
     for o in outputs:
         (workdir / o).unlink(missing_ok=True)
     log = workdir / (Path(deck).stem + ".log")
-    with open(log, "w") as f:
+    err = log.with_suffix(".err")
+    with open(log, "w") as f, open(err, "w") as e:
         rc = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, stdout=f,
-                            stderr=subprocess.STDOUT).returncode
-    text = log.read_text(errors="replace").splitlines()
-    bad = [s for s in text if ERROR_LINE.match(s)]
+                            stderr=e).returncode
+    text = log.read_text(errors="replace")
+    bad = [s for s in (text + err.read_text(errors="replace")).splitlines()
+           if ERROR_LINE.match(s)]
     if rc != 0 or bad:
         raise BenchError(f"ngspice {deck} failed (exit {rc}): {bad[:3]} (log {log})")
     for o in outputs:
         if not (workdir / o).is_file():
             raise BenchError(f"ngspice {deck} wrote no {o} (log {log})")
+    return text
 
 
 def transistor_deck(work, name):

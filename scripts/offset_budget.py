@@ -15,7 +15,6 @@ Any failed simulation, missing point or unknown device exits non-zero.
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -24,16 +23,9 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
 from measure import offset  # noqa: E402
+from model_bench import BenchError, env, ngspice  # noqa: E402  (scripts/, beside this one)
 
 INSTANCE = {"rqm_bias": "xbias", "rqm_input": "xin", "rqm_squarer": "xsq", "rqm_output": "xout"}
-ERROR_LINE = re.compile(r"^\s*(error|fatal)", re.IGNORECASE)
-
-
-def env(name):
-    v = os.environ.get(name)
-    if not v:
-        raise MeasureError(f"{name} is not set: run this through signoff")
-    return v
 
 
 def models_global(header):
@@ -76,16 +68,7 @@ def main():
     cells.write_text(text)
     path = work / "offset_budget.sp"
     path.write_text(deck(header, cells, devices))
-    log, err = work / "offset_budget.log", work / "offset_budget.err"
-    with open(log, "w") as f, open(err, "w") as e:
-        rc = subprocess.run(["ngspice", "-b", str(path)], cwd=work, stdout=f,
-                            stderr=e).returncode
-    out = log.read_text(errors="replace")
-    bad = [s for s in (out + err.read_text(errors="replace")).splitlines()
-           if ERROR_LINE.match(s)]
-    if rc != 0 or bad:
-        raise MeasureError(f"ngspice failed (exit {rc}): {bad[:3]} (log {log})")
-    base, sens = offset.read_sens(out)
+    base, sens = offset.read_sens(ngspice(work, path))
     groups, total = offset.budget(devices, sens, offset.read_mm(models_global(header)))
     rows = sorted(groups.items(), key=lambda kv: -kv[1][0])
     with open(work / "budget.txt", "w") as f:
@@ -104,6 +87,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (MeasureError, OSError) as e:
+    except (BenchError, MeasureError, OSError) as e:
         print(f"error: {e}", file=sys.stderr)
         sys.exit(1)

@@ -543,7 +543,9 @@ stock OpenROAD flow, flow/; the flow's own synthesis picks the cells now).
 - Seen: the first offset budget run failed with "no sensitivity for rqm_squarer X52".
 - Cause: ngspice wrote "Note: Starting dynamic gmin stepping" on standard error into the same
   log, in the middle of an echo line.
-- Fix: the bench logs standard output and standard error apart and reads errors in both.
+- Fix: the bench logs standard output and standard error apart and reads errors in both; it
+  runs its deck through the model bench's ngspice runner (scripts/model_bench.py), which now
+  does the same for every command bench.
 
 ## Bench: a copy's current read from its cascode's source
 - Seen (the loops bench's first draft, tt): the transfer from IX's current to the x loop
