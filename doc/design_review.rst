@@ -4,8 +4,9 @@ Design review table
 One line for each finding of the design reviews of romquadmult: the plan's review (R1..R15),
 the second review of the plan (cases S1..S3, below the table), the review of the first cut
 (R16..R23), and the review of the release with the plan for release 2 (R24..R36, the second
-table, with the offset budget per node below it). Each line gives the failing case, its severity, the fix or the reason for none, and
-the bench, row or run that shows it closed, or says plainly why it is open.
+table, with the offset budget per node below it, and later findings from R37). Each line gives
+the failing case, its severity, the fix or the reason for none, and the bench, row or run that
+shows it closed, or says plainly why it is open.
 
 Severity: *serious* (a locked row fails, or would fail at some corner or sample), *lesser* (a
 figure or a record is wrong, no row fails by it). "Closed" means a bench, row or test that CI
@@ -220,8 +221,8 @@ after any PD pulse (at least 156 ns); rqm_bias's clamps bring every line to its 
 100 ns; the start legs are extra diodes at the main legs' current density. The wake3 bench's
 case is awake and settled, then PD high for 50 ns.
 
-Review of the release and of the plan for release 2 (R24..R36)
---------------------------------------------------------------
+Review of the release and of the plan for release 2 (R24..R36), later findings (R37..)
+-------------------------------------------------------------------------------------
 
 Figures: `signoff sim` runs of 2026-12-25 on 9b477cb and, for what the returns' area moved,
 on 9190767 (the squarer as its drawn core extracted, the other analog blocks as schematics with
@@ -360,6 +361,12 @@ in README.md ("Results").
        rqm_input and rqm_output are drawn, and ac and thd at slow-hot then run on the extracted
        core
      - ac and thd at every corner and at slow-hot (rows bandwidth, thd and their slow-hot rows)
+   * - R37
+     - sequencer's power-down current, reported from cell netlists without parasitic
+       capacitance, is about half the real figure
+     - lesser
+     - reported as a lower bound; "only leakage" said of VDDA, whose row holds
+     - datasheet, README (no bench)
 
 Offset budget per node
 ----------------------

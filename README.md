@@ -5,9 +5,9 @@ demodulator of a sensor readout channel. Two current inputs Ix, Iy of +-10 uA gi
 Iout = Ix*Iy / (2 Ib), Ib = 10 uA from a bench reference, so full scale is +-5 uA into a 1 pF,
 5 kOhm termination. It is built on the MOS square-law translinear squarer: a loop of saturated
 nfet_01v8_lvt devices over a bias stack shared by two squarers computes (Ix+Iy)^2/8Ib and
-(Ix-Iy)^2/8Ib, and their difference is the product. A power-down leaves only leakage, and a
-sequencer, synthesised, placed and routed by the kit's stock OpenROAD flow, wakes the macro from
-a 32 MHz clock and raises READY after a fixed count.
+(Ix-Iy)^2/8Ib, and their difference is the product. A power-down leaves only leakage on VDDA,
+and a sequencer, synthesised, placed and routed by the kit's stock OpenROAD flow, wakes the
+macro from a 32 MHz clock and raises READY after a fixed count.
 
 This release: every analog block as hand-written transistors, the squarer core drawn
 (layout/rqm_squarer.py) and simulated extracted in every bench that holds it, the sequencer's
@@ -70,7 +70,7 @@ specification's range; its rows are the project's, with the locked rows' limits.
 | input_pin_in_rails (V, own) | >= -0.1 | -0.0046 | -0.0047 | -0.0051 | | extr. core, wake2 (IY at -10 uA) |
 | active_current (uA) | <= 400 | 375.53 | | | | extr. core, idd |
 | powerdown_current (uA) | <= 1 | | | 0.0018 | | extr. core, pd |
-| sequencer_current (uA, reported) | | | | 9.42 | | pd (VDDD, power-down, clock running) |
+| sequencer_current (uA, reported) | | | | 9.42 | | pd (VDDD, power-down, clock running; lower bound: kit cell netlists without parasitic capacitance) |
 | loop peaking (dB, own; receivers / reference / vbni / feed / e1) | <= 0.5 | 0.007 / 0 / 0 / 0 / 0 | 0.010 / 0 / 0 / 0 / 0 | 0.004 / 0 / 0 / 0 / 0 | | extr. core, loops (inputs at -10 and +10 uA) |
 | model_agreement (%FS, on the full 21 x 21 grid, not fitted there) | <= 0.5 | 0.059 | 0.058 | 0.066 | | model against extr. core, model |
 | model_fit_residual (%FS, reported) | | 0.022 | 0.021 | 0.026 | | model on its 6 x 6 fit grid, model |

@@ -10,7 +10,7 @@ Iout = Ix * Iy / (2 Ib)      Ix, Iy in -10..+10 uA, Ib = 10 uA, full scale +-5 u
 - Two current inputs, one current output into a 1 pF, 5 kOhm termination returned to 0.9 V.
 - Every analog device is a kit transistor, resistor or capacitor; no amplifier and no feedback
   but the local loops of its diodes, each overdamped ([local loops](#local-loops)).
-- VDDA 375.5 uA awake (tt, full-scale inputs); power-down leaves only leakage, 1.82 nA of VDDA
+- VDDA 375.5 uA awake (tt, full-scale inputs); power-down leaves only leakage on VDDA, 1.82 nA
   at ff 1.98 V 85 C with the clock running and the inputs live. A sequencer on a 32 MHz clock
   (synthesised, placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd: 63 logic
   cells, 654 um2) wakes the macro, raises READY after a fixed count (57..58 clocks, at most
@@ -430,7 +430,7 @@ script (scripts/); the row names are signoff's.
 | input pin in rails (V) | lowest IX or IY voltage over the wake records, inputs live at +-10 uA | >= -0.1 | -0.0046 | -0.0047 | -0.0051 | | wake2, IY at -10 uA (input_pin_in_rails; wake and wake3: 0.0032 / 0.0036 / 0.0025 V, input_pin_in_rails_case1, _case3), extr. core |
 | active current (uA) | VDDA, largest of zero and four full-scale inputs | <= 400 | 375.53 | | | | idd (active_current; 375.42 uA at zero input), extr. core |
 | power-down current (uA) | VDDA, PD high, clock running, inputs live at +-10 uA | <= 1 | | | 0.00182 | | pd (powerdown_current), extr. core |
-| sequencer current (uA) | VDDD in power-down, clock running (reported) | | | | 9.42 | | pd (sequencer_current), extr. core (sequencer: routed netlist) |
+| sequencer current (uA) | VDDD in power-down, clock running (reported); lower bound: kit cell netlists without parasitic capacitance | | | | 9.42 | | pd (sequencer_current), extr. core (sequencer: routed netlist) |
 | bias wake (us) | rqm_bias into its real loads: last line settled after en_bias rises, vbp within 1 % (stretch) | | 1.271 | 1.546 | 1.211 | | biaswake (bias_wake), extr. core |
 | local loops' peaking (dB) | each loop's own transfer, worst of both inputs at -10 and +10 uA; receivers and folds / reference / vbni / feed / e1 | <= 0.5 (own rows) | 0.007 / 0 / 0 / 0 / 0 | 0.010 / 0 / 0 / 0 / 0 | 0.004 / 0 / 0 / 0 / 0 | | loops (loop_peaking_receivers, _reference, _vbni, _feed, _e1), extr. core |
 | squarer curvature (%FS) | squarer alone, after the best gain, s = -20..20 uA | <= 1 | 0.050 | 0.145 | 0.055 | | squarer (squarer_curvature of signoff/rqm_squarer.toml, in the same CI run), extracted core |
@@ -478,8 +478,8 @@ Not in the table's slow-hot column, from the slow-hot crossings run on 6e18aab (
 CROSS_CORNERS=ss_1v62_85c`, extr. core; doc/crossings.md, "Slow-hot"; not a run of CI): function
 1.427 % FS; wake-up 1.393 / 1.143 / 1.432 us (cases 1..3), READY 1.793 / 1.793 / 1.805 us, READY
 after settling at least 0.374 us; active current 369.9 uA; power-down current 1.23 nA, the
-sequencer's 7.18 uA; bias wake 1.528 us; loops' peaking 0.004 / 0 / 0 / 0 / 0 dB; lowest input
-pin -0.0072 V. Every row met there.
+sequencer at least 7.18 uA (a lower bound, as at ff); bias wake 1.528 us; loops' peaking 0.004 /
+0 / 0 / 0 / 0 dB; lowest input pin -0.0072 V. Every row met there.
 
 ### What changed against the release of 638fe16
 
@@ -508,7 +508,8 @@ core, the previous squarer layout), this release's those of the CI run of 2026-1
   output settles within 1 % in 1.065 / 1.117 / 1.116 -> 1.339 / 1.378 / 1.419 us after PD falls
   (worst of three cases); READY, which the sequencer's count sets, stays at 1.805 us, and its
   margin after settling fell from 0.740 / 0.688 / 0.689 to 0.466 / 0.427 / 0.386 us. The
-  power-down current 1.34 -> 1.82 nA at ff (limit 1 uA); the sequencer's 9.40 -> 9.42 uA.
+  power-down current 1.34 -> 1.82 nA at ff (limit 1 uA); the sequencer's 9.40 -> 9.42 uA
+  (lower bounds).
 - **The redrawn squarer** ([layout](#layout)): every loop and each squarer's loops now centre on
   the array's centre (0.52..0.58 um off before), a lone device at most 0.593 um off (0.735 um);
   the twin tracks exchanged at the middle take the twin nets' coupling difference from 8.1 % to
@@ -724,7 +725,7 @@ on them). READY high means the output is valid; READY low, the output must not b
 **Use, step by step.**
 1. Hold PD high while VDDA and VDDD ramp, and keep it high until both are within 1.62..1.98 V.
    CLK may run; every power-down figure below was simulated with it running (the sequencer's
-   9.42 uA of VDDD is that current), and a stopped clock in power-down was not simulated.
+   VDDD current, at least 9.42 uA, is that current), and a stopped clock in power-down was not simulated.
 2. IBIAS, IX and IY may be live during power-down: IBIAS keeps only the reference diode biased
    and the input pins are clamped to VSSA.
 3. To wake, take PD low with CLK running at 32 MHz. The sequencer raises en_bias and en_fast
@@ -815,10 +816,11 @@ Supply currents (CI run of 2026-12-25 on 0482e8f, extr. core, the sequencer as t
 routed netlist at transistor level where the bench holds it): VDDA 375.53 uA awake at tt, the
 largest of idd's five points, at (+10, +10) uA (375.42 uA at zero input); 362.3 / 384.0 uA at ss
 / ff at zero input after the wake (biaswake's idd_ua, no sequencer); 1.82 nA in power-down at ff
-1.98 V 85 C with the clock running and the inputs live (pd), and the sequencer 9.42 uA from
-VDDD there, its clock gate open. At slow-hot (slow-hot crossings run on 6e18aab): VDDA 369.9 uA
-awake, 1.23 nA in power-down, the sequencer 7.18 uA. The sequencer's VDDD current awake after
-READY, with its clock gated, was not measured by any bench.
+1.98 V 85 C with the clock running and the inputs live (pd), and the sequencer at least 9.42 uA
+from VDDD there, its clock gate open (kit cell netlists without parasitic capacitance, so a
+lower bound). At slow-hot (slow-hot crossings run on 6e18aab): VDDA 369.9 uA awake, 1.23 nA in
+power-down, the sequencer at least 7.18 uA. The sequencer's VDDD current awake after READY, with
+its clock gated, was not measured by any bench.
 
 ## Local loops
 
