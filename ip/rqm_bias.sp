@@ -205,7 +205,7 @@ XKI vbni enbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 XPSC vsc efn VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNSD vsc vsc VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKSC vsc efn VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNDM dm tf dm VSSA sky130_fd_pr__nfet_01v8 w=286 l=4 nf=11 ad=82.94 as=82.94 pd=572.6 ps=572.6
+XNDM dm tf dm VSSA sky130_fd_pr__nfet_01v8 w=122 l=1 nf=11 ad=35.4 as=35.4 pd=245 ps=245
 XDMP dm ef VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDMN dm ef VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * g start: 6 diodes at the feed unit's density, 6 sinks (30 uA)
@@ -215,10 +215,13 @@ XSGS gs vsc kg VSSA sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 p
 XTGN gs ef g VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTGP gs efn g VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKGS gs ef VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* vbp start: 33 diodes at the static unit's density, 33 sink units (165 uA), switches and the
-*   tf dummy XNDM scaled with them from 20 (the line's gate area grew 1.7 times)
+* vbp start: 33 diodes at the static unit's density on 33 sinks, each a g start sink's finger
+*   (W = 17.6 L = 1, 5.1 / 4.8 / 5.4 uA at tt / ss / ff, 167 uA in all at tt): L = 1 keeps the
+*   gate that tf adds to t in power-down at 581 um2 (4224 at the L = 4 unit); the tf dummy
+*   XNDM sized to cancel the sinks' charge at L = 1 (tf within 0.3 / 1.8 / 1.8 mV of t through
+*   the start phase, scratch run)
 XPBS vs vs VDDA VDDA sky130_fd_pr__pfet_01v8 w=56.1 l=2 nf=33 ad=16.27 as=16.27 pd=112.8 ps=112.8
-XNBS ks tf VSSA VSSA sky130_fd_pr__nfet_01v8 w=1056 l=4 nf=33 ad=306.2 as=306.2 pd=2113 ps=2113
+XNBS ks tf VSSA VSSA sky130_fd_pr__nfet_01v8 w=580.8 l=1 nf=33 ad=168.4 as=168.4 pd=1162 ps=1162
 XSBS vs vsc ks VSSA sky130_fd_pr__nfet_01v8 w=66 l=0.15 ad=19.14 as=19.14 pd=132.6 ps=132.6
 XTBN vs ef vbp VSSA sky130_fd_pr__nfet_01v8 w=16.5 l=0.5 ad=4.785 as=4.785 pd=33.58 ps=33.58
 XTBP vs efn vbp VDDA sky130_fd_pr__pfet_01v8 w=33 l=0.5 ad=9.57 as=9.57 pd=66.58 ps=66.58
