@@ -6,9 +6,9 @@
 * ramp and falls at t0 = 0.58 us, at most 0.5 us after both supplies are within 1.62..1.98 V at
 * every corner (they reach 1.62 V at 90 / 100 / 82 ns at tt / ss / ff: 0.49 / 0.48 / 0.50 us
 * before t0). powerup2 is the same case with IX at -10 uA, PD falling earlier, at the least
-* lead of IBIAS that the datasheet asks. measure.wake reads powerup.dat
-* (settling, READY, READY less settling after t0); vpin_min_v is the lowest IX or IY pin
-* voltage over the run.
+* lead of IBIAS that the datasheet asks. measure.wake reads powerup.dat (settling, READY,
+* READY less settling after t0); vpin_min_v is the lowest IX or IY pin voltage from the end of
+* the ramp, vpin_ramp_min_v the lowest during it.
 .include ip/rqm_top.sp
 vdda VDDA 0 pwl(0 0 100n {vdd})
 vddd VDDD 0 pwl(0 0 100n {vddd})
@@ -42,13 +42,21 @@ run
 let iterm = i(vterm)
 let ready = v(ready)
 wrdata powerup.dat iterm ready
-* lowest input pin voltage over the whole run, the ramp included
-meas tran vx1 min v(ix)
-meas tran vy1 min v(iy)
+* lowest input pin voltage from the end of the ramp (both supplies are within range by 100 ns
+* at every corner) to the end of the run; and, reported apart, over the ramp itself, before
+* VDDA can drive the pin clamps
+meas tran vx1 min v(ix) from=100n
+meas tran vy1 min v(iy) from=100n
+meas tran vx0 min v(ix) from=0 to=100n
+meas tran vy0 min v(iy) from=0 to=100n
 let vmins = vector(2)
 let vmins[0] = vx1
 let vmins[1] = vy1
 let vpin_min_v = vecmin(vmins)
 echo "vpin_min_v = $&vpin_min_v"
+let vmins[0] = vx0
+let vmins[1] = vy0
+let vpin_ramp_min_v = vecmin(vmins)
+echo "vpin_ramp_min_v = $&vpin_ramp_min_v"
 .endc
 .end

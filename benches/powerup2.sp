@@ -7,7 +7,10 @@
 * falls that the datasheet's contract asks of it, and both supplies have been within
 * 1.62..1.98 V for 0.16 / 0.15 / 0.17 us (tt / ss / ff). measure.wake reads powerup2.dat
 * (settling, READY, READY less settling after t0); vpin_min_v is the lowest IX or IY pin voltage
-* over the run (IX is pulled negative while the pedestals come up).
+* from the end of the ramp (a late pedestal lets IX's -10 uA pull its pin down), and
+* vpin_ramp_min_v the lowest during the ramp: until VDDA can drive the pin clamps (about 0.5 V)
+* nothing holds IX, and its -10 uA takes it down to the pin's junction with the substrate
+* (-0.47 V at ss in a scratch run of rqm_core, at 61 ns).
 .include ip/rqm_top.sp
 vdda VDDA 0 pwl(0 0 100n {vdd})
 vddd VDDD 0 pwl(0 0 100n {vddd})
@@ -41,13 +44,21 @@ run
 let iterm = i(vterm)
 let ready = v(ready)
 wrdata powerup2.dat iterm ready
-* lowest input pin voltage over the whole run, the ramp included
-meas tran vx1 min v(ix)
-meas tran vy1 min v(iy)
+* lowest input pin voltage from the end of the ramp (both supplies are within range by 100 ns
+* at every corner) to the end of the run; and, reported apart, over the ramp itself, before
+* VDDA can drive the pin clamps
+meas tran vx1 min v(ix) from=100n
+meas tran vy1 min v(iy) from=100n
+meas tran vx0 min v(ix) from=0 to=100n
+meas tran vy0 min v(iy) from=0 to=100n
 let vmins = vector(2)
 let vmins[0] = vx1
 let vmins[1] = vy1
 let vpin_min_v = vecmin(vmins)
 echo "vpin_min_v = $&vpin_min_v"
+let vmins[0] = vx0
+let vmins[1] = vy0
+let vpin_ramp_min_v = vecmin(vmins)
+echo "vpin_ramp_min_v = $&vpin_ramp_min_v"
 .endc
 .end
