@@ -5,8 +5,8 @@
 *           from the pin's input current to the loop copy's drain current (XCXA1C, XCYA1C);
 *   fx, fy  the half-size fold diodes (XDFXC over XDFX, XDFYC over XDFY): from the fold copy's
 *           drain current into fx (XCXFC, XCYFC) to the fold's loop copy's (XCFXB1C, XCFYB1C);
-*   ref     the lifted reference diode (rqm_bias XRL, XNRC over XNR, t on about 30 pF of mirror
-*           gates, 20 pF biased): from IBIAS's current to V(t), the line every mirror leg copies;
+*   ref     the lifted reference diode (rqm_bias XRL, XNRC over XNR, t on 11.4 pF of mirror
+*           gates at tt): from IBIAS's current to V(t), the line every mirror leg copies;
 *   vbni    the vbni replica (rqm_bias XNIC over XNIB in triode, loaded by the input
 *           cascodes' gates): from V(g), XPI's gate, to V(vbni);
 *   feed    the feed's cascoded diode (rqm_bias XPC over XPR, gate g at XPC's drain): from the

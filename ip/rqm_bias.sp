@@ -55,22 +55,31 @@
 * resistance (1.103 V at ff, high passives) and the line's current fell with VDDA (0.970 V at
 * ff 1.62 V) (doc/failures.md, "Input: vbni at the crossed corners").
 * Wake. en_fast (gated with en_bias) connects start legs on vbp and g: extra diodes at
-* the line's current density, widened a little so they head 4..13 mV above the line's final
-* value, on sinks that copy the reference (same unit on vbp). Their gate line tf is the
-* reference's level held on its own capacitance: it floats only while ef is high (the start
-* phase), so the main legs' gate charge (drawn from IBIAS at release) does not reach it, and
-* is joined to t at all other times, in power-down and awake (the design review, R22: left
-* floating while awake, an operating point awake put it at 0.90 / 0.81 / 0.86 V against t's
-* 0.59 / 0.64 / 0.54 V at tt / ss / ff, its leaked end point; held, biaswake at ss settles in
-* 1.03 us against 1.09 us floating). The start sinks leave triode when their drain switches
-* close and would lift tf by 20..40 mV; the dummy XNDM takes the same charge back (its channel
-* forms as dm falls).
+* the line's current density, widened a little so that they head above the line's final
+* value, on sinks that copy the reference (one L = 1 finger on both lines, see Sizes). Their
+* gate line tf is the reference's level held on its own capacitance: it floats only while ef
+* is high (the start phase), so the main legs' gate charge (drawn from IBIAS at release) does
+* not reach it, and is joined to t at all other times, in power-down and awake (the design
+* review, R22: left floating while awake, an operating point awake put it at 0.90 / 0.81 /
+* 0.86 V against t's 0.59 / 0.64 / 0.54 V at tt / ss / ff, its leaked end point; held,
+* biaswake at ss settles in 1.03 us against 1.09 us floating). The start sinks leave triode
+* when their drain switches close and lift tf; the dummy XNDM takes the same charge back (its
+* channel forms as dm falls): tf stays within 0.3 / 1.8 / 1.8 mV of t's settled value through
+* the start phase (scratch runs of rqm_core at tt / ss / ff; XNDM at W = 60 or 181 left it
+* +19..+28 or -20..-27 mV off).
+* Power-up. In power-down t, joined to tf, carries the reference diodes, the feed's sink, the
+* start sinks and XNDM: 1192 um2 of gate, and IBIAS's 10 uA through the lift is its only
+* charge. From zero supplies (IBIAS live as they ramp), t is within 0.1 % of its settled
+* value 0.41 / 0.42 / 0.41 us after the ramp starts (tt / ss / ff, scratch runs of rqm_core),
+* which is about when en_bias rises if IBIAS has been live for 0.25 us before PD falls, the
+* least that the datasheet's contract asks (powerup2 bench; powerup gives it 0.58 us).
 * vsc (a diode at about 0.65 V) drives the start switches, so the sinks' drains swing by
 * 0.1..0.4 V only. Power-down clamps: vbp, vbc, g to VDDA; vbnc, vbni, vns, vcs to VSSA;
 * each line is at its off level 100 ns after en_bias falls.
 * Supply (tt): feed 9.9 + XPR 5 + vbp 35 + vbc 5.1 + vbnc 2.5 + vbni 5.0 = 62.5 uA (macro
-* 375.5 uA, idd bench); during en_fast the start legs' 195 uA more (by their sizes).
-* Power-down (ff 1.98 V 85 C): the macro 1.35 nA (pd bench; 1.5 nA with gw).
+* 375.5 uA, idd bench); during en_fast the start legs' 197 uA more (their sinks' currents in
+* a scratch op at tt, drains at 0.3 V).
+* Power-down (ff 1.98 V 85 C): the macro 1.68 nA of VDDA (pd bench, signoff sim on 4fb71b6).
 * Operating points (an op of the joined macro, squarer extracted, zero input; the unit is
 * one of rqm_input's pedestal units on vbp; vbc from the headroom bench's op with L = 2, Ib'
 * from the stages bench with the feed at 1.974 units, vbni from the headroom bench's op and
@@ -83,13 +92,13 @@
 * a saturated device (headroom bench's five points, each device printed): 63 mV at ss (the
 * feed XPF1, XPF2, d at 1.413 V), 99 mV at tt and 70 mV at ff (XNR1); XPI keeps 410 mV (ss
 * 1.62 V), XNIC a diode. XNIB runs in triode by design and is not in the bench's list.
-* Wake (biaswake bench, tt / ss / ff, enables in the sequencer's order; CI's run of 2026-12-25
-* on 0482e8f): d within 0.1 % 0.69 / 0.80 / 0.64 us after en_bias rises, vbni 0.54 / 0.77 /
-* 0.88 us, vbc 0.64 / 0.76 / 0.88 us, vbnc 0.68 / 0.83 / 0.85 us (d 0.64 / 0.69 / 0.63 and vbni
-* 0.54 / 0.68 / 0.60 us before vbp's load grew); vbp, the last line, within 1 % by 1.27 / 1.55 /
-* 1.21 us (1.10 / 1.35 / 1.01 us with the returns at one unit's area, 2.26 / 2.53 / 2.11 us
-* with their area and S's doubled on four diodes and the old start legs; doc/failures.md).
-* rqm_output switches no gate line, so en_out at 0.625 us puts no charge on vbp.
+* Wake (biaswake bench, tt / ss / ff, enables in the sequencer's order; signoff sim of
+* 2026-12-25 on 4fb71b6): d within 0.1 % 0.64 / 0.70 / 0.64 us after en_bias rises, vbni 0.66 /
+* 0.98 / 0.69 us, vbc 0.71 / 1.36 / 0.69 us, vbnc 0.70 / 0.97 / 0.72 us; vbp, the last line,
+* within 1 % by 1.26 / 1.62 / 1.15 us. At ss t returns to its level from below after the start
+* legs let go (0.8 mV low 0.15 us after en_fast falls, 0.1 mV at 0.75 us, with vbp's tail), and
+* vbc, an lvt diode at low density over a copy of t, carries it as a few mV: its 0.1 % band is
+* reached last. rqm_output switches no gate line, so en_out puts no charge on vbp.
 *
 * Sizes:
 * - NMOS unit, nfet_01v8 W = 32 L = 4 at 5 uA (W/L = 8): Vdsat 0.07 V at ss for the vbp sinks;
@@ -106,11 +115,14 @@
 *   22.6 pF of before. Seven diode units at 35 uA give 1.75 times the old diodes' gm, so the
 *   tail when the start legs let go stays about 0.22 us.
 * - Start: vbp 33 diodes pfet_01v8 W = 1.7 L = 2 (one finger a 5 uA unit), 33 sinks (20 for
-*   the line before the returns grew: the legs scale with its gate area); g 6
-*   diodes W = 3.6 L = 1. vbp's start sinks are the NMOS unit;
-*   those of g are W = 17.6 L = 1 (5 uA, +-7 % over corners: the line's tail is
-*   short). Start switches at L = 0.15; clamps and gates on the lines at L = 0.5 (a PMOS at
-*   L = 0.15 leaks 50 nA/um at ff 85 C).
+*   the line before the returns grew: the legs scale with its gate area); g 6 diodes W = 3.6
+*   L = 1. Every start sink is a finger W = 17.6 L = 1, 5.06 / 4.76 / 5.36 uA at tt / ss / ff
+*   (drain at 0.3 V, a scratch op) against the L = 4 unit's 4.89 / 4.86 / 4.91 uA: accurate
+*   enough for legs that let go after 8 clocks, and 17.6 um2 of gate against the unit's 128,
+*   which t must carry in power-down (Power-up, above). With the legs on for 5 us, vbp
+*   settles 16 / 32 / 15 mV above its final value (scratch runs): the legs head above the
+*   line at every corner. Start switches at L = 0.15; clamps and gates on the lines at
+*   L = 0.5 (a PMOS at L = 0.15 leaks 50 nA/um at ff 85 C).
 * - Enable inverters at L = 0.5, re-buffered on VDDA; en_fast is gated with en_bias.
 * Junctions: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 um), W the device's total width.
 
@@ -128,9 +140,9 @@ XEF2P ef efn VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 XEF2N ef efn VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---- reference: lift, cascode diode (two units, 10 uA) ----
-*      Local loop: IBIAS (0.23 pF) through XRL into t (20 pF of mirror gates, tf's joined):
-*      Q 0.2 (tt, hand estimate), under 0.45 for any pin capacitance. Peaking 0 dB at tt, ss,
-*      ff and ss 85 C, inputs at -10 and +10 uA (loops bench)
+*      Local loop: IBIAS (0.23 pF) through XRL into t (11.4 pF, the cgg of every gate on t
+*      with tf and vns joined, tt op): Q 0.26 (tt, hand estimate), under 0.45 for any pin or
+*      line capacitance. Peaking 0 dB at tt, ss, ff, inputs at -10 and +10 uA (loops bench)
 XRL IBIAS t VSSA sky130_fd_pr__res_high_po w=0.35 l=21.3
 XNRC1 t IBIAS y VSSA sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XNRC2 t IBIAS y VSSA sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
