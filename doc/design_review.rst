@@ -367,6 +367,12 @@ in README.md ("Results").
      - lesser
      - reported as a lower bound; "only leakage" said of VDDA, whose row holds
      - datasheet, README (no bench)
+   * - R38
+     - wake after a power-up from zero supplies: 2.8 us, READY early; IBIAS alone charged 5858
+       um2 on t
+     - serious
+     - start sinks and tf dummy at L = 1: 1192 um2; contract: IBIAS 0.25 us before PD falls
+     - powerup, powerup2 rows
 
 Offset budget per node
 ----------------------

@@ -1,7 +1,8 @@
 * rqm_top: the whole macro, rqm_core with its wake-up sequencer rqm_seq.
-* Hand-written. Ports: IX IY IBIAS IOUT (analog), CLK (32 MHz), PD (1 = power-down,
-* asynchronous; high while the supplies ramp: the macro's contract), READY (1 = output valid),
-* VDDA VSSA (analog supply), VDDD VSSD (sequencer supply).
+* Hand-written. Ports: IX IY IBIAS IOUT (analog; IBIAS live at least 0.25 us before PD falls,
+* the macro's contract), CLK (32 MHz), PD (1 = power-down, asynchronous; high while the
+* supplies ramp: the macro's contract), READY (1 = output valid), VDDA VSSA (analog supply),
+* VDDD VSSD (sequencer supply).
 * rqm_seq is the OpenROAD flow's routed netlist (build/seq/rqm_seq.sp, sky130_fd_sc_hd cells).
 
 .include ip/rqm_core.sp

@@ -34,7 +34,7 @@ doc/datasheet.md.
 
 | block | file | what it does |
 |---|---|---|
-| rqm_bias | ip/rqm_bias.sp | cascoded reference on IBIAS (biased in power-down too); 10 uA PMOS feed into the stack with its diode's drain held at V(d); bias lines, vbni from a replica cascode over a MOS in triode; vbp's diode at seven units (35 uA) for the line's gate area; start legs on en_fast; clamps |
+| rqm_bias | ip/rqm_bias.sp | cascoded reference on IBIAS (biased in power-down too); 10 uA PMOS feed into the stack with its diode's drain held at V(d); bias lines, vbni from a replica cascode over a MOS in triode; vbp's diode at seven units (35 uA) for the line's gate area; start legs on en_fast, their sinks L = 1 fingers so that IBIAS charges the reference line in 0.42 us after a power-up; clamps |
 | rqm_input | ip/rqm_input.sp | receivers: a 20 uA static pedestal into each pin and a cascoded NMOS diode; half-size NMOS folds for the sign; cascoded copies (x 1:1, y 31/32) into the four loop nodes, every bottom at its diode's Vds; one static return a node (units at three times the static unit's area, for offset); pin clamps until en_in; estimated wire loads (about 150 fF) on the pins, fold nodes and loop-node runs until the block is drawn |
 | rqm_squarer | ip/rqm_squarer.sp, layout/rqm_squarer.py | shared stack (14 fingers) and four loops (15 fingers each) of nfet_01v8_lvt W = 0.9 um L = 4 um, drawn in common centroid (every device's fingers paired through the centre, the loops' fifteenth fingers with their loop partners'; the twin tracks swapped at the middle; a dummy at every row end) with a p+ guard ring: 93.9 x 52.9 um, 827 fF of wiring, twin nets' couplings alike within 0.66 % (`signoff run signoff/rqm_squarer.toml` on 0f51147, extracted core, SIGNOFF PASS) |
 | rqm_output | ip/rqm_output.sp | 35 uA static sources into c1, c2; pfet_01v8_lvt common gates hold c; squarer 2's excess goes straight to IOUT, squarer 1's through one cascoded NMOS mirror that sinks it; like steering switches give zero output until en_out (the on-switches at W = 8 um, for node c's margin at slow-hot); an estimated 150 fF on e1 |
@@ -49,7 +49,10 @@ Figures of this release's design from CI's whole run, `.ci/run` on a clean clone
 0482e8f on 2026-12-25 (empty HOME, 23 min 3 s): `signoff run signoff/romquadmult.toml` ended
 SIGNOFF PASS (spec 39 of 39 in 960 s, faults 3 of 3 in 322 s; the MC with its 40 fixed seeds)
 and `signoff run signoff/rqm_squarer.toml` SIGNOFF PASS (DRC, LVS, extraction, its rows and
-its planted fault); 157 measurement tests passed. Netlist: every bench that holds the squarer
+its planted fault); 157 measurement tests passed. The rows marked "sim on 4fb71b6" moved when
+vbp's start sinks went to L = 1 (below) and are from `signoff sim` runs of those benches at the
+three corners on 4fb71b6 (the pin rows of the power-up benches on 0f49bdd; extr. core, as CI
+runs them). Netlist: every bench that holds the squarer
 simulates its **drawn core extracted** (capacitance only) with the other analog blocks as their
 **schematics** with estimated wire loads, and the sequencer as the OpenROAD flow's routed
 netlist at transistor level ("extr. core"); "model" is the Verilog-A model fitted at that
@@ -64,12 +67,17 @@ specification's range; its rows are the project's, with the locked rows' limits.
 | thd at 1 MHz (%) | <= 1.5 | 1.11 | 1.01 | 1.24 | 1.29 | extr. core, thd |
 | mismatch_yield (share of 40 seeds) | >= 0.95 | | 0.975 (sigma 0.228 uA) | | | extr. core, mc |
 | saturation_margin (mV) | >= 50 | 73.2 | 62.5 | 69.1 | 64.3 | extr. core, headroom (locked at ss; own rows tt, ff, slow-hot) |
-| wakeup (us, worst of three cases) | <= 2 | 1.339 | 1.378 | 1.419 | | extr. core, wake (case 1: 1.304 / 1.349 / 1.380), wake2, wake3 |
-| ready_time (us) | <= 2 | 1.805 | 1.805 | 1.805 | | extr. core, wake (1.792..1.793), wake2, wake3 |
-| ready_not_early (us) | >= 0 | 0.466 | 0.427 | 0.386 | | extr. core, wake, wake2, wake3 |
-| input_pin_in_rails (V, own) | >= -0.1 | -0.0046 | -0.0047 | -0.0051 | | extr. core, wake2 (IY at -10 uA) |
+| wakeup (us, worst of three cases) | <= 2 | 1.334 | 1.454 | 1.350 | | extr. core, wake (case 1: 1.318 / 1.442 / 1.337), wake2, wake3; sim on 4fb71b6 |
+| ready_time (us) | <= 2 | 1.805 | 1.806 | 1.805 | | extr. core, wake (1.792..1.793), wake2, wake3; sim on 4fb71b6 |
+| ready_not_early (us) | >= 0 | 0.472 | 0.351 | 0.455 | | extr. core, wake, wake2, wake3; sim on 4fb71b6 |
+| input_pin_in_rails (V, own) | >= -0.1 | -0.0046 | -0.0046 | -0.0052 | | extr. core, wake2 (IY at -10 uA); sim on 4fb71b6 |
+| wakeup_powerup, _powerup2 (us, own: after a power-up, worst of two) | <= 2 | 1.331 | 1.455 | 1.351 | | extr. core, powerup (PD 0.58 us after a 100 ns ramp), powerup2 (IX at -10 uA, PD at 0.25 us); sim on 4fb71b6 |
+| ready_time_powerup, _powerup2 (us, own) | <= 2 | 1.806 | 1.807 | 1.806 | | the same |
+| ready_not_early_powerup, _powerup2 (us, own) | >= 0 | 0.475 | 0.352 | 0.455 | | the same |
+| input_pin_in_rails_powerup2 (V, own: from the end of the ramp) | >= -0.1 | -0.0046 | -0.0047 | -0.0048 | | extr. core, powerup2 (IX at -10 uA); sim on 0f49bdd |
+| input_pin_during_ramp (V, reported: the ramp, 0..100 ns) | | -0.443 | -0.505 | -0.358 | | the same |
 | active_current (uA) | <= 400 | 375.53 | | | | extr. core, idd |
-| powerdown_current (uA) | <= 1 | | | 0.0018 | | extr. core, pd |
+| powerdown_current (uA) | <= 1 | | | 0.0017 | | extr. core, pd; sim on 4fb71b6 |
 | sequencer_current (uA, reported) | | | | 9.42 | | pd (VDDD, power-down, clock running; lower bound: kit cell netlists without parasitic capacitance) |
 | loop peaking (dB, own; receivers / reference / vbni / feed / e1) | <= 0.5 | 0.007 / 0 / 0 / 0 / 0 | 0.010 / 0 / 0 / 0 / 0 | 0.004 / 0 / 0 / 0 / 0 | | extr. core, loops (inputs at -10 and +10 uA) |
 | model_agreement (%FS, on the full 21 x 21 grid, not fitted there) | <= 0.5 | 0.059 | 0.058 | 0.066 | | model against extr. core, model |
@@ -90,15 +98,16 @@ specification's range; its rows are the project's, with the locked rows' limits.
 | squarer_k (stretch) | | 1.064 | 1.078 | 1.055 | | extracted core, squarer |
 | chain_gain (stretch) | | 0.997 | 1.015 | 0.985 | | extr. core, stages |
 | thd_100k (%, stretch) | | 0.115 | 0.116 | 0.128 | | extr. core, thd100k |
-| bias_wake (us, stretch) | | 1.27 | 1.55 | 1.21 | | extr. core, biaswake |
+| bias_wake (us, stretch) | | 1.26 | 1.62 | 1.15 | | extr. core, biaswake; sim on 4fb71b6 |
 | bandwidth_stretch (MHz) | >= 25 | 12.16 | 11.60 | 12.39 | | missed, stretch |
 | thd_stretch (%) | <= 0.5 | 1.11 | 1.01 | 1.24 | | missed, stretch |
 
 Beside CI: `make mc-yield` (200 fixed seeds, on 9190767, the same analog netlist) gives an
 offset sigma of 0.228 uA at ss cold with 97 % of samples passing, so a fresh set of 40 seeds
 meets mismatch_yield with probability 0.88, and 0.188 uA (99 %) at slow-hot; `make crossings`
-ran every block's benches once at slow-hot (doc/crossings.md: every row met, wake 1.39 / 1.14
-/ 1.43 us).
+ran every block's benches once at slow-hot on 6e18aab (doc/crossings.md: every row met), and
+the wake, power-up, bias wake, loops and pd benches ran again at slow-hot on 4fb71b6 (wake
+1.380 / 0.963 / 1.393 us, power-up 1.395 / 0.985 us, every row met; doc/datasheet.md).
 
 Planted faults, caught in that run: the output copy's cascode gate on the wrong line (row
 saturation_margin), the stack drawn with 15 fingers (row model_gain), READY one count early
@@ -115,12 +124,18 @@ seven units (offset budget 217.8 -> 212.7 nA, active current 360.2 -> 375.5 uA, 
 1.42 us at worst); the squarer redrawn with every loop on the array's centre and twin tracks
 swapped at the middle; the model fitted off the 21 x 21 grid with a monotonic pin law and a
 delay per squarer; the lock-in record with off-bin interferers over eight noise seeds; the
-local loops' peaking rows; the slow-hot rows.
+local loops' peaking rows; the slow-hot rows. Since (R37, R38): vbp's start sinks and the tf
+dummy at L = 1, so that IBIAS alone charges the reference line in 0.42 us after a power-up
+(t's power-down load 5858 -> 1192 um2 of gate): the macro now wakes within 2 us after a
+power-up from zero supplies (benches powerup, powerup2, new), with IBIAS live at least 0.25 us
+before PD falls; from a settled power-down the wake moved 1.42 -> 1.45 us at worst (ss); the
+sequencer's power-down current is reported as a lower bound.
 
 Open (signoff/pending, printed by CI): the offset sigma, 0.228 uA at ss cold against the
 0.2 uA design target, out of reach within the bandwidth after five recorded attempts (the
 budget per node in doc/design_review.rst); the 11 MHz bandwidth target at slow-hot (10.31 MHz
-with the estimated wire loads; the row's 10 MHz is met); the modes (trimmed offset, high-gain
+with the estimated wire loads; the row's 10 MHz is met); the 1 % THD target (1.11 / 1.01 /
+1.24 %, 1.29 % at slow-hot; the row's 1.5 % is met); the modes (trimmed offset, high-gain
 range), not built yet. The release bars (`signoff run ... --release`) were not run on this
 design.
 

@@ -10,12 +10,13 @@ Iout = Ix * Iy / (2 Ib)      Ix, Iy in -10..+10 uA, Ib = 10 uA, full scale +-5 u
 - Two current inputs, one current output into a 1 pF, 5 kOhm termination returned to 0.9 V.
 - Every analog device is a kit transistor, resistor or capacitor; no amplifier and no feedback
   but the local loops of its diodes, each overdamped ([local loops](#local-loops)).
-- VDDA 375.5 uA awake (tt, full-scale inputs); power-down leaves only leakage on VDDA, 1.82 nA
+- VDDA 375.5 uA awake (tt, full-scale inputs); power-down leaves only leakage on VDDA, 1.68 nA
   at ff 1.98 V 85 C with the clock running and the inputs live. A sequencer on a 32 MHz clock
   (synthesised, placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd: 63 logic
   cells, 654 um2) wakes the macro, raises READY after a fixed count (57..58 clocks, at most
-  1.805 us after PD falls; the output within 1 % by 1.42 us at the latest) and then gates its
-  own clock off.
+  1.807 us after PD falls; the output within 1 % by 1.455 us at the latest, from a settled
+  power-down or from a power-up with IBIAS live 0.25 us before PD falls) and then gates its own
+  clock off.
 - DC product error at most 1.85 % FS, bandwidth at least 11.60 MHz and THD at most 1.24 % at
   1 MHz over the three corners (10.31 MHz, 1.29 % at slow-hot); untrimmed offset sigma 0.228 uA
   at ss 1.62 V -20 C.
@@ -25,7 +26,8 @@ Iout = Ix * Iy / (2 Ib)      Ix, Iy in -10..+10 uA, Ib = 10 uA, full scale +-5 u
 - A Verilog-A model of the signal path (model/rqm.va, OpenVAF), fitted to the transistors at
   each corner, for system simulation.
 
-Figures of the list above: the CI run of 2026-12-25 on 0482e8f (extr. core; the slow-hot ones
+Figures of the list above: the CI run of 2026-12-25 on 0482e8f and, for the wake-up, READY
+and power-down current, the signoff sim run on 4fb71b6 (extr. core; the slow-hot ones
 are its slow-hot rows, the sequencer's cells and area its flow's, the offset sigma its 40 seeds',
 0.228 uA on 200 seeds as well in the mc-yield run on 9190767; the core's size as
 layout/rqm_squarer.py printed it in that run).
@@ -34,8 +36,9 @@ How to read the figures. Every figure names the run that made it and its netlist
 
 Netlists: **extr. core** = the squarer as its drawn core extracted (capacitance only), the other
 analog blocks as their hand-written schematics with estimated wire loads, and, in the benches
-that hold the sequencer (func, wake, wake2, wake3, pd, wakerec), the sequencer at transistor
-level as the SPICE view of the OpenROAD flow's routed netlist (`make seq`); **schematic** =
+that hold the sequencer (func, wake, wake2, wake3, powerup, powerup2, pd, wakerec), the
+sequencer at transistor level as the SPICE view of the OpenROAD flow's routed netlist (`make
+seq`); **schematic** =
 every block as its schematic; **model** = the Verilog-A model (model/rqm.va) with its parameters
 fitted, in the same run, to the transistors (extr. core, sequencer replaced by tie cells) at
 that corner; **flow netlist** = the sequencer's routed netlist from the stock OpenROAD flow
@@ -54,6 +57,10 @@ Runs behind the figures (the date is the run's, all in 2026):
 | run | command | commit | date | netlist | what it gave |
 |---|---|---|---|---|---|
 | **CI run of 2026-12-25 on 0482e8f** | `.ci/run` on a clean clone (`make test`: the measurement tests, then `signoff run signoff/romquadmult.toml` and `signoff run signoff/rqm_squarer.toml`, then signoff/pending); every bench at tt, ss and ff, the slow-hot rows, mc with its 40 fixed seeds at ss, the command benches (model, lockin, seq, flow), the planted faults | 0482e8f | 12-25 | extr. core; model; flow netlist; rqm_squarer's drawn core extracted | every row of [electrical characteristics](#electrical-characteristics), the top of this sheet, the design equation's stage gains, the power-down and wake-up figures, the loops' peaking at three corners, the model's and the lock-in's tables, the twin nets; SIGNOFF PASS for both configurations (romquadmult: spec 39 of 39 in 960 s, faults 3 of 3 in 322 s; rqm_squarer: 7 checks), 23 min 3 s in all |
+| **signoff sim run on 4fb71b6** | `signoff sim signoff/romquadmult.toml powerup powerup2 wake wake2 wake3 func biaswake loops pd -j 8` at tt, ss and ff (pd at ff) | 4fb71b6 (vbp's start sinks at L = 1) | 12-25 | extr. core | the wake-up, power-up, READY, bias wake, power-down current and loops figures, the function row (the same as CI's on 0482e8f), rqm_bias's header |
+| **slow-hot run on 4fb71b6** | `signoff sim signoff/romquadmult.toml powerup powerup2 --corner ss_1v62_m20c --at temp=85` and the same for wake, wake2, wake3, biaswake, loops and pd | 4fb71b6 | 12-25 | extr. core | the slow-hot wake-up, power-up and bias wake figures |
+| **power-up runs on 0f49bdd** | `signoff sim signoff/romquadmult.toml powerup powerup2 -j 6` at tt, ss and ff, the decks reading the pins from the end of the ramp and during it | 0f49bdd | 12-25 | extr. core | the input pin after a power-up and during the ramp (the settling and READY figures as the signoff sim run on 4fb71b6's) |
+| **wakerec run on 4fb71b6** | `signoff sim signoff/romquadmult.toml wakerec --corner tt_1v80_27c --samples 0 -j 1`, copied to build/sheet/wake, then `scripts/plots.py build/sheet doc --only wake`; the same for noise (no plot) | 4fb71b6 | 12-25 | extr. core, the sequencer at transistor level | wake.png and its caption; the noise figures, as the sheet run's |
 | **sheet run on 6e18aab** | `make sheet` (mk/sheet.mk): dcgrid, squarer, sqinv, acsweep, noise at tt; thdamp and thdamp100k at tt over five amplitudes; mc at ss, 40 seeds; wakerec and lockin at tt | 6e18aab (the analog netlist of 0482e8f) | 12-25 | extr. core (wakerec: with the sequencer at transistor level; lockin: model fitted to extr. core) | every curve (doc/*.png but the layout's) and its caption, the noise figures; [How this sheet is made](#how-this-sheet-is-made) |
 | **mc-yield run on 9190767** | `make mc-yield`: the mc bench on 200 fixed seeds at ss 1.62 V -20 C and at slow-hot | 9190767 (the analog netlist of 0482e8f) | 12-25 | extr. core | offset sigma and pass share over 200 seeds |
 | **offset-budget run on 9190767** | `make offset-budget` (scripts/offset_budget.py) at ss 1.62 V -20 C and at slow-hot | 9190767 | 12-25 | extr. core | each node's share of the offset sigma ([offset budget](#offset-budget)) |
@@ -80,7 +87,7 @@ stock OpenROAD flow, flow/, `make seq`).
 |---|---|---|---|
 | IX | in | VDDA | current input x, -10..+10 uA into the pin (the pin sits at 0.68..0.78 V awake over that range, dcgrid at tt in the CI run of 2026-12-25 on 0482e8f; clamped to VSSA in power-down and until en_in) |
 | IY | in | VDDA | current input y (the demodulator's reference), -10..+10 uA; its copies are scaled 31/32 inside (see Design equation) |
-| IBIAS | in | VDDA | bias reference, 10 uA into the pin (0.81 V at tt, the same run); the reference diode stays biased by IBIAS in power-down |
+| IBIAS | in | VDDA | bias reference, 10 uA into the pin (0.81 V at tt, the same run); the reference diode stays biased by IBIAS in power-down; live at least 0.25 us before PD falls ([contract](#power-down-and-wake-up)) |
 | IOUT | out | VDDA | product current, +-5 uA full scale, into a 1 pF, 5 kOhm termination returned to 0.9 V |
 | CLK | in | VDDD | 32 MHz clock of the sequencer (T = 31.25 ns) |
 | PD | in | VDDD | 1 = power-down, asynchronous, active high. **Must be high while the supplies ramp** (there is no power-on reset) |
@@ -116,7 +123,7 @@ cells; READY is loaded by a kit buffer.
 
 | block | file | function |
 |---|---|---|
-| rqm_bias | ip/rqm_bias.sp | cascoded mirrors from IBIAS; PMOS feed into the stack (d), 1.974 units, 1.1 % under IBIAS (9.889 uA at tt, stages bench, CI run of 2026-12-25 on 0482e8f); bias lines, vbp from seven static units as its diode (35 uA); vbni from a replica of the input cascodes (XNIC, four 0.75 um fingers, L 0.5) over XNIB (nfet_01v8 W 0.504 L 1.9, in triode, gate on vbni) fed one feed unit (5 uA) from g; start legs on en_fast; power-down switches and gate-discharge clamps |
+| rqm_bias | ip/rqm_bias.sp | cascoded mirrors from IBIAS; PMOS feed into the stack (d), 1.974 units, 1.1 % under IBIAS (9.889 uA at tt, stages bench, CI run of 2026-12-25 on 0482e8f); bias lines, vbp from seven static units as its diode (35 uA); vbni from a replica of the input cascodes (XNIC, four 0.75 um fingers, L 0.5) over XNIB (nfet_01v8 W 0.504 L 1.9, in triode, gate on vbni) fed one feed unit (5 uA) from g; start legs on en_fast, their sinks fingers of W 17.6 L 1 so that the reference line, joined to their gates in power-down, carries 1192 um2 of gate for IBIAS to charge; power-down switches and gate-discharge clamps |
 | rqm_input | ip/rqm_input.sp | per input a 20 uA pedestal and a cascoded NMOS receiver diode; a half-size NMOS fold for the sign; cascoded NMOS copies draw +-(x + r y) and +-(x - r y) out of the four loop nodes, r = 31/32; one static return a node (seven units and a smaller eighth, each at three times the static unit's area, for offset); receivers, pin copies, fold diodes and fold copies all nfet_01v8 fingers of W 0.504 L 3 um (offset against the pins' and folds' poles); pin clamps until en_in |
 | rqm_squarer | ip/rqm_squarer.sp | the shared stack TN1 over TN2 (14 fingers each) and four loops TN3..TN10 (15 fingers each), nfet_01v8_lvt W 0.9 um L 4 um a finger; drawn in common centroid |
 | rqm_output | ip/rqm_output.sp | 35 uA static sources into c1, c2; pfet_01v8_lvt common gates hold c; squarer 2's excess straight to IOUT, squarer 1's through one cascoded NMOS mirror; zero output until en_out, through steering switches (the on-switches at W = 8 um for node c's window, [design notes](#headroom-at-node-c)) |
@@ -287,7 +294,7 @@ previous layout, to the third digit.
 ## Design notes
 
 What this release moved: node c's window at slow-hot, the input pole under the estimated wire
-loads, and the offset budget. The power-down and wake-up figures that moved are in
+loads, the reference line's charge after a power-up, and the offset budget. The power-down and wake-up figures that moved are in
 [power-down and wake-up](#power-down-and-wake-up).
 
 ### Headroom at node c
@@ -361,6 +368,24 @@ whose Q <= 0.7 at today's copy area needs about 19 uA a pin (idd about 398 uA), 
 bandwidth, not offset, inside 400 uA, and was not built (design review R33). The loads go when
 rqm_input and rqm_output are drawn and extracted.
 
+### The reference line after a power-up
+
+In power-down rqm_bias joins the reference line t to tf, the gate line of the start sinks, so
+that tf holds the reference's level when the start phase begins. IBIAS, through the 20 kOhm
+lift, is then the only charge for every gate on t: the reference diodes XNR1, XNR2 (256 um2),
+the feed's sink XNS (128), the start sinks XNGS (106) and XNBS (581) and the dummy XNDM (122),
+1192 um2 in all. By the cgg of a scratch op at tt (11.4 pF for these and vns's 1024 um2
+awake), that is about 6 pF, and 10 uA takes it to t's 0.59 V in about 0.36 us; the diodes then
+close the last part with C / g_b = 31 ns (g_b 194 uS). Scratch runs of rqm_core from zero
+supplies put t within 0.1 % 0.41 / 0.42 / 0.41 us after the ramp starts (tt / ss / ff). With
+the start sinks at the L = 4 unit (33 x 128 um2 and a dummy of 1144 um2) t would carry 5858
+um2, five times the charge, about 2 us of it. The
+sinks need no more than the start's accuracy (they let go after 8 clocks), so a finger of
+W = 17.6 L = 1 serves, 0.98..1.09 times the unit's current over the corners; their gate area,
+not their matching, was what t paid for. The sequencer raises en_bias 0.16..0.19 us after PD
+falls, so with IBIAS live 0.25 us before PD falls t is within 0.1 % when the bias starts: the
+contract ([power-down and wake-up](#power-down-and-wake-up)).
+
 ### Offset budget
 
 The untrimmed zero-input offset is mismatch. `make offset-budget` (scripts/offset_budget.py;
@@ -424,14 +449,19 @@ script (scripts/); the row names are signoff's.
 | offset sigma (uA), 200 seeds | as above, 200 fixed seeds; share passing | | | 0.228 (97 %) | | 0.188 (99 %) | mc, extr. core, mc-yield run on 9190767 (no row) |
 | mismatch yield (share) | 40 fixed seeds with offset within 0.5 uA and gain within 8 % | >= 0.95 | | 0.975 | | | mc (mismatch_yield), extr. core |
 | saturation margin (mV) | least Vds - Vdsat of every saturated device, zero and four full-scale inputs | >= 50 | 73.2 | 62.5 | 69.1 | 64.3 | headroom (saturation_margin at ss; saturation_margin_tt_ff, saturation_margin_slowhot), extr. core |
-| wake-up (us) | PD falls to IOUT within 1 % of settled, worst of three cases | <= 2 | 1.339 | 1.378 | 1.419 | | wake, wake2, wake3 (wakeup, wakeup_case2, wakeup_case3), extr. core |
-| READY (us) | PD falls to READY's rise, worst of three cases | <= 2 | 1.805 | 1.805 | 1.805 | | wake, wake2, wake3 (ready_time, ready_time_case2, _case3), extr. core |
-| READY after settling (us) | READY less wake-up, least of three cases | >= 0 | 0.466 | 0.427 | 0.386 | | wake, wake2, wake3 (ready_not_early, _case2, _case3), extr. core |
-| input pin in rails (V) | lowest IX or IY voltage over the wake records, inputs live at +-10 uA | >= -0.1 | -0.0046 | -0.0047 | -0.0051 | | wake2, IY at -10 uA (input_pin_in_rails; wake and wake3: 0.0032 / 0.0036 / 0.0025 V, input_pin_in_rails_case1, _case3), extr. core |
+| wake-up (us) | PD falls to IOUT within 1 % of settled, worst of three cases from a settled power-down | <= 2 | 1.334 | 1.454 | 1.350 | 1.393 | wake, wake2, wake3 (wakeup, wakeup_case2, wakeup_case3), extr. core, signoff sim run on 4fb71b6 (slow-hot: slow-hot run on 4fb71b6) |
+| READY (us) | PD falls to READY's rise, worst of three cases | <= 2 | 1.805 | 1.806 | 1.805 | 1.805 | wake, wake2, wake3 (ready_time, ready_time_case2, _case3), extr. core, the same runs |
+| READY after settling (us) | READY less wake-up, least of three cases | >= 0 | 0.472 | 0.351 | 0.455 | 0.412 | wake, wake2, wake3 (ready_not_early, _case2, _case3), extr. core, the same runs |
+| input pin in rails (V) | lowest IX or IY voltage over the wake records, inputs live at +-10 uA | >= -0.1 | -0.0046 | -0.0046 | -0.0052 | -0.0075 | wake2, IY at -10 uA (input_pin_in_rails; wake and wake3: 0.0032 / 0.0036 / 0.0024 V, input_pin_in_rails_case1, _case3), extr. core, the same runs |
+| wake-up after a power-up (us) | supplies ramped from 0 V in 100 ns, IBIAS and the inputs live from the start; PD falls to IOUT within 1 %, worst of two cases (PD 0.58 us after the ramp starts, inputs +10, +10 uA; PD 0.25 us after, IX at -10 uA) | <= 2 | 1.331 | 1.455 | 1.351 | 1.395 | powerup, powerup2 (wakeup_powerup, wakeup_powerup2), extr. core, signoff sim run on 4fb71b6 (slow-hot: slow-hot run on 4fb71b6) |
+| READY after a power-up (us) | as above, PD falls to READY's rise, worst of two | <= 2 | 1.806 | 1.807 | 1.806 | 1.807 | powerup, powerup2 (ready_time_powerup, _powerup2), the same runs |
+| READY after settling, after a power-up (us) | as above, least of two | >= 0 | 0.475 | 0.352 | 0.455 | 0.412 | powerup, powerup2 (ready_not_early_powerup, _powerup2), the same runs |
+| input pin in rails after a power-up (V) | lowest IX or IY voltage from the end of the ramp, IX at -10 uA | >= -0.1 | -0.0046 | -0.0047 | -0.0048 | | powerup2 (input_pin_in_rails_powerup2; powerup: 0.0032 / 0.0036 / 0.0028 V, input_pin_in_rails_powerup), extr. core, power-up runs on 0f49bdd |
+| input pin during the ramp (V) | lowest IX or IY voltage while the supplies ramp (0..100 ns), IX at -10 uA (reported) | | -0.443 | -0.505 | -0.358 | | powerup2 (input_pin_during_ramp), extr. core, power-up runs on 0f49bdd |
 | active current (uA) | VDDA, largest of zero and four full-scale inputs | <= 400 | 375.53 | | | | idd (active_current; 375.42 uA at zero input), extr. core |
-| power-down current (uA) | VDDA, PD high, clock running, inputs live at +-10 uA | <= 1 | | | 0.00182 | | pd (powerdown_current), extr. core |
+| power-down current (uA) | VDDA, PD high, clock running, inputs live at +-10 uA | <= 1 | | | 0.00168 | | pd (powerdown_current), extr. core, signoff sim run on 4fb71b6 |
 | sequencer current (uA) | VDDD in power-down, clock running (reported); lower bound: kit cell netlists without parasitic capacitance | | | | 9.42 | | pd (sequencer_current), extr. core (sequencer: routed netlist) |
-| bias wake (us) | rqm_bias into its real loads: last line settled after en_bias rises, vbp within 1 % (stretch) | | 1.271 | 1.546 | 1.211 | | biaswake (bias_wake), extr. core |
+| bias wake (us) | rqm_bias into its real loads: last line settled after en_bias rises, vbp within 1 % (stretch) | | 1.256 | 1.622 | 1.152 | 1.502 | biaswake (bias_wake), extr. core, signoff sim run on 4fb71b6 (slow-hot: slow-hot run on 4fb71b6) |
 | local loops' peaking (dB) | each loop's own transfer, worst of both inputs at -10 and +10 uA; receivers and folds / reference / vbni / feed / e1 | <= 0.5 (own rows) | 0.007 / 0 / 0 / 0 / 0 | 0.010 / 0 / 0 / 0 / 0 | 0.004 / 0 / 0 / 0 / 0 | | loops (loop_peaking_receivers, _reference, _vbni, _feed, _e1), extr. core |
 | squarer curvature (%FS) | squarer alone, after the best gain, s = -20..20 uA | <= 1 | 0.050 | 0.145 | 0.055 | | squarer (squarer_curvature of signoff/rqm_squarer.toml, in the same CI run), extracted core |
 | squarer k | as above (stretch) | | 1.0635 | 1.0782 | 1.0546 | | squarer (squarer_k), extracted core |
@@ -470,16 +500,20 @@ ff and 10.31 / 10.82 / 11.16 at slow-hot; THD at 1 MHz is nearly all H2 (1.086 /
 1.257 % at slow-hot; H3 0.24 / 0.27 / 0.24 %, 0.27 %); dcgrid's worst point is (-10, -10) uA at
 tt, ff and slow-hot and (+10, +10) at ss, its fitted gain 0.9980 / 1.0171 / 0.9846 and 0.9798
 at slow-hot, its zero-input offset 1.3 / 1.6 / 1.1 nA and 9.1 nA at slow-hot. The wake cases
-(wake, wake2 with IY at -10 uA, wake3 after a 50 ns power-down) settle in 1.304 / 1.033 /
-1.339 us at tt, 1.349 / 1.099 / 1.378 us at ss and 1.380 / 0.970 / 1.419 us at ff, READY at
-1.792..1.793 us in the first two and 1.805 us in the third.
+(wake, wake2 with IY at -10 uA, wake3 after a 50 ns power-down; signoff sim run on 4fb71b6)
+settle in 1.318 / 0.994 / 1.334 us at tt, 1.442 / 1.057 / 1.454 us at ss and 1.337 / 1.035 /
+1.350 us at ff, READY at 1.792..1.793 us in the first two and 1.805..1.806 us in the third; the
+power-up cases (powerup, powerup2, the same run) in 1.331 / 1.013 us at tt, 1.455 / 1.076 us at
+ss and 1.351 / 1.057 us at ff, READY at 1.806..1.807 and 1.792..1.793 us.
 
-Not in the table's slow-hot column, from the slow-hot crossings run on 6e18aab (`make crossings
-CROSS_CORNERS=ss_1v62_85c`, extr. core; doc/crossings.md, "Slow-hot"; not a run of CI): function
-1.427 % FS; wake-up 1.393 / 1.143 / 1.432 us (cases 1..3), READY 1.793 / 1.793 / 1.805 us, READY
-after settling at least 0.374 us; active current 369.9 uA; power-down current 1.23 nA, the
-sequencer at least 7.18 uA (a lower bound, as at ff); bias wake 1.528 us; loops' peaking 0.004 /
-0 / 0 / 0 / 0 dB; lowest input pin -0.0072 V. Every row met there.
+The table's slow-hot cells for the wake-up, power-up, READY, input pin and bias wake rows are
+from the slow-hot run on 4fb71b6 (not a run of CI): wake-up 1.380 / 0.963 / 1.393 us (cases
+1..3), power-up 1.395 / 0.985 us, READY 1.793 / 1.793 / 1.805 and 1.807 / 1.793 us. Not in the
+table's slow-hot column: from the same run, power-down current 1.09 nA, the sequencer at least
+7.18 uA (a lower bound, as at ff), loops' peaking 0.005 / 0 / 0 / 0 / 0 dB; from the slow-hot
+crossings run on 6e18aab (`make crossings CROSS_CORNERS=ss_1v62_85c`, extr. core;
+doc/crossings.md, "Slow-hot"), function 1.427 % FS and active current 369.9 uA, whose benches
+run awake after the wake. Every row met there.
 
 ### What changed against the release of 638fe16
 
@@ -510,6 +544,16 @@ core, the previous squarer layout), this release's those of the CI run of 2026-1
   margin after settling fell from 0.740 / 0.688 / 0.689 to 0.466 / 0.427 / 0.386 us. The
   power-down current 1.34 -> 1.82 nA at ff (limit 1 uA); the sequencer's 9.40 -> 9.42 uA
   (lower bounds).
+- **The start sinks at L = 1** (rqm_bias; [power-down and wake-up](#power-down-and-wake-up)):
+  vbp's 33 start sinks, which the reference line t carries through tf in power-down, are
+  fingers of W = 17.6 L = 1 in place of the L = 4 unit, and the tf dummy with them: t's
+  power-down load 5858 -> 1192 um2 of gate, so that IBIAS charges it from zero in 0.42 us and
+  the macro wakes within 2 us after a power-up with IBIAS live 0.25 us before PD falls (the
+  powerup benches, 1.331 / 1.455 / 1.351 us). From a settled power-down the wake moved from
+  1.339 / 1.378 / 1.419 to 1.334 / 1.454 / 1.350 us (worst of three cases, CI run on 0482e8f
+  against the signoff sim run on 4fb71b6): the L = 1 fingers carry 0.98 of the unit's current
+  at ss, and READY's least margin after settling is now 0.351 us there. Power-down current
+  1.82 -> 1.68 nA at ff.
 - **The redrawn squarer** ([layout](#layout)): every loop and each squarer's loops now centre on
   the array's centre (0.52..0.58 um off before), a lone device at most 0.593 um off (0.735 um);
   the twin tracks exchanged at the middle take the twin nets' coupling difference from 8.1 % to
@@ -596,19 +640,20 @@ sheet run gave 0.72 % and 0.076 % at 8 uA, before the wire loads.*
 
 ![wake-up waveform with READY](wake.png)
 
-*Sheet run on 6e18aab, wakerec, tt, extr. core, sequencer at transistor level as the flow's
+*wakerec run on 4fb71b6 (`signoff sim ... wakerec --corner tt_1v80_27c`, drawn by `scripts/plots.py
+build/sheet doc --only wake`), tt, extr. core, sequencer at transistor level as the flow's
 routed netlist: PD falls at t = 0 with the inputs live at (+10, +10) uA (the wake bench's first
 case alone, benches/wakerec.sp, trtol = 1 and a 2 ns maximum step); Iout, PD and READY. Within
-1 % of its settled 5.00 uA at 1.30 us; READY at 1.79 us, 0.49 us later (the CI run's wake bench
-at tt, the same deck: 1.304 and 1.792 us; the worst of the three cases, 1.339 / 1.378 / 1.419 us
-and READY 1.805 us at tt / ss / ff, all from the third case, are the table's). Before en_out the
-output stays near zero but dips to -1.08 uA at 0.25 us, as the bias starts (en_bias, en_fast);
-at en_out (0.79 us) it dips to -1.60 uA for a moment, rises to 7.9 uA at 0.86 us, stays above
-6 uA from 0.81 to 0.89 us and then comes down to 5 uA more slowly than in the previous release
-(within 1 % at 1.04 us in its sheet run on 638fe16: vbp's larger gate wakes later, [power-down
-and wake-up](#power-down-and-wake-up)). All of it lies before READY, which is why the output
-is valid only with READY high. The waveform's figures are read from the run's record by a
-script.*
+1 % of its settled 5.00 uA at 1.32 us; READY at 1.79 us, 0.47 us later (the wake bench at tt in
+the signoff sim run on 4fb71b6, the same deck: 1.318 and 1.792 us; the worst of the three
+cases, 1.334 / 1.454 / 1.350 us and READY 1.805..1.806 us at tt / ss / ff, all from the third
+case, are the table's). Before en_out the output stays near zero but dips to -1.09 uA at
+0.26 us, as the bias starts (en_bias, en_fast); at en_out (0.79 us) it dips to -1.60 uA for a
+moment, rises to 7.9 uA at 0.86 us, stays above 6 uA from 0.81 to 0.88 us and then comes down
+to 5 uA more slowly than in the previous release (within 1 % at 1.04 us in its sheet run on
+638fe16: vbp's larger gate wakes later, [power-down and wake-up](#power-down-and-wake-up)). All
+of it lies before READY, which is why the output is valid only with READY high. The waveform's
+figures are read from the run's record by a script.*
 
 ### Monte Carlo offset
 
@@ -719,22 +764,35 @@ What these figures are and are not:
 every other flop at once, so all four enables and READY fall, the bias lines are clamped to
 their off levels within 100 ns, IX and IY are clamped to VSSA and IOUT carries no current. **PD must be high while VDDA and VDDD ramp and
 until both are within range**: the sequencer has no power-on reset, and PD high is what puts it
-in a known state. Inputs may stay live through power-down (the pd and wake benches hold +-10 uA
-on them). READY high means the output is valid; READY low, the output must not be used.
+in a known state. **IBIAS must carry its 10 uA for at least 0.25 us before PD falls**: in
+power-down IBIAS alone charges the reference line that every bias line copies (its 1192 um2 of
+gate, within 0.1 % 0.42 us after a power-up from zero), and the fixed count that raises READY
+assumes it is there by the time the bias starts. Inputs may stay live through power-down (the
+pd and wake benches hold +-10 uA on them). READY high means the output is valid; READY low,
+the output must not be used.
 
 **Use, step by step.**
 1. Hold PD high while VDDA and VDDD ramp, and keep it high until both are within 1.62..1.98 V.
    CLK may run; every power-down figure below was simulated with it running (the sequencer's
    VDDD current, at least 9.42 uA, is that current), and a stopped clock in power-down was not simulated.
 2. IBIAS, IX and IY may be live during power-down: IBIAS keeps only the reference diode biased
-   and the input pins are clamped to VSSA.
+   and the input pins are clamped to VSSA. Bring IBIAS up at least 0.25 us before PD falls.
+   With IBIAS live from the start of the supply ramp, a ramp that takes 0.25 us or longer to
+   bring both supplies within range meets this at any PD timing that step 1 allows; after a
+   faster ramp, PD falls no sooner than 0.25 us after IBIAS starts (the powerup2 bench: IBIAS
+   and the supplies from t = 0, a 100 ns ramp, PD falling at 0.25 us). With IBIAS live for
+   0.1 us only, the wake at ss ended after READY (a scratch run of rqm_core: 1.90 us). While
+   the supplies ramp, before VDDA can drive the pin clamps, a live negative input pulls its pin
+   below VSSA, to the pin's junction with the substrate (-0.36..-0.51 V at 10 uA over the three
+   corners); from the end of the ramp the pins stay above -0.005 V.
 3. To wake, take PD low with CLK running at 32 MHz. The sequencer raises en_bias and en_fast
    after four counts, releases the input clamps at count 18 and the output at count 24, and
    raises READY at count 56, 1.781..1.813 us after PD fell.
 4. Use IOUT only while READY is high. The output passes through transients before READY (the
-   [wake-up curve](#wake-up-with-ready)) and settles before it: at the latest 1.42 us after PD
-   falls at the three corners (CI run of 2026-12-25 on 0482e8f) and 1.43 us at slow-hot (the
-   slow-hot crossings run on 6e18aab), against READY's 1.79..1.81 us.
+   [wake-up curve](#wake-up-with-ready)) and settles before it: at the latest 1.455 us after PD
+   falls at the three corners, from a settled power-down or after a power-up (signoff sim run
+   on 4fb71b6) and 1.395 us at slow-hot (slow-hot run on 4fb71b6), against READY's
+   1.79..1.81 us.
 5. To power down, take PD high: READY and every enable fall at once, the lines are at their off
    levels within 100 ns. A PD pulse of any length restarts the whole sequence at step 3.
 
@@ -765,26 +823,37 @@ at least 5 T = 156 ns after PD falls, long enough for the clamps to discharge ev
 wake bench's third case: PD high for 50 ns after a settled wake; biaswake: every line within
 0.12 / 7.1 / 0.06 mV of its off level 100 ns after en_bias falls, tt / ss / ff).
 
-Wake-up figures (CI run of 2026-12-25 on 0482e8f: wake, wake2 and wake3 at trtol = 1 and a 2 ns
-maximum step, extr. core, the sequencer as the flow's routed netlist at transistor level;
-settling = IOUT within 1 % of its final value):
+Wake-up figures (signoff sim run on 4fb71b6: wake, wake2, wake3, powerup and powerup2 at trtol
+= 1 and a 2 ns maximum step, extr. core, the sequencer as the flow's routed netlist at
+transistor level; settling = IOUT within 1 % of its final value; slow-hot: the slow-hot run on
+4fb71b6):
 
-| case | tt 1.80 V 27 C | ss 1.62 V -20 C | ff 1.98 V 85 C | slow-hot (crossings run on 6e18aab) |
+| case | tt 1.80 V 27 C | ss 1.62 V -20 C | ff 1.98 V 85 C | slow-hot |
 |---|---|---|---|---|
-| 1: inputs at (+10, +10) uA, from a settled power-down: settling / READY (us) | 1.304 / 1.792 | 1.349 / 1.793 | 1.380 / 1.792 | 1.393 / 1.793 |
-| 2: IY at -10 uA: settling / READY (us) | 1.033 / 1.792 | 1.099 / 1.793 | 0.970 / 1.792 | 1.143 / 1.793 |
-| 3: awake and settled, PD high for 50 ns, then the wake again: settling / READY (us) | 1.339 / 1.805 | 1.378 / 1.805 | 1.419 / 1.805 | 1.432 / 1.805 |
-| READY after settling, least of the three (us) | 0.466 | 0.427 | 0.386 | 0.374 |
-| lowest input pin over the three records (V; case 2) | -0.0046 | -0.0047 | -0.0051 | -0.0072 |
+| 1: inputs at (+10, +10) uA, from a settled power-down: settling / READY (us) | 1.318 / 1.792 | 1.442 / 1.793 | 1.337 / 1.792 | 1.380 / 1.793 |
+| 2: IY at -10 uA: settling / READY (us) | 0.994 / 1.792 | 1.057 / 1.793 | 1.035 / 1.792 | 0.963 / 1.793 |
+| 3: awake and settled, PD high for 50 ns, then the wake again: settling / READY (us) | 1.334 / 1.805 | 1.454 / 1.806 | 1.350 / 1.805 | 1.393 / 1.805 |
+| 4: power-up from zero supplies (100 ns ramp, IBIAS and the inputs live from the start), inputs at (+10, +10) uA, PD falling 0.58 us after the ramp starts: settling / READY (us) | 1.331 / 1.806 | 1.455 / 1.807 | 1.351 / 1.806 | 1.395 / 1.807 |
+| 5: as 4, IX at -10 uA, PD falling 0.25 us after the ramp starts: settling / READY (us) | 1.013 / 1.792 | 1.076 / 1.793 | 1.057 / 1.792 | 0.985 / 1.793 |
+| READY after settling, least of the five (us) | 0.472 | 0.351 | 0.455 | 0.412 |
+| lowest input pin over cases 1..3 (V; case 2) | -0.0046 | -0.0046 | -0.0052 | -0.0075 |
+| lowest input pin in cases 4, 5 from the end of the ramp / during it (V; case 5) | -0.0046 / -0.443 | -0.0047 / -0.505 | -0.0048 / -0.358 | |
 
-The sheet's own record (sheet run on 6e18aab, wakerec, tt, the first case, same deck): settled
-at 1.304 us, READY at 1.792 us, 0.488 us later, as the CI run's wake bench. Every READY figure
-here, 1.792..1.805 us, lies between the sequencer's own 57 T = 1.781 us and 58 T = 1.813 us. In
+Cases 1..3 are the benches wake, wake2 and wake3 (rows wakeup, ready_time, ready_not_early
+and their _case2, _case3 rows), cases 4 and 5 the benches powerup and powerup2 (rows
+wakeup_powerup, ready_time_powerup, ready_not_early_powerup, input_pin_in_rails_powerup and
+their _powerup2 rows; input_pin_during_ramp reports the ramp's figure). The power-up cases
+start from zero (no operating point), so the reference line charges from IBIAS alone during
+the ramp and the power-down that follows it.
+
+The wakerec record (wakerec run on 4fb71b6, tt, the first case, same deck): settled at 1.318 us,
+READY at 1.792 us, 0.475 us later, as the wake bench. Every READY figure here, 1.792..1.807 us,
+lies between the sequencer's own 57 T = 1.781 us and 58 T = 1.813 us. In
 logic simulation of the flow's routed netlist (seq bench, Icarus at unit delay, the same CI run)
 READY rose 1.7825..1.8132 us after PD fell, over 37 wakes at different clock phases (the RTL:
 1.7815..1.8122 us over 39). The previous release (signoff run of 2026-12-24 on 638fe16) settled
 in 1.065 / 1.117 / 1.116 us at its worst, READY at least 0.688 us later: this release's vbp
-wakes later (below), and READY's margin after settling is now 0.39..0.49 us at the three
+wakes later (below), and READY's margin after settling is now 0.35..0.48 us at the three
 corners.
 
 The bias lines' wake (biaswake bench: rqm_bias into its real loads, the enables in the
@@ -793,24 +862,23 @@ times after en_bias rises, which is 0.156..0.188 us after PD falls):
 
 | line | tt 1.80 V 27 C | ss 1.62 V -20 C | ff 1.98 V 85 C |
 |---|---|---|---|
-| d (the stack's feed) | 0.688 | 0.798 | 0.638 |
-| vbc | 0.641 | 0.758 | 0.882 |
-| vbnc | 0.681 | 0.829 | 0.853 |
-| vbni | 0.544 | 0.769 | 0.883 |
-| vbp, the last line (row bias_wake) | 1.271 | 1.546 | 1.211 |
-| vbp after the short power-down (release 2) | 1.293 | 1.561 | 1.238 |
+| d (the stack's feed) | 0.637 | 0.700 | 0.639 |
+| vbc | 0.710 | 1.363 | 0.692 |
+| vbnc | 0.697 | 0.966 | 0.717 |
+| vbni | 0.657 | 0.983 | 0.690 |
+| vbp, the last line (row bias_wake) | 1.256 | 1.622 | 1.152 |
+| vbp after the short power-down (release 2) | 1.264 | 1.623 | 1.154 |
 
-Source: the CI run of 2026-12-25 on 0482e8f, biaswake, extr. core (slow-hot: vbp 1.528 us, the
-slow-hot crossings run on 6e18aab). rqm_bias's header gives the lines' wake naming signoff sim of
-2026-12-25 on 9190767: vbp within 1 % by 1.28 / 1.55 / 1.21 us, as here to 0.01 us; d within
-0.1 % 0.64 / 0.69 / 0.63 us and vbni 0.54 / 0.68 / 0.60 us, which agree with this run at tt and
-(d) at ff within 0.05 us but are earlier than its d at ss (0.80 us) and its vbni at ss and ff
-(0.77, 0.88 us). vbp carries about 9400 um2 of gate now (the input's returns at three times
-their area), 1.7 times its load before; its diode at seven units (35 uA) and start legs scaled
-with the line keep its wake at 1.21..1.55 us: 1.101 / 1.351 / 1.012 us in the previous release's
-run, 2.26 / 2.53 / 2.11 us with the returns' and S's area doubled on the old four diodes and
-start legs (rqm_bias's header; doc/failures.md, attempt 5). During en_fast the
-start legs draw about 195 uA more (rqm_bias's sizes; not a simulated figure).
+Source: the signoff sim run on 4fb71b6, biaswake, extr. core (slow-hot: vbp 1.502 us, the
+slow-hot run on 4fb71b6); rqm_bias's header quotes the same run. vbc, vbnc and vbni at ss carry
+a slow tail within their 0.1 % bands: once the start legs let go, the reference line t returns
+to its level from below, 0.84 / 0.25 / 0.13 mV low 0.15 / 0.35 / 0.75 us after en_fast falls,
+shrinking over the next microsecond with vbp's own tail, and vbc, an lvt diode at low density
+over a copy of t, is still 2.5 / 1.3 mV above its level 0.35 / 0.75 us after en_fast falls (a
+scratch run of biaswake at ss that records the lines). The output does not see it (the wake benches settle within 1 % by 1.455 us). vbp
+carries about 9400 um2 of gate (the input's returns at three times their area); its diode at
+seven units (35 uA) and start legs scaled with the line keep its wake at 1.15..1.62 us. During
+en_fast the start legs draw about 197 uA more (their sinks' currents in a scratch op at tt).
 
 Supply currents (CI run of 2026-12-25 on 0482e8f, extr. core, the sequencer as the flow's
 routed netlist at transistor level where the bench holds it): VDDA 375.53 uA awake at tt, the
@@ -865,18 +933,22 @@ Q  <=  sqrt( (a g_ds + b gm_nib) / (a (b + g_ds)) ) / 2  = 0.25 at tt, for any C
 |---|---|---|---|---|
 | receivers (x) | IX 1.6 pF, rx 49..69 fF | 138, 257 / 245, 642 | 0.13 / 0.13 | 0.002 / 0.003 / 0.001 / 0.001 (+10 uA; 0 at -10) |
 | receivers (y) | as x | as x | as x | 0.002 / 0.003 / 0.001 / 0.001 (+10 uA; 0 at -10) |
-| folds (x; y alike) | fx 0.8..0.9 pF, rfx 25..35 fF | 122, 321 / 69, 128 | 0.12 / 0.13 | 0.007 / 0.010 / 0.004 / 0.004 (-10 uA; 0 at +10) |
-| reference | IBIAS 0.23 pF, t 20 pF, R 20 kOhm | 194 (g_b R = 3.9) | 0.19 (poles 1.5, 36 MHz) | 0 at every corner |
+| folds (x; y alike) | fx 0.8..0.9 pF, rfx 25..35 fF | 122, 321 / 69, 128 | 0.12 / 0.13 | 0.007 / 0.010 / 0.004 / 0.005 (-10 uA; 0 at +10) |
+| reference | IBIAS 0.23 pF, t 11.4 pF, R 20 kOhm | 194 (g_b R = 3.9) | 0.26 (poles 2.7, 35 MHz) | 0 at every corner |
 | vbni | vbni 0.70 pF, li 8 fF | a 85, b 101, XNIB 8.7 + 15.4 | 0.05 (line pole 4.8 MHz) | 0 at every corner |
 | feed | g 1.8 pF, xp 92 fF | 52.5, 29.8 (XPC's body at its source) | 0.30 | 0 at every corner |
 | e1 | e1 0.51 pF, s1 21 fF | 55, 197 | 0.11 | 0 at every corner |
 
 Peaking: the CI run of 2026-12-25 on 0482e8f at tt, ss and ff and the slow-hot crossings run on
-6e18aab at ss 85 C, extr. core (in the loops runs on 3f12d59, before the returns and vbp's diode
-changed, the same loops read up to 0.009 dB on the receivers and 0.024 dB on the folds). Q: hand
-estimates from the operating point of a scratch run at tt on 3f12d59 (gm, gmbs, gds, cgg, css,
-cdd and the junctions of each device on the node, the bench's 0.5 pF and the wire loads), inputs
-at -10 / +10 uA; the fold's diode carries 15 uA at Ix = -10 uA and 5 uA at +10. The receivers' Q
+6e18aab at ss 85 C, extr. core; with the start sinks at L = 1 the signoff sim run on 4fb71b6
+read the same at the three corners, and the slow-hot run on 4fb71b6, given in the table, 0.005
+dB on the folds where the crossings run read 0.004 (in the loops runs on 3f12d59, before the
+returns and vbp's diode changed, the same loops read up to 0.009 dB on the receivers and 0.024
+dB on the folds). Q: hand estimates from the operating point of a scratch run at tt on 3f12d59
+(gm, gmbs, gds, cgg, css, cdd and the junctions of each device on the node, the bench's 0.5 pF
+and the wire loads), inputs at -10 / +10 uA, but the reference's t: the cgg of every gate on t,
+tf and vns joined, in a scratch op at tt on 4fb71b6; the fold's diode carries 15 uA at Ix =
+-10 uA and 5 uA at +10. The receivers' Q
 hardly moves with their current: g_b and g_c grow together and C_S with them. The small figures
 above zero are not the loops' own: they peak at 0.7..1 MHz, where the vbp line (22 pF, 100 uS on
 3f12d59; about 1.7 times that gate and 1.75 times that gm now, rqm_bias's header) has its pole
@@ -1187,4 +1259,8 @@ slow-hot row's 85 C (signoff sim printed it as product_error_slowhot "at tt_1v80
 1.96 % FS, though the row names the ss corner): that is not slow-hot, and no figure of this
 sheet is taken from it. Every PNG of doc/ but the layout's was drawn in that run
 (k_inversion.png came out byte for byte as before: the squarer's extraction and its bench gave
-the same curve).
+the same curve). Since, vbp's start sinks went to L = 1 (4fb71b6): wake.png and its caption were
+redrawn from the wakerec run on 4fb71b6 (`scripts/plots.py build/sheet doc --only wake`); the
+other curves' benches run awake with the start legs off, and the noise bench rerun at tt on
+4fb71b6 printed the sheet run's noise figures to the digits quoted (47.1 / 53.0 pA/rtHz at
+1 kHz, 8.44 / 9.25 nA rms).

@@ -649,3 +649,33 @@ stock OpenROAD flow, flow/; the flow's own synthesis picks the cells now).
   L = 5 um with W scaled (1.56 times the area) in the schematic squarer: the ac bench at
   slow-hot fell from 10.67 to 10.10 MHz, about 9.8 MHz with the drawn core's wiring, under the
   row. Not drawn.
+
+## Bias: the wake after a power-up missed 2 us, READY before the output
+- Seen: the powerup benches (rqm_top from zero supplies, uic; VDDA and VDDD ramped in 100 ns;
+  IBIAS and the inputs live from the start), signoff sim on d516471: with PD falling 0.58 us
+  after the ramp starts the output settled within 1 % 2.67 / 2.80 us after PD fell at tt / ss,
+  READY at 1.81 us; with IX at -10 uA and PD at 0.25 us, 2.78 us at ss and IX pulled to
+  -0.61 V, lower than during the ramp itself (-0.51 V), as its pedestal came up late. Every
+  wake bench before started from an operating point with PD high, where the reference had
+  settled.
+- Cause: in power-down rqm_bias joins the reference line t to tf, the gate line of the start
+  sinks (33 L = 4 units on vbp, 4224 um2) and of their charge dummy XNDM (1144 um2): 5858 um2
+  of gate in all, with IBIAS's 10 uA through the lift its only charge. t stood at 0.42 V of
+  its 0.59 V when PD fell (tt), so every line copied from it came up late behind the fixed
+  count; a scratch run of rqm_core with t and tf started at their settled level woke as from a
+  settled power-down.
+- Fix: the vbp start sinks are the g start sinks' finger (W = 17.6 L = 1, 0.98..1.09 times the
+  L = 4 unit's current) and XNDM W = 122 L = 1, swept in scratch runs until tf stayed within
+  2 mV of t through the start phase. t carries 1192 um2 and is within 0.1 % 0.41..0.42 us after
+  the ramp starts. Signoff sim on 4fb71b6: powerup 1.331 / 1.455 / 1.351 us, powerup2 1.013 /
+  1.076 / 1.057 us, READY at least 0.35 us later. The contract asks IBIAS to be live 0.25 us
+  before PD falls: at 0.1 us the wake at ss settled at 1.90 us, after READY (scratch run).
+- Not kept: the sinks 10 % wider (W = 19.36) woke faster at every corner (1.23 / 1.37 / 1.23 us
+  from a settled power-down) but left the start legs' level 1 and 6 mV under the line's at tt
+  and ff; at W = 17.6 they head 15..32 mV above it, and the wake from a settled power-down at
+  ss is 1.44 us against 1.35 with the L = 4 sinks (the L = 1 finger carries 0.98 of the unit's
+  current there).
+- Also seen: during the ramp itself, before VDDA can drive the pin clamps, IX's -10 uA takes
+  the pin to its junction with the substrate (-0.47 V at 61 ns at ss, scratch run). No circuit
+  of the macro can hold a pin without a supply; the pin rows read from the end of the ramp and
+  the ramp's figure is reported (input_pin_during_ramp).
