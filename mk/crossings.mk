@@ -7,7 +7,7 @@
 #                    build/crossings/crossings.md from it (its table is copied into doc/crossings.md).
 
 CROSS_CORNERS := ss_1v98_m20c,ff_1v62_85c,ss_1v62_m20c_rclow,ff_1v98_85c_rchigh,tt_a1v98_d1v62_27c,tt_a1v62_d1v98_27c,ss_1v62_85c
-CROSS_BENCHES := squarer biaswake stages loops headroom ac thd dcgrid idd pd wake wake2 wake3 func
+CROSS_BENCHES := squarer biaswake stages loops headroom ac thd dcgrid idd pd wake wake2 wake3 powerup2 func
 
 .PHONY: crossings
 

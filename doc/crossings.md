@@ -16,6 +16,30 @@ Yosys-only netlist of that time).
 | tt_a1v62_d1v98_27c | tt | 1.62 / 1.98 V | 27 C | typical |
 | ss_1v62_85c (slow-hot) | ss | 1.62 / 1.62 V | 85 C | high |
 
+## rqm_bias's start sinks at L = 1: biaswake and powerup2 at the six crossed corners (2026-12-25)
+
+vbp's start sinks went to L = 1 (4fb71b6), so that IBIAS charges the reference line quickly
+after a power-up. `signoff sim crossings/crossings.toml biaswake powerup2 --corner
+ss_1v98_m20c,ff_1v62_85c,ss_1v62_m20c_rclow,ff_1v98_85c_rchigh,tt_a1v98_d1v62_27c,tt_a1v62_d1v98_27c
+--samples 0 -j 8` ran on 3f45a2d: rqm_bias's shortest bench and the power-up case at the
+contract's edge (IBIAS live 0.25 us before PD falls, IX at -10 uA), the squarer extracted, the
+sequencer at transistor level. Every row met. The slow-hot corner ran apart with the macro's
+configuration (`--corner ss_1v62_m20c --at temp=85`, the wake, power-up, biaswake, loops and pd
+benches, on 4fb71b6: every row met; doc/datasheet.md). The other blocks' benches and the wake
+benches were not rerun at these corners; the sections below are from before this change.
+scripts/crossings_table.py wrote this table from what the run printed:
+
+| row | limit | ss_1v98_m20c | ff_1v62_85c | ss_1v62_m20c_rclow | ff_1v98_85c_rchigh | tt_a1v98_d1v62_27c | tt_a1v62_d1v98_27c |
+|---|---|---|---|---|---|---|---|
+| wakeup_powerup2 | <= 2 us | 1.041 | 0.9688 | 1.051 | 1.066 | 1.051 | 0.9993 |
+| ready_time_powerup2 | <= 2 us | 1.792 | 1.792 | 1.793 | 1.792 | 1.793 | 1.792 |
+| ready_not_early_powerup2 | >= 0 us | 0.7515 | 0.8237 | 0.7417 | 0.7267 | 0.7414 | 0.7931 |
+| input_pin_in_rails_powerup2 | >= -0.1 V | -0.003896 | -0.005856 | -0.004722 | -0.004814 | -0.004217 | -0.005164 |
+| input_pin_during_ramp (stretch) | reported V | -0.4508 | -0.4096 | -0.5026 | -0.358 | -0.4124 | -0.4406 |
+| bias_wake (stretch) | reported us | 1.171 | 1.445 | 1.615 | 1.157 | 1.195 | 1.494 |
+
+0 binding misses or missing figures.
+
 ## Slow-hot: every block's benches at ss 1.62 V 85 C (2026-12-25)
 
 Slow-hot joined the crossings with the project's slow-hot rows (signoff/romquadmult.toml:

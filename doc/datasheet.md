@@ -64,6 +64,7 @@ Runs behind the figures (the date is the run's, all in 2026):
 | **sheet run on 6e18aab** | `make sheet` (mk/sheet.mk): dcgrid, squarer, sqinv, acsweep, noise at tt; thdamp and thdamp100k at tt over five amplitudes; mc at ss, 40 seeds; wakerec and lockin at tt | 6e18aab (the analog netlist of 0482e8f) | 12-25 | extr. core (wakerec: with the sequencer at transistor level; lockin: model fitted to extr. core) | every curve (doc/*.png but the layout's) and its caption, the noise figures; [How this sheet is made](#how-this-sheet-is-made) |
 | **mc-yield run on 9190767** | `make mc-yield`: the mc bench on 200 fixed seeds at ss 1.62 V -20 C and at slow-hot | 9190767 (the analog netlist of 0482e8f) | 12-25 | extr. core | offset sigma and pass share over 200 seeds |
 | **offset-budget run on 9190767** | `make offset-budget` (scripts/offset_budget.py) at ss 1.62 V -20 C and at slow-hot | 9190767 | 12-25 | extr. core | each node's share of the offset sigma ([offset budget](#offset-budget)) |
+| **crossings run on 3f45a2d** | `signoff sim crossings/crossings.toml biaswake powerup2` at the six crossed corners but slow-hot (doc/crossings.md) | 3f45a2d | 12-25 | extr. core | rqm_bias's wake and the power-up at the contract's edge there: every row met |
 | **slow-hot crossings run on 6e18aab** | `make crossings CROSS_CORNERS=ss_1v62_85c` (doc/crossings.md, "Slow-hot") | 6e18aab | 12-25 | extr. core | the stages, squarer, wake, wake2, wake3, pd, idd, func, biaswake and loops benches at slow-hot |
 | **model bench runs on 547dfd9** | `signoff sim signoff/romquadmult.toml model --corner CORNER --samples 0 -j 1` and the same for lockin, at tt, ss and ff and at slow-hot (`--corner ss_1v62_m20c --at temp=85`) | 547dfd9 (the analog netlists of 3f12d59, the previous squarer layout) | 12-25 | model fitted to extr. core | the model's and the lock-in record's slow-hot figures; the transistors' chain delays read from its tt ac record; the previous fit's lock-in shares, quoted as "before" |
 | **loops runs on 3f12d59** | `signoff sim signoff/romquadmult.toml loops` at the three corners and slow-hot, and scratch runs of the same circuit | 3f12d59 | 12-25 | extr. core (the previous squarer layout) | the hand Q estimates' operating point and the what-if loads of [local loops](#local-loops) |
