@@ -73,8 +73,8 @@
 * value 0.41 / 0.42 / 0.41 us after the ramp starts (tt / ss / ff, scratch runs of rqm_core),
 * which is about when en_bias rises if IBIAS has been live for 0.25 us before PD falls, the
 * least that the datasheet's contract asks (powerup2 bench; powerup gives it 0.58 us).
-* vsc (a diode at about 0.65 V) drives the start switches, so the sinks' drains swing by
-* 0.1..0.4 V only. Power-down clamps: vbp, vbc, g to VDDA; vbnc, vbni, vns, vcs to VSSA;
+* vsc (a diode, 1.04 / 0.95 / 1.12 V at tt / ss / ff while ef is high) drives the start
+* switches, so the sinks' drains swing by 0.3 / 0.2 / 0.45 V only (scratch runs of rqm_core). Power-down clamps: vbp, vbc, g to VDDA; vbnc, vbni, vns, vcs to VSSA;
 * each line is at its off level 100 ns after en_bias falls.
 * Supply (tt): feed 9.9 + XPR 5 + vbp 35 + vbc 5.1 + vbnc 2.5 + vbni 5.0 = 62.5 uA (macro
 * 375.5 uA, idd bench); during en_fast the start legs' 197 uA more (their sinks' currents in
@@ -213,7 +213,7 @@ XNIC vbni vbni li VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=4 ad=0.435 as=0.6525
 XNIB li vbni VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.504 l=1.9 ad=0.146 as=0.146 pd=1.59 ps=1.59
 XKI vbni enbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- start: switch gate vsc (about 0.65 V while ef is high), tf charge dummy ----
+* ---- start: switch gate vsc (0.95..1.12 V while ef is high), tf charge dummy ----
 XPSC vsc efn VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNSD vsc vsc VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKSC vsc efn VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
