@@ -52,8 +52,14 @@ and `signoff run signoff/rqm_squarer.toml` SIGNOFF PASS (DRC, LVS, extraction, i
 its planted fault); 157 measurement tests passed. The rows marked "sim on 4fb71b6" moved when
 vbp's start sinks went to L = 1 (below) and are from `signoff sim` runs of those benches at the
 three corners on 4fb71b6 (the pin rows of the power-up benches on 0f49bdd; extr. core, as CI
-runs them). Netlist: every bench that holds the squarer
-simulates its **drawn core extracted** (capacitance only) with the other analog blocks as their
+runs them). `.ci/run` on a clean clone of e400838 (empty HOME) then ended SIGNOFF PASS for both
+configurations (spec 47 of 47 in 2439 s, faults 3 of 3 in 451 s; 157 tests) and printed every
+figure of this table as those runs and the run on 0482e8f did, to the digits shown, but the
+lock-in record's: lockin_error -0.44 / +0.97 / -1.79 %, spread 0.71 / 0.73 / 0.70 % (the
+fitted cards' gain and the macro's share are as before to the digits shown; the per-seed
+readings moved by up to about 0.03 %, which was not looked into). It took 50 min 28 s in all, over the 30 minutes CI aims at: the power-up benches add six
+transistor-level runs of 10..13 min each beside the wake benches' twelve. Netlist: every bench
+that holds the squarer simulates its **drawn core extracted** (capacitance only) with the other analog blocks as their
 **schematics** with estimated wire loads, and the sequencer as the OpenROAD flow's routed
 netlist at transistor level ("extr. core"); "model" is the Verilog-A model fitted at that
 corner. Slow-hot is the ss corner at 85 C (ss, 1.62 V, passives high), inside the

@@ -57,6 +57,7 @@ Runs behind the figures (the date is the run's, all in 2026):
 | run | command | commit | date | netlist | what it gave |
 |---|---|---|---|---|---|
 | **CI run of 2026-12-25 on 0482e8f** | `.ci/run` on a clean clone (`make test`: the measurement tests, then `signoff run signoff/romquadmult.toml` and `signoff run signoff/rqm_squarer.toml`, then signoff/pending); every bench at tt, ss and ff, the slow-hot rows, mc with its 40 fixed seeds at ss, the command benches (model, lockin, seq, flow), the planted faults | 0482e8f | 12-25 | extr. core; model; flow netlist; rqm_squarer's drawn core extracted | every row of [electrical characteristics](#electrical-characteristics), the top of this sheet, the design equation's stage gains, the power-down and wake-up figures, the loops' peaking at three corners, the model's and the lock-in's tables, the twin nets; SIGNOFF PASS for both configurations (romquadmult: spec 39 of 39 in 960 s, faults 3 of 3 in 322 s; rqm_squarer: 7 checks), 23 min 3 s in all |
+| **CI run of 2026-12-25 on e400838** | `.ci/run` on a clean clone, empty HOME, as the run on 0482e8f; 50 min 28 s | e400838 | 12-25 | as the run on 0482e8f | SIGNOFF PASS for both configurations (romquadmult: spec 47 of 47 in 2439 s, faults 3 of 3 in 451 s); every row's figure as the runs on 0482e8f and 4fb71b6 to the digits this sheet shows, but the lock-in record's ([lock-in](#lock-in-record-from-the-model)) |
 | **signoff sim run on 4fb71b6** | `signoff sim signoff/romquadmult.toml powerup powerup2 wake wake2 wake3 func biaswake loops pd -j 8` at tt, ss and ff (pd at ff) | 4fb71b6 (vbp's start sinks at L = 1) | 12-25 | extr. core | the wake-up, power-up, READY, bias wake, power-down current and loops figures, the function row (the same as CI's on 0482e8f), rqm_bias's header |
 | **slow-hot run on 4fb71b6** | `signoff sim signoff/romquadmult.toml powerup powerup2 --corner ss_1v62_m20c --at temp=85` and the same for wake, wake2, wake3, biaswake, loops and pd | 4fb71b6 | 12-25 | extr. core | the slow-hot wake-up, power-up and bias wake figures |
 | **power-up runs on 0f49bdd** | `signoff sim signoff/romquadmult.toml powerup powerup2 -j 6` at tt, ss and ff, the decks reading the pins from the end of the ramp and during it | 0f49bdd | 12-25 | extr. core | the input pin after a power-up and during the ramp (the settling and READY figures as the signoff sim run on 4fb71b6's) |
@@ -716,6 +717,13 @@ seeds):
 | ideal multiplier on the same pin currents: mean, spread (%) | +0.304, 0.708 | +0.314, 0.718 | +0.346, 0.716 |
 | the macro's share, model less ideal: mean, spread (%; row lockin_macro_share) | -0.748, 0.001 | +0.661, 0.013 | -2.143, 0.011 |
 | the model's full-scale gain g + 2 ecu at that corner | 0.9990 | 1.0164 | 0.9868 |
+
+The CI run of 2026-12-25 on e400838 (vbp's start sinks at L = 1) read a mean error of -0.445 /
++0.973 / -1.794 % and spreads of 0.714 / 0.730 / 0.697 %, with the macro's share -0.748 / +0.661
+/ -2.143 % and the model's full-scale gain as above: the fitted cards agree to the digits shown,
+and the per-seed readings, the ideal multiplier's too, moved by up to about 0.03 % (the first
+seed at tt -1.18 %, the eight from -1.42 to +0.69 %). Why they moved was not looked into; the
+figures of this section stay those of the run on 0482e8f.
 
 The first seed's record at tt (the curve): the output swings 5.41 uA peak to peak over the
 three periods drawn, nearly all of it the interference chopped by the reference; the tone's own
