@@ -57,9 +57,13 @@ configurations (spec 47 of 47 in 2439 s, faults 3 of 3 in 451 s; 157 tests) and 
 figure of this table as those runs and the run on 0482e8f did, to the digits shown, but the
 lock-in record's: lockin_error -0.44 / +0.97 / -1.79 %, spread 0.71 / 0.73 / 0.70 % (the
 fitted cards' gain and the macro's share are as before to the digits shown; the per-seed
-readings moved by up to about 0.03 %, which was not looked into). It took 50 min 28 s in all, over the 30 minutes CI aims at: the power-up benches add six
-transistor-level runs of 10..13 min each beside the wake benches' twelve. Netlist: every bench
-that holds the squarer simulates its **drawn core extracted** (capacitance only) with the other analog blocks as their
+readings moved by up to about 0.03 %, which was not looked into). It took 50 min 28 s in all; a
+second clean-clone run of the same benches on 2ff1d81 (README and datasheet changes only) gave
+the same figures in 30 min 47 s (spec 1378 s against 2439 s); why the first run took longer
+was not looked into. The power-up benches add six transistor-level runs of 10..13 min each
+beside the wake benches' twelve, and CI now stands at about the 30 minutes it aims at.
+Netlist: every bench that holds the squarer simulates its **drawn core extracted**
+(capacitance only) with the other analog blocks as their
 **schematics** with estimated wire loads, and the sequencer as the OpenROAD flow's routed
 netlist at transistor level ("extr. core"); "model" is the Verilog-A model fitted at that
 corner. Slow-hot is the ss corner at 85 C (ss, 1.62 V, passives high), inside the
